@@ -1,0 +1,5 @@
+# Pilnoa xschemrc: the kit's settings, then this folder for the project's blocks.
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set netlist_dir [file dirname [info script]]/../build/netlists
+set top_is_subckt 1

@@ -1,0 +1,10 @@
+"""Pilnoa measurement functions: integrated noise, THD by FFT, corner frequencies, rejection.
+
+Each function takes plain numpy arrays and raises MeasError on input that cannot give a figure
+(empty, too short, non-finite, unsorted); the command-line wrappers turn that into a message on
+stderr and a non-zero exit, never a figure.
+"""
+from .core import (MeasError, integrated_noise, thd, corners, rejection_db, phase_margin,
+                   read_columns)
+
+__all__ = ["MeasError", "integrated_noise", "thd", "corners", "rejection_db", "phase_margin", "read_columns"]

@@ -1,0 +1,202 @@
+"""Measurement functions for the Pilnoa benches (numpy only)."""
+import numpy as np
+
+
+class MeasError(ValueError):
+    """Input from which no figure can be measured."""
+
+
+def _check(name, *arrays, minlen=2):
+    out = []
+    n = None
+    for a in arrays:
+        a = np.asarray(a, dtype=float) if not np.iscomplexobj(a) else np.asarray(a)
+        if a.ndim != 1:
+            raise MeasError(f"{name}: expected 1-D data, got shape {a.shape}")
+        if a.size == 0:
+            raise MeasError(f"{name}: empty input")
+        if a.size < minlen:
+            raise MeasError(f"{name}: {a.size} points, need at least {minlen}")
+        if not np.all(np.isfinite(a)):
+            raise MeasError(f"{name}: non-finite values in input")
+        if n is not None and a.size != n:
+            raise MeasError(f"{name}: arrays differ in length ({a.size} and {n})")
+        n = a.size
+        out.append(a)
+    return out
+
+
+def _increasing(name, x):
+    if np.any(np.diff(x) <= 0):
+        raise MeasError(f"{name}: abscissa is not strictly increasing")
+
+
+def integrated_noise(f, psd, f1, f2):
+    """RMS of a one-sided PSD (V^2/Hz) integrated from f1 to f2.
+
+    Between two points the PSD is taken as a power law a*f^b (a straight line in log-log), which is
+    exact for white and 1/f noise and for any single-slope segment; f1 and f2 must lie in the data.
+    """
+    f, psd = _check("integrated_noise", f, psd)
+    _increasing("integrated_noise", f)
+    if np.any(f <= 0) or np.any(psd < 0):
+        raise MeasError("integrated_noise: frequencies must be > 0 and the PSD >= 0")
+    if not (f[0] <= f1 < f2 <= f[-1]):
+        raise MeasError(f"integrated_noise: band {f1}..{f2} Hz is outside the data {f[0]}..{f[-1]} Hz")
+    # clip the grid to [f1, f2], interpolating the PSD in log-log at the band's edges
+    lf, lp = np.log(f), np.log(np.maximum(psd, 1e-300))
+    inner = (f > f1) & (f < f2)
+    fx = np.concatenate(([f1], f[inner], [f2]))
+    px = np.exp(np.interp(np.log(fx), lf, lp))
+    px[px <= 1e-300] = 0.0
+    total = 0.0
+    for fa, fb, pa, pb in zip(fx[:-1], fx[1:], px[:-1], px[1:]):
+        if pa == 0.0 or pb == 0.0:
+            total += 0.5 * (pa + pb) * (fb - fa)
+            continue
+        b = np.log(pb / pa) / np.log(fb / fa)
+        if abs(b + 1.0) < 1e-9:
+            total += pa * fa * np.log(fb / fa)
+        else:
+            total += pa * fa / (b + 1.0) * ((fb / fa) ** (b + 1.0) - 1.0)
+    return float(np.sqrt(total))
+
+
+def thd(t, v, f0, t_start, nharm=10, npts=None):
+    """THD in percent of v(t): harmonics 2..nharm against the fundamental f0.
+
+    The record from t_start is cut to a whole number of periods, resampled on a uniform grid
+    (linear interpolation; the simulator's steps are uneven) and projected on each harmonic,
+    which is the DFT bin of that harmonic for a whole-period record.
+    """
+    t, v = _check("thd", t, v, minlen=16)
+    _increasing("thd", t)
+    if f0 <= 0:
+        raise MeasError("thd: fundamental must be > 0 Hz")
+    period = 1.0 / f0
+    nper = int(np.floor((t[-1] - t_start) / period + 1e-9))
+    if t_start < t[0] or nper < 1:
+        raise MeasError(f"thd: record {t[0]}..{t[-1]} s holds no whole period after {t_start} s")
+    t_end = t_start + nper * period
+    if npts is None:
+        npts = max(64 * nharm * nper, 4096)
+    tu = t_start + np.arange(npts) * (t_end - t_start) / npts
+    vu = np.interp(tu, t, v)
+    k = np.arange(npts)
+    amps = []
+    for h in range(1, nharm + 1):
+        ph = np.exp(-2j * np.pi * h * nper * k / npts)
+        amps.append(2.0 * abs(np.dot(vu, ph)) / npts)
+    a1 = amps[0]
+    if a1 <= 0:
+        raise MeasError("thd: no fundamental in the record")
+    return float(100.0 * np.sqrt(np.sum(np.square(amps[1:]))) / a1)
+
+
+def _crossing(f, db, level, start, step):
+    """First frequency, walking from index start by step, where db falls below level.
+
+    Inside the bracketing interval the dB curve is taken as the cubic in log f through the four
+    nearest points (two where the data ends), and its root is found by bisection.
+    """
+    i = start
+    while 0 <= i + step < f.size:
+        j = i + step
+        if db[j] < level <= db[i]:
+            lo, hi = min(i, j), max(i, j)
+            k0, k1 = max(lo - 1, 0), min(hi + 2, f.size)
+            x, y = np.log(f[k0:k1]), db[k0:k1] - level
+            p = np.polyfit(x - x.mean(), y, min(3, x.size - 1))
+            a, b = np.log(f[lo]) - x.mean(), np.log(f[hi]) - x.mean()
+            ya = np.polyval(p, a)
+            for _ in range(100):
+                m = 0.5 * (a + b)
+                ym = np.polyval(p, m)
+                if (ym > 0) == (ya > 0):
+                    a, ya = m, ym
+                else:
+                    b = m
+            return float(np.exp(0.5 * (a + b) + x.mean()))
+        i = j
+    return None
+
+
+def corners(f, h, f_ref=1e3, drop_db=10.0 * np.log10(2.0)):
+    """Gain at f_ref (dB) and the lower and upper -3 dB (half-power) frequencies against it.
+
+    h is the transfer (complex or magnitude). Returns (gain_db, f_low, f_high); a corner that the
+    data does not reach is None (the caller decides whether that is an error).
+    """
+    f, = _check("corners", f, minlen=3)
+    h = np.asarray(h)
+    if h.ndim != 1 or h.size != f.size:
+        raise MeasError("corners: transfer and frequency differ in length")
+    if not np.all(np.isfinite(h)):
+        raise MeasError("corners: non-finite values in input")
+    _increasing("corners", f)
+    if not (f[0] < f_ref < f[-1]):
+        raise MeasError(f"corners: reference {f_ref} Hz is outside the data")
+    mag = np.abs(h)
+    if np.any(mag <= 0):
+        raise MeasError("corners: zero magnitude in the transfer")
+    db = 20.0 * np.log10(mag)
+    g = float(np.interp(np.log(f_ref), np.log(f), db))
+    iref = int(np.searchsorted(f, f_ref))
+    level = g - drop_db
+    f_low = _crossing(f, db, level, iref, -1)
+    f_high = _crossing(f, db, level, iref - 1, +1)
+    return g, f_low, f_high
+
+
+def rejection_db(a_dm, a_x):
+    """20 log10(|a_dm| / |a_x|): CMRR with a_x = common-to-differential gain, PSRR with a_x = supply gain."""
+    a_dm, a_x = _check("rejection_db", np.atleast_1d(a_dm), np.atleast_1d(a_x), minlen=1)
+    if np.any(np.abs(a_x) == 0) or np.any(np.abs(a_dm) == 0):
+        raise MeasError("rejection_db: a zero gain gives no finite rejection")
+    r = 20.0 * np.log10(np.abs(a_dm) / np.abs(a_x))
+    return float(r[0]) if r.size == 1 else r
+
+
+def phase_margin(f, t):
+    """Phase margin in degrees of a loop gain t(f) (complex; the loop is stable for t = -1 + ...
+    avoided): 180 + phase(t) at the first frequency where |t| falls through 1, phase unwrapped
+    from the lowest frequency. Returns (pm_deg, f_unity)."""
+    f, = _check("phase_margin", f, minlen=3)
+    t = np.asarray(t)
+    if t.ndim != 1 or t.size != f.size or not np.all(np.isfinite(t)):
+        raise MeasError("phase_margin: loop gain is not finite or differs in length")
+    _increasing("phase_margin", f)
+    mag = np.abs(t)
+    idx = np.nonzero((mag[:-1] >= 1.0) & (mag[1:] < 1.0))[0]
+    if idx.size == 0:
+        raise MeasError("phase_margin: |T| never falls through 1 in the data")
+    i = idx[0]
+    lm = np.log(mag)
+    x = (0.0 - lm[i]) / (lm[i + 1] - lm[i])
+    fu = float(np.exp(np.log(f[i]) + x * (np.log(f[i + 1]) - np.log(f[i]))))
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    # the loop gain of a negative-feedback loop starts at 0 deg (T = A*beta > 0 at DC or in band):
+    # fold the unwrapped start into (-180, 180]
+    ph = ph - 360.0 * np.round(ph[0] / 360.0)
+    phu = ph[i] + x * (ph[i + 1] - ph[i])
+    return float(180.0 + phu), fu
+
+
+def read_columns(path, ncols=None, minrows=2):
+    """Read an ngspice wrdata file (whitespace columns, no header) into a 2-D array."""
+    try:
+        with open(path) as fh:
+            rows = [ln.split() for ln in fh if ln.strip()]
+    except OSError as e:
+        raise MeasError(f"cannot read {path}: {e.strerror}") from None
+    if len(rows) < minrows:
+        raise MeasError(f"{path}: {len(rows)} rows, need at least {minrows}")
+    try:
+        data = np.array([[float(x) for x in r] for r in rows])
+    except ValueError:
+        raise MeasError(f"{path}: a line is not all numbers") from None
+    if data.ndim != 2 or (ncols is not None and data.shape[1] < ncols):
+        raise MeasError(f"{path}: expected {ncols} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasError(f"{path}: non-finite values")
+    return data

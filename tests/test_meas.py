@@ -1,0 +1,123 @@
+"""Known-answer tests of meas/ on the generated inputs in tests/cases/ (exact answers in
+tests/cases/answers.txt, from tests/cases/make_cases.py), and its refusals of bad input."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from meas import MeasError, corners, integrated_noise, phase_margin, read_columns, rejection_db, thd  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name, ncols=None):
+    return read_columns(os.path.join(CASES, name), ncols)
+
+
+def test_thd_sine_with_set_harmonics():
+    d = case("sine_harmonics.txt", 2)
+    got = thd(d[:, 0], d[:, 1], 1e3, t_start=1e-3)
+    exact = 100 * np.sqrt(0.010**2 + 0.005**2 + 0.002**2)   # the 11th harmonic is outside 2..10
+    assert got == pytest.approx(exact, rel=2e-3)
+
+
+def test_thd_pure_sine_is_zero():
+    t = np.linspace(0, 4e-3, 8001)
+    assert thd(t, np.sin(2 * np.pi * 1e3 * t), 1e3, 0.0) < 1e-4
+
+
+def test_noise_white_and_flicker():
+    d = case("psd_white_flicker.txt", 2)
+    exact = np.sqrt(4e-16 * (1e4 - 1.0) + 1e-13 * np.log(1e4))
+    # each 1/25-decade segment is integrated as one power law: exact for either part alone,
+    # within 1e-4 for their sum at 25 points a decade
+    assert integrated_noise(d[:, 0], d[:, 1], 1.0, 1e4) == pytest.approx(exact, rel=1e-4)
+
+
+def test_noise_pure_flicker_is_exact():
+    f = np.logspace(-1, 5, 61)
+    assert integrated_noise(f, 1e-13 / f, 1.0, 1e4) == pytest.approx(np.sqrt(1e-13 * np.log(1e4)), rel=1e-9)
+
+
+def test_noise_white():
+    d = case("psd_white.txt", 2)
+    assert integrated_noise(d[:, 0], d[:, 1], 1.0, 1e4) == pytest.approx(np.sqrt(4e-16 * 9999), rel=1e-9)
+
+
+def test_corners_first_order_high_and_low_pass():
+    d = case("hp_lp_first_order.txt", 3)
+    g, fl, fh = corners(d[:, 0], d[:, 1] + 1j * d[:, 2])
+    assert g == pytest.approx(39.989138815, abs=1e-3)
+    assert fl == pytest.approx(1.995010732, rel=1e-4)
+    assert fh == pytest.approx(20050.017457, rel=1e-4)
+
+
+def test_corner_not_reached_is_none():
+    f = np.logspace(1, 4, 31)
+    g, fl, fh = corners(f, np.full(f.size, 3.0 + 0j))
+    assert fl is None and fh is None and g == pytest.approx(20 * np.log10(3))
+
+
+def test_rejection():
+    assert rejection_db(1000.0, 0.001) == pytest.approx(120.0)
+    assert rejection_db(600 + 0j, 0.3j) == pytest.approx(20 * np.log10(2000))
+
+
+def test_phase_margin_two_pole_loop():
+    d = case("loop_two_pole.txt", 3)
+    pm, fu = phase_margin(d[:, 0], d[:, 1] + 1j * d[:, 2])
+    assert pm == pytest.approx(84.374869065, abs=0.05)
+    assert fu == pytest.approx(9950.849942, rel=2e-3)
+
+
+@pytest.mark.parametrize("name", ["bad_empty.txt", "bad_short.txt", "bad_nan.txt"])
+def test_bad_files_are_refused(name):
+    with pytest.raises(MeasError):
+        d = read_columns(os.path.join(CASES, name), 2)
+        integrated_noise(d[:, 0], d[:, 1], 1.0, 100.0)
+
+
+@pytest.mark.parametrize("f,psd", [([], []), ([1.0], [1e-16]), ([1.0, 2.0, 3.0], [1e-16, np.inf, 1e-16]),
+                                   ([1.0, 10.0, 100.0], [1e-16, np.nan, 1e-16])])
+def test_bad_psd_is_refused(f, psd):
+    with pytest.raises(MeasError):
+        integrated_noise(f, psd, 1.0, 100.0)
+
+
+def test_band_outside_data_is_refused():
+    with pytest.raises(MeasError):
+        integrated_noise([10.0, 100.0, 1000.0], [1e-16] * 3, 1.0, 1000.0)
+
+
+@pytest.mark.parametrize("t,v", [([], []), (np.linspace(0, 1e-3, 8), np.zeros(8)),
+                                 (np.linspace(0, 4e-3, 100), np.r_[np.zeros(99), np.nan])])
+def test_bad_waveform_is_refused(t, v):
+    with pytest.raises(MeasError):
+        thd(t, v, 1e3, 0.0)
+
+
+def test_short_record_is_refused():
+    t = np.linspace(0, 0.5e-3, 1000)
+    with pytest.raises(MeasError):
+        thd(t, np.sin(2 * np.pi * 1e3 * t), 1e3, 0.0)
+
+
+def test_command_line_refuses_bad_input_with_nonzero_exit():
+    for name in ("bad_empty.txt", "bad_short.txt", "bad_nan.txt"):
+        r = subprocess.run([sys.executable, "-m", "meas", "noise", os.path.join(CASES, name), "1", "100"],
+                           cwd=ROOT, capture_output=True, text=True)
+        assert r.returncode != 0
+        assert "error" in r.stderr.lower()
+        assert "=" not in r.stdout
+
+
+def test_command_line_noise_known_answer():
+    r = subprocess.run([sys.executable, "-m", "meas", "noise", os.path.join(CASES, "psd_white.txt"), "1", "1e4"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    name, value = r.stdout.strip().split("=")
+    assert float(value) == pytest.approx(np.sqrt(4e-16 * 9999) * 1e6, rel=1e-6)
