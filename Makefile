@@ -1,0 +1,68 @@
+# Pilnoa: build the netlists from the schematics, print the typical results, run CI's test.
+#   make           netlists, then every bench at tt through signoff sim, then the results table
+#   make netlist   every block's netlist from its xschem schematic into build/netlists
+#   make test      CI: netlists, known-answer tests of meas/, signoff run on every configuration
+SHELL   := /bin/bash
+PDK_ROOT ?= /opt/pdk
+KIT     := $(PDK_ROOT)/ihp-sg13g2
+PYTHON  ?= python3
+export PDK := ihp-sg13g2
+export PDK_ROOT
+BLOCKS  := gain_decoder bias ota1 dcfb1 stage1 ota2 capbank dcfb2 stage2 pilnoa
+NETLIST := build/netlists
+BENCHES := ac tune noise thd reject loop startup power leak
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# xschem keeps state under HOME/.xschem; give it a folder of its own inside build/ so that the
+# build works with any HOME, an empty one too.
+XHOME   := $(CURDIR)/build/xhome
+
+.PHONY: all netlist table test pytest signoff check-tools clean
+.DELETE_ON_ERROR:
+
+all: table
+
+check-tools:
+	@for t in xschem ngspice signoff $(PYTHON); do \
+	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 1; }; done
+	@test -f $(KIT)/libs.tech/xschem/xschemrc || { echo "error: no IHP SG13G2 kit at $(KIT)" >&2; exit 1; }
+
+netlist: check-tools $(addprefix $(NETLIST)/,$(addsuffix .spice,$(BLOCKS)))
+
+$(NETLIST)/%.spice: design/%.sch design/%.sym design/xschemrc
+	@mkdir -p $(NETLIST) $(XHOME)/.xschem
+	@for f in $(filter %.sch,$^); do test -s $$f || { echo "error: missing $$f" >&2; exit 1; }; done
+	@rm -f $@
+	@echo "netlist $*"; HOME=$(XHOME) PDK_ROOT=$(PDK_ROOT) xschem --rcfile design/xschemrc -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(NETLIST) -N $*.spice $< >build/xschem_$*.log 2>&1 \
+	  || { cat build/xschem_$*.log >&2; echo "error: xschem failed on $<" >&2; exit 1; }
+	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
+	@grep -qi "^\.subckt $* " $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
+	@grep -q "^\.ends" $@ || { echo "error: $@ is cut off (no .ends)" >&2; exit 1; }
+
+# the hierarchical levels need their children's schematics too
+$(NETLIST)/stage1.spice: design/ota1.sch design/dcfb1.sch design/ota1.sym design/dcfb1.sym
+$(NETLIST)/stage2.spice: design/ota2.sch design/capbank.sch design/dcfb2.sch design/ota2.sym design/capbank.sym design/dcfb2.sym
+$(NETLIST)/pilnoa.spice: design/bias.sch design/stage1.sch design/stage2.sch design/gain_decoder.sch \
+  design/ota1.sch design/dcfb1.sch design/ota2.sch design/capbank.sch design/dcfb2.sch
+
+# the typical results: each bench once at tt, then the table that signoff sim leaves
+table: netlist
+	@rm -f build/typical.txt
+	@for b in $(BENCHES); do \
+	  signoff sim signoff/pilnoa.toml $$b --corner tt >build/sim_$$b.log 2>&1 \
+	    || { cat build/sim_$$b.log >&2; echo "error: bench $$b failed at tt" >&2; exit 1; }; \
+	  cat build/sim_$$b.log >>build/typical.txt; done
+	@echo "Pilnoa at tt (1.2 V, 27 C), schematic, from signoff sim of each bench:"
+	@grep -E "^row |^[a-z0-9_]+ tt:" build/typical.txt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 1; }
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+test: netlist pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+Pilnoa ac bench: midband gain at 1 kHz and the upper -3 dB corner at each gain code
+* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
+* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
+* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
+* 2 pF on each output, 500 nA drawn out of IREF, VTUNE at VTUNE_LOW_FC, G1 G0 static.
+* Prints gain56_db ... gain38_db and fh_min_khz (post: benches/post_ac.py).
+.include build/netlists/pilnoa.spice
+.include benches/vtune.inc
+.param g1sel=0 g0sel=0
+
+vdd vdd 0 {vdd}
+iref iref 0 500n
+vg1 g1 0 {g1sel*vdd}
+vg0 g0 0 {g0sel*vdd}
+vtune vtune 0 {vtune_low}
+
+vsrc vd 0 dc 0 ac 1
+esp ep 0 vd 0 0.5
+esn en 0 vd 0 -0.5
+rep ep ep1 10k noisy=0
+cep ep1 inp 1n
+ren en en1 10k noisy=0
+cen en1 inn 1n
+rlp inp 0 1T noisy=0
+rln inn 0 1T noisy=0
+
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
+cop outp 0 2p
+con outn 0 2p
+
+.control
+save outp outn
+let code = 0
+while code < 4
+  if code = 0
+    alterparam g1sel=0
+    alterparam g0sel=0
+  end
+  if code = 1
+    alterparam g1sel=0
+    alterparam g0sel=1
+  end
+  if code = 2
+    alterparam g1sel=1
+    alterparam g0sel=0
+  end
+  if code = 3
+    alterparam g1sel=1
+    alterparam g0sel=1
+  end
+  reset
+  ac dec 40 1 10meg
+  let h = v(outp) - v(outn)
+  wrdata ac_code{$&code}.txt h
+  let code = code + 1
+end
+.endc
+.end

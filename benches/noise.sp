@@ -1,0 +1,46 @@
+Pilnoa noise bench: input-referred noise 1 Hz to 10 kHz at code 0, VTUNE_LOW_FC; NEF; breakdown by block
+* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
+* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
+* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
+* 2 pF on each output, 500 nA drawn out of IREF, G1 G0 static.
+.include build/netlists/pilnoa.spice
+.include benches/vtune.inc
+* .noise at 25 points a decade from V(OUTP,OUTN) to the differential source (gain from the source,
+* before the electrode model; the electrode resistors are noiseless). A transient settled past the
+* power-on pulse gives the mean VDD current (IREF included) for the NEF. Post: benches/post_noise.py
+* prints vn_uvrms, nef, itot_ua and the share of the noise power of each block (R4, R5).
+.param g1sel=0 g0sel=0
+vdd vdd 0 {vdd}
+iref iref 0 500n
+vg1 g1 0 {g1sel*vdd}
+vg0 g0 0 {g0sel*vdd}
+vtune vtune 0 {vtune_low}
+
+vsrc vd 0 dc 0 ac 1
+esp ep 0 vd 0 0.5
+esn en 0 vd 0 -0.5
+rep ep ep1 10k noisy=0
+cep ep1 inp 1n
+ren en en1 10k noisy=0
+cen en1 inn 1n
+rlp inp 0 1T noisy=0
+rln inn 0 1T noisy=0
+
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
+cop outp 0 2p
+con outn 0 2p
+
+.control
+save outp outn i(vdd)
+tran 1u 1.2m
+meas tran ivdd avg i(vdd) from=0.7m to=1.2m
+let itot = -ivdd
+print itot > itot.txt
+destroy all
+noise v(outp,outn) vsrc dec 25 1 10k 1
+setplot noise1
+wrdata noise_in.txt inoise_spectrum
+setplot noise2
+print all > noise_totals.txt
+.endc
+.end

@@ -1,0 +1,27 @@
+"""Post script of the reject bench: reject_run0..2.txt hold (f, Re, Im) of V(OUTP,OUTN) per volt of
+the differential, common-mode and supply sources at 50 Hz and 1 kHz."""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from meas import MeasError, read_columns, rejection_db  # noqa: E402
+
+d = os.environ["SIGNOFF_DIR"]
+
+
+def at(name, f):
+    a = read_columns(os.path.join(d, name), 3)
+    i = int(np.argmin(abs(a[:, 0] - f)))
+    if abs(a[i, 0] - f) > 1e-6 * f:
+        raise MeasError(f"{name} holds no point at {f:g} Hz")
+    return a[i, 1] + 1j * a[i, 2]
+
+
+try:
+    print(f"cmrr_db = {rejection_db(at('reject_run0.txt', 50), at('reject_run1.txt', 50)):.3f}")
+    print(f"psrr_db = {rejection_db(at('reject_run0.txt', 1e3), at('reject_run2.txt', 1e3)):.3f}")
+except MeasError as e:
+    print(f"error: {e}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,27 @@
+"""Post script of the tune bench: lower -3 dB corners against the 1 kHz gain.
+Reads tune_high_c0.txt and tune_low_c0..3.txt (f, Re, Im of V(OUTP,OUTN) per volt of the source)."""
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+from meas import MeasError, corners, read_columns  # noqa: E402
+
+d = os.environ["SIGNOFF_DIR"]
+
+
+def f_low(name):
+    a = read_columns(os.path.join(d, name), 3)
+    _, fl, _ = corners(a[:, 0], a[:, 1] + 1j * a[:, 2])
+    if fl is None:
+        raise MeasError(f"{name}: no lower -3 dB corner above {a[0, 0]:g} Hz")
+    return fl
+
+
+try:
+    print(f"fl_low_hz = {f_low('tune_low_c0.txt'):.5g}")
+    print(f"fl_high_hz = {f_low('tune_high_c0.txt'):.5g}")
+    for code in (1, 2, 3):
+        print(f"fl_low_c{code}_hz = {f_low(f'tune_low_c{code}.txt'):.5g}")
+except MeasError as e:
+    print(f"error: {e}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,38 @@
+Pilnoa power bench: VDD ramps 0 to vdd in 10 us, mean VDD current from 1 ms to 2 ms, IREF included
+* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
+* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
+* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
+* 2 pF on each output, 500 nA drawn out of IREF, G1 G0 static.
+.include build/netlists/pilnoa.spice
+.include benches/vtune.inc
+* IREF ramps with VDD. Code 0, VTUNE at VTUNE_LOW_FC, inputs at rest. Prints power_uw = vdd * mean I(VDD).
+.param g1sel=0 g0sel=0
+vdd vdd 0 pwl(0 0 10u {vdd})
+iref iref 0 pwl(0 0 10u 500n)
+vg1 g1 0 pwl(0 0 10u {g1sel*vdd})
+vg0 g0 0 pwl(0 0 10u {g0sel*vdd})
+vtune vtune 0 pwl(0 0 10u {vtune_low})
+
+vsrc vd 0 dc 0 ac 1
+esp ep 0 vd 0 0.5
+esn en 0 vd 0 -0.5
+rep ep ep1 10k noisy=0
+cep ep1 inp 1n
+ren en en1 10k noisy=0
+cen en1 inn 1n
+rlp inp 0 1T noisy=0
+rln inn 0 1T noisy=0
+
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
+cop outp 0 2p
+con outn 0 2p
+
+.control
+save i(vdd) vdd
+tran 1u 2m 0 5u
+meas tran ivdd avg i(vdd) from=1m to=2m
+meas tran vddv avg v(vdd) from=1m to=2m
+let power_uw = -ivdd * vddv * 1e6
+print power_uw
+.endc
+.end

@@ -1,0 +1,60 @@
+Pilnoa reject bench: CMRR at 50 Hz and PSRR at 1 kHz, code 0, input-referred
+* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
+* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
+* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
+* 2 pF on each output, 500 nA drawn out of IREF, G1 G0 static.
+.include build/netlists/pilnoa.spice
+.include benches/vtune.inc
+* Three .ac runs: the differential source (Add), a common-mode source under both electrode models
+* (Acd), and an ac source on VDD (Avdd), each 1 V; differential output per input volt. The fixed-seed
+* mismatch samples come from signoff's samples setting. Post: benches/post_reject.py prints
+* cmrr_db = 20 log(Add/Acd) at 50 Hz and psrr_db = 20 log(Add/Avdd) at 1 kHz.
+.param g1sel=0 g0sel=0 dmac=1 cmac=0 psac=0
+vdd vdd 0 dc {vdd} ac {psac}
+iref iref 0 500n
+vg1 g1 0 {g1sel*vdd}
+vg0 g0 0 {g0sel*vdd}
+vtune vtune 0 {vtune_low}
+
+vsrc vd 0 dc 0 ac {dmac}
+vcm vc 0 dc 0 ac {cmac}
+esp ep vc vd 0 0.5
+esn en vc vd 0 -0.5
+rep ep ep1 10k noisy=0
+cep ep1 inp 1n
+ren en en1 10k noisy=0
+cen en1 inn 1n
+rlp inp 0 1T noisy=0
+rln inn 0 1T noisy=0
+
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
+cop outp 0 2p
+con outn 0 2p
+
+.control
+save outp outn
+let run = 0
+while run < 3
+  if run = 0
+    alterparam dmac=1
+    alterparam cmac=0
+    alterparam psac=0
+  end
+  if run = 1
+    alterparam dmac=0
+    alterparam cmac=1
+    alterparam psac=0
+  end
+  if run = 2
+    alterparam dmac=0
+    alterparam cmac=0
+    alterparam psac=1
+  end
+  reset
+  ac lin 2 50 1k
+  let h = v(outp) - v(outn)
+  wrdata reject_run{$&run}.txt h
+  let run = run + 1
+end
+.endc
+.end

@@ -1,0 +1,65 @@
+Pilnoa tune bench: lower -3 dB corner at both ends of VTUNE (code 0), and at VTUNE_LOW_FC for codes 1-3
+* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
+* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
+* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
+* 2 pF on each output, 500 nA drawn out of IREF, G1 G0 static.
+.include build/netlists/pilnoa.spice
+.include benches/vtune.inc
+* Prints fl_low_hz, fl_high_hz (code 0, the locked rows) and fl_low_c1_hz .. fl_low_c3_hz
+* (the design review's R7 run). Post: benches/post_tune.py.
+.param g1sel=0 g0sel=0 vtsel=0
+vdd vdd 0 {vdd}
+iref iref 0 500n
+vg1 g1 0 {g1sel*vdd}
+vg0 g0 0 {g0sel*vdd}
+vtune vtune 0 {vtune_low + vtsel*(vtune_high - vtune_low)}
+
+vsrc vd 0 dc 0 ac 1
+esp ep 0 vd 0 0.5
+esn en 0 vd 0 -0.5
+rep ep ep1 10k noisy=0
+cep ep1 inp 1n
+ren en en1 10k noisy=0
+cen en1 inn 1n
+rlp inp 0 1T noisy=0
+rln inn 0 1T noisy=0
+
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
+cop outp 0 2p
+con outn 0 2p
+
+.control
+save outp outn
+* code 0 at both ends
+alterparam vtsel=1
+reset
+ac dec 40 1m 100k
+let h = v(outp) - v(outn)
+wrdata tune_high_c0.txt h
+let code = 0
+while code < 4
+  alterparam vtsel=0
+  if code = 0
+    alterparam g1sel=0
+    alterparam g0sel=0
+  end
+  if code = 1
+    alterparam g1sel=0
+    alterparam g0sel=1
+  end
+  if code = 2
+    alterparam g1sel=1
+    alterparam g0sel=0
+  end
+  if code = 3
+    alterparam g1sel=1
+    alterparam g0sel=1
+  end
+  reset
+  ac dec 40 1m 100k
+  let h = v(outp) - v(outn)
+  wrdata tune_low_c{$&code}.txt h
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,472 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: IREF mirrors, cascode biases, VCM1 = 0.4 VDD, VCM2 = VHOLD = VDD/2, power-on pulse} 0 -420 0 0 0.5 0.5 {}
+T {All currents come from IREF (500 nA drawn out of the pin): no self-biased loop, no start-up circuit.
+Unit at 125 nA: lv PMOS 20u/4u, hv NMOS 40u/8u. Outputs: IBN1/2 push 250 nA, IBP1/2 pull 250 nA, cascoded.} 0 -370 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 -160 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=IREF}
+C {devices/opin.sym} -100 -80 0 0 {name=p4 lab=POR}
+C {devices/opin.sym} -100 -40 0 0 {name=p5 lab=PORB}
+C {devices/opin.sym} -100 0 0 0 {name=p6 lab=VCM1}
+C {devices/opin.sym} -100 40 0 0 {name=p7 lab=VCM2}
+C {devices/opin.sym} -100 80 0 0 {name=p8 lab=VHOLD}
+C {devices/opin.sym} -100 120 0 0 {name=p9 lab=IBP1}
+C {devices/opin.sym} -100 160 0 0 {name=p10 lab=IBN1}
+C {devices/opin.sym} -100 200 0 0 {name=p11 lab=IBP2}
+C {devices/opin.sym} -100 240 0 0 {name=p12 lab=IBN2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -160 0 0 {name=MP0 l=4u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 -160 140 -160 {lab=IREF}
+C {devices/lab_pin.sym} 140 -160 0 0 {name=l1 sig_type=std_logic lab=IREF}
+N 220 -190 220 -220 {lab=VDD}
+C {devices/lab_pin.sym} 220 -220 1 0 {name=l2 sig_type=std_logic lab=VDD}
+N 220 -130 220 -100 {lab=IREF}
+C {devices/lab_pin.sym} 220 -100 3 0 {name=l3 sig_type=std_logic lab=IREF}
+N 220 -160 260 -160 {lab=VDD}
+C {devices/lab_pin.sym} 260 -160 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {IREF diode: 500 nA in 4 units of 20u/4u,
+25 nA/sq = weak inversion; L=4u: matching, low DIBL} 310 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 40 0 0 {name=MP1 l=4u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 40 140 40 {lab=IREF}
+C {devices/lab_pin.sym} 140 40 0 0 {name=l5 sig_type=std_logic lab=IREF}
+N 220 10 220 -20 {lab=VDD}
+C {devices/lab_pin.sym} 220 -20 1 0 {name=l6 sig_type=std_logic lab=VDD}
+N 220 70 220 100 {lab=P1}
+C {devices/lab_pin.sym} 220 100 3 0 {name=l7 sig_type=std_logic lab=P1}
+N 220 40 260 40 {lab=VDD}
+C {devices/lab_pin.sym} 260 40 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {2 units = 250 nA for IBN1} 310 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 240 0 0 {name=MP1C l=2u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 240 140 240 {lab=PC}
+C {devices/lab_pin.sym} 140 240 0 0 {name=l9 sig_type=std_logic lab=PC}
+N 220 210 220 180 {lab=P1}
+C {devices/lab_pin.sym} 220 180 1 0 {name=l10 sig_type=std_logic lab=P1}
+N 220 270 220 300 {lab=IBN1}
+C {devices/lab_pin.sym} 220 300 3 0 {name=l11 sig_type=std_logic lab=IBN1}
+N 220 240 260 240 {lab=VDD}
+C {devices/lab_pin.sym} 260 240 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {cascode: Rout so IBN1 holds over VDD;
+12.5 nA/sq keeps its VSG small} 310 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=MP2 l=4u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 440 140 440 {lab=IREF}
+C {devices/lab_pin.sym} 140 440 0 0 {name=l13 sig_type=std_logic lab=IREF}
+N 220 410 220 380 {lab=VDD}
+C {devices/lab_pin.sym} 220 380 1 0 {name=l14 sig_type=std_logic lab=VDD}
+N 220 470 220 500 {lab=P2}
+C {devices/lab_pin.sym} 220 500 3 0 {name=l15 sig_type=std_logic lab=P2}
+N 220 440 260 440 {lab=VDD}
+C {devices/lab_pin.sym} 260 440 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {2 units = 250 nA for IBN2} 310 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 640 0 0 {name=MP2C l=2u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 640 140 640 {lab=PC}
+C {devices/lab_pin.sym} 140 640 0 0 {name=l17 sig_type=std_logic lab=PC}
+N 220 610 220 580 {lab=P2}
+C {devices/lab_pin.sym} 220 580 1 0 {name=l18 sig_type=std_logic lab=P2}
+N 220 670 220 700 {lab=IBN2}
+C {devices/lab_pin.sym} 220 700 3 0 {name=l19 sig_type=std_logic lab=IBN2}
+N 220 640 260 640 {lab=VDD}
+C {devices/lab_pin.sym} 260 640 0 1 {name=l20 sig_type=std_logic lab=VDD}
+T {cascode of MP2, as MP1C} 310 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 840 0 0 {name=MP3 l=4u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 840 140 840 {lab=IREF}
+C {devices/lab_pin.sym} 140 840 0 0 {name=l21 sig_type=std_logic lab=IREF}
+N 220 810 220 780 {lab=VDD}
+C {devices/lab_pin.sym} 220 780 1 0 {name=l22 sig_type=std_logic lab=VDD}
+N 220 870 220 900 {lab=NG}
+C {devices/lab_pin.sym} 220 900 3 0 {name=l23 sig_type=std_logic lab=NG}
+N 220 840 260 840 {lab=VDD}
+C {devices/lab_pin.sym} 260 840 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {1 unit = 125 nA into the NMOS reference;
+no cascode, so no loop through PC (start-up)} 310 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=MP4 l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 1040 140 1040 {lab=IREF}
+C {devices/lab_pin.sym} 140 1040 0 0 {name=l25 sig_type=std_logic lab=IREF}
+N 220 1010 220 980 {lab=VDD}
+C {devices/lab_pin.sym} 220 980 1 0 {name=l26 sig_type=std_logic lab=VDD}
+N 220 1070 220 1100 {lab=NC}
+C {devices/lab_pin.sym} 220 1100 3 0 {name=l27 sig_type=std_logic lab=NC}
+N 220 1040 260 1040 {lab=VDD}
+C {devices/lab_pin.sym} 260 1040 0 1 {name=l28 sig_type=std_logic lab=VDD}
+T {1/4 unit = 31 nA for the NMOS cascode bias} 310 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1240 0 0 {name=MP5 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 1240 140 1240 {lab=IREF}
+C {devices/lab_pin.sym} 140 1240 0 0 {name=l29 sig_type=std_logic lab=IREF}
+N 220 1210 220 1180 {lab=VDD}
+C {devices/lab_pin.sym} 220 1180 1 0 {name=l30 sig_type=std_logic lab=VDD}
+N 220 1270 220 1300 {lab=VC}
+C {devices/lab_pin.sym} 220 1300 3 0 {name=l31 sig_type=std_logic lab=VC}
+N 220 1240 260 1240 {lab=VDD}
+C {devices/lab_pin.sym} 260 1240 0 1 {name=l32 sig_type=std_logic lab=VDD}
+T {1/16 unit = 8 nA charges CP:
+sets the POR width (C*Vtrip/I = 75 us)} 310 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1440 0 0 {name=MPB1 l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 1440 140 1440 {lab=PB}
+C {devices/lab_pin.sym} 140 1440 0 0 {name=l33 sig_type=std_logic lab=PB}
+N 220 1410 220 1380 {lab=VDD}
+C {devices/lab_pin.sym} 220 1380 1 0 {name=l34 sig_type=std_logic lab=VDD}
+N 220 1470 220 1500 {lab=PB}
+C {devices/lab_pin.sym} 220 1500 3 0 {name=l35 sig_type=std_logic lab=PB}
+N 220 1440 260 1440 {lab=VDD}
+C {devices/lab_pin.sym} 260 1440 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {PC bias, upper diode: same 25 nA/sq as MP0,
+so MP1/MP2 get VSD = VSG of MP0} 310 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -160 0 0 {name=MPB2 l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 700 -160 660 -160 {lab=PC}
+C {devices/lab_pin.sym} 660 -160 0 0 {name=l37 sig_type=std_logic lab=PC}
+N 740 -190 740 -220 {lab=PB}
+C {devices/lab_pin.sym} 740 -220 1 0 {name=l38 sig_type=std_logic lab=PB}
+N 740 -130 740 -100 {lab=PC}
+C {devices/lab_pin.sym} 740 -100 3 0 {name=l39 sig_type=std_logic lab=PC}
+N 740 -160 780 -160 {lab=VDD}
+C {devices/lab_pin.sym} 780 -160 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {PC bias, lower diode: body as MP1C,
+so VSG(MPB2) ~ VSG(MP1C)} 830 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 40 0 0 {name=MNPB l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 700 40 660 40 {lab=NG}
+C {devices/lab_pin.sym} 660 40 0 0 {name=l41 sig_type=std_logic lab=NG}
+N 740 10 740 -20 {lab=PC}
+C {devices/lab_pin.sym} 740 -20 1 0 {name=l42 sig_type=std_logic lab=PC}
+N 740 70 740 100 {lab=VSS}
+C {devices/lab_pin.sym} 740 100 3 0 {name=l43 sig_type=std_logic lab=VSS}
+N 740 40 780 40 {lab=VSS}
+C {devices/lab_pin.sym} 780 40 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {1/4 unit = 31 nA sink for the PC diodes} 830 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 240 0 0 {name=MN0 l=8u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 700 240 660 240 {lab=NG}
+C {devices/lab_pin.sym} 660 240 0 0 {name=l45 sig_type=std_logic lab=NG}
+N 740 210 740 180 {lab=NX0}
+C {devices/lab_pin.sym} 740 180 1 0 {name=l46 sig_type=std_logic lab=NX0}
+N 740 270 740 300 {lab=VSS}
+C {devices/lab_pin.sym} 740 300 3 0 {name=l47 sig_type=std_logic lab=VSS}
+N 740 240 780 240 {lab=VSS}
+C {devices/lab_pin.sym} 780 240 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {NMOS reference unit, 125 nA, W/L=5 (weak inv.);
+hv for low DIBL (lv NMOS Rout 10x lower);
+L=8u: 4x area halves the hv mismatch} 830 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 440 0 0 {name=MN0C l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 700 440 660 440 {lab=NC}
+C {devices/lab_pin.sym} 660 440 0 0 {name=l49 sig_type=std_logic lab=NC}
+N 740 410 740 380 {lab=NG}
+C {devices/lab_pin.sym} 740 380 1 0 {name=l50 sig_type=std_logic lab=NG}
+N 740 470 740 500 {lab=NX0}
+C {devices/lab_pin.sym} 740 500 3 0 {name=l51 sig_type=std_logic lab=NX0}
+N 740 440 780 440 {lab=VSS}
+C {devices/lab_pin.sym} 780 440 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {reference cascode: MN0 sees the same VDS
+as MN1/MN2 (wide-swing mirror)} 830 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 640 0 0 {name=MN1 l=8u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 700 640 660 640 {lab=NG}
+C {devices/lab_pin.sym} 660 640 0 0 {name=l53 sig_type=std_logic lab=NG}
+N 740 610 740 580 {lab=X1}
+C {devices/lab_pin.sym} 740 580 1 0 {name=l54 sig_type=std_logic lab=X1}
+N 740 670 740 700 {lab=VSS}
+C {devices/lab_pin.sym} 740 700 3 0 {name=l55 sig_type=std_logic lab=VSS}
+N 740 640 780 640 {lab=VSS}
+C {devices/lab_pin.sym} 780 640 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {2 units = 250 nA out of IBP1} 830 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 840 0 0 {name=MN1C l=2u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 700 840 660 840 {lab=NC}
+C {devices/lab_pin.sym} 660 840 0 0 {name=l57 sig_type=std_logic lab=NC}
+N 740 810 740 780 {lab=IBP1}
+C {devices/lab_pin.sym} 740 780 1 0 {name=l58 sig_type=std_logic lab=IBP1}
+N 740 870 740 900 {lab=X1}
+C {devices/lab_pin.sym} 740 900 3 0 {name=l59 sig_type=std_logic lab=X1}
+N 740 840 780 840 {lab=VSS}
+C {devices/lab_pin.sym} 780 840 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {lv cascode: VGS ~0.1 V leaves headroom
+at IBP1 down to 0.5 V} 830 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1040 0 0 {name=MN2 l=8u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 700 1040 660 1040 {lab=NG}
+C {devices/lab_pin.sym} 660 1040 0 0 {name=l61 sig_type=std_logic lab=NG}
+N 740 1010 740 980 {lab=X2}
+C {devices/lab_pin.sym} 740 980 1 0 {name=l62 sig_type=std_logic lab=X2}
+N 740 1070 740 1100 {lab=VSS}
+C {devices/lab_pin.sym} 740 1100 3 0 {name=l63 sig_type=std_logic lab=VSS}
+N 740 1040 780 1040 {lab=VSS}
+C {devices/lab_pin.sym} 780 1040 0 1 {name=l64 sig_type=std_logic lab=VSS}
+T {2 units = 250 nA out of IBP2} 830 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1240 0 0 {name=MN2C l=2u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 700 1240 660 1240 {lab=NC}
+C {devices/lab_pin.sym} 660 1240 0 0 {name=l65 sig_type=std_logic lab=NC}
+N 740 1210 740 1180 {lab=IBP2}
+C {devices/lab_pin.sym} 740 1180 1 0 {name=l66 sig_type=std_logic lab=IBP2}
+N 740 1270 740 1300 {lab=X2}
+C {devices/lab_pin.sym} 740 1300 3 0 {name=l67 sig_type=std_logic lab=X2}
+N 740 1240 780 1240 {lab=VSS}
+C {devices/lab_pin.sym} 780 1240 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {cascode of MN2, as MN1C} 830 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1440 0 0 {name=MNB l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 700 1440 660 1440 {lab=NC}
+C {devices/lab_pin.sym} 660 1440 0 0 {name=l69 sig_type=std_logic lab=NC}
+N 740 1410 740 1380 {lab=NC}
+C {devices/lab_pin.sym} 740 1380 1 0 {name=l70 sig_type=std_logic lab=NC}
+N 740 1470 740 1500 {lab=VSS}
+C {devices/lab_pin.sym} 740 1500 3 0 {name=l71 sig_type=std_logic lab=VSS}
+N 740 1440 780 1440 {lab=VSS}
+C {devices/lab_pin.sym} 780 1440 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {NC = VGS of an hv diode at 3 nA/sq:
+MN0C keeps VDS > 60 mV at ff 70 C} 830 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -160 0 0 {name=MA1 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1380 -160 1340 -160 {lab=K3}
+C {devices/lab_pin.sym} 1340 -160 0 0 {name=l73 sig_type=std_logic lab=K3}
+N 1420 -190 1420 -220 {lab=VDD}
+C {devices/lab_pin.sym} 1420 -220 1 0 {name=l74 sig_type=std_logic lab=VDD}
+N 1420 -130 1420 -100 {lab=K3}
+C {devices/lab_pin.sym} 1420 -100 3 0 {name=l75 sig_type=std_logic lab=K3}
+N 1420 -160 1460 -160 {lab=VDD}
+C {devices/lab_pin.sym} 1460 -160 0 1 {name=l76 sig_type=std_logic lab=VDD}
+T {VCM1 = 2/5 VDD: 5 identical diodes, wells
+on sources; W/L=8: 40 nA tt, settles
+in 85 us at ss 0 C} 1510 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 40 0 0 {name=MA2 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1380 40 1340 40 {lab=K2}
+C {devices/lab_pin.sym} 1340 40 0 0 {name=l77 sig_type=std_logic lab=K2}
+N 1420 10 1420 -20 {lab=K3}
+C {devices/lab_pin.sym} 1420 -20 1 0 {name=l78 sig_type=std_logic lab=K3}
+N 1420 70 1420 100 {lab=K2}
+C {devices/lab_pin.sym} 1420 100 3 0 {name=l79 sig_type=std_logic lab=K2}
+N 1420 40 1460 40 {lab=K3}
+C {devices/lab_pin.sym} 1460 40 0 1 {name=l80 sig_type=std_logic lab=K3}
+T {identical to MA1, well on its source} 1510 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 240 0 0 {name=MA3 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1380 240 1340 240 {lab=VCM1}
+C {devices/lab_pin.sym} 1340 240 0 0 {name=l81 sig_type=std_logic lab=VCM1}
+N 1420 210 1420 180 {lab=K2}
+C {devices/lab_pin.sym} 1420 180 1 0 {name=l82 sig_type=std_logic lab=K2}
+N 1420 270 1420 300 {lab=VCM1}
+C {devices/lab_pin.sym} 1420 300 3 0 {name=l83 sig_type=std_logic lab=VCM1}
+N 1420 240 1460 240 {lab=K2}
+C {devices/lab_pin.sym} 1460 240 0 1 {name=l84 sig_type=std_logic lab=K2}
+T {identical to MA1, well on its source} 1510 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 440 0 0 {name=MA4 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1380 440 1340 440 {lab=K1}
+C {devices/lab_pin.sym} 1340 440 0 0 {name=l85 sig_type=std_logic lab=K1}
+N 1420 410 1420 380 {lab=VCM1}
+C {devices/lab_pin.sym} 1420 380 1 0 {name=l86 sig_type=std_logic lab=VCM1}
+N 1420 470 1420 500 {lab=K1}
+C {devices/lab_pin.sym} 1420 500 3 0 {name=l87 sig_type=std_logic lab=K1}
+N 1420 440 1460 440 {lab=VCM1}
+C {devices/lab_pin.sym} 1460 440 0 1 {name=l88 sig_type=std_logic lab=VCM1}
+T {identical to MA1, well on its source} 1510 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 640 0 0 {name=MA5 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1380 640 1340 640 {lab=VSS}
+C {devices/lab_pin.sym} 1340 640 0 0 {name=l89 sig_type=std_logic lab=VSS}
+N 1420 610 1420 580 {lab=K1}
+C {devices/lab_pin.sym} 1420 580 1 0 {name=l90 sig_type=std_logic lab=K1}
+N 1420 670 1420 700 {lab=VSS}
+C {devices/lab_pin.sym} 1420 700 3 0 {name=l91 sig_type=std_logic lab=VSS}
+N 1420 640 1460 640 {lab=K1}
+C {devices/lab_pin.sym} 1460 640 0 1 {name=l92 sig_type=std_logic lab=K1}
+T {identical to MA1, well on its source} 1510 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -160 0 0 {name=MB1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1900 -160 1860 -160 {lab=L2}
+C {devices/lab_pin.sym} 1860 -160 0 0 {name=l93 sig_type=std_logic lab=L2}
+N 1940 -190 1940 -220 {lab=VDD}
+C {devices/lab_pin.sym} 1940 -220 1 0 {name=l94 sig_type=std_logic lab=VDD}
+N 1940 -130 1940 -100 {lab=L2}
+C {devices/lab_pin.sym} 1940 -100 3 0 {name=l95 sig_type=std_logic lab=L2}
+N 1940 -160 1980 -160 {lab=VDD}
+C {devices/lab_pin.sym} 1980 -160 0 1 {name=l96 sig_type=std_logic lab=VDD}
+T {VCM2 = VDD/2, own unloaded stack (R9);
+W/L=1: 33 nA tt} 2030 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 40 0 0 {name=MB2 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1900 40 1860 40 {lab=VCM2}
+C {devices/lab_pin.sym} 1860 40 0 0 {name=l97 sig_type=std_logic lab=VCM2}
+N 1940 10 1940 -20 {lab=L2}
+C {devices/lab_pin.sym} 1940 -20 1 0 {name=l98 sig_type=std_logic lab=L2}
+N 1940 70 1940 100 {lab=VCM2}
+C {devices/lab_pin.sym} 1940 100 3 0 {name=l99 sig_type=std_logic lab=VCM2}
+N 1940 40 1980 40 {lab=L2}
+C {devices/lab_pin.sym} 1980 40 0 1 {name=l100 sig_type=std_logic lab=L2}
+T {identical to MB1, well on its source} 2030 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 240 0 0 {name=MB3 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1900 240 1860 240 {lab=L1}
+C {devices/lab_pin.sym} 1860 240 0 0 {name=l101 sig_type=std_logic lab=L1}
+N 1940 210 1940 180 {lab=VCM2}
+C {devices/lab_pin.sym} 1940 180 1 0 {name=l102 sig_type=std_logic lab=VCM2}
+N 1940 270 1940 300 {lab=L1}
+C {devices/lab_pin.sym} 1940 300 3 0 {name=l103 sig_type=std_logic lab=L1}
+N 1940 240 1980 240 {lab=VCM2}
+C {devices/lab_pin.sym} 1980 240 0 1 {name=l104 sig_type=std_logic lab=VCM2}
+T {identical to MB1, well on its source} 2030 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 440 0 0 {name=MB4 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1900 440 1860 440 {lab=VSS}
+C {devices/lab_pin.sym} 1860 440 0 0 {name=l105 sig_type=std_logic lab=VSS}
+N 1940 410 1940 380 {lab=L1}
+C {devices/lab_pin.sym} 1940 380 1 0 {name=l106 sig_type=std_logic lab=L1}
+N 1940 470 1940 500 {lab=VSS}
+C {devices/lab_pin.sym} 1940 500 3 0 {name=l107 sig_type=std_logic lab=VSS}
+N 1940 440 1980 440 {lab=L1}
+C {devices/lab_pin.sym} 1980 440 0 1 {name=l108 sig_type=std_logic lab=L1}
+T {identical to MB1, well on its source} 2030 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 640 0 0 {name=MH1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1900 640 1860 640 {lab=H2}
+C {devices/lab_pin.sym} 1860 640 0 0 {name=l109 sig_type=std_logic lab=H2}
+N 1940 610 1940 580 {lab=VDD}
+C {devices/lab_pin.sym} 1940 580 1 0 {name=l110 sig_type=std_logic lab=VDD}
+N 1940 670 1940 700 {lab=H2}
+C {devices/lab_pin.sym} 1940 700 3 0 {name=l111 sig_type=std_logic lab=H2}
+N 1940 640 1980 640 {lab=VDD}
+C {devices/lab_pin.sym} 1980 640 0 1 {name=l112 sig_type=std_logic lab=VDD}
+T {VHOLD = VDD/2, separate stack;
+W/L=1: 33 nA tt} 2030 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -160 0 0 {name=MH2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2420 -160 2380 -160 {lab=VHOLD}
+C {devices/lab_pin.sym} 2380 -160 0 0 {name=l113 sig_type=std_logic lab=VHOLD}
+N 2460 -190 2460 -220 {lab=H2}
+C {devices/lab_pin.sym} 2460 -220 1 0 {name=l114 sig_type=std_logic lab=H2}
+N 2460 -130 2460 -100 {lab=VHOLD}
+C {devices/lab_pin.sym} 2460 -100 3 0 {name=l115 sig_type=std_logic lab=VHOLD}
+N 2460 -160 2500 -160 {lab=H2}
+C {devices/lab_pin.sym} 2500 -160 0 1 {name=l116 sig_type=std_logic lab=H2}
+T {identical to MH1, well on its source} 2550 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 40 0 0 {name=MH3 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2420 40 2380 40 {lab=H1}
+C {devices/lab_pin.sym} 2380 40 0 0 {name=l117 sig_type=std_logic lab=H1}
+N 2460 10 2460 -20 {lab=VHOLD}
+C {devices/lab_pin.sym} 2460 -20 1 0 {name=l118 sig_type=std_logic lab=VHOLD}
+N 2460 70 2460 100 {lab=H1}
+C {devices/lab_pin.sym} 2460 100 3 0 {name=l119 sig_type=std_logic lab=H1}
+N 2460 40 2500 40 {lab=VHOLD}
+C {devices/lab_pin.sym} 2500 40 0 1 {name=l120 sig_type=std_logic lab=VHOLD}
+T {identical to MH1, well on its source} 2550 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 240 0 0 {name=MH4 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2420 240 2380 240 {lab=VSS}
+C {devices/lab_pin.sym} 2380 240 0 0 {name=l121 sig_type=std_logic lab=VSS}
+N 2460 210 2460 180 {lab=H1}
+C {devices/lab_pin.sym} 2460 180 1 0 {name=l122 sig_type=std_logic lab=H1}
+N 2460 270 2460 300 {lab=VSS}
+C {devices/lab_pin.sym} 2460 300 3 0 {name=l123 sig_type=std_logic lab=VSS}
+N 2460 240 2500 240 {lab=H1}
+C {devices/lab_pin.sym} 2500 240 0 1 {name=l124 sig_type=std_logic lab=H1}
+T {identical to MH1, well on its source} 2550 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 900 0 0 {name=CH1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+N 2500 870 2500 840 {lab=VHOLD}
+C {devices/lab_pin.sym} 2500 840 1 0 {name=l125 sig_type=std_logic lab=VHOLD}
+N 2500 930 2500 960 {lab=VSS}
+C {devices/lab_pin.sym} 2500 960 3 0 {name=l126 sig_type=std_logic lab=VSS}
+T {VHOLD decoupling, 2 pF to VSS} 2540 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 1100 0 0 {name=CH2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+N 2500 1070 2500 1040 {lab=VDD}
+C {devices/lab_pin.sym} 2500 1040 1 0 {name=l127 sig_type=std_logic lab=VDD}
+N 2500 1130 2500 1160 {lab=VHOLD}
+C {devices/lab_pin.sym} 2500 1160 3 0 {name=l128 sig_type=std_logic lab=VHOLD}
+T {2 pF to VDD, equal to CH1: VHOLD starts
+at VDD/2 during the ramp} 2540 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 1300 0 0 {name=CP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+N 2500 1270 2500 1240 {lab=VC}
+C {devices/lab_pin.sym} 2500 1240 1 0 {name=l129 sig_type=std_logic lab=VC}
+N 2500 1330 2500 1360 {lab=VSS}
+C {devices/lab_pin.sym} 2500 1360 3 0 {name=l130 sig_type=std_logic lab=VSS}
+T {POR timing, 1 pF} 2540 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -160 0 0 {name=MS1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3080 -160 3040 -160 {lab=VC}
+C {devices/lab_pin.sym} 3040 -160 0 0 {name=l131 sig_type=std_logic lab=VC}
+N 3120 -190 3120 -220 {lab=VDD}
+C {devices/lab_pin.sym} 3120 -220 1 0 {name=l132 sig_type=std_logic lab=VDD}
+N 3120 -130 3120 -100 {lab=SP}
+C {devices/lab_pin.sym} 3120 -100 3 0 {name=l133 sig_type=std_logic lab=SP}
+N 3120 -160 3160 -160 {lab=VDD}
+C {devices/lab_pin.sym} 3160 -160 0 1 {name=l134 sig_type=std_logic lab=VDD}
+T {Schmitt input: hv, W/L=1/4 keeps the
+crowbar under 3 uA while VC ramps} 3210 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 40 0 0 {name=MS2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3080 40 3040 40 {lab=VC}
+C {devices/lab_pin.sym} 3040 40 0 0 {name=l135 sig_type=std_logic lab=VC}
+N 3120 10 3120 -20 {lab=SP}
+C {devices/lab_pin.sym} 3120 -20 1 0 {name=l136 sig_type=std_logic lab=SP}
+N 3120 70 3120 100 {lab=SO}
+C {devices/lab_pin.sym} 3120 100 3 0 {name=l137 sig_type=std_logic lab=SO}
+N 3120 40 3160 40 {lab=VDD}
+C {devices/lab_pin.sym} 3160 40 0 1 {name=l138 sig_type=std_logic lab=VDD}
+T {as MS1} 3210 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 240 0 0 {name=MS3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3080 240 3040 240 {lab=VC}
+C {devices/lab_pin.sym} 3040 240 0 0 {name=l139 sig_type=std_logic lab=VC}
+N 3120 210 3120 180 {lab=SO}
+C {devices/lab_pin.sym} 3120 180 1 0 {name=l140 sig_type=std_logic lab=SO}
+N 3120 270 3120 300 {lab=SN}
+C {devices/lab_pin.sym} 3120 300 3 0 {name=l141 sig_type=std_logic lab=SN}
+N 3120 240 3160 240 {lab=VSS}
+C {devices/lab_pin.sym} 3160 240 0 1 {name=l142 sig_type=std_logic lab=VSS}
+T {as MS1} 3210 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 440 0 0 {name=MS4 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3080 440 3040 440 {lab=VC}
+C {devices/lab_pin.sym} 3040 440 0 0 {name=l143 sig_type=std_logic lab=VC}
+N 3120 410 3120 380 {lab=SN}
+C {devices/lab_pin.sym} 3120 380 1 0 {name=l144 sig_type=std_logic lab=SN}
+N 3120 470 3120 500 {lab=VSS}
+C {devices/lab_pin.sym} 3120 500 3 0 {name=l145 sig_type=std_logic lab=VSS}
+N 3120 440 3160 440 {lab=VSS}
+C {devices/lab_pin.sym} 3160 440 0 1 {name=l146 sig_type=std_logic lab=VSS}
+T {as MS1} 3210 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 640 0 0 {name=MS5 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3080 640 3040 640 {lab=SO}
+C {devices/lab_pin.sym} 3040 640 0 0 {name=l147 sig_type=std_logic lab=SO}
+N 3120 610 3120 580 {lab=SP}
+C {devices/lab_pin.sym} 3120 580 1 0 {name=l148 sig_type=std_logic lab=SP}
+N 3120 670 3120 700 {lab=VSS}
+C {devices/lab_pin.sym} 3120 700 3 0 {name=l149 sig_type=std_logic lab=VSS}
+N 3120 640 3160 640 {lab=VDD}
+C {devices/lab_pin.sym} 3160 640 0 1 {name=l150 sig_type=std_logic lab=VDD}
+T {hysteresis feedback: lowers the falling
+trip point, the output snaps} 3210 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 840 0 0 {name=MS6 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3080 840 3040 840 {lab=SO}
+C {devices/lab_pin.sym} 3040 840 0 0 {name=l151 sig_type=std_logic lab=SO}
+N 3120 810 3120 780 {lab=VDD}
+C {devices/lab_pin.sym} 3120 780 1 0 {name=l152 sig_type=std_logic lab=VDD}
+N 3120 870 3120 900 {lab=SN}
+C {devices/lab_pin.sym} 3120 900 3 0 {name=l153 sig_type=std_logic lab=SN}
+N 3120 840 3160 840 {lab=VSS}
+C {devices/lab_pin.sym} 3160 840 0 1 {name=l154 sig_type=std_logic lab=VSS}
+T {hysteresis feedback: raises the rising
+trip point of VC} 3210 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3620 -160 0 0 {name=MI1P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3600 -160 3560 -160 {lab=SO}
+C {devices/lab_pin.sym} 3560 -160 0 0 {name=l155 sig_type=std_logic lab=SO}
+N 3640 -190 3640 -220 {lab=VDD}
+C {devices/lab_pin.sym} 3640 -220 1 0 {name=l156 sig_type=std_logic lab=VDD}
+N 3640 -130 3640 -100 {lab=PORB}
+C {devices/lab_pin.sym} 3640 -100 3 0 {name=l157 sig_type=std_logic lab=PORB}
+N 3640 -160 3680 -160 {lab=VDD}
+C {devices/lab_pin.sym} 3680 -160 0 1 {name=l158 sig_type=std_logic lab=VDD}
+T {buffer: hv, no standby leakage;
+drives a few fF of switch gates} 3730 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 40 0 0 {name=MI1N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3600 40 3560 40 {lab=SO}
+C {devices/lab_pin.sym} 3560 40 0 0 {name=l159 sig_type=std_logic lab=SO}
+N 3640 10 3640 -20 {lab=PORB}
+C {devices/lab_pin.sym} 3640 -20 1 0 {name=l160 sig_type=std_logic lab=PORB}
+N 3640 70 3640 100 {lab=VSS}
+C {devices/lab_pin.sym} 3640 100 3 0 {name=l161 sig_type=std_logic lab=VSS}
+N 3640 40 3680 40 {lab=VSS}
+C {devices/lab_pin.sym} 3680 40 0 1 {name=l162 sig_type=std_logic lab=VSS}
+T {as MI1P} 3730 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3620 240 0 0 {name=MI2P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3600 240 3560 240 {lab=PORB}
+C {devices/lab_pin.sym} 3560 240 0 0 {name=l163 sig_type=std_logic lab=PORB}
+N 3640 210 3640 180 {lab=VDD}
+C {devices/lab_pin.sym} 3640 180 1 0 {name=l164 sig_type=std_logic lab=VDD}
+N 3640 270 3640 300 {lab=POR}
+C {devices/lab_pin.sym} 3640 300 3 0 {name=l165 sig_type=std_logic lab=POR}
+N 3640 240 3680 240 {lab=VDD}
+C {devices/lab_pin.sym} 3680 240 0 1 {name=l166 sig_type=std_logic lab=VDD}
+T {as MI1P} 3730 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 440 0 0 {name=MI2N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3600 440 3560 440 {lab=PORB}
+C {devices/lab_pin.sym} 3560 440 0 0 {name=l167 sig_type=std_logic lab=PORB}
+N 3640 410 3640 380 {lab=POR}
+C {devices/lab_pin.sym} 3640 380 1 0 {name=l168 sig_type=std_logic lab=POR}
+N 3640 470 3640 500 {lab=VSS}
+C {devices/lab_pin.sym} 3640 500 3 0 {name=l169 sig_type=std_logic lab=VSS}
+N 3640 440 3680 440 {lab=VSS}
+C {devices/lab_pin.sym} 3680 440 0 1 {name=l170 sig_type=std_logic lab=VSS}
+T {as MI1P} 3730 400 0 0 0.2 0.2 {}
+T {Ratio stacks: identical diode-connected lv PMOS, each well on its own source} 1400 -260 0 0 0.3 0.3 {}
+T {Power-on pulse: MP5 charges CP; Schmitt MS1-MS6 and two inverters, thick oxide} 3100 -260 0 0 0.3 0.3 {}
+T {Mirrors (weak inversion, L >= 2u) and cascode biases} 200 -260 0 0 0.3 0.3 {}

@@ -1,0 +1,53 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -100 60 -100 {}
+L 4 -60 20 60 20 {}
+L 4 -60 -100 -60 20 {}
+L 4 60 -100 60 20 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=VDD dir=inout}
+L 4 -80 -80 -60 -80 {}
+T {VDD} -55 -86 0 0 0.15 0.15 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=VSS dir=inout}
+L 4 -80 -60 -60 -60 {}
+T {VSS} -55 -66 0 0 0.15 0.15 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=OUT dir=in}
+L 4 -80 -40 -60 -40 {}
+T {OUT} -55 -46 0 0 0.15 0.15 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=LS dir=out}
+L 4 -80 -20 -60 -20 {}
+T {LS} -55 -26 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VG dir=inout}
+L 4 -80 0 -60 0 {}
+T {VG} -55 -6 0 0 0.15 0.15 {}
+B 5 77.5 -82.5 82.5 -77.5 {name=VTUNE dir=in}
+L 4 60 -80 80 -80 {}
+T {VTUNE} 55 -86 0 1 0.15 0.15 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=POR dir=in}
+L 4 60 -60 80 -60 {}
+T {POR} 55 -66 0 1 0.15 0.15 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=PORB dir=in}
+L 4 60 -40 80 -40 {}
+T {PORB} 55 -46 0 1 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=VBN dir=in}
+L 4 60 -20 80 -20 {}
+T {VBN} 55 -26 0 1 0.15 0.15 {}
+T {@symname} -50 -120 0 0 0.25 0.25 {}
+T {@name} 65 -120 0 0 0.2 0.2 {}
+T {dcfb2: R2(VTUNE) from LS to VG, LS = follower of OUT
+VDD: supply
+VSS: ground
+OUT: output to be fed back (follower gate)
+LS: follower output, PR return (OUT - ~0.25 V)
+VG: OTA input node held by the PR
+VTUNE: PR gates
+POR: settle switch, high = closed
+PORB: complement of POR
+VBN: NMOS reference gate (25 nA sink)} 100 -100 0 0 0.12 0.12 {layer=8}

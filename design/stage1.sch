@@ -1,0 +1,160 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {stage1: capacitively coupled first stage, A1 = Cin1/Cf1 = 80} 0 -260 0 0 0.5 0.5 {}
+C {ota1.sym} 0 0 0 0 {name=xota1}
+N -90 20 -110 20 {lab=VDD}
+C {devices/lab_pin.sym} -110 20 0 0 {name=l_3 sig_type=std_logic lab=VDD}
+N -90 40 -110 40 {lab=VSS}
+C {devices/lab_pin.sym} -110 40 0 0 {name=l_5 sig_type=std_logic lab=VSS}
+N -90 60 -110 60 {lab=VG1P}
+C {devices/lab_pin.sym} -110 60 0 0 {name=l_7 sig_type=std_logic lab=VG1P}
+N -90 80 -110 80 {lab=VG1N}
+C {devices/lab_pin.sym} -110 80 0 0 {name=l_9 sig_type=std_logic lab=VG1N}
+N 90 20 110 20 {lab=X1P}
+C {devices/lab_pin.sym} 110 20 0 1 {name=l_11 sig_type=std_logic lab=X1P}
+N 90 40 110 40 {lab=X1N}
+C {devices/lab_pin.sym} 110 40 0 1 {name=l_13 sig_type=std_logic lab=X1N}
+N -90 100 -110 100 {lab=VCM1}
+C {devices/lab_pin.sym} -110 100 0 0 {name=l_15 sig_type=std_logic lab=VCM1}
+N -90 120 -110 120 {lab=IBP1}
+C {devices/lab_pin.sym} -110 120 0 0 {name=l_17 sig_type=std_logic lab=IBP1}
+N -90 140 -110 140 {lab=IBN1}
+C {devices/lab_pin.sym} -110 140 0 0 {name=l_19 sig_type=std_logic lab=IBN1}
+N -90 160 -110 160 {lab=VBW}
+C {devices/lab_pin.sym} -110 160 0 0 {name=l_21 sig_type=std_logic lab=VBW}
+T {INP side: VG1P -> X1N, feedback from X1N to VG1P} -100 210 0 0 0.22 0.22 {layer=4}
+C {dcfb1.sym} 600 0 0 0 {name=xdcp}
+N 510 20 490 20 {lab=VDD}
+C {devices/lab_pin.sym} 490 20 0 0 {name=l_25 sig_type=std_logic lab=VDD}
+N 510 40 490 40 {lab=VSS}
+C {devices/lab_pin.sym} 490 40 0 0 {name=l_27 sig_type=std_logic lab=VSS}
+N 510 60 490 60 {lab=X1N}
+C {devices/lab_pin.sym} 490 60 0 0 {name=l_29 sig_type=std_logic lab=X1N}
+N 690 20 710 20 {lab=VG1P}
+C {devices/lab_pin.sym} 710 20 0 1 {name=l_31 sig_type=std_logic lab=VG1P}
+N 690 40 710 40 {lab=LS1N}
+C {devices/lab_pin.sym} 710 40 0 1 {name=l_33 sig_type=std_logic lab=LS1N}
+N 510 80 490 80 {lab=VBW}
+C {devices/lab_pin.sym} 490 80 0 0 {name=l_35 sig_type=std_logic lab=VBW}
+N 510 100 490 100 {lab=VBQ}
+C {devices/lab_pin.sym} 490 100 0 0 {name=l_37 sig_type=std_logic lab=VBQ}
+N 510 120 490 120 {lab=POR}
+C {devices/lab_pin.sym} 490 120 0 0 {name=l_39 sig_type=std_logic lab=POR}
+T {DC feedback of VG1P from X1N through LS1N} 500 170 0 0 0.22 0.22 {layer=4}
+C {dcfb1.sym} 600 300 0 0 {name=xdcn}
+N 510 320 490 320 {lab=VDD}
+C {devices/lab_pin.sym} 490 320 0 0 {name=l_43 sig_type=std_logic lab=VDD}
+N 510 340 490 340 {lab=VSS}
+C {devices/lab_pin.sym} 490 340 0 0 {name=l_45 sig_type=std_logic lab=VSS}
+N 510 360 490 360 {lab=X1P}
+C {devices/lab_pin.sym} 490 360 0 0 {name=l_47 sig_type=std_logic lab=X1P}
+N 690 320 710 320 {lab=VG1N}
+C {devices/lab_pin.sym} 710 320 0 1 {name=l_49 sig_type=std_logic lab=VG1N}
+N 690 340 710 340 {lab=LS1P}
+C {devices/lab_pin.sym} 710 340 0 1 {name=l_51 sig_type=std_logic lab=LS1P}
+N 510 380 490 380 {lab=VBW}
+C {devices/lab_pin.sym} 490 380 0 0 {name=l_53 sig_type=std_logic lab=VBW}
+N 510 400 490 400 {lab=VBQ}
+C {devices/lab_pin.sym} 490 400 0 0 {name=l_55 sig_type=std_logic lab=VBQ}
+N 510 420 490 420 {lab=POR}
+C {devices/lab_pin.sym} 490 420 0 0 {name=l_57 sig_type=std_logic lab=POR}
+T {DC feedback of VG1N from X1P through LS1P} 500 470 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} -600 0 0 0 {name=CINP model=cap_cmim w=14.09u l=14.09u m=80 spiceprefix=X}
+N -600 -30 -600 -50 {lab=INP}
+C {devices/lab_pin.sym} -600 -50 0 1 {name=l_61 sig_type=std_logic lab=INP}
+N -600 30 -600 50 {lab=VG1P}
+C {devices/lab_pin.sym} -600 50 0 1 {name=l_63 sig_type=std_logic lab=VG1P}
+T {Cin1 = 80 Cu1 = 24 pF (noise gain 1.2 with 4 pF pair)} -520 -20 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} -600 200 0 0 {name=CINN model=cap_cmim w=14.09u l=14.09u m=80 spiceprefix=X}
+N -600 170 -600 150 {lab=INN}
+C {devices/lab_pin.sym} -600 150 0 1 {name=l_67 sig_type=std_logic lab=INN}
+N -600 230 -600 250 {lab=VG1N}
+C {devices/lab_pin.sym} -600 250 0 1 {name=l_69 sig_type=std_logic lab=VG1N}
+T {Cin1, N side} -520 180 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} -600 400 0 0 {name=CFP model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+N -600 370 -600 350 {lab=X1N}
+C {devices/lab_pin.sym} -600 350 0 1 {name=l_73 sig_type=std_logic lab=X1N}
+N -600 430 -600 450 {lab=VG1P}
+C {devices/lab_pin.sym} -600 450 0 1 {name=l_75 sig_type=std_logic lab=VG1P}
+T {Cf1 = Cu1 = 300 fF: gain 80} -520 380 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} -600 600 0 0 {name=CFN model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+N -600 570 -600 550 {lab=X1P}
+C {devices/lab_pin.sym} -600 550 0 1 {name=l_79 sig_type=std_logic lab=X1P}
+N -600 630 -600 650 {lab=VG1N}
+C {devices/lab_pin.sym} -600 650 0 1 {name=l_81 sig_type=std_logic lab=VG1N}
+T {Cf1, N side} -520 580 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPREF l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -20 500 -40 500 {lab=IBP1}
+C {devices/lab_pin.sym} -40 500 0 0 {name=l_85 sig_type=std_logic lab=IBP1}
+N 20 500 40 500 {lab=VDD}
+C {devices/lab_pin.sym} 40 500 0 1 {name=l_87 sig_type=std_logic lab=VDD}
+N 20 470 20 450 {lab=VDD}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l_89 sig_type=std_logic lab=VDD}
+N 20 530 20 550 {lab=IBP1}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l_91 sig_type=std_logic lab=IBP1}
+T {PMOS reference diode, 250 nA; W/L 0.25 keeps mirrored tails near moderate inversion} 110 480 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MNREF l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -20 700 -40 700 {lab=IBN1}
+C {devices/lab_pin.sym} -40 700 0 0 {name=l_95 sig_type=std_logic lab=IBN1}
+N 20 700 40 700 {lab=VSS}
+C {devices/lab_pin.sym} 40 700 0 1 {name=l_97 sig_type=std_logic lab=VSS}
+N 20 670 20 650 {lab=IBN1}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l_99 sig_type=std_logic lab=IBN1}
+N 20 730 20 750 {lab=VSS}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l_101 sig_type=std_logic lab=VSS}
+T {NMOS reference diode, 250 nA: the 4u/40u unit finger of the sinks (narrow-width effects cancel)} 110 680 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 700 0 0 {name=MWP1 l=16u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 680 700 660 700 {lab=IBP1}
+C {devices/lab_pin.sym} 660 700 0 0 {name=l_105 sig_type=std_logic lab=IBP1}
+N 720 700 740 700 {lab=VDD}
+C {devices/lab_pin.sym} 740 700 0 1 {name=l_107 sig_type=std_logic lab=VDD}
+N 720 670 720 650 {lab=VDD}
+C {devices/lab_pin.sym} 720 650 0 1 {name=l_109 sig_type=std_logic lab=VDD}
+N 720 730 720 750 {lab=VBW}
+C {devices/lab_pin.sym} 720 750 0 1 {name=l_111 sig_type=std_logic lab=VBW}
+T {30 nA = 0.1x VBP ref for the follower and CMFB-tail bias} 810 680 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 900 0 0 {name=MWN1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 680 900 660 900 {lab=VBW}
+C {devices/lab_pin.sym} 660 900 0 0 {name=l_115 sig_type=std_logic lab=VBW}
+N 720 900 740 900 {lab=VSS}
+C {devices/lab_pin.sym} 740 900 0 1 {name=l_117 sig_type=std_logic lab=VSS}
+N 720 870 720 850 {lab=VBW}
+C {devices/lab_pin.sym} 720 850 0 1 {name=l_119 sig_type=std_logic lab=VBW}
+N 720 930 720 950 {lab=VSS}
+C {devices/lab_pin.sym} 720 950 0 1 {name=l_121 sig_type=std_logic lab=VSS}
+T {VBW diode, weak inversion: follower sinks saturate at 0.1 V} 810 880 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MWP2 l=16u w=0.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1380 700 1360 700 {lab=IBP1}
+C {devices/lab_pin.sym} 1360 700 0 0 {name=l_125 sig_type=std_logic lab=IBP1}
+N 1420 700 1440 700 {lab=VDD}
+C {devices/lab_pin.sym} 1440 700 0 1 {name=l_127 sig_type=std_logic lab=VDD}
+N 1420 670 1420 650 {lab=VDD}
+C {devices/lab_pin.sym} 1420 650 0 1 {name=l_129 sig_type=std_logic lab=VDD}
+N 1420 730 1420 750 {lab=VBQ}
+C {devices/lab_pin.sym} 1420 750 0 1 {name=l_131 sig_type=std_logic lab=VBQ}
+T {12 nA = 0.04x VBP ref for the PR replica} 1510 680 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 900 0 0 {name=MQN l=4u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1380 900 1360 900 {lab=VBQ}
+C {devices/lab_pin.sym} 1360 900 0 0 {name=l_135 sig_type=std_logic lab=VBQ}
+N 1420 900 1440 900 {lab=VSS}
+C {devices/lab_pin.sym} 1440 900 0 1 {name=l_137 sig_type=std_logic lab=VSS}
+N 1420 870 1420 850 {lab=VBQ}
+C {devices/lab_pin.sym} 1420 850 0 1 {name=l_139 sig_type=std_logic lab=VBQ}
+N 1420 930 1420 950 {lab=VSS}
+C {devices/lab_pin.sym} 1420 950 0 1 {name=l_141 sig_type=std_logic lab=VSS}
+T {VBQ diode W/L 30, thick oxide: replica sinks (W/L 0.01) carry about 2 pA} 1510 880 0 0 0.22 0.22 {layer=4}
+C {devices/iopin.sym} -1100 0 0 0 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} -1100 40 0 0 {name=p_VSS lab=VSS}
+C {devices/ipin.sym} -1100 80 0 0 {name=p_INP lab=INP}
+C {devices/ipin.sym} -1100 120 0 0 {name=p_INN lab=INN}
+C {devices/opin.sym} -1100 160 0 0 {name=p_X1P lab=X1P}
+C {devices/opin.sym} -1100 200 0 0 {name=p_X1N lab=X1N}
+C {devices/ipin.sym} -1100 240 0 0 {name=p_VCM1 lab=VCM1}
+C {devices/ipin.sym} -1100 280 0 0 {name=p_POR lab=POR}
+C {devices/ipin.sym} -1100 320 0 0 {name=p_PORB lab=PORB}
+C {devices/iopin.sym} -1100 360 0 0 {name=p_IBP1 lab=IBP1}
+C {devices/iopin.sym} -1100 400 0 0 {name=p_IBN1 lab=IBN1}
