@@ -28,8 +28,9 @@ cop outp 0 2p
 con outn 0 2p
 
 .control
+set num_threads=1
 save i(vdd) vdd
-tran 1u 2m 0 5u
+tran 0.5u 2m 0 0.5u
 meas tran ivdd avg i(vdd) from=1m to=2m
 meas tran vddv avg v(vdd) from=1m to=2m
 let power_uw = -ivdd * vddv * 1e6

@@ -29,6 +29,11 @@ cop outp 0 2p
 con outn 0 2p
 
 .control
+set num_threads=1
+* The operating point is the state 1 ms after power-up (ngspice's transient op, all sources at their
+* values from t = 0): the nodes that femtoampere pseudo-resistors hold have no DC solution that Newton
+* finds, and the power-on pulse must have run and released the settle switches (design review, R3).
+optran 0 0 0 0.2u 1m 0
 save outp outn
 * code 0 at both ends
 alterparam vtsel=1

@@ -132,9 +132,9 @@ N 1420 400 1440 400 {lab=VSS}
 C {devices/lab_pin.sym} 1440 400 0 1 {name=l_125 sig_type=std_logic lab=VSS}
 N 1420 370 1420 350 {lab=VG}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=l_127 sig_type=std_logic lab=VG}
-N 1420 430 1420 450 {lab=LS}
-C {devices/lab_pin.sym} 1420 450 0 1 {name=l_129 sig_type=std_logic lab=LS}
-T {settle switch, thick oxide, minimum size: least junction area on VG} 1510 380 0 0 0.22 0.22 {layer=4}
+N 1420 430 1420 450 {lab=LSB}
+C {devices/lab_pin.sym} 1420 450 0 1 {name=l_129 sig_type=std_logic lab=LSB}
+T {settle switch to the boost follower LSB, thick oxide, minimum size: least junction area on VG} 1510 380 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=MPRS l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1380 600 1360 600 {lab=POR}
 C {devices/lab_pin.sym} 1360 600 0 0 {name=l_133 sig_type=std_logic lab=POR}
@@ -153,3 +153,33 @@ C {devices/opin.sym} -400 160 0 0 {name=p_LS lab=LS}
 C {devices/ipin.sym} -400 200 0 0 {name=p_VBW lab=VBW}
 C {devices/ipin.sym} -400 240 0 0 {name=p_VBQ lab=VBQ}
 C {devices/ipin.sym} -400 280 0 0 {name=p_POR lab=POR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MFB l=4u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -20 400 -40 400 {lab=X}
+C {devices/lab_pin.sym} -40 400 0 0 {name=l_MFB_0 sig_type=std_logic lab=X}
+N 20 400 40 400 {lab=VSS}
+C {devices/lab_pin.sym} 40 400 0 1 {name=l_MFB_1 sig_type=std_logic lab=VSS}
+N 20 370 20 350 {lab=VDD}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l_MFB_2 sig_type=std_logic lab=VDD}
+N 20 430 20 450 {lab=LSB}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l_MFB_3 sig_type=std_logic lab=LSB}
+T {boost follower, 10 fingers of MF (same 0.5 um finger: same narrow-width VT) at 10 x its current: the same VGS, so LSB = LS within mismatch; slews VG1 (28 pF) 10 x faster during POR} 110 380 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MFBS l=4u w=42u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -20 600 -40 600 {lab=VBW}
+C {devices/lab_pin.sym} -40 600 0 0 {name=l_MFBS_0 sig_type=std_logic lab=VBW}
+N 20 600 40 600 {lab=VSS}
+C {devices/lab_pin.sym} 40 600 0 1 {name=l_MFBS_1 sig_type=std_logic lab=VSS}
+N 20 570 20 550 {lab=LSB}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l_MFBS_2 sig_type=std_logic lab=LSB}
+N 20 630 20 650 {lab=bsx}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l_MFBS_3 sig_type=std_logic lab=bsx}
+T {boost sink, 10 x MFS (260 nA, during POR only): VG1 follows the stage-1 output's start-up overshoot back down before release} 110 580 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MFBE l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -20 800 -40 800 {lab=POR}
+C {devices/lab_pin.sym} -40 800 0 0 {name=l_MFBE_0 sig_type=std_logic lab=POR}
+N 20 800 40 800 {lab=VSS}
+C {devices/lab_pin.sym} 40 800 0 1 {name=l_MFBE_1 sig_type=std_logic lab=VSS}
+N 20 770 20 750 {lab=bsx}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l_MFBE_2 sig_type=std_logic lab=bsx}
+N 20 830 20 850 {lab=VSS}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l_MFBE_3 sig_type=std_logic lab=VSS}
+T {boost enable on POR, in the sink's source: off after release, so the boost draws nothing and LSB floats} 110 780 0 0 0.22 0.22 {layer=4}
