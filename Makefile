@@ -26,7 +26,7 @@ check-tools:
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 1; }; done
 	@test -f $(KIT)/libs.tech/xschem/xschemrc || { echo "error: no IHP SG13G2 kit at $(KIT)" >&2; exit 1; }
 
-netlist: check-tools $(addprefix $(NETLIST)/,$(addsuffix .spice,$(BLOCKS)))
+netlist: check-tools $(addprefix $(NETLIST)/,$(addsuffix .spice,$(BLOCKS))) $(NETLIST)/pilnoa_probe.spice
 
 $(NETLIST)/%.spice: design/%.sch design/%.sym design/xschemrc
 	@mkdir -p $(NETLIST) $(XHOME)/.xschem
@@ -44,6 +44,10 @@ $(NETLIST)/stage1.spice: design/ota1.sch design/dcfb1.sch design/ota1.sym design
 $(NETLIST)/stage2.spice: design/ota2.sch design/capbank.sch design/dcfb2.sch design/ota2.sym design/capbank.sym design/dcfb2.sym
 $(NETLIST)/pilnoa.spice: design/bias.sch design/stage1.sch design/stage2.sch design/gain_decoder.sch \
   design/ota1.sch design/dcfb1.sch design/ota2.sch design/capbank.sch design/dcfb2.sch
+
+# the chain with measuring elements for the loop and startup benches, generated from the netlist
+$(NETLIST)/pilnoa_probe.spice: $(NETLIST)/pilnoa.spice tools/probe_netlist.py
+	@echo "netlist pilnoa_probe (tools/probe_netlist.py)"; $(PYTHON) tools/probe_netlist.py $< $@
 
 # the typical results: each bench once at tt, then the table that signoff sim leaves
 table: netlist

@@ -30,34 +30,34 @@ con outn 0 2p
 
 .control
 set num_threads=1
-* The operating point is the state 1 ms after power-up (ngspice's transient op, all sources at their
-* values from t = 0): the nodes that femtoampere pseudo-resistors hold have no DC solution that Newton
-* finds, and the power-on pulse must have run and released the settle switches (design review, R3).
-optran 0 0 0 0.2u 1m 0
+* Operating point: the state 1 ms after power-up, from ngspice's transient op (all sources at their
+* values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
+* Newton's method finds, and the power-on pulse must have run and released the settle switches
+* (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
+* before every analysis.
 save outp outn
-let code = 0
-while code < 4
-  if code = 0
+foreach code 0 1 2 3
+  if $code = 0
     alterparam g1sel=0
     alterparam g0sel=0
   end
-  if code = 1
+  if $code = 1
     alterparam g1sel=0
     alterparam g0sel=1
   end
-  if code = 2
+  if $code = 2
     alterparam g1sel=1
     alterparam g0sel=0
   end
-  if code = 3
+  if $code = 3
     alterparam g1sel=1
     alterparam g0sel=1
   end
   reset
+  optran 0 0 0 0.2u 1m 0
   ac dec 40 1 10meg
   let h = v(outp) - v(outn)
-  wrdata ac_code{$&code}.txt h
-  let code = code + 1
+  wrdata ac_code{$code}.txt h
 end
 .endc
 .end

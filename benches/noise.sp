@@ -32,20 +32,24 @@ con outn 0 2p
 
 .control
 set num_threads=1
-* The operating point is the state 1 ms after power-up (ngspice's transient op, all sources at their
-* values from t = 0): the nodes that femtoampere pseudo-resistors hold have no DC solution that Newton
-* finds, and the power-on pulse must have run and released the settle switches (design review, R3).
+* Operating point: the state 1 ms after power-up, from ngspice's transient op (all sources at their
+* values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
+* Newton's method finds, and the power-on pulse must have run and released the settle switches
+* (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
+* before every analysis.
+* noise first: a save list would keep .noise from storing its spectra
 optran 0 0 0 0.2u 1m 0
-save outp outn i(vdd)
-tran 1u 1.2m
-meas tran ivdd avg i(vdd) from=0.7m to=1.2m
-let itot = -ivdd
-print itot > itot.txt
-destroy all
 noise v(outp,outn) vsrc dec 25 1 10k 1
 setplot noise1
 wrdata noise_in.txt inoise_spectrum
 setplot noise2
 print all > noise_totals.txt
+* supply current: mean over a settled transient from the power-up state
+save i(vdd)
+optran 0 0 0 0.2u 1m 0
+tran 1u 1.2m
+meas tran ivdd avg i(vdd) from=0.7m to=1.2m
+let itot = -ivdd
+print itot > itot.txt
 .endc
 .end

@@ -33,33 +33,34 @@ con outn 0 2p
 
 .control
 set num_threads=1
-* The operating point is the state 1 ms after power-up (ngspice's transient op, all sources at their
-* values from t = 0): the nodes that femtoampere pseudo-resistors hold have no DC solution that Newton
-* finds, and the power-on pulse must have run and released the settle switches (design review, R3).
-optran 0 0 0 0.2u 1m 0
+* Operating point: the state 1 ms after power-up, from ngspice's transient op (all sources at their
+* values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
+* Newton's method finds, and the power-on pulse must have run and released the settle switches
+* (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
+* before every analysis.
 save outp outn
-let run = 0
-while run < 3
-  if run = 0
+* run 0: differential source; run 1: common-mode source on both electrodes; run 2: VDD
+foreach run 0 1 2
+  if $run = 0
     alterparam dmac=1
     alterparam cmac=0
     alterparam psac=0
   end
-  if run = 1
+  if $run = 1
     alterparam dmac=0
     alterparam cmac=1
     alterparam psac=0
   end
-  if run = 2
+  if $run = 2
     alterparam dmac=0
     alterparam cmac=0
     alterparam psac=1
   end
   reset
+  optran 0 0 0 0.2u 1m 0
   ac lin 2 50 1k
   let h = v(outp) - v(outn)
-  wrdata reject_run{$&run}.txt h
-  let run = run + 1
+  wrdata reject_run{$run}.txt h
 end
 .endc
 .end

@@ -30,41 +30,42 @@ con outn 0 2p
 
 .control
 set num_threads=1
-* The operating point is the state 1 ms after power-up (ngspice's transient op, all sources at their
-* values from t = 0): the nodes that femtoampere pseudo-resistors hold have no DC solution that Newton
-* finds, and the power-on pulse must have run and released the settle switches (design review, R3).
-optran 0 0 0 0.2u 1m 0
+* Operating point: the state 1 ms after power-up, from ngspice's transient op (all sources at their
+* values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
+* Newton's method finds, and the power-on pulse must have run and released the settle switches
+* (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
+* before every analysis.
 save outp outn
-* code 0 at both ends
+* code 0 at both ends of VTUNE, then codes 0 to 3 at VTUNE_LOW_FC (design review, R7)
 alterparam vtsel=1
 reset
+optran 0 0 0 0.2u 1m 0
 ac dec 40 1m 100k
 let h = v(outp) - v(outn)
 wrdata tune_high_c0.txt h
-let code = 0
-while code < 4
-  alterparam vtsel=0
-  if code = 0
+alterparam vtsel=0
+foreach code 0 1 2 3
+  if $code = 0
     alterparam g1sel=0
     alterparam g0sel=0
   end
-  if code = 1
+  if $code = 1
     alterparam g1sel=0
     alterparam g0sel=1
   end
-  if code = 2
+  if $code = 2
     alterparam g1sel=1
     alterparam g0sel=0
   end
-  if code = 3
+  if $code = 3
     alterparam g1sel=1
     alterparam g0sel=1
   end
   reset
+  optran 0 0 0 0.2u 1m 0
   ac dec 40 1m 100k
   let h = v(outp) - v(outn)
-  wrdata tune_low_c{$&code}.txt h
-  let code = code + 1
+  wrdata tune_low_c{$code}.txt h
 end
 .endc
 .end

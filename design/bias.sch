@@ -426,7 +426,7 @@ N 3120 840 3160 840 {lab=VSS}
 C {devices/lab_pin.sym} 3160 840 0 1 {name=l154 sig_type=std_logic lab=VSS}
 T {hysteresis feedback: raises the rising
 trip point of VC} 3210 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3620 -160 0 0 {name=MI1P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3620 -160 0 0 {name=MI1P l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3600 -160 3560 -160 {lab=SO}
 C {devices/lab_pin.sym} 3560 -160 0 0 {name=l155 sig_type=std_logic lab=SO}
 N 3640 -190 3640 -220 {lab=VDD}
@@ -435,9 +435,10 @@ N 3640 -130 3640 -100 {lab=PORB}
 C {devices/lab_pin.sym} 3640 -100 3 0 {name=l157 sig_type=std_logic lab=PORB}
 N 3640 -160 3680 -160 {lab=VDD}
 C {devices/lab_pin.sym} 3680 -160 0 1 {name=l158 sig_type=std_logic lab=VDD}
-T {buffer: hv, no standby leakage;
-drives a few fF of switch gates} 3730 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3620 40 0 0 {name=MI1N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {buffer: hv, no standby leakage; W/L 0.3/20 on purpose: edges of about 1 us
+into the switch gates, so less charge lands on VG and no picosecond edge
+sits beside femtoampere nodes (the transient stalled on it: design notes)} 3730 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 40 0 0 {name=MI1N l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3600 40 3560 40 {lab=SO}
 C {devices/lab_pin.sym} 3560 40 0 0 {name=l159 sig_type=std_logic lab=SO}
 N 3640 10 3640 -20 {lab=PORB}
@@ -447,7 +448,7 @@ C {devices/lab_pin.sym} 3640 100 3 0 {name=l161 sig_type=std_logic lab=VSS}
 N 3640 40 3680 40 {lab=VSS}
 C {devices/lab_pin.sym} 3680 40 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {as MI1P} 3730 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3620 240 0 0 {name=MI2P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3620 240 0 0 {name=MI2P l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3600 240 3560 240 {lab=PORB}
 C {devices/lab_pin.sym} 3560 240 0 0 {name=l163 sig_type=std_logic lab=PORB}
 N 3640 210 3640 180 {lab=VDD}
@@ -457,7 +458,7 @@ C {devices/lab_pin.sym} 3640 300 3 0 {name=l165 sig_type=std_logic lab=POR}
 N 3640 240 3680 240 {lab=VDD}
 C {devices/lab_pin.sym} 3680 240 0 1 {name=l166 sig_type=std_logic lab=VDD}
 T {as MI1P} 3730 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3620 440 0 0 {name=MI2N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 440 0 0 {name=MI2N l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3600 440 3560 440 {lab=PORB}
 C {devices/lab_pin.sym} 3560 440 0 0 {name=l167 sig_type=std_logic lab=PORB}
 N 3640 410 3640 380 {lab=POR}

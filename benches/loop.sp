@@ -1,0 +1,122 @@
+Pilnoa loop bench: phase margin of each OTA's differential and common-mode loop at each gain code
+* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
+* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
+* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
+* 2 pF on each output, 500 nA drawn out of IREF, VTUNE at VTUNE_LOW_FC, G1 G0 static.
+* Loop gain by Middlebrook's double injection, with every load kept: at a break, a series voltage
+* source gives Tv = -v(driver side)/v(load side), a shunt current source on the load side gives
+* Ti = -i(driver)/i(load), and T = (Tv Ti - 1)/(Tv + Ti + 2). Breaks (tools/probe_netlist.py writes
+* them into build/netlists/pilnoa_probe.spice; with the injections at 0 it is the product's netlist):
+* the differential loop at each OTA's two outputs, injected in antiphase; the common-mode loop in the
+* CMFB line (ota1: VCMFB to the tail trim MTC; ota2: CMC to the loads M7, M8). The circuit is
+* symmetric, so one run injects the differential and the common-mode source together: the
+* differential figures come from P - N, the common-mode ones from the single CMFB line.
+* Prints pm1_dm_deg, pm1_cm_deg, pm2_dm_deg, pm2_cm_deg, the worst of the four codes, and each
+* code's figures (post: benches/post_loop.py).
+.include build/netlists/pilnoa_probe.spice
+.include benches/vtune.inc
+.param g1sel=0 g0sel=0
+
+vdd vdd 0 {vdd}
+iref iref 0 500n
+vg1 g1 0 {g1sel*vdd}
+vg0 g0 0 {g0sel*vdd}
+vtune vtune 0 {vtune_low}
+
+vsrc vd 0 dc 0
+esp ep 0 vd 0 0.5
+esn en 0 vd 0 -0.5
+rep ep ep1 10k noisy=0
+cep ep1 inp 1n
+ren en en1 10k noisy=0
+cen en1 inn 1n
+rlp inp 0 1T noisy=0
+rln inn 0 1T noisy=0
+
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa_probe
+cop outp 0 2p
+con outn 0 2p
+
+.control
+set num_threads=1
+* Operating point: the state 1 ms after power-up, from ngspice's transient op (all sources at their
+* values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
+* Newton's method finds, and the power-on pulse must have run and released the settle switches
+* (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
+* before every analysis.
+save xdut.xstage1.x1p_o xdut.xstage1.x1n_o xdut.x1p xdut.x1n xdut.xstage1.xota1.vcmfb xdut.xstage1.xota1.vcmc
++ v.xdut.xstage1.vbrk_p#branch v.xdut.xstage1.vbrk_n#branch v.xdut.xstage1.xota1.vbrk_cm#branch
++ xdut.xstage2.outp_o xdut.xstage2.outn_o outp outn xdut.xstage2.xota2.cmc xdut.xstage2.xota2.cmcc
++ v.xdut.xstage2.vbrk_p#branch v.xdut.xstage2.vbrk_n#branch v.xdut.xstage2.xota2.vbrk_cm#branch
+foreach code 0 1 2 3
+  if $code = 0
+    alterparam g1sel=0
+    alterparam g0sel=0
+  end
+  if $code = 1
+    alterparam g1sel=0
+    alterparam g0sel=1
+  end
+  if $code = 2
+    alterparam g1sel=1
+    alterparam g0sel=0
+  end
+  if $code = 3
+    alterparam g1sel=1
+    alterparam g0sel=1
+  end
+  * OTA1, voltage injection
+  alterparam inj1_vdm=1
+  alterparam inj1_vcm=1
+  reset
+  optran 0 0 0 0.2u 1m 0
+  ac dec 20 10 100meg
+  let tv_dm = -(v(xdut.xstage1.x1p_o) - v(xdut.xstage1.x1n_o)) / (v(xdut.x1p) - v(xdut.x1n))
+  let tv_cm = -v(xdut.xstage1.xota1.vcmfb) / v(xdut.xstage1.xota1.vcmc)
+  wrdata loop1_tv_dm_c{$code}.txt tv_dm
+  wrdata loop1_tv_cm_c{$code}.txt tv_cm
+  alterparam inj1_vdm=0
+  alterparam inj1_vcm=0
+  * OTA1, current injection (1 A into each load side: 2 A differential)
+  alterparam inj1_idm=1
+  alterparam inj1_icm=1
+  reset
+  optran 0 0 0 0.2u 1m 0
+  ac dec 20 10 100meg
+  let idm = i(v.xdut.xstage1.vbrk_p) - i(v.xdut.xstage1.vbrk_n)
+  let ti_dm = -idm / (idm + 2)
+  let icm = i(v.xdut.xstage1.xota1.vbrk_cm)
+  let ti_cm = -icm / (icm + 1)
+  wrdata loop1_ti_dm_c{$code}.txt ti_dm
+  wrdata loop1_ti_cm_c{$code}.txt ti_cm
+  alterparam inj1_idm=0
+  alterparam inj1_icm=0
+  * OTA2, voltage injection
+  alterparam inj2_vdm=1
+  alterparam inj2_vcm=1
+  reset
+  optran 0 0 0 0.2u 1m 0
+  ac dec 20 10 100meg
+  let tv_dm = -(v(xdut.xstage2.outp_o) - v(xdut.xstage2.outn_o)) / (v(outp) - v(outn))
+  let tv_cm = -v(xdut.xstage2.xota2.cmc) / v(xdut.xstage2.xota2.cmcc)
+  wrdata loop2_tv_dm_c{$code}.txt tv_dm
+  wrdata loop2_tv_cm_c{$code}.txt tv_cm
+  alterparam inj2_vdm=0
+  alterparam inj2_vcm=0
+  * OTA2, current injection
+  alterparam inj2_idm=1
+  alterparam inj2_icm=1
+  reset
+  optran 0 0 0 0.2u 1m 0
+  ac dec 20 10 100meg
+  let idm = i(v.xdut.xstage2.vbrk_p) - i(v.xdut.xstage2.vbrk_n)
+  let ti_dm = -idm / (idm + 2)
+  let icm = i(v.xdut.xstage2.xota2.vbrk_cm)
+  let ti_cm = -icm / (icm + 1)
+  wrdata loop2_ti_dm_c{$code}.txt ti_dm
+  wrdata loop2_ti_cm_c{$code}.txt ti_cm
+  alterparam inj2_idm=0
+  alterparam inj2_icm=0
+end
+.endc
+.end
