@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 2120 1150 0 1 {name=l_207 sig_type=std_logic lab=cs2}
 N 2120 1230 2120 1250 {lab=VSS}
 C {devices/lab_pin.sym} 2120 1250 0 1 {name=l_209 sig_type=std_logic lab=VSS}
 T {CMFB tail B} 2210 1180 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MD1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MD1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2080 200 2060 200 {lab=OUTP}
 C {devices/lab_pin.sym} 2060 200 0 0 {name=l_213 sig_type=std_logic lab=OUTP}
 N 2120 200 2140 200 {lab=VSS}
@@ -224,8 +224,8 @@ N 2120 170 2120 150 {lab=cma}
 C {devices/lab_pin.sym} 2120 150 0 1 {name=l_217 sig_type=std_logic lab=cma}
 N 2120 230 2120 250 {lab=cs1}
 C {devices/lab_pin.sym} 2120 250 0 1 {name=l_219 sig_type=std_logic lab=cs1}
-T {CMFB pair W/L 0.25: moderate inversion lowers gm (CM-loop crossover 350 kHz) and widens the linear range; gates on outputs, never via PR nodes} 2210 180 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MD2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB pair W/L 0.5/8, moderate inversion: lower gm, so the CM loop crosses at 380 kHz with 63 deg at tt (loop bench; 1/4 gave 590 kHz and 53 deg; 0.3/20 ran out of range, CM 80 mV low); gates on the outputs, never via PR nodes} 2210 180 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MD2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2080 400 2060 400 {lab=VCM}
 C {devices/lab_pin.sym} 2060 400 0 0 {name=l_223 sig_type=std_logic lab=VCM}
 N 2120 400 2140 400 {lab=VSS}
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 2120 350 0 1 {name=l_227 sig_type=std_logic lab=VCMFB}
 N 2120 430 2120 450 {lab=cs1}
 C {devices/lab_pin.sym} 2120 450 0 1 {name=l_229 sig_type=std_logic lab=cs1}
 T {CMFB reference side} 2210 380 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MD3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MD3 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2080 600 2060 600 {lab=OUTN}
 C {devices/lab_pin.sym} 2060 600 0 0 {name=l_233 sig_type=std_logic lab=OUTN}
 N 2120 600 2140 600 {lab=VSS}
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 2120 550 0 1 {name=l_237 sig_type=std_logic lab=cma}
 N 2120 630 2120 650 {lab=cs2}
 C {devices/lab_pin.sym} 2120 650 0 1 {name=l_239 sig_type=std_logic lab=cs2}
 T {CMFB pair: OUTN} 2210 580 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=MD4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=MD4 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2080 800 2060 800 {lab=VCM}
 C {devices/lab_pin.sym} 2060 800 0 0 {name=l_243 sig_type=std_logic lab=VCM}
 N 2120 800 2140 800 {lab=VSS}
