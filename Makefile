@@ -11,6 +11,7 @@ export PDK_ROOT
 BLOCKS  := gain_decoder bias ota1 dcfb1 stage1 ota2 capbank dcfb2 stage2 pilnoa
 NETLIST := build/netlists
 BENCHES := ac tune noise thd reject loop startup power leak
+PROBES  := loop bias leak
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # xschem keeps state under HOME/.xschem; give it a folder of its own inside build/ so that the
 # build works with any HOME, an empty one too.
@@ -26,7 +27,7 @@ check-tools:
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 1; }; done
 	@test -f $(KIT)/libs.tech/xschem/xschemrc || { echo "error: no IHP SG13G2 kit at $(KIT)" >&2; exit 1; }
 
-netlist: check-tools $(addprefix $(NETLIST)/,$(addsuffix .spice,$(BLOCKS))) $(NETLIST)/pilnoa_probe.spice
+netlist: check-tools $(addprefix $(NETLIST)/,$(addsuffix .spice,$(BLOCKS))) $(addprefix $(NETLIST)/pilnoa_,$(addsuffix .spice,$(PROBES)))
 
 $(NETLIST)/%.spice: design/%.sch design/%.sym design/xschemrc
 	@mkdir -p $(NETLIST) $(XHOME)/.xschem
@@ -45,9 +46,9 @@ $(NETLIST)/stage2.spice: design/ota2.sch design/capbank.sch design/dcfb2.sch des
 $(NETLIST)/pilnoa.spice: design/bias.sch design/stage1.sch design/stage2.sch design/gain_decoder.sch \
   design/ota1.sch design/dcfb1.sch design/ota2.sch design/capbank.sch design/dcfb2.sch
 
-# the chain with measuring elements for the loop and startup benches, generated from the netlist
-$(NETLIST)/pilnoa_probe.spice: $(NETLIST)/pilnoa.spice tools/probe_netlist.py
-	@echo "netlist pilnoa_probe (tools/probe_netlist.py)"; $(PYTHON) tools/probe_netlist.py $< $@
+# copies of the chain with measuring elements (loop breaks, ammeters), generated from its netlist
+$(NETLIST)/pilnoa_%.spice: $(NETLIST)/pilnoa.spice tools/probe_netlist.py
+	@echo "netlist pilnoa_$* (tools/probe_netlist.py $*)"; $(PYTHON) tools/probe_netlist.py $* $< $@
 
 # the typical results: each bench once at tt, then the table that signoff sim leaves
 table: netlist

@@ -3,16 +3,15 @@ Pilnoa leak bench: DC current into VG1 and VG2 other than the pseudo-resistor's 
 * 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
 * differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
 * 2 pF on each output, 500 nA drawn out of IREF, VTUNE at VTUNE_LOW_FC, G1 G0 static.
-* Code 0. A VCVS copy of each OTA input's DC-feedback source (the follower output LS of the
-* opposite side) holds the input (VG1P, VG1N, VG2P, VG2N) through 1 GOhm: the input then sits within
-* microvolts of LS, so the pseudo-resistor between them carries nothing, and the 1 GOhm carries
-* exactly what every other device on the node leaks into it: the input pair's gate, the settle
-* switch, the capacitors' and junctions' leakage. (A VCVS straight on the node closes the DC loop
-* without the capacitive divider, and the power-up transient crawled.) 1 GOhm against the input
-* capacitance keeps that loop's corner below 10 Hz. i(E) > 0 is current that flows from the circuit
-* into the node. Prints vg1_leak_fa and vg2_leak_fa, the larger magnitude of the
+* Code 0, in the state 0.4 ms after power-up (the pulse ends near 80 us). The chain is build/netlists/pilnoa_leak.spice
+* (tools/probe_netlist.py leak): the product's netlist with a 0 V ammeter in every branch that
+* reaches an OTA input (VG1P, VG1N, VG2P, VG2N) other than the pseudo-resistor's channel: the OTA's
+* input pin (the pair's gate) and the settle switch's terminal on VG. The capacitors on VG have no
+* DC path in the kit's model. The leakage into each input is minus the sum of its ammeters (an
+* ammeter reads current out of VG). Prints vg1_leak_fa and vg2_leak_fa, the larger magnitude of the
 * two sides, and each side's signed figure.
 .include build/netlists/pilnoa.spice
+.include build/netlists/pilnoa_leak.spice
 .include benches/vtune.inc
 .param g1sel=0 g0sel=0
 
@@ -32,28 +31,20 @@ cen en1 inn 1n
 rlp inp 0 1T noisy=0
 rln inn 0 1T noisy=0
 
-xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
-elk1p lk1p 0 xdut.xstage1.ls1n 0 1
-rlk1p lk1p xdut.xstage1.vg1p 1G noisy=0
-elk1n lk1n 0 xdut.xstage1.ls1p 0 1
-rlk1n lk1n xdut.xstage1.vg1n 1G noisy=0
-elk2p lk2p 0 xdut.xstage2.ls2n 0 1
-rlk2p lk2p xdut.xstage2.vg2p 1G noisy=0
-elk2n lk2n 0 xdut.xstage2.ls2p 0 1
-rlk2n lk2n xdut.xstage2.vg2n 1G noisy=0
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa_leak
 cop outp 0 2p
 con outn 0 2p
 
 .control
 set num_threads=1
-* Operating point: the state 1 ms after power-up, from ngspice's transient op (all sources at their
+* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
 * values from t = 0), so that the power-on pulse has run and released the settle switches.
-optran 0 0 0 0.2u 1m 0
+optran 0 0 0 0.2u 0.4m 0
 op
-let vg1p_leak_fa = i(elk1p) * 1e15
-let vg1n_leak_fa = i(elk1n) * 1e15
-let vg2p_leak_fa = i(elk2p) * 1e15
-let vg2n_leak_fa = i(elk2n) * 1e15
+let vg1p_leak_fa = -(i(v.xdut.xstage1.vam_inp) + i(v.xdut.xstage1.xdcp.vam_sw)) * 1e15
+let vg1n_leak_fa = -(i(v.xdut.xstage1.vam_inn) + i(v.xdut.xstage1.xdcn.vam_sw)) * 1e15
+let vg2p_leak_fa = -(i(v.xdut.xstage2.vam_inp) + i(v.xdut.xstage2.xdcp.vam_sw)) * 1e15
+let vg2n_leak_fa = -(i(v.xdut.xstage2.vam_inn) + i(v.xdut.xstage2.xdcn.vam_sw)) * 1e15
 let vg1_leak_fa = abs(vg1p_leak_fa)
 if abs(vg1n_leak_fa) > vg1_leak_fa
   let vg1_leak_fa = abs(vg1n_leak_fa)

@@ -5,15 +5,16 @@ Pilnoa loop bench: phase margin of each OTA's differential and common-mode loop 
 * 2 pF on each output, 500 nA drawn out of IREF, VTUNE at VTUNE_LOW_FC, G1 G0 static.
 * Loop gain by Middlebrook's double injection, with every load kept: at a break, a series voltage
 * source gives Tv = -v(driver side)/v(load side), a shunt current source on the load side gives
-* Ti = -i(driver)/i(load), and T = (Tv Ti - 1)/(Tv + Ti + 2). Breaks (tools/probe_netlist.py writes
-* them into build/netlists/pilnoa_probe.spice; with the injections at 0 it is the product's netlist):
+* Ti = -i(driver)/i(load), and T = (Tv Ti - 1)/(Tv + Ti + 2). Breaks (tools/probe_netlist.py loop writes
+* them into build/netlists/pilnoa_loop.spice; with the injections at 0 it is the product's netlist):
 * the differential loop at each OTA's two outputs, injected in antiphase; the common-mode loop in the
 * CMFB line (ota1: VCMFB to the tail trim MTC; ota2: CMC to the loads M7, M8). The circuit is
 * symmetric, so one run injects the differential and the common-mode source together: the
 * differential figures come from P - N, the common-mode ones from the single CMFB line.
 * Prints pm1_dm_deg, pm1_cm_deg, pm2_dm_deg, pm2_cm_deg, the worst of the four codes, and each
 * code's figures (post: benches/post_loop.py).
-.include build/netlists/pilnoa_probe.spice
+.include build/netlists/pilnoa.spice
+.include build/netlists/pilnoa_loop.spice
 .include benches/vtune.inc
 .param g1sel=0 g0sel=0
 
@@ -33,13 +34,13 @@ cen en1 inn 1n
 rlp inp 0 1T noisy=0
 rln inn 0 1T noisy=0
 
-xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa_probe
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa_loop
 cop outp 0 2p
 con outn 0 2p
 
 .control
 set num_threads=1
-* Operating point: the state 1 ms after power-up, from ngspice's transient op (all sources at their
+* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
 * values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
 * Newton's method finds, and the power-on pulse must have run and released the settle switches
 * (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
@@ -69,7 +70,7 @@ foreach code 0 1 2 3
   alterparam inj1_vdm=1
   alterparam inj1_vcm=1
   reset
-  optran 0 0 0 0.2u 1m 0
+  optran 0 0 0 0.2u 0.4m 0
   ac dec 20 10 100meg
   let tv_dm = -(v(xdut.xstage1.x1p_o) - v(xdut.xstage1.x1n_o)) / (v(xdut.x1p) - v(xdut.x1n))
   let tv_cm = -v(xdut.xstage1.xota1.vcmfb) / v(xdut.xstage1.xota1.vcmc)
@@ -81,7 +82,7 @@ foreach code 0 1 2 3
   alterparam inj1_idm=1
   alterparam inj1_icm=1
   reset
-  optran 0 0 0 0.2u 1m 0
+  optran 0 0 0 0.2u 0.4m 0
   ac dec 20 10 100meg
   let idm = i(v.xdut.xstage1.vbrk_p) - i(v.xdut.xstage1.vbrk_n)
   let ti_dm = -idm / (idm + 2)
@@ -95,7 +96,7 @@ foreach code 0 1 2 3
   alterparam inj2_vdm=1
   alterparam inj2_vcm=1
   reset
-  optran 0 0 0 0.2u 1m 0
+  optran 0 0 0 0.2u 0.4m 0
   ac dec 20 10 100meg
   let tv_dm = -(v(xdut.xstage2.outp_o) - v(xdut.xstage2.outn_o)) / (v(outp) - v(outn))
   let tv_cm = -v(xdut.xstage2.xota2.cmc) / v(xdut.xstage2.xota2.cmcc)
@@ -107,7 +108,7 @@ foreach code 0 1 2 3
   alterparam inj2_idm=1
   alterparam inj2_icm=1
   reset
-  optran 0 0 0 0.2u 1m 0
+  optran 0 0 0 0.2u 0.4m 0
   ac dec 20 10 100meg
   let idm = i(v.xdut.xstage2.vbrk_p) - i(v.xdut.xstage2.vbrk_n)
   let ti_dm = -idm / (idm + 2)

@@ -32,13 +32,13 @@ con outn 0 2p
 
 .control
 set num_threads=1
-* Operating point: the state 1 ms after power-up, from ngspice's transient op (all sources at their
+* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
 * values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
 * Newton's method finds, and the power-on pulse must have run and released the settle switches
 * (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
 * before every analysis.
 * noise first: a save list would keep .noise from storing its spectra
-optran 0 0 0 0.2u 1m 0
+optran 0 0 0 0.2u 0.4m 0
 noise v(outp,outn) vsrc dec 25 1 10k 1
 setplot noise1
 wrdata noise_in.txt inoise_spectrum
@@ -46,9 +46,9 @@ setplot noise2
 print all > noise_totals.txt
 * supply current: mean over a settled transient from the power-up state
 save i(vdd)
-optran 0 0 0 0.2u 1m 0
-tran 1u 1.2m
-meas tran ivdd avg i(vdd) from=0.7m to=1.2m
+optran 0 0 0 0.2u 0.4m 0
+tran 1u 0.6m
+meas tran ivdd avg i(vdd) from=0.1m to=0.6m
 let itot = -ivdd
 print itot > itot.txt
 .endc

@@ -33,7 +33,7 @@ con outn 0 2p
 
 .control
 set num_threads=1
-* Operating point: the state 1 ms after power-up, from ngspice's transient op (all sources at their
+* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
 * values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
 * Newton's method finds, and the power-on pulse must have run and released the settle switches
 * (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
@@ -57,8 +57,9 @@ foreach run 0 1 2
     alterparam psac=1
   end
   reset
-  optran 0 0 0 0.2u 1m 0
-  ac lin 2 50 1k
+  optran 0 0 0 0.2u 0.4m 0
+  * 50 Hz and 1 kHz as inner points of a 50 Hz grid (a linear sweep may drop its last point)
+  ac lin 21 50 1050
   let h = v(outp) - v(outn)
   wrdata reject_run{$run}.txt h
 end

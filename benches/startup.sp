@@ -3,10 +3,11 @@ Pilnoa startup bench: VDD ramps 0 to vdd in 10 us from t = 0; run to 2 ms
 * 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
 * differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
 * 2 pF on each output, 500 nA drawn out of IREF, G1 G0 static.
-.include build/netlists/pilnoa_probe.spice
+.include build/netlists/pilnoa.spice
+.include build/netlists/pilnoa_bias.spice
 .include benches/vtune.inc
 * IREF ramps with VDD. Code 0, VTUNE at VTUNE_LOW_FC, inputs at rest. The chain is
-* build/netlists/pilnoa_probe.spice (tools/probe_netlist.py): the product's netlist with a 0 V
+* build/netlists/pilnoa_bias.spice (tools/probe_netlist.py bias): the product's netlist with a 0 V
 * ammeter in each current that the bias block delivers (IBP1, IBN1, IBP2, IBN2); its loop-injection
 * sources stay at 0. Writes the waveforms; benches/post_startup.py prints, from 210 us to 400 us:
 * ibias_err_pct (each bias current against its value at 2 ms), vcm1_err_mv (first-stage output
@@ -30,7 +31,7 @@ cen en1 inn 1n
 rlp inp 0 1T noisy=0
 rln inn 0 1T noisy=0
 
-xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa_probe
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa_bias
 cop outp 0 2p
 con outn 0 2p
 

@@ -30,13 +30,13 @@ con outn 0 2p
 
 .control
 set num_threads=1
-* Operating point: the state 1 ms after power-up, from ngspice's transient op (all sources at their
+* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
 * values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
 * Newton's method finds, and the power-on pulse must have run and released the settle switches
 * (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
 * before every analysis.
 save outp outn
-optran 0 0 0 0.2u 1m 0
+optran 0 0 0 0.2u 0.4m 0
 tran 1u 10m 0 2u
 let vout = v(outp) - v(outn)
 wrdata thd_out.txt vout

@@ -30,7 +30,7 @@ con outn 0 2p
 
 .control
 set num_threads=1
-* Operating point: the state 1 ms after power-up, from ngspice's transient op (all sources at their
+* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
 * values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
 * Newton's method finds, and the power-on pulse must have run and released the settle switches
 * (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
@@ -39,7 +39,7 @@ save outp outn
 * code 0 at both ends of VTUNE, then codes 0 to 3 at VTUNE_LOW_FC (design review, R7)
 alterparam vtsel=1
 reset
-optran 0 0 0 0.2u 1m 0
+optran 0 0 0 0.2u 0.4m 0
 ac dec 40 1m 100k
 let h = v(outp) - v(outn)
 wrdata tune_high_c0.txt h
@@ -62,7 +62,7 @@ foreach code 0 1 2 3
     alterparam g0sel=1
   end
   reset
-  optran 0 0 0 0.2u 1m 0
+  optran 0 0 0 0.2u 0.4m 0
   ac dec 40 1m 100k
   let h = v(outp) - v(outn)
   wrdata tune_low_c{$code}.txt h
