@@ -2,6 +2,7 @@
 #   make           netlists, then every bench at tt through signoff sim, then the results table
 #   make netlist   every block's netlist from its xschem schematic into build/netlists
 #   make test      CI: netlists, known-answer tests of meas/, signoff run on every configuration
+#   make drift     VG2 over a 100 ms full-swing run at tt (design review, R3); its result is in docs/review.md
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 KIT     := $(PDK_ROOT)/ihp-sg13g2
@@ -17,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean
+.PHONY: all netlist table test pytest signoff check-tools clean drift
 .DELETE_ON_ERROR:
 
 all: table
@@ -65,9 +66,15 @@ pytest:
 
 signoff: netlist
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 1; }
+	@echo "== signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 test: netlist pytest signoff
+
+# design review R3: VG2 over a 100 ms full-swing run at tt (too long for CI; result recorded in
+# docs/review.md, failures too)
+drift: netlist
+	$(PYTHON) tools/drift.py
 
 clean:
 	rm -rf build

@@ -17,16 +17,9 @@ vtune vtune 0 {vtune_low}
 vsrc vd 0 dc 0 ac 1
 esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
-rep ep ep1 10k noisy=0
-cep ep1 inp 1n
-ren en en1 10k noisy=0
-cen en1 inn 1n
-rlp inp 0 1T noisy=0
-rln inn 0 1T noisy=0
+.include benches/electrode.inc
 
 xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
-cop outp 0 2p
-con outn 0 2p
 
 .control
 set num_threads=1
@@ -54,7 +47,7 @@ foreach code 0 1 2 3
     alterparam g0sel=1
   end
   reset
-  optran 0 0 0 0.2u 0.4m 0
+  optran 0 0 0 0.1u 0.4m 0
   ac dec 40 1 10meg
   let h = v(outp) - v(outn)
   wrdata ac_code{$code}.txt h

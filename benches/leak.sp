@@ -24,22 +24,15 @@ vtune vtune 0 {vtune_low}
 vsrc vd 0 dc 0
 esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
-rep ep ep1 10k noisy=0
-cep ep1 inp 1n
-ren en en1 10k noisy=0
-cen en1 inn 1n
-rlp inp 0 1T noisy=0
-rln inn 0 1T noisy=0
+.include benches/electrode.inc
 
 xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa_leak
-cop outp 0 2p
-con outn 0 2p
 
 .control
 set num_threads=1
 * Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
 * values from t = 0), so that the power-on pulse has run and released the settle switches.
-optran 0 0 0 0.2u 0.4m 0
+optran 0 0 0 0.1u 0.4m 0
 op
 let vg1p_leak_fa = -(i(v.xdut.xstage1.vam_inp) + i(v.xdut.xstage1.xdcp.vam_sw)) * 1e15
 let vg1n_leak_fa = -(i(v.xdut.xstage1.vam_inn) + i(v.xdut.xstage1.xdcn.vam_sw)) * 1e15

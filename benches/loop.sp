@@ -27,16 +27,9 @@ vtune vtune 0 {vtune_low}
 vsrc vd 0 dc 0
 esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
-rep ep ep1 10k noisy=0
-cep ep1 inp 1n
-ren en en1 10k noisy=0
-cen en1 inn 1n
-rlp inp 0 1T noisy=0
-rln inn 0 1T noisy=0
+.include benches/electrode.inc
 
 xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa_loop
-cop outp 0 2p
-con outn 0 2p
 
 .control
 set num_threads=1
@@ -70,7 +63,7 @@ foreach code 0 1 2 3
   alterparam inj1_vdm=1
   alterparam inj1_vcm=1
   reset
-  optran 0 0 0 0.2u 0.4m 0
+  optran 0 0 0 0.1u 0.4m 0
   ac dec 20 10 100meg
   let tv_dm = -(v(xdut.xstage1.x1p_o) - v(xdut.xstage1.x1n_o)) / (v(xdut.x1p) - v(xdut.x1n))
   let tv_cm = -v(xdut.xstage1.xota1.vcmfb) / v(xdut.xstage1.xota1.vcmc)
@@ -82,7 +75,7 @@ foreach code 0 1 2 3
   alterparam inj1_idm=1
   alterparam inj1_icm=1
   reset
-  optran 0 0 0 0.2u 0.4m 0
+  optran 0 0 0 0.1u 0.4m 0
   ac dec 20 10 100meg
   let idm = i(v.xdut.xstage1.vbrk_p) - i(v.xdut.xstage1.vbrk_n)
   let ti_dm = -idm / (idm + 2)
@@ -96,7 +89,7 @@ foreach code 0 1 2 3
   alterparam inj2_vdm=1
   alterparam inj2_vcm=1
   reset
-  optran 0 0 0 0.2u 0.4m 0
+  optran 0 0 0 0.1u 0.4m 0
   ac dec 20 10 100meg
   let tv_dm = -(v(xdut.xstage2.outp_o) - v(xdut.xstage2.outn_o)) / (v(outp) - v(outn))
   let tv_cm = -v(xdut.xstage2.xota2.cmc) / v(xdut.xstage2.xota2.cmcc)
@@ -108,7 +101,7 @@ foreach code 0 1 2 3
   alterparam inj2_idm=1
   alterparam inj2_icm=1
   reset
-  optran 0 0 0 0.2u 0.4m 0
+  optran 0 0 0 0.1u 0.4m 0
   ac dec 20 10 100meg
   let idm = i(v.xdut.xstage2.vbrk_p) - i(v.xdut.xstage2.vbrk_n)
   let ti_dm = -idm / (idm + 2)

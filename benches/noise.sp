@@ -19,16 +19,9 @@ vtune vtune 0 {vtune_low}
 vsrc vd 0 dc 0 ac 1
 esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
-rep ep ep1 10k noisy=0
-cep ep1 inp 1n
-ren en en1 10k noisy=0
-cen en1 inn 1n
-rlp inp 0 1T noisy=0
-rln inn 0 1T noisy=0
+.include benches/electrode.inc
 
 xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
-cop outp 0 2p
-con outn 0 2p
 
 .control
 set num_threads=1
@@ -38,7 +31,7 @@ set num_threads=1
 * (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
 * before every analysis.
 * noise first: a save list would keep .noise from storing its spectra
-optran 0 0 0 0.2u 0.4m 0
+optran 0 0 0 0.1u 0.4m 0
 noise v(outp,outn) vsrc dec 25 1 10k 1
 setplot noise1
 wrdata noise_in.txt inoise_spectrum
@@ -46,7 +39,7 @@ setplot noise2
 print all > noise_totals.txt
 * supply current: mean over a settled transient from the power-up state
 save i(vdd)
-optran 0 0 0 0.2u 0.4m 0
+optran 0 0 0 0.1u 0.4m 0
 tran 1u 0.6m
 meas tran ivdd avg i(vdd) from=0.1m to=0.6m
 let itot = -ivdd

@@ -16,16 +16,9 @@ vtune vtune 0 pwl(0 0 10u {vtune_low})
 vsrc vd 0 dc 0 ac 1
 esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
-rep ep ep1 10k noisy=0
-cep ep1 inp 1n
-ren en en1 10k noisy=0
-cen en1 inn 1n
-rlp inp 0 1T noisy=0
-rln inn 0 1T noisy=0
+.include benches/electrode.inc
 
 xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
-cop outp 0 2p
-con outn 0 2p
 
 .control
 set num_threads=1

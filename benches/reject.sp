@@ -20,16 +20,9 @@ vsrc vd 0 dc 0 ac {dmac}
 vcm vc 0 dc 0 ac {cmac}
 esp ep vc vd 0 0.5
 esn en vc vd 0 -0.5
-rep ep ep1 10k noisy=0
-cep ep1 inp 1n
-ren en en1 10k noisy=0
-cen en1 inn 1n
-rlp inp 0 1T noisy=0
-rln inn 0 1T noisy=0
+.include benches/electrode.inc
 
 xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
-cop outp 0 2p
-con outn 0 2p
 
 .control
 set num_threads=1
@@ -57,7 +50,7 @@ foreach run 0 1 2
     alterparam psac=1
   end
   reset
-  optran 0 0 0 0.2u 0.4m 0
+  optran 0 0 0 0.1u 0.4m 0
   * 50 Hz and 1 kHz as inner points of a 50 Hz grid (a linear sweep may drop its last point)
   ac lin 21 50 1050
   let h = v(outp) - v(outn)

@@ -17,16 +17,9 @@ vtune vtune 0 {vtune_low}
 vsrc vd 0 dc 0 sin(0 1m 1k)
 esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
-rep ep ep1 10k noisy=0
-cep ep1 inp 1n
-ren en en1 10k noisy=0
-cen en1 inn 1n
-rlp inp 0 1T noisy=0
-rln inn 0 1T noisy=0
+.include benches/electrode.inc
 
 xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
-cop outp 0 2p
-con outn 0 2p
 
 .control
 set num_threads=1
@@ -36,7 +29,7 @@ set num_threads=1
 * (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
 * before every analysis.
 save outp outn
-optran 0 0 0 0.2u 0.4m 0
+optran 0 0 0 0.1u 0.4m 0
 tran 1u 10m 0 2u
 let vout = v(outp) - v(outn)
 wrdata thd_out.txt vout

@@ -17,16 +17,9 @@ vtune vtune 0 {vtune_low + vtsel*(vtune_high - vtune_low)}
 vsrc vd 0 dc 0 ac 1
 esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
-rep ep ep1 10k noisy=0
-cep ep1 inp 1n
-ren en en1 10k noisy=0
-cen en1 inn 1n
-rlp inp 0 1T noisy=0
-rln inn 0 1T noisy=0
+.include benches/electrode.inc
 
 xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
-cop outp 0 2p
-con outn 0 2p
 
 .control
 set num_threads=1
@@ -39,8 +32,8 @@ save outp outn
 * code 0 at both ends of VTUNE, then codes 0 to 3 at VTUNE_LOW_FC (design review, R7)
 alterparam vtsel=1
 reset
-optran 0 0 0 0.2u 0.4m 0
-ac dec 40 1m 100k
+optran 0 0 0 0.1u 0.4m 0
+ac dec 40 1u 100k
 let h = v(outp) - v(outn)
 wrdata tune_high_c0.txt h
 alterparam vtsel=0
@@ -62,8 +55,8 @@ foreach code 0 1 2 3
     alterparam g0sel=1
   end
   reset
-  optran 0 0 0 0.2u 0.4m 0
-  ac dec 40 1m 100k
+  optran 0 0 0 0.1u 0.4m 0
+  ac dec 40 1u 100k
   let h = v(outp) - v(outn)
   wrdata tune_low_c{$code}.txt h
 end

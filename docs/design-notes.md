@@ -36,7 +36,8 @@ is not used in stage 1.
 - Cause: the pseudo-resistors and the nodes beside them (VG1, VG2, the PR gate replica, the boost
   follower's source after release) hang on femtoamperes; Newton's method does not find their DC level.
 - Fix: every small-signal bench takes its operating point from a power-up transient of 1 ms
-  (ngspice's `optran 0 0 0 0.2u 1m 0`), the state that the circuit is in after power-up. `reset`
+  (ngspice's `optran`), the state that the circuit is in after power-up; now 0.4 ms, as the pulse
+  ends near 80 us. `reset`
   brings back ngspice's default optran, which gave one run with the pulse still on: optran is given
   before every analysis.
 
@@ -61,8 +62,19 @@ is not used in stage 1.
   femtoamperes, with ngspice's default abstol of 1 pA.
 - Fix: abstol 1e-14 A and chgtol 1e-16 C in signoff/pilnoa.toml (femtoampere nodes need it anyway);
   the power-on buffer's devices are 0.3/20 um, so its edges take about a microsecond; transient
-  benches step at most 0.5 us. With abstol alone one run in eight still stopped; with the slow buffer
-  none did in the runs at tt since.
+  benches step at most 0.5 us. With abstol alone one run in eight still stopped at tt.
+- Then (first signoff run over all corners): the transient operating point stopped again, at tt and
+  1.32 V with VTUNE at its high end, within the first 30 us (reproduced by hand; trtol 1 or 3 and
+  maxord 2 did not help). With optran's step at 0.1 or 0.05 us instead of 0.2 us it finished, and
+  faster (15 s against 22 s).
+- Then (second run over all corners, step 0.05 us): it stopped at ff, 70 C with VTUNE at its high
+  end. Bracketed by hand: the stop is in the first 5 us, where every source is switched on at once;
+  at that corner 0.02 us and 0.1 us finished and 0.05 us did not, so the step only moves the
+  failure about. Ramping the sources instead (optran's own ramp) left VG1 250 mV off its source, and
+  a PWL ramp on the sources is not seen by the transient operating point (it holds the sources at
+  their t = 0 value). The runs are deterministic, so the benches use the step (0.1 us) with which
+  every run of the last signoff run finished; the cause, the all-at-once switch-on from the
+  simulator's initial junction state, is open (docs/review.md, pending).
 
 ## OTA1 common-mode loop: 53 degrees
 
@@ -84,3 +96,23 @@ is not used in stage 1.
 - Fix: no forcing. tools/probe_netlist.py puts 0 V ammeters in the branches into VG other than the
   pseudo-resistor (the OTA's input pin, the settle switches), and the bench reads them in the
   power-up state.
+
+## lv pair, leak bench (design review, R1: the one-off check)
+
+Run: the leak bench's deck at tt (`signoff sim signoff/pilnoa.toml leak --corner tt`, then its
+run.sp again by hand with ngspice, with ota1's XMP1 and XMP2 changed from sg13_hv_pmos to
+sg13_lv_pmos, same W/L, in the run folder's copy of the cell netlist; the design is unchanged).
+- lv pair: 264 pA into each of VG1P and VG1N (vg1_leak_fa = 2.64e5).
+- hv pair, same run otherwise: 14.5 fA, and that figure is not the gate: see the next note.
+The lv pair's gate current is four orders of magnitude above what a pseudo-resistor of some 100 TOhm
+carries, as R1 said: the pairs stay sg13_hv_pmos.
+
+## Leak bench: what the 14 fA at VG1 is
+
+- Seen (leak bench, tt): 22.6 fA at 1 ms after power-up, 3.3 fA at 3 ms, -14.5 fA at 0.4 ms; the
+  settle switch's share is 0.27 fA each time. The hv gate has no gate current in the kit's model.
+- Cause: the ammeter at the OTA's input pin also carries the displacement current of the pair's gate
+  capacitance while VG1 still drifts (VG1 - LS1 is 5 mV at release; R1 of 86 TOhm moves VG1 at some
+  2 mV/s for hours). The bench has no settled DC state to read.
+- Status: open. The leak rows stay in signoff/pending until the bench reads a DC figure (a held VG
+  needs a forcing network that neither closes a fast loop nor settles for tens of ms).
