@@ -63,7 +63,7 @@ def block_of(path, tree):
 try:
     a = read_columns(os.path.join(d, "noise_in.txt"), 2)
     vn = integrated_noise(a[:, 0], a[:, 1] ** 2, 1.0, 1e4)
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    temp = float(os.environ["SIGNOFF_TEMP"])
     kt = K * (temp + 273.15)
     ut = kt / Q
     itot = itot_amps()
@@ -83,9 +83,6 @@ try:
         dev = re.match(r"[a-z]\.(x\S+?)\.[a-z]\w*?_(\w+)$", key)
         if not dev:
             continue
-        comp = dev.group(2)
-        if comp in ("thermal", "1overf") or comp.startswith("n"):
-            pass
         blk = block_of(dev.group(1), tree)
         shares[blk] = shares.get(blk, 0.0) + val
     total = sum(shares.values())

@@ -80,7 +80,7 @@ def retype(line, old, new):
     return " ".join(w[:-1] + [new])
 
 
-def pins(line, old, new):
+def pins(line, new):
     """Rename whole-word nets in an instance line (not its name or its subcircuit)."""
     w = line.split()
     return " ".join([w[0]] + [new.get(t, t) if i < len(w) - 2 else t for i, t in enumerate(w[1:])])
@@ -95,11 +95,11 @@ def loop(sc):
         o2.edit(rf"^{dev} \S+ CMC VDD VDD ", lambda s: s.replace(" CMC ", " CMCC ", 1), dev)
     o2.add(["vbrk_cm CMC CMCC dc 0 ac {inj2_vcm}", "ibrk_cm 0 CMCC dc 0 ac {inj2_icm}"])
     s1 = Copy(sc, "stage1", "loop")
-    s1.edit(r"^xota1 ", lambda s: retype(pins(s, None, {"X1P": "X1P_o", "X1N": "X1N_o"}), "ota1", o1.name), "xota1")
+    s1.edit(r"^xota1 ", lambda s: retype(pins(s, {"X1P": "X1P_o", "X1N": "X1N_o"}), "ota1", o1.name), "xota1")
     s1.add(["vbrk_p X1P_o X1P dc 0 ac {inj1_vdm}", "vbrk_n X1N_o X1N dc 0 ac {-inj1_vdm}",
             "ibrk_p 0 X1P dc 0 ac {inj1_idm}", "ibrk_n 0 X1N dc 0 ac {-inj1_idm}"])
     s2 = Copy(sc, "stage2", "loop")
-    s2.edit(r"^xota2 ", lambda s: retype(pins(s, None, {"OUTP": "OUTP_o", "OUTN": "OUTN_o"}), "ota2", o2.name), "xota2")
+    s2.edit(r"^xota2 ", lambda s: retype(pins(s, {"OUTP": "OUTP_o", "OUTN": "OUTN_o"}), "ota2", o2.name), "xota2")
     s2.add(["vbrk_p OUTP_o OUTP dc 0 ac {inj2_vdm}", "vbrk_n OUTN_o OUTN dc 0 ac {-inj2_vdm}",
             "ibrk_p 0 OUTP dc 0 ac {inj2_idm}", "ibrk_n 0 OUTN dc 0 ac {-inj2_idm}"])
     top = Copy(sc, "pilnoa", "loop")
@@ -112,7 +112,7 @@ def loop(sc):
 def bias(sc):
     top = Copy(sc, "pilnoa", "bias")
     names = ("IBP1", "IBN1", "IBP2", "IBN2")
-    top.edit(r"^xbias ", lambda s: pins(s, None, {n: f"{n}_b" for n in names}), "xbias")
+    top.edit(r"^xbias ", lambda s: pins(s, {n: f"{n}_b" for n in names}), "xbias")
     top.add([f"vam_{n.lower()} {n}_b {n} 0" for n in names])
     return [], [top]
 
@@ -126,12 +126,12 @@ def leak(sc):
     d2.edit(r"^XMSP VG ", lambda s: s.replace("XMSP VG ", "XMSP VG_sw ", 1), "MSP")
     d2.add(["vam_sw VG VG_sw 0"])
     s1 = Copy(sc, "stage1", "leak")
-    s1.edit(r"^xota1 ", lambda s: pins(s, None, {"VG1P": "VG1P_a", "VG1N": "VG1N_a"}), "xota1")
+    s1.edit(r"^xota1 ", lambda s: pins(s, {"VG1P": "VG1P_a", "VG1N": "VG1N_a"}), "xota1")
     for inst in ("xdcp", "xdcn"):
         s1.edit(rf"^{inst} ", lambda s: retype(s, "dcfb1", d1.name), inst)
     s1.add(["vam_inp VG1P VG1P_a 0", "vam_inn VG1N VG1N_a 0"])
     s2 = Copy(sc, "stage2", "leak")
-    s2.edit(r"^xota2 ", lambda s: pins(s, None, {"VG2P": "VG2P_a", "VG2N": "VG2N_a"}), "xota2")
+    s2.edit(r"^xota2 ", lambda s: pins(s, {"VG2P": "VG2P_a", "VG2N": "VG2N_a"}), "xota2")
     for inst in ("xdcp", "xdcn"):
         s2.edit(rf"^{inst} ", lambda s: retype(s, "dcfb2", d2.name), inst)
     s2.add(["vam_inp VG2P VG2P_a 0", "vam_inn VG2N VG2N_a 0"])
