@@ -99,7 +99,9 @@ the design review's runs are in docs/review.md.
                     configuration in signoff/
 
 `make test` is what `.ci/run` calls, after installing the Python packages in requirements.txt.
-CI_TIME
+CI's run on a clean clone of commit f7cb27d (25 Dec 2026, with an empty HOME) took 524 s of wall time on
+8 cores (65 minutes of CPU; the aim is 30 minutes) and ended in SIGNOFF OPEN, every failed row listed
+in signoff/pending; its figures equal run A's.
 
 The project needs these tools on the machine: xschem and ngspice 45 with the IHP SG13G2 kit under
 $PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, which judges
