@@ -4,16 +4,16 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from meas import MeasError, corners, read_columns  # noqa: E402
+from meas import MeasError, corners, read_complex  # noqa: E402
 
 d = os.environ["SIGNOFF_DIR"]
 try:
     fh = []
     for code, name in enumerate(("gain56_db", "gain50_db", "gain44_db", "gain38_db")):
-        a = read_columns(os.path.join(d, f"ac_code{code}.txt"), 3)
-        g, _, f_high = corners(a[:, 0], a[:, 1] + 1j * a[:, 2])
+        f, h = read_complex(os.path.join(d, f"ac_code{code}.txt"))
+        g, _, f_high = corners(f, h)
         if f_high is None:
-            raise MeasError(f"code {code}: no upper -3 dB corner below {a[-1, 0]:g} Hz")
+            raise MeasError(f"code {code}: no upper -3 dB corner below {f[-1]:g} Hz")
         print(f"{name} = {g:.4f}")
         print(f"fh_code{code}_khz = {f_high / 1e3:.4f}")
         fh.append(f_high)

@@ -8,14 +8,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from meas import MeasError, phase_margin, read_columns  # noqa: E402
+from meas import MeasError, phase_margin, read_complex  # noqa: E402
 
 d = os.environ["SIGNOFF_DIR"]
-
-
-def series(name):
-    a = read_columns(os.path.join(d, name), 3)
-    return a[:, 0], a[:, 1] + 1j * a[:, 2]
 
 
 try:
@@ -23,8 +18,8 @@ try:
         for loop in ("dm", "cm"):
             worst = None
             for code in range(4):
-                f, tv = series(f"loop{ota}_tv_{loop}_c{code}.txt")
-                f2, ti = series(f"loop{ota}_ti_{loop}_c{code}.txt")
+                f, tv = read_complex(os.path.join(d, f"loop{ota}_tv_{loop}_c{code}.txt"))
+                f2, ti = read_complex(os.path.join(d, f"loop{ota}_ti_{loop}_c{code}.txt"))
                 if f.size != f2.size or not np.allclose(f, f2):
                     raise MeasError(f"ota{ota} {loop} code {code}: the two injections differ in frequency")
                 t = (tv * ti - 1.0) / (tv + ti + 2.0)

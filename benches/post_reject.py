@@ -6,17 +6,17 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from meas import MeasError, read_columns, rejection_db  # noqa: E402
+from meas import MeasError, read_complex, rejection_db  # noqa: E402
 
 d = os.environ["SIGNOFF_DIR"]
 
 
 def at(name, f):
-    a = read_columns(os.path.join(d, name), 3)
-    i = int(np.argmin(abs(a[:, 0] - f)))
-    if abs(a[i, 0] - f) > 1e-6 * f:
+    fs, h = read_complex(os.path.join(d, name))
+    i = int(np.argmin(abs(fs - f)))
+    if abs(fs[i] - f) > 1e-6 * f:
         raise MeasError(f"{name} holds no point at {f:g} Hz")
-    return a[i, 1] + 1j * a[i, 2]
+    return h[i]
 
 
 try:

@@ -4,16 +4,16 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from meas import MeasError, corners, read_columns  # noqa: E402
+from meas import MeasError, corners, read_complex  # noqa: E402
 
 d = os.environ["SIGNOFF_DIR"]
 
 
 def f_low(name):
-    a = read_columns(os.path.join(d, name), 3)
-    _, fl, _ = corners(a[:, 0], a[:, 1] + 1j * a[:, 2])
+    f, h = read_complex(os.path.join(d, name))
+    _, fl, _ = corners(f, h)
     if fl is None:
-        raise MeasError(f"{name}: no lower -3 dB corner above {a[0, 0]:g} Hz")
+        raise MeasError(f"{name}: no lower -3 dB corner above {f[0]:g} Hz")
     return fl
 
 

@@ -200,3 +200,9 @@ def read_columns(path, ncols=None, minrows=2):
     if not np.all(np.isfinite(data)):
         raise MeasError(f"{path}: non-finite values")
     return data
+
+
+def read_complex(path, minrows=2):
+    """Read an ngspice wrdata file of one complex vector (f, Re, Im) into (f, h), h complex."""
+    a = read_columns(path, 3, minrows)
+    return a[:, 0], a[:, 1] + 1j * a[:, 2]

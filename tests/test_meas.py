@@ -9,7 +9,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from meas import MeasError, corners, integrated_noise, phase_margin, read_columns, rejection_db, thd  # noqa: E402
+from meas import (MeasError, corners, integrated_noise, phase_margin, read_columns, read_complex,  # noqa: E402
+                  rejection_db, thd)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -121,3 +122,14 @@ def test_command_line_noise_known_answer():
     assert r.returncode == 0, r.stderr
     name, value = r.stdout.strip().split("=")
     assert float(value) == pytest.approx(np.sqrt(4e-16 * 9999) * 1e6, rel=1e-6)
+
+
+def test_read_complex(tmp_path):
+    p = tmp_path / "h.txt"
+    p.write_text(" 1.0 2.0 -1.0\n 10.0 0.5 0.25\n")
+    f, h = read_complex(str(p))
+    assert np.allclose(f, [1.0, 10.0])
+    assert np.allclose(h, [2.0 - 1.0j, 0.5 + 0.25j])
+    p.write_text(" 1.0 2.0 -1.0\n")
+    with pytest.raises(MeasError):
+        read_complex(str(p))

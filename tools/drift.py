@@ -33,7 +33,7 @@ def options():
     return m.group(1)
 
 
-def inline(path, seen=()):
+def inline(path):
     out = []
     for ln in open(os.path.join(ROOT, path)):
         m = re.match(r"\.include\s+(\S+)", ln.strip(), re.I)
@@ -71,7 +71,8 @@ def main():
     t, vg, ls = a[:, 0], a[:, 1], a[:, 2]
     w = t >= 0.05
     slope = np.polyfit(t[w], vg[w] - ls[w], 1)[0]
-    print(f"vg2_minus_ls2_start_mv = {(vg[np.argmin(abs(t - 1e-3))] - ls[np.argmin(abs(t - 1e-3))]) * 1e3:.3f}")
+    i1 = int(np.argmin(abs(t - 1e-3)))
+    print(f"vg2_minus_ls2_start_mv = {(vg[i1] - ls[i1]) * 1e3:.3f}")
     print(f"vg2_minus_ls2_end_mv = {(vg[-1] - ls[-1]) * 1e3:.3f}")
     print(f"vg2_drift_mv_per_s = {slope * 1e3:.3f}")
 
