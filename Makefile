@@ -2,7 +2,7 @@
 #   make           netlists, then every bench at tt through signoff sim, then the results table
 #   make netlist   every block's netlist from its xschem schematic into build/netlists
 #   make test      CI: netlists, known-answer tests of meas/, signoff run on every configuration
-#   make drift     VG2 over a 100 ms full-swing run at tt (design review, R3); its result is in docs/review.md
+#   make drift     VG2 over a 100 ms full-swing run at tt (design review, R3); its result is in the review table, R3
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 KIT     := $(PDK_ROOT)/ihp-sg13g2
@@ -72,7 +72,7 @@ signoff: netlist
 test: netlist pytest signoff
 
 # design review R3: VG2 over a 100 ms full-swing run at tt (too long for CI; result recorded in
-# docs/review.md, failures too)
+# the review table, R3, failures too)
 drift: netlist
 	$(PYTHON) tools/drift.py
 

@@ -30,7 +30,7 @@ Each pseudo-resistor (PR) returns to a copy of the opposite output shifted down 
 follower, so the OTA inputs sit near 0.25 to 0.37 V. Both input pairs are sg13_hv_pmos, not the
 sg13_lv_pmos that the request names for stage 1: a thin-oxide gate leaks picoamperes into a node that
 a pseudo-resistor holds with femtoamperes (264 pA into VG1 with an lv pair, leak bench at tt;
-docs/design-notes.md).
+design notes, 'lv pair, leak bench').
 
 Ports of the top cell `pilnoa`: VDD, VSS; INP, INN (electrode pins); OUTP, OUTN; IREF (500 nA drawn
 out of the pin); G1, G0 (code 0 = 56 dB ... 3 = 38 dB); VTUNE (the stage-2 PR gates). VTUNE's two ends,
@@ -46,7 +46,7 @@ made from it and from spec/values.csv). Typical is tt (1.2 V, 27 C); worst is ov
 both supply ends. CMRR and PSRR are the worst of 30 fixed-seed mismatch samples at tt. Every figure
 is on the schematic: stage 1 is not drawn yet, so the noise row is not yet "with the first stage
 extracted". Missed rows and the parts not yet built are listed, with reasons, in signoff/pending;
-the design review's runs are in docs/review.md.
+the design review's runs are in the project's review table.
 
 | Row | Limit | Typical (tt) | Worst, where | Status |
 |---|---|---|---|---|

@@ -74,7 +74,7 @@ is not used in stage 1.
   a PWL ramp on the sources is not seen by the transient operating point (it holds the sources at
   their t = 0 value). The runs are deterministic, so the benches use the step (0.1 us) with which
   every run of the last signoff run finished; the cause, the all-at-once switch-on from the
-  simulator's initial junction state, is open (docs/review.md, pending).
+  simulator's initial junction state, is open (the review table and signoff/pending).
 
 ## OTA1 common-mode loop: 53 degrees
 

@@ -6,7 +6,7 @@ its figure, and its status. Figures are from run A unless the line says otherwis
 - **run A**: `signoff run signoff/pilnoa.toml` on 25 Dec 2026, 00:17 UTC, on the sources of commit
   bd9c6ab (schematic netlists, the five corners; reject at tt with 30 mismatch samples).
 - **drift run**: `make drift` on 25 Dec 2026 (100 ms at tt, 1.2 V, 27 C).
-- **lv-pair run**: the leak bench's deck at tt, rerun with ota1's pair as sg13_lv_pmos (docs/design-notes.md).
+- **lv-pair run**: the leak bench's deck at tt, rerun with ota1's pair as sg13_lv_pmos (design notes, 'lv pair, leak bench').
 
 Status: *handled* where the run's rows are met at every corner; *open* where a row misses (it is in
 signoff/pending with its figure and reason).
