@@ -9,7 +9,7 @@ Bad input prints 'error: ...' on stderr and exits 1, never a figure.
 """
 import sys
 
-from .core import MeasError, corners, integrated_noise, phase_margin, read_columns, thd
+from .core import MeasError, corners, integrated_noise, phase_margin, read_columns, read_complex, thd
 
 
 def main(argv):
@@ -23,14 +23,13 @@ def main(argv):
         d = read_columns(path, 2)
         print(f"thd_pct = {thd(d[:, 0], d[:, 1], rest[0], rest[1]):.6g}")
     elif cmd == "corners":
-        d = read_columns(path, 3)
-        g, fl, fh = corners(d[:, 0], d[:, 1] + 1j * d[:, 2], *(rest[:1] or [1e3]))
+        f, h = read_complex(path)
+        g, fl, fh = corners(f, h, *(rest[:1] or [1e3]))
         if fl is None or fh is None:
             raise MeasError("a -3 dB corner lies outside the data")
         print(f"gain_db = {g:.6g}\nfl_hz = {fl:.6g}\nfh_hz = {fh:.6g}")
     elif cmd == "pm":
-        d = read_columns(path, 3)
-        pm, fu = phase_margin(d[:, 0], d[:, 1] + 1j * d[:, 2])
+        pm, fu = phase_margin(*read_complex(path))
         print(f"pm_deg = {pm:.6g}\nfu_hz = {fu:.6g}")
     else:
         raise MeasError(f"unknown command {cmd}")
