@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from meas import MeasError  # noqa: E402
+from meas import MeasError, read_table  # noqa: E402
 
 d = os.environ["SIGNOFF_DIR"]
 NAMES = ["ibp1", "ibn1", "ibp2", "ibn2", "vcm1", "vcm2", "e1p", "e1n", "e2p", "e2n",
@@ -21,23 +21,7 @@ T0, T1, TEND = 210e-6, 400e-6, 2e-3
 
 try:
     path = os.path.join(d, "startup.txt")
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as e:
-        raise MeasError(f"cannot read {path}: {e}")
-    if len(lines) < 3:
-        raise MeasError(f"{path} is empty or short")
-    head = lines[0].split()
-    if head[1:] != NAMES:
-        raise MeasError(f"{path}: columns {head[1:]} are not {NAMES}")
-    try:
-        a = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
-    except ValueError as e:
-        raise MeasError(f"{path}: unparsed line: {e}")
-    if a.ndim != 2 or a.shape[1] != len(NAMES) + 1 or not np.all(np.isfinite(a)):
-        raise MeasError(f"{path}: not a finite table of {len(NAMES) + 1} columns")
-    t = a[:, 0]
-    col = {n: a[:, i + 1] for i, n in enumerate(NAMES)}
+    t, col = read_table(path, NAMES)
     if t[-1] < TEND * (1 - 1e-6) or np.count_nonzero((t >= T0) & (t <= T1)) < 10:
         raise MeasError(f"{path}: the run stops at {t[-1]:g} s or has too few points in the window")
     vdd = float(os.environ["SIGNOFF_VDD"])

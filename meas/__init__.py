@@ -5,7 +5,7 @@ Each function takes plain numpy arrays and raises MeasError on input that cannot
 stderr and a non-zero exit, never a figure.
 """
 from .core import (MeasError, integrated_noise, thd, corners, rejection_db, phase_margin,
-                   read_columns, read_complex)
+                   read_columns, read_complex, read_table)
 
 __all__ = ["MeasError", "integrated_noise", "thd", "corners", "rejection_db", "phase_margin", "read_columns",
-           "read_complex"]
+           "read_complex", "read_table"]

@@ -182,13 +182,15 @@ def phase_margin(f, t):
     return float(180.0 + phu), fu
 
 
-def read_columns(path, ncols=None, minrows=2):
-    """Read an ngspice wrdata file (whitespace columns, no header) into a 2-D array."""
+def _rows(path):
     try:
         with open(path) as fh:
-            rows = [ln.split() for ln in fh if ln.strip()]
+            return [ln.split() for ln in fh if ln.strip()]
     except OSError as e:
         raise MeasError(f"cannot read {path}: {e.strerror}") from None
+
+
+def _numbers(path, rows, ncols, minrows):
     if len(rows) < minrows:
         raise MeasError(f"{path}: {len(rows)} rows, need at least {minrows}")
     try:
@@ -200,6 +202,26 @@ def read_columns(path, ncols=None, minrows=2):
     if not np.all(np.isfinite(data)):
         raise MeasError(f"{path}: non-finite values")
     return data
+
+
+def read_columns(path, ncols=None, minrows=2):
+    """Read an ngspice wrdata file (whitespace columns, no header) into a 2-D array."""
+    return _numbers(path, _rows(path), ncols, minrows)
+
+
+def read_table(path, names, minrows=2):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames (a header line: the
+    scale's name, then the vectors') into (scale, {name: column}); the header must name exactly
+    the vectors in names, in that order."""
+    rows = _rows(path)
+    if not rows:
+        raise MeasError(f"{path}: empty")
+    if rows[0][1:] != list(names):
+        raise MeasError(f"{path}: columns {rows[0][1:]} are not {list(names)}")
+    data = _numbers(path, rows[1:], len(names) + 1, minrows)
+    if data.shape[1] != len(names) + 1:
+        raise MeasError(f"{path}: {data.shape[1]} columns, expected {len(names) + 1}")
+    return data[:, 0], {n: data[:, i + 1] for i, n in enumerate(names)}
 
 
 def read_complex(path, minrows=2):

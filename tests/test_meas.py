@@ -10,7 +10,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from meas import (MeasError, corners, integrated_noise, phase_margin, read_columns, read_complex,  # noqa: E402
-                  rejection_db, thd)
+                  read_table, rejection_db, thd)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -133,3 +133,16 @@ def test_read_complex(tmp_path):
     p.write_text(" 1.0 2.0 -1.0\n")
     with pytest.raises(MeasError):
         read_complex(str(p))
+
+
+def test_read_table(tmp_path):
+    p = tmp_path / "t.txt"
+    p.write_text("time a b\n 0.0 1.0 2.0\n 1e-3 3.0 -4.0\n")
+    t, col = read_table(str(p), ["a", "b"])
+    assert np.allclose(t, [0.0, 1e-3])
+    assert np.allclose(col["a"], [1.0, 3.0]) and np.allclose(col["b"], [2.0, -4.0])
+    for text in ("", "time a b\n 0.0 1.0 2.0\n", "time b a\n 0 1 2\n 1 3 4\n",
+                 "time a b\n 0 1 2\n 1 3 nan\n", "time a b\n 0 1 2 5\n 1 3 4 5\n", "time a b\n 0 1\n 1 3\n"):
+        p.write_text(text)
+        with pytest.raises(MeasError):
+            read_table(str(p), ["a", "b"])

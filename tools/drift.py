@@ -14,6 +14,9 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from meas import MeasError, read_table  # noqa: E402
+
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 KIT = os.path.join(PDK, "libs.tech", "ngspice")
 CELLS = os.path.join(PDK, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
@@ -62,13 +65,13 @@ def main():
     logtxt = open(os.path.join(OUT, "run.log")).read()
     if rc != 0 or re.search(r"^\s*Error", logtxt, re.M) or "too small" in logtxt:
         fail(f"ngspice failed (exit {rc}); see {OUT}/run.log")
-    path = os.path.join(OUT, "drift.txt")
-    if not os.path.exists(path):
-        fail(f"ngspice wrote no {path}")
-    a = np.loadtxt(path, skiprows=1)
-    if a.ndim != 2 or a.shape[0] < 100 or a[-1, 0] < 0.099 or not np.all(np.isfinite(a)):
-        fail(f"{path} is short or not finite")
-    t, vg, ls = a[:, 0], a[:, 1], a[:, 2]
+    try:
+        t, col = read_table(os.path.join(OUT, "drift.txt"), ("vg2cm", "ls2cm", "vout"), minrows=100)
+    except MeasError as e:
+        fail(str(e))
+    if t[-1] < 0.099:
+        fail(f"the run stops at {t[-1]:g} s, not at 100 ms")
+    vg, ls = col["vg2cm"], col["ls2cm"]
     w = t >= 0.05
     slope = np.polyfit(t[w], vg[w] - ls[w], 1)[0]
     i1 = int(np.argmin(abs(t - 1e-3)))
