@@ -64,28 +64,28 @@ N 510 420 490 420 {lab=POR}
 C {devices/lab_pin.sym} 490 420 0 0 {name=l_57 sig_type=std_logic lab=POR}
 T {DC feedback of VG1N from X1P through LS1P} 500 470 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} -600 0 0 0 {name=CINP model=cap_cmim w=14.09u l=14.09u m=80 spiceprefix=X}
-N -600 -30 -600 -50 {lab=INP}
-C {devices/lab_pin.sym} -600 -50 0 1 {name=l_61 sig_type=std_logic lab=INP}
-N -600 30 -600 50 {lab=VG1P}
-C {devices/lab_pin.sym} -600 50 0 1 {name=l_63 sig_type=std_logic lab=VG1P}
-T {Cin1 = 80 Cu1 = 24 pF (noise gain 1.2 with 4 pF pair)} -520 -20 0 0 0.22 0.22 {layer=4}
+N -600 -30 -600 -50 {lab=VG1P}
+C {devices/lab_pin.sym} -600 -50 0 1 {name=l_61 sig_type=std_logic lab=VG1P}
+N -600 30 -600 50 {lab=INP}
+C {devices/lab_pin.sym} -600 50 0 1 {name=l_63 sig_type=std_logic lab=INP}
+T {Cin1 = 80 Cu1 = 24 pF (noise gain 1.2 with 4 pF pair); VG1 on the top plate (TopMetal1), INP on the Metal5 bottom plate with its substrate parasitic (design review, R23)} -520 -20 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} -600 200 0 0 {name=CINN model=cap_cmim w=14.09u l=14.09u m=80 spiceprefix=X}
-N -600 170 -600 150 {lab=INN}
-C {devices/lab_pin.sym} -600 150 0 1 {name=l_67 sig_type=std_logic lab=INN}
-N -600 230 -600 250 {lab=VG1N}
-C {devices/lab_pin.sym} -600 250 0 1 {name=l_69 sig_type=std_logic lab=VG1N}
+N -600 170 -600 150 {lab=VG1N}
+C {devices/lab_pin.sym} -600 150 0 1 {name=l_67 sig_type=std_logic lab=VG1N}
+N -600 230 -600 250 {lab=INN}
+C {devices/lab_pin.sym} -600 250 0 1 {name=l_69 sig_type=std_logic lab=INN}
 T {Cin1, N side} -520 180 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} -600 400 0 0 {name=CFP model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
-N -600 370 -600 350 {lab=X1N}
-C {devices/lab_pin.sym} -600 350 0 1 {name=l_73 sig_type=std_logic lab=X1N}
-N -600 430 -600 450 {lab=VG1P}
-C {devices/lab_pin.sym} -600 450 0 1 {name=l_75 sig_type=std_logic lab=VG1P}
+N -600 370 -600 350 {lab=VG1P}
+C {devices/lab_pin.sym} -600 350 0 1 {name=l_73 sig_type=std_logic lab=VG1P}
+N -600 430 -600 450 {lab=X1N}
+C {devices/lab_pin.sym} -600 450 0 1 {name=l_75 sig_type=std_logic lab=X1N}
 T {Cf1 = Cu1 = 300 fF: gain 80} -520 380 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} -600 600 0 0 {name=CFN model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
-N -600 570 -600 550 {lab=X1P}
-C {devices/lab_pin.sym} -600 550 0 1 {name=l_79 sig_type=std_logic lab=X1P}
-N -600 630 -600 650 {lab=VG1N}
-C {devices/lab_pin.sym} -600 650 0 1 {name=l_81 sig_type=std_logic lab=VG1N}
+N -600 570 -600 550 {lab=VG1N}
+C {devices/lab_pin.sym} -600 550 0 1 {name=l_79 sig_type=std_logic lab=VG1N}
+N -600 630 -600 650 {lab=X1P}
+C {devices/lab_pin.sym} -600 650 0 1 {name=l_81 sig_type=std_logic lab=X1P}
 T {Cf1, N side} -520 580 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPREF l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 500 -40 500 {lab=IBP1}
