@@ -6,13 +6,7 @@ Pilnoa ac bench: midband gain at 1 kHz and the upper -3 dB corner at each gain c
 * Prints gain56_db ... gain38_db and fh_min_khz (post: benches/post_ac.py).
 .include build/netlists/pilnoa.spice
 .include benches/vtune.inc
-.param g1sel=0 g0sel=0
-
-vdd vdd 0 {vdd}
-iref iref 0 500n
-vg1 g1 0 {g1sel*vdd}
-vg0 g0 0 {g0sel*vdd}
-vtune vtune 0 {vtune_low}
+.include benches/supply.inc
 
 vsrc vd 0 dc 0 ac 1
 esp ep 0 vd 0 0.5
@@ -23,11 +17,11 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 
 .control
 set num_threads=1
-* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
-* values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
-* Newton's method finds, and the power-on pulse must have run and released the settle switches
-* (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
-* before every analysis.
+* Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
+* sources of benches/supply.inc ramping up inside it (the power-on pulse ends near 80 us). The nodes
+* that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
+* power-on pulse must have run and released the settle switches (design review, R3, R18). reset
+* brings back ngspice's default optran (10 us), so optran is given before every analysis.
 save outp outn
 foreach code 0 1 2 3
   if $code = 0
@@ -47,7 +41,7 @@ foreach code 0 1 2 3
     alterparam g0sel=1
   end
   reset
-  optran 0 0 0 0.1u 0.4m 0
+  optran 0 0 0 0.2u 0.3m 0
   ac dec 40 1 10meg
   let h = v(outp) - v(outn)
   wrdata ac_code{$code}.txt h

@@ -13,13 +13,7 @@ Pilnoa leak bench: DC current into VG1 and VG2 other than the pseudo-resistor's 
 .include build/netlists/pilnoa.spice
 .include build/netlists/pilnoa_leak.spice
 .include benches/vtune.inc
-.param g1sel=0 g0sel=0
-
-vdd vdd 0 {vdd}
-iref iref 0 500n
-vg1 g1 0 {g1sel*vdd}
-vg0 g0 0 {g0sel*vdd}
-vtune vtune 0 {vtune_low}
+.include benches/supply.inc
 
 vsrc vd 0 dc 0
 esp ep 0 vd 0 0.5
@@ -30,9 +24,12 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa_leak
 
 .control
 set num_threads=1
-* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
-* values from t = 0), so that the power-on pulse has run and released the settle switches.
-optran 0 0 0 0.1u 0.4m 0
+* Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
+* sources of benches/supply.inc ramping up inside it (the power-on pulse ends near 80 us). The nodes
+* that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
+* power-on pulse must have run and released the settle switches (design review, R3, R18). reset
+* brings back ngspice's default optran (10 us), so optran is given before every analysis.
+optran 0 0 0 0.2u 0.3m 0
 op
 let vg1p_leak_fa = -(i(v.xdut.xstage1.vam_inp) + i(v.xdut.xstage1.xdcp.vam_sw)) * 1e15
 let vg1n_leak_fa = -(i(v.xdut.xstage1.vam_inn) + i(v.xdut.xstage1.xdcn.vam_sw)) * 1e15

@@ -16,13 +16,7 @@ Pilnoa loop bench: phase margin of each OTA's differential and common-mode loop 
 .include build/netlists/pilnoa.spice
 .include build/netlists/pilnoa_loop.spice
 .include benches/vtune.inc
-.param g1sel=0 g0sel=0
-
-vdd vdd 0 {vdd}
-iref iref 0 500n
-vg1 g1 0 {g1sel*vdd}
-vg0 g0 0 {g0sel*vdd}
-vtune vtune 0 {vtune_low}
+.include benches/supply.inc
 
 vsrc vd 0 dc 0
 esp ep 0 vd 0 0.5
@@ -33,11 +27,11 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa_loop
 
 .control
 set num_threads=1
-* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
-* values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
-* Newton's method finds, and the power-on pulse must have run and released the settle switches
-* (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
-* before every analysis.
+* Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
+* sources of benches/supply.inc ramping up inside it (the power-on pulse ends near 80 us). The nodes
+* that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
+* power-on pulse must have run and released the settle switches (design review, R3, R18). reset
+* brings back ngspice's default optran (10 us), so optran is given before every analysis.
 save xdut.xstage1.x1p_o xdut.xstage1.x1n_o xdut.x1p xdut.x1n xdut.xstage1.xota1.vcmfb xdut.xstage1.xota1.vcmc
 + v.xdut.xstage1.vbrk_p#branch v.xdut.xstage1.vbrk_n#branch v.xdut.xstage1.xota1.vbrk_cm#branch
 + xdut.xstage2.outp_o xdut.xstage2.outn_o outp outn xdut.xstage2.xota2.cmc xdut.xstage2.xota2.cmcc
@@ -63,7 +57,7 @@ foreach code 0 1 2 3
   alterparam inj1_vdm=1
   alterparam inj1_vcm=1
   reset
-  optran 0 0 0 0.1u 0.4m 0
+  optran 0 0 0 0.2u 0.3m 0
   ac dec 20 10 100meg
   let tv_dm = -(v(xdut.xstage1.x1p_o) - v(xdut.xstage1.x1n_o)) / (v(xdut.x1p) - v(xdut.x1n))
   let tv_cm = -v(xdut.xstage1.xota1.vcmfb) / v(xdut.xstage1.xota1.vcmc)
@@ -75,7 +69,7 @@ foreach code 0 1 2 3
   alterparam inj1_idm=1
   alterparam inj1_icm=1
   reset
-  optran 0 0 0 0.1u 0.4m 0
+  optran 0 0 0 0.2u 0.3m 0
   ac dec 20 10 100meg
   let idm = i(v.xdut.xstage1.vbrk_p) - i(v.xdut.xstage1.vbrk_n)
   let ti_dm = -idm / (idm + 2)
@@ -89,7 +83,7 @@ foreach code 0 1 2 3
   alterparam inj2_vdm=1
   alterparam inj2_vcm=1
   reset
-  optran 0 0 0 0.1u 0.4m 0
+  optran 0 0 0 0.2u 0.3m 0
   ac dec 20 10 100meg
   let tv_dm = -(v(xdut.xstage2.outp_o) - v(xdut.xstage2.outn_o)) / (v(outp) - v(outn))
   let tv_cm = -v(xdut.xstage2.xota2.cmc) / v(xdut.xstage2.xota2.cmcc)
@@ -101,7 +95,7 @@ foreach code 0 1 2 3
   alterparam inj2_idm=1
   alterparam inj2_icm=1
   reset
-  optran 0 0 0 0.1u 0.4m 0
+  optran 0 0 0 0.2u 0.3m 0
   ac dec 20 10 100meg
   let idm = i(v.xdut.xstage2.vbrk_p) - i(v.xdut.xstage2.vbrk_n)
   let ti_dm = -idm / (idm + 2)

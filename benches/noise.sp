@@ -9,12 +9,7 @@ Pilnoa noise bench: input-referred noise 1 Hz to 10 kHz at code 0, VTUNE_LOW_FC;
 * before the electrode model; the electrode resistors are noiseless). A transient settled past the
 * power-on pulse gives the mean VDD current (IREF included) for the NEF. Post: benches/post_noise.py
 * prints vn_uvrms, nef, itot_ua and the share of the noise power of each block (R4, R5).
-.param g1sel=0 g0sel=0
-vdd vdd 0 {vdd}
-iref iref 0 500n
-vg1 g1 0 {g1sel*vdd}
-vg0 g0 0 {g0sel*vdd}
-vtune vtune 0 {vtune_low}
+.include benches/supply.inc
 
 vsrc vd 0 dc 0 ac 1
 esp ep 0 vd 0 0.5
@@ -25,13 +20,13 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 
 .control
 set num_threads=1
-* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
-* values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
-* Newton's method finds, and the power-on pulse must have run and released the settle switches
-* (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
-* before every analysis.
+* Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
+* sources of benches/supply.inc ramping up inside it (the power-on pulse ends near 80 us). The nodes
+* that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
+* power-on pulse must have run and released the settle switches (design review, R3, R18). reset
+* brings back ngspice's default optran (10 us), so optran is given before every analysis.
 * noise first: a save list would keep .noise from storing its spectra
-optran 0 0 0 0.1u 0.4m 0
+optran 0 0 0 0.2u 0.3m 0
 noise v(outp,outn) vsrc dec 25 1 10k 1
 setplot noise1
 wrdata noise_in.txt inoise_spectrum
@@ -39,7 +34,7 @@ setplot noise2
 print all > noise_totals.txt
 * supply current: mean over a settled transient from the power-up state
 save i(vdd)
-optran 0 0 0 0.1u 0.4m 0
+optran 0 0 0 0.2u 0.3m 0
 tran 1u 0.6m
 meas tran ivdd avg i(vdd) from=0.1m to=0.6m
 let itot = -ivdd

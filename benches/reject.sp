@@ -9,12 +9,8 @@ Pilnoa reject bench: CMRR at 50 Hz and PSRR at 1 kHz, code 0, input-referred
 * (Acd), and an ac source on VDD (Avdd), each 1 V; differential output per input volt. The fixed-seed
 * mismatch samples come from signoff's samples setting. Post: benches/post_reject.py prints
 * cmrr_db = 20 log(Add/Acd) at 50 Hz and psrr_db = 20 log(Add/Avdd) at 1 kHz.
-.param g1sel=0 g0sel=0 dmac=1 cmac=0 psac=0
-vdd vdd 0 dc {vdd} ac {psac}
-iref iref 0 500n
-vg1 g1 0 {g1sel*vdd}
-vg0 g0 0 {g0sel*vdd}
-vtune vtune 0 {vtune_low}
+.include benches/supply.inc
+.param dmac=1 cmac=0
 
 vsrc vd 0 dc 0 ac {dmac}
 vcm vc 0 dc 0 ac {cmac}
@@ -26,11 +22,11 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 
 .control
 set num_threads=1
-* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
-* values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
-* Newton's method finds, and the power-on pulse must have run and released the settle switches
-* (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
-* before every analysis.
+* Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
+* sources of benches/supply.inc ramping up inside it (the power-on pulse ends near 80 us). The nodes
+* that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
+* power-on pulse must have run and released the settle switches (design review, R3, R18). reset
+* brings back ngspice's default optran (10 us), so optran is given before every analysis.
 save outp outn
 * run 0: differential source; run 1: common-mode source on both electrodes; run 2: VDD
 foreach run 0 1 2
@@ -50,7 +46,7 @@ foreach run 0 1 2
     alterparam psac=1
   end
   reset
-  optran 0 0 0 0.1u 0.4m 0
+  optran 0 0 0 0.2u 0.3m 0
   * 50 Hz and 1 kHz as inner points of a 50 Hz grid (a linear sweep may drop its last point)
   ac lin 21 50 1050
   let h = v(outp) - v(outn)

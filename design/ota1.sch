@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ota1: fully differential folded cascode, difference-pair CMFB acting on a tail share} 0 -260 0 0 0.5 0.5 {}
+T {ota1: fully differential folded cascode, PMOS difference-pair CMFB acting on a tail share (design review, R13)} 0 -260 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=8u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 0 -40 0 {lab=VBP}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l_3 sig_type=std_logic lab=VBP}
@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 20 -50 0 1 {name=l_7 sig_type=std_logic lab=VDD}
 N 20 30 20 50 {lab=tail}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l_9 sig_type=std_logic lab=tail}
 T {fixed tail 5.4 uA from the VBP reference (4 fingers); noise is common mode} 110 -20 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MTC l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MTC l=4u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 -250 -40 -250 {lab=VCMFB}
 C {devices/lab_pin.sym} -40 -250 0 0 {name=l_13 sig_type=std_logic lab=VCMFB}
 N 20 -250 40 -250 {lab=VDD}
@@ -24,7 +24,7 @@ N 20 -280 20 -300 {lab=VDD}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l_17 sig_type=std_logic lab=VDD}
 N 20 -220 20 -200 {lab=tail}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l_19 sig_type=std_logic lab=tail}
-T {CMFB tail share 0.75 uA at balance (range 0-1.5): W set for a CM-loop phase margin near 65 deg} 110 -270 0 0 0.22 0.22 {layer=4}
+T {CMFB tail share 0.71 uA at balance (range 0 to about 1.4 uA): 3.5x the MDP diode; short, so that VCMFB stays a fast node} 110 -270 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MP1 l=3u w=800u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -20 200 -40 200 {lab=INP}
 C {devices/lab_pin.sym} -40 200 0 0 {name=l_23 sig_type=std_logic lab=INP}
@@ -195,86 +195,6 @@ C {devices/lab_pin.sym} 1420 750 0 1 {name=l_187 sig_type=std_logic lab=VBPC}
 N 1420 830 1420 850 {lab=VSS}
 C {devices/lab_pin.sym} 1420 850 0 1 {name=l_189 sig_type=std_logic lab=VSS}
 T {90 nA = 0.4x VBN ref} 1510 780 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MDT1 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2080 1000 2060 1000 {lab=VBW}
-C {devices/lab_pin.sym} 2060 1000 0 0 {name=l_193 sig_type=std_logic lab=VBW}
-N 2120 1000 2140 1000 {lab=VSS}
-C {devices/lab_pin.sym} 2140 1000 0 1 {name=l_195 sig_type=std_logic lab=VSS}
-N 2120 970 2120 950 {lab=cs1}
-C {devices/lab_pin.sym} 2120 950 0 1 {name=l_197 sig_type=std_logic lab=cs1}
-N 2120 1030 2120 1050 {lab=VSS}
-C {devices/lab_pin.sym} 2120 1050 0 1 {name=l_199 sig_type=std_logic lab=VSS}
-T {CMFB tail 0.33 uA from VBW (weak inversion, saturates at 0.1 V): sets the CM range} 2210 980 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MDT2 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2080 1200 2060 1200 {lab=VBW}
-C {devices/lab_pin.sym} 2060 1200 0 0 {name=l_203 sig_type=std_logic lab=VBW}
-N 2120 1200 2140 1200 {lab=VSS}
-C {devices/lab_pin.sym} 2140 1200 0 1 {name=l_205 sig_type=std_logic lab=VSS}
-N 2120 1170 2120 1150 {lab=cs2}
-C {devices/lab_pin.sym} 2120 1150 0 1 {name=l_207 sig_type=std_logic lab=cs2}
-N 2120 1230 2120 1250 {lab=VSS}
-C {devices/lab_pin.sym} 2120 1250 0 1 {name=l_209 sig_type=std_logic lab=VSS}
-T {CMFB tail B} 2210 1180 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MD1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2080 200 2060 200 {lab=OUTP}
-C {devices/lab_pin.sym} 2060 200 0 0 {name=l_213 sig_type=std_logic lab=OUTP}
-N 2120 200 2140 200 {lab=VSS}
-C {devices/lab_pin.sym} 2140 200 0 1 {name=l_215 sig_type=std_logic lab=VSS}
-N 2120 170 2120 150 {lab=cma}
-C {devices/lab_pin.sym} 2120 150 0 1 {name=l_217 sig_type=std_logic lab=cma}
-N 2120 230 2120 250 {lab=cs1}
-C {devices/lab_pin.sym} 2120 250 0 1 {name=l_219 sig_type=std_logic lab=cs1}
-T {CMFB pair W/L 0.5/8, moderate inversion: lower gm, so the CM loop crosses at 380 kHz with 63 deg at tt (loop bench; 1/4 gave 590 kHz and 53 deg; 0.3/20 ran out of range, CM 80 mV low); gates on the outputs, never via PR nodes} 2210 180 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MD2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2080 400 2060 400 {lab=VCM}
-C {devices/lab_pin.sym} 2060 400 0 0 {name=l_223 sig_type=std_logic lab=VCM}
-N 2120 400 2140 400 {lab=VSS}
-C {devices/lab_pin.sym} 2140 400 0 1 {name=l_225 sig_type=std_logic lab=VSS}
-N 2120 370 2120 350 {lab=VCMFB}
-C {devices/lab_pin.sym} 2120 350 0 1 {name=l_227 sig_type=std_logic lab=VCMFB}
-N 2120 430 2120 450 {lab=cs1}
-C {devices/lab_pin.sym} 2120 450 0 1 {name=l_229 sig_type=std_logic lab=cs1}
-T {CMFB reference side} 2210 380 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MD3 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2080 600 2060 600 {lab=OUTN}
-C {devices/lab_pin.sym} 2060 600 0 0 {name=l_233 sig_type=std_logic lab=OUTN}
-N 2120 600 2140 600 {lab=VSS}
-C {devices/lab_pin.sym} 2140 600 0 1 {name=l_235 sig_type=std_logic lab=VSS}
-N 2120 570 2120 550 {lab=cma}
-C {devices/lab_pin.sym} 2120 550 0 1 {name=l_237 sig_type=std_logic lab=cma}
-N 2120 630 2120 650 {lab=cs2}
-C {devices/lab_pin.sym} 2120 650 0 1 {name=l_239 sig_type=std_logic lab=cs2}
-T {CMFB pair: OUTN} 2210 580 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=MD4 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2080 800 2060 800 {lab=VCM}
-C {devices/lab_pin.sym} 2060 800 0 0 {name=l_243 sig_type=std_logic lab=VCM}
-N 2120 800 2140 800 {lab=VSS}
-C {devices/lab_pin.sym} 2140 800 0 1 {name=l_245 sig_type=std_logic lab=VSS}
-N 2120 770 2120 750 {lab=VCMFB}
-C {devices/lab_pin.sym} 2120 750 0 1 {name=l_247 sig_type=std_logic lab=VCMFB}
-N 2120 830 2120 850 {lab=cs2}
-C {devices/lab_pin.sym} 2120 850 0 1 {name=l_249 sig_type=std_logic lab=cs2}
-T {CMFB reference side} 2210 780 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MDA l=4u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2780 0 2760 0 {lab=cma}
-C {devices/lab_pin.sym} 2760 0 0 0 {name=l_253 sig_type=std_logic lab=cma}
-N 2820 0 2840 0 {lab=VDD}
-C {devices/lab_pin.sym} 2840 0 0 1 {name=l_255 sig_type=std_logic lab=VDD}
-N 2820 -30 2820 -50 {lab=VDD}
-C {devices/lab_pin.sym} 2820 -50 0 1 {name=l_257 sig_type=std_logic lab=VDD}
-N 2820 30 2820 50 {lab=cma}
-C {devices/lab_pin.sym} 2820 50 0 1 {name=l_259 sig_type=std_logic lab=cma}
-T {dump diode for the sensed side (keeps the pairs balanced)} 2910 -20 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 200 0 0 {name=MDB l=4u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2780 200 2760 200 {lab=VCMFB}
-C {devices/lab_pin.sym} 2760 200 0 0 {name=l_263 sig_type=std_logic lab=VCMFB}
-N 2820 200 2840 200 {lab=VDD}
-C {devices/lab_pin.sym} 2840 200 0 1 {name=l_265 sig_type=std_logic lab=VDD}
-N 2820 170 2820 150 {lab=VDD}
-C {devices/lab_pin.sym} 2820 150 0 1 {name=l_267 sig_type=std_logic lab=VDD}
-N 2820 230 2820 250 {lab=VCMFB}
-C {devices/lab_pin.sym} 2820 250 0 1 {name=l_269 sig_type=std_logic lab=VCMFB}
-T {CMFB load diode 0.33 uA: output CM up -> less current here -> tail share down} 2910 180 0 0 0.22 0.22 {layer=4}
 C {devices/iopin.sym} -400 0 0 0 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p_VSS lab=VSS}
 C {devices/ipin.sym} -400 80 0 0 {name=p_INP lab=INP}
@@ -284,4 +204,115 @@ C {devices/opin.sym} -400 200 0 0 {name=p_OUTN lab=OUTN}
 C {devices/ipin.sym} -400 240 0 0 {name=p_VCM lab=VCM}
 C {devices/ipin.sym} -400 280 0 0 {name=p_VBP lab=VBP}
 C {devices/ipin.sym} -400 320 0 0 {name=p_VBN lab=VBN}
-C {devices/ipin.sym} -400 360 0 0 {name=p_VBW lab=VBW}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=MCT1 l=8u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2080 1000 2060 1000 {lab=VBP}
+C {devices/lab_pin.sym} 2060 1000 0 0 {name=l_e1 sig_type=std_logic lab=VBP}
+N 2120 1000 2140 1000 {lab=VDD}
+C {devices/lab_pin.sym} 2140 1000 0 1 {name=l_e2 sig_type=std_logic lab=VDD}
+N 2120 970 2120 950 {lab=VDD}
+C {devices/lab_pin.sym} 2120 950 0 1 {name=l_e3 sig_type=std_logic lab=VDD}
+N 2120 1030 2120 1050 {lab=cs1}
+C {devices/lab_pin.sym} 2120 1050 0 1 {name=l_e4 sig_type=std_logic lab=cs1}
+T {CMFB tail 0.2 uA from VBP, as the main tail MT, so that the balanced share tracks MT (an NMOS tail from VBW had no headroom at 0.4 VDD, 0 C: R13)} 2210 980 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MCT2 l=8u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2080 1200 2060 1200 {lab=VBP}
+C {devices/lab_pin.sym} 2060 1200 0 0 {name=l_e5 sig_type=std_logic lab=VBP}
+N 2120 1200 2140 1200 {lab=VDD}
+C {devices/lab_pin.sym} 2140 1200 0 1 {name=l_e6 sig_type=std_logic lab=VDD}
+N 2120 1170 2120 1150 {lab=VDD}
+C {devices/lab_pin.sym} 2120 1150 0 1 {name=l_e7 sig_type=std_logic lab=VDD}
+N 2120 1230 2120 1250 {lab=cs2}
+C {devices/lab_pin.sym} 2120 1250 0 1 {name=l_e8 sig_type=std_logic lab=cs2}
+T {CMFB tail B} 2210 1180 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MD1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2080 200 2060 200 {lab=OUTP}
+C {devices/lab_pin.sym} 2060 200 0 0 {name=l_e9 sig_type=std_logic lab=OUTP}
+N 2120 200 2140 200 {lab=cs1}
+C {devices/lab_pin.sym} 2140 200 0 1 {name=l_e10 sig_type=std_logic lab=cs1}
+N 2120 170 2120 150 {lab=cs1}
+C {devices/lab_pin.sym} 2120 150 0 1 {name=l_e11 sig_type=std_logic lab=cs1}
+N 2120 230 2120 250 {lab=cma}
+C {devices/lab_pin.sym} 2120 250 0 1 {name=l_e12 sig_type=std_logic lab=cma}
+T {CMFB pair, PMOS W/L 1/4 (moderate inversion: lower gm, the CM loop crosses near 450 kHz; 2/2 gave 680 kHz and 43 deg), well on its source: the tail keeps 0.18 V at 1.08 V, 0 C; gates on the outputs, never via PR nodes} 2210 180 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=MD2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2080 400 2060 400 {lab=VCM}
+C {devices/lab_pin.sym} 2060 400 0 0 {name=l_e13 sig_type=std_logic lab=VCM}
+N 2120 400 2140 400 {lab=cs1}
+C {devices/lab_pin.sym} 2140 400 0 1 {name=l_e14 sig_type=std_logic lab=cs1}
+N 2120 370 2120 350 {lab=cs1}
+C {devices/lab_pin.sym} 2120 350 0 1 {name=l_e15 sig_type=std_logic lab=cs1}
+N 2120 430 2120 450 {lab=cmb}
+C {devices/lab_pin.sym} 2120 450 0 1 {name=l_e16 sig_type=std_logic lab=cmb}
+T {CMFB reference side} 2210 380 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MD3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2080 600 2060 600 {lab=OUTN}
+C {devices/lab_pin.sym} 2060 600 0 0 {name=l_e17 sig_type=std_logic lab=OUTN}
+N 2120 600 2140 600 {lab=cs2}
+C {devices/lab_pin.sym} 2140 600 0 1 {name=l_e18 sig_type=std_logic lab=cs2}
+N 2120 570 2120 550 {lab=cs2}
+C {devices/lab_pin.sym} 2120 550 0 1 {name=l_e19 sig_type=std_logic lab=cs2}
+N 2120 630 2120 650 {lab=cma}
+C {devices/lab_pin.sym} 2120 650 0 1 {name=l_e20 sig_type=std_logic lab=cma}
+T {CMFB pair: OUTN} 2210 580 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MD4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2080 800 2060 800 {lab=VCM}
+C {devices/lab_pin.sym} 2060 800 0 0 {name=l_e21 sig_type=std_logic lab=VCM}
+N 2120 800 2140 800 {lab=cs2}
+C {devices/lab_pin.sym} 2140 800 0 1 {name=l_e22 sig_type=std_logic lab=cs2}
+N 2120 770 2120 750 {lab=cs2}
+C {devices/lab_pin.sym} 2120 750 0 1 {name=l_e23 sig_type=std_logic lab=cs2}
+N 2120 830 2120 850 {lab=cmb}
+C {devices/lab_pin.sym} 2120 850 0 1 {name=l_e24 sig_type=std_logic lab=cmb}
+T {CMFB reference side} 2210 780 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MDA l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2780 0 2760 0 {lab=cma}
+C {devices/lab_pin.sym} 2760 0 0 0 {name=l_e25 sig_type=std_logic lab=cma}
+N 2820 0 2840 0 {lab=VSS}
+C {devices/lab_pin.sym} 2840 0 0 1 {name=l_e26 sig_type=std_logic lab=VSS}
+N 2820 -30 2820 -50 {lab=cma}
+C {devices/lab_pin.sym} 2820 -50 0 1 {name=l_e27 sig_type=std_logic lab=cma}
+N 2820 30 2820 50 {lab=VSS}
+C {devices/lab_pin.sym} 2820 50 0 1 {name=l_e28 sig_type=std_logic lab=VSS}
+T {sensed-side diode 0.2 uA at balance: output CM up -> less current here} 2910 -20 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MDB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2780 200 2760 200 {lab=cmb}
+C {devices/lab_pin.sym} 2760 200 0 0 {name=l_e29 sig_type=std_logic lab=cmb}
+N 2820 200 2840 200 {lab=VSS}
+C {devices/lab_pin.sym} 2840 200 0 1 {name=l_e30 sig_type=std_logic lab=VSS}
+N 2820 170 2820 150 {lab=cmb}
+C {devices/lab_pin.sym} 2820 150 0 1 {name=l_e31 sig_type=std_logic lab=cmb}
+N 2820 230 2820 250 {lab=VSS}
+C {devices/lab_pin.sym} 2820 250 0 1 {name=l_e32 sig_type=std_logic lab=VSS}
+T {reference-side dump diode (keeps the pairs balanced)} 2910 180 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MDM l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2780 400 2760 400 {lab=cma}
+C {devices/lab_pin.sym} 2760 400 0 0 {name=l_e33 sig_type=std_logic lab=cma}
+N 2820 400 2840 400 {lab=VSS}
+C {devices/lab_pin.sym} 2840 400 0 1 {name=l_e34 sig_type=std_logic lab=VSS}
+N 2820 370 2820 350 {lab=VCMFB}
+C {devices/lab_pin.sym} 2820 350 0 1 {name=l_e35 sig_type=std_logic lab=VCMFB}
+N 2820 430 2820 450 {lab=VSS}
+C {devices/lab_pin.sym} 2820 450 0 1 {name=l_e36 sig_type=std_logic lab=VSS}
+T {mirror of MDA, ratio 1, into the MDP diode} 2910 380 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MDP l=4u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2780 600 2760 600 {lab=VCMFB}
+C {devices/lab_pin.sym} 2760 600 0 0 {name=l_e37 sig_type=std_logic lab=VCMFB}
+N 2820 600 2840 600 {lab=VDD}
+C {devices/lab_pin.sym} 2840 600 0 1 {name=l_e38 sig_type=std_logic lab=VDD}
+N 2820 570 2820 550 {lab=VDD}
+C {devices/lab_pin.sym} 2820 550 0 1 {name=l_e39 sig_type=std_logic lab=VDD}
+N 2820 630 2820 650 {lab=VCMFB}
+C {devices/lab_pin.sym} 2820 650 0 1 {name=l_e40 sig_type=std_logic lab=VCMFB}
+T {VCMFB diode 0.2 uA: output CM up -> less current -> MTC share down -> CM down} 2910 580 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=CFF1 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+N 3400 -30 3400 -50 {lab=VCMFB}
+C {devices/lab_pin.sym} 3400 -50 0 1 {name=l_e1 sig_type=std_logic lab=VCMFB}
+N 3400 30 3400 50 {lab=OUTP}
+C {devices/lab_pin.sym} 3400 50 0 1 {name=l_e2 sig_type=std_logic lab=OUTP}
+T {CM-loop lead, 100 fF: a zero near gm(MD)/(2 pi 2 Cff), about 1 MHz: pm1_cm 60 deg at tt against 55 without (loop bench); DM cancels at VCMFB} 3440 -20 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 3400 200 0 0 {name=CFF2 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+N 3400 170 3400 150 {lab=VCMFB}
+C {devices/lab_pin.sym} 3400 150 0 1 {name=l_e3 sig_type=std_logic lab=VCMFB}
+N 3400 230 3400 250 {lab=OUTN}
+C {devices/lab_pin.sym} 3400 250 0 1 {name=l_e4 sig_type=std_logic lab=OUTN}
+T {as CFF1} 3440 180 0 0 0.22 0.22 {layer=4}

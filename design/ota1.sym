@@ -38,12 +38,9 @@ T {VBP} -66 113 0 0 0.2 0.2 {}
 B 5 -92.5 137.5 -87.5 142.5 {name=VBN dir=in}
 L 4 -90 140 -70 140 {}
 T {VBN} -66 133 0 0 0.2 0.2 {}
-B 5 -92.5 157.5 -87.5 162.5 {name=VBW dir=in}
-L 4 -90 160 -70 160 {}
-T {VBW} -66 153 0 0 0.2 0.2 {}
 T {@symname} -70 -22 0 0 0.3 0.3 {}
 T {@name} -70 -40 0 0 0.25 0.25 {}
-T {ota1: folded cascode, hv PMOS pair, DDA CMFB on the tail} -70 188 0 0 0.15 0.15 {layer=8}
+T {ota1: folded cascode, hv PMOS pair, PMOS DDA CMFB on trim sinks} -70 188 0 0 0.15 0.15 {layer=8}
 T {INP up -> OUTN down (OUTN is the inverting output of INP)} -70 200 0 0 0.15 0.15 {layer=8}
 T {VBP/VBN: gates of the 250 nA PMOS/NMOS references} -70 212 0 0 0.15 0.15 {layer=8}
-T {VBW: weak-inversion NMOS gate (25 nA diode); VCM: output CM target} -70 224 0 0 0.15 0.15 {layer=8}
+T {VCM: output CM target} -70 224 0 0 0.15 0.15 {layer=8}

@@ -24,8 +24,6 @@ N -90 120 -110 120 {lab=IBP1}
 C {devices/lab_pin.sym} -110 120 0 0 {name=l_17 sig_type=std_logic lab=IBP1}
 N -90 140 -110 140 {lab=IBN1}
 C {devices/lab_pin.sym} -110 140 0 0 {name=l_19 sig_type=std_logic lab=IBN1}
-N -90 160 -110 160 {lab=VBW}
-C {devices/lab_pin.sym} -110 160 0 0 {name=l_21 sig_type=std_logic lab=VBW}
 T {INP side: VG1P -> X1N, feedback from X1N to VG1P} -100 210 0 0 0.22 0.22 {layer=4}
 C {dcfb1.sym} 600 0 0 0 {name=xdcp}
 N 510 20 490 20 {lab=VDD}
