@@ -12,7 +12,7 @@ export PDK_ROOT
 BLOCKS  := gain_decoder bias ota1 dcfb1 stage1 ota2 capbank dcfb2 stage2 pilnoa
 NETLIST := build/netlists
 BENCHES := ac tune noise thd reject loop startup power leak
-PROBES  := loop bias leak
+PROBES  := bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # xschem keeps state under HOME/.xschem; give it a folder of its own inside build/ so that the
 # build works with any HOME, an empty one too.

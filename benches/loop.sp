@@ -5,16 +5,18 @@ Pilnoa loop bench: phase margin of each OTA's differential and common-mode loop 
 * 2 pF on each output, 500 nA drawn out of IREF, VTUNE at VTUNE_LOW_FC, G1 G0 static.
 * Loop gain by Middlebrook's double injection, with every load kept: at a break, a series voltage
 * source gives Tv = -v(driver side)/v(load side), a shunt current source on the load side gives
-* Ti = -i(driver)/i(load), and T = (Tv Ti - 1)/(Tv + Ti + 2). Breaks (tools/probe_netlist.py loop writes
-* them into build/netlists/pilnoa_loop.spice; with the injections at 0 it is the product's netlist):
-* the differential loop at each OTA's two outputs, injected in antiphase; the common-mode loop in the
-* CMFB line (ota1: VCMFB to the tail trim MTC; ota2: CMC to the loads M7, M8). The circuit is
+* Ti = -i(driver)/i(load), and T = (Tv Ti - 1)/(Tv + Ti + 2). A command bench: tools/flat_bench.py loop
+* flattens the chain (the extraction of a drawn cell in place of its schematic) and inserts the breaks
+* by net and terminal (design review, R19): the differential loop at each OTA's two outputs (driver:
+* the OTA's output devices' drains, net NET_o; load: every other terminal), injected in antiphase
+* (vbrkK_p, vbrkK_n, ibrkK_p, ibrkK_n); the common-mode loop at the CMFB amplifier's output (ota1:
+* VCMFB, ota2: CMC; load: the gates that it drives, net NET_c; vbrkK_cm, ibrkK_cm). With the
+* injections at 0 the chain is the product's circuit. The circuit is
 * symmetric, so one run injects the differential and the common-mode source together: the
 * differential figures come from P - N, the common-mode ones from the single CMFB line.
 * Prints pm1_dm_deg, pm1_cm_deg, pm2_dm_deg, pm2_cm_deg, the worst of the four codes, and each
 * code's figures (post: benches/post_loop.py).
 .include build/netlists/pilnoa.spice
-.include build/netlists/pilnoa_loop.spice
 .include benches/vtune.inc
 .include benches/supply.inc
 
@@ -23,7 +25,7 @@ esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
 .include benches/electrode.inc
 
-xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa_loop
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 
 .control
 set num_threads=1
@@ -32,10 +34,9 @@ set num_threads=1
 * that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
 * power-on pulse must have run and released the settle switches (design review, R3, R18). reset
 * brings back ngspice's default optran (10 us), so optran is given before every analysis.
-save xdut.xstage1.x1p_o xdut.xstage1.x1n_o xdut.x1p xdut.x1n xdut.xstage1.xota1.vcmfb xdut.xstage1.xota1.vcmc
-+ v.xdut.xstage1.vbrk_p#branch v.xdut.xstage1.vbrk_n#branch v.xdut.xstage1.xota1.vbrk_cm#branch
-+ xdut.xstage2.outp_o xdut.xstage2.outn_o outp outn xdut.xstage2.xota2.cmc xdut.xstage2.xota2.cmcc
-+ v.xdut.xstage2.vbrk_p#branch v.xdut.xstage2.vbrk_n#branch v.xdut.xstage2.xota2.vbrk_cm#branch
+save xdut_x1p_o xdut_x1n_o xdut_x1p xdut_x1n xdut_xstage1_xota1_vcmfb xdut_xstage1_xota1_vcmfb_c
++ vbrk1_p#branch vbrk1_n#branch vbrk1_cm#branch outp_o outn_o outp outn
++ xdut_xstage2_xota2_cmc xdut_xstage2_xota2_cmc_c vbrk2_p#branch vbrk2_n#branch vbrk2_cm#branch
 foreach code 0 1 2 3
   if $code = 0
     alterparam g1sel=0
@@ -59,8 +60,8 @@ foreach code 0 1 2 3
   reset
   optran 0 0 0 0.2u 0.3m 0
   ac dec 20 10 100meg
-  let tv_dm = -(v(xdut.xstage1.x1p_o) - v(xdut.xstage1.x1n_o)) / (v(xdut.x1p) - v(xdut.x1n))
-  let tv_cm = -v(xdut.xstage1.xota1.vcmfb) / v(xdut.xstage1.xota1.vcmc)
+  let tv_dm = -(v(xdut_x1p_o) - v(xdut_x1n_o)) / (v(xdut_x1p) - v(xdut_x1n))
+  let tv_cm = -v(xdut_xstage1_xota1_vcmfb) / v(xdut_xstage1_xota1_vcmfb_c)
   wrdata loop1_tv_dm_c{$code}.txt tv_dm
   wrdata loop1_tv_cm_c{$code}.txt tv_cm
   alterparam inj1_vdm=0
@@ -71,9 +72,9 @@ foreach code 0 1 2 3
   reset
   optran 0 0 0 0.2u 0.3m 0
   ac dec 20 10 100meg
-  let idm = i(v.xdut.xstage1.vbrk_p) - i(v.xdut.xstage1.vbrk_n)
+  let idm = i(vbrk1_p) - i(vbrk1_n)
   let ti_dm = -idm / (idm + 2)
-  let icm = i(v.xdut.xstage1.xota1.vbrk_cm)
+  let icm = i(vbrk1_cm)
   let ti_cm = -icm / (icm + 1)
   wrdata loop1_ti_dm_c{$code}.txt ti_dm
   wrdata loop1_ti_cm_c{$code}.txt ti_cm
@@ -85,8 +86,8 @@ foreach code 0 1 2 3
   reset
   optran 0 0 0 0.2u 0.3m 0
   ac dec 20 10 100meg
-  let tv_dm = -(v(xdut.xstage2.outp_o) - v(xdut.xstage2.outn_o)) / (v(outp) - v(outn))
-  let tv_cm = -v(xdut.xstage2.xota2.cmc) / v(xdut.xstage2.xota2.cmcc)
+  let tv_dm = -(v(outp_o) - v(outn_o)) / (v(outp) - v(outn))
+  let tv_cm = -v(xdut_xstage2_xota2_cmc) / v(xdut_xstage2_xota2_cmc_c)
   wrdata loop2_tv_dm_c{$code}.txt tv_dm
   wrdata loop2_tv_cm_c{$code}.txt tv_cm
   alterparam inj2_vdm=0
@@ -97,9 +98,9 @@ foreach code 0 1 2 3
   reset
   optran 0 0 0 0.2u 0.3m 0
   ac dec 20 10 100meg
-  let idm = i(v.xdut.xstage2.vbrk_p) - i(v.xdut.xstage2.vbrk_n)
+  let idm = i(vbrk2_p) - i(vbrk2_n)
   let ti_dm = -idm / (idm + 2)
-  let icm = i(v.xdut.xstage2.xota2.vbrk_cm)
+  let icm = i(vbrk2_cm)
   let ti_cm = -icm / (icm + 1)
   wrdata loop2_ti_dm_c{$code}.txt ti_dm
   wrdata loop2_ti_cm_c{$code}.txt ti_cm

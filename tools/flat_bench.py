@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+"""Run a bench that inserts its probes into the chain by net and terminal (design review, R19).
+
+  flat_bench.py loop     the loop bench: breaks for Middlebrook's double injection (benches/loop.sp)
+  flat_bench.py leak     the leak bench: each DC leakage path into VG1 and VG2 (benches/leak.sp),
+                         then each path's device alone at DC (design review, R14)
+
+A signoff command bench (signoff/pilnoa.toml): signoff sets SIGNOFF_HEADER (models, corner, seed),
+SIGNOFF_NETLIST (the leaf cells, an extraction in place of a drawn cell) and SIGNOFF_DIR. The chain
+is those cells under the levels above them from build/netlists/pilnoa.spice (a level that
+SIGNOFF_NETLIST defines is taken from there), flattened from the top cell `pilnoa` down to the kit's
+devices: a net of instance xdut/xstage1/xota1 is named xdut_xstage1_xota1_NET, the name that an
+extraction gives the same net of stage 1 (x1/n becomes x1_n), so a probe finds its point in the
+schematic and in the extraction alike. Devices are found by the nets on their terminals, never by
+their names; a point that is not there stops the bench with an error. The bench's deck
+(benches/BENCH.sp, a plain ngspice deck less its netlist includes and its xdut line) runs on the
+flattened chain with the probes, in SIGNOFF_DIR; then its post script, where it has one.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+KIT_MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+TOP_PORTS = "vdd 0 inp inn outp outn iref g1 g0 vtune"   # the xdut line of every bench
+
+
+def fail(msg):
+    print(f"error: flat_bench: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        fail(f"{name} is not set: run this bench through signoff")
+    return v
+
+
+def logical_lines(text):
+    out = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:].strip()
+        else:
+            out.append(raw)
+    return out
+
+
+def subckts(text):
+    """{name: (ports, [body lines])} of the .subckt blocks, names lowercased."""
+    out, cur = {}, None
+    for ln in logical_lines(text):
+        w = ln.split()
+        if not w or w[0].startswith("*"):
+            continue
+        key = w[0].lower()
+        if key == ".subckt":
+            cur = w[1].lower()
+            ports = [p for p in w[2:] if "=" not in p]
+            out[cur] = (ports, [])
+        elif key == ".ends":
+            cur = None
+        elif cur is not None:
+            out[cur][1].append(ln)
+    return out
+
+
+class Dev:
+    """One kit device or element of the flat chain: its instance path, its nets, the rest verbatim."""
+
+    def __init__(self, path, kind, nets, model, params):
+        self.path, self.kind, self.nets, self.model, self.params = path, kind, nets, model, params
+
+    @property
+    def name(self):
+        return "_".join(self.path)
+
+    def line(self):
+        return " ".join([self.kind + self.name] + self.nets + ([self.model] if self.model else []) + self.params)
+
+    @property
+    def mos(self):
+        return self.kind == "X" and bool(KIT_MOS.match(self.model or ""))
+
+
+def flatten(cells, top, portmap, path=()):
+    """The devices of cell `top` with every level of the project's own subcircuits expanded."""
+    ports, body = cells[top]
+    if len(ports) != len(portmap):
+        fail(f"{'/'.join(path) or 'top'}: {top} has {len(ports)} ports, the instance {len(portmap)}")
+    local = dict(zip([p.lower() for p in ports], portmap))
+
+    def net(n):
+        n = n.lower()
+        if n in ("0", "gnd"):
+            return "0"
+        return local.get(n, "_".join(path + (n,)))
+
+    devs = []
+    for ln in body:
+        w = ln.split()
+        if not w or w[0].startswith("*") or w[0].startswith("."):
+            if w and w[0].lower() not in (".param",) and w[0].startswith("."):
+                fail(f"{top}: cannot flatten the line {ln!r}")
+            continue
+        name, kind = w[0], w[0][0].upper()
+        if kind == "X":
+            toks = [t for t in w[1:] if "=" not in t]
+            params = [t for t in w[1:] if "=" in t]
+            sub, nets = toks[-1].lower(), toks[:-1]
+            if sub in cells:
+                devs += flatten(cells, sub, [net(n) for n in nets], path + (name.lower(),))
+            else:
+                devs.append(Dev(path + (name[1:].lower(),), "X", [net(n) for n in nets], toks[-1], params))
+        elif kind in "RCVIE":
+            nn = 4 if kind == "E" else 2
+            devs.append(Dev(path + (name[1:].lower(),), kind, [net(n) for n in w[1:1 + nn]], None, w[1 + nn:]))
+        else:
+            fail(f"{top}: no rule to flatten the element {name}")
+    return devs
+
+
+def chain():
+    """The flat chain of the top cell pilnoa, on the bench's nets."""
+    leaves_path = env("SIGNOFF_NETLIST")
+    leaves = subckts(open(leaves_path).read())
+    levels = subckts(open(os.path.join(ROOT, "build/netlists/pilnoa.spice")).read())
+    cells = subckts(open(os.path.join(env("PDK_ROOT"), STDCELLS)).read())   # the decoder's kit cells
+    cells.update(levels)
+    cells.update(leaves)          # a drawn cell's extraction stands in for its schematic
+    if "pilnoa" not in cells:
+        fail("no .subckt pilnoa: run `make netlist` first")
+    return flatten(cells, "pilnoa", TOP_PORTS.split(), ("xdut",))
+
+
+def on(devs, net, terms, where=""):
+    """(device, terminal index) for every kit MOS with one of the terminals terms (0 d, 1 g, 2 s, 3 b)
+    on net, under the instance path prefix `where` (joined by _)."""
+    return [(d, t) for d in devs if d.mos and d.name.startswith(where) for t in terms if d.nets[t] == net]
+
+
+def need(hits, what):
+    if not hits:
+        fail(f"no {what} in the chain: the probe point is missing")
+    return hits
+
+
+def inst_prefix(devs, *path):
+    """The instance path of an OTA where the chain has it as an instance (schematic), else its
+    stage (an extraction is flat: there, every MOS on the OTA's output nets is the OTA's)."""
+    p = "_".join(path)
+    return p if any(d.name.startswith(p + "_") for d in devs) else "_".join(path[:-1])
+
+
+def loop_probes(devs):
+    """Breaks for double injection. Differential loop of each OTA: its outputs, split between the
+    OTA's output devices (drain and source terminals: the driver side, net NET_o) and every other
+    terminal on the net (the load side, with the Cf, Cin2, follower, CMFB and capacitor-bank loads).
+    Common-mode loop: the CMFB amplifier's output net, split between the diode that makes it (the
+    driver) and the gates that it drives (the load side, net NET_c)."""
+    out = []
+    for k, (stage, ota, outp, outn, cm) in enumerate((
+            ("xdut_xstage1", "xota1", "xdut_x1p", "xdut_x1n", "vcmfb"),
+            ("xdut_xstage2", "xota2", "outp", "outn", "cmc")), start=1):
+        where = inst_prefix(devs, stage, ota)
+        for net, sign in ((outp, ""), (outn, "-")):
+            for d, t in need(on(devs, net, (0, 2), where), f"OTA{k} output device on {net}"):
+                d.nets[t] = net + "_o"
+            side = "p" if net in (outp,) else "n"
+            out += [f"vbrk{k}_{side} {net}_o {net} dc 0 ac {{{sign}inj{k}_vdm}}",
+                    f"ibrk{k}_{side} 0 {net} dc 0 ac {{{sign}inj{k}_idm}}"]
+        cmnet = f"{stage}_{ota}_{cm}"
+        for d, t in need([(d, t) for d, t in on(devs, cmnet, (1,)) if d.nets[0] != cmnet],
+                         f"gate driven by {cmnet}"):
+            d.nets[t] = cmnet + "_c"
+        out += [f"vbrk{k}_cm {cmnet} {cmnet}_c dc 0 ac {{inj{k}_vcm}}",
+                f"ibrk{k}_cm 0 {cmnet}_c dc 0 ac {{inj{k}_icm}}"]
+    out.insert(0, ".param inj1_vdm=0 inj1_idm=0 inj1_vcm=0 inj1_icm=0 inj2_vdm=0 inj2_idm=0 inj2_vcm=0 inj2_icm=0")
+    return out
+
+
+def leak_hits(devs):
+    """The DC paths into each OTA input other than the pseudo-resistor's channel: the gate of each
+    MOS whose gate is on VG (the input pair), and the drain or source of each MOS on VG whose gate is
+    POR or PORB (the settle switches). The PR element on VG (a MOS with a drain or source on VG and
+    its gate on the PR gate net) and the capacitors (no DC path in the kit's model) are left out."""
+    hits = {}
+    for vg in ("xdut_xstage1_vg1p", "xdut_xstage1_vg1n", "xdut_xstage2_vg2p", "xdut_xstage2_vg2n"):
+        h = need(on(devs, vg, (1,)), f"OTA input gate on {vg}")
+        sw = [(d, t) for d, t in on(devs, vg, (0, 2)) if d.nets[1] in ("xdut_por", "xdut_porb")]
+        hits[vg] = h + need(sw, f"settle switch on {vg} (a MOS on it gated by POR or PORB)")
+    return hits
+
+
+def leak_dc(hits, volts, header, run_dir):
+    """Each path's DC current, from a second deck: every metered device alone, its four terminals
+    held by DC sources at the voltages of the settled chain, and a DC operating point. A capacitor
+    carries nothing at DC there, so no displacement current of a drifting VG enters the figure
+    (design review, R14). Returns the deck's lines."""
+    lines = [f"* leak bench, DC part: each path into VG alone at the chain's voltages (tools/flat_bench.py)",
+             f".include {header}"]
+    lets = []
+    for vg, hs in hits.items():
+        tag = vg.split("_")[-1]
+        parts = []
+        for i, (d, t) in enumerate(hs):
+            nets = [f"{tag}_{i}_{k}" for k in range(4)]
+            for k, n in enumerate(d.nets):
+                if n not in volts:
+                    fail(f"the chain run printed no voltage of {n}")
+                lines.append(f"vt_{tag}_{i}_{k} {nets[k]} 0 dc {volts[n]:.9e}")
+            lines.append(" ".join([f"X{tag}_{i}"] + nets + [d.model] + d.params))
+            share = f"{tag}_{d.path[-1]}_{'gate' if t == 1 else 'channel'}_fa"
+            lets.append(f"let {share} = i(vt_{tag}_{i}_{t}) * 1e15")
+            parts.append(share)
+        lets.append(f"let {tag}_leak_fa = " + " + ".join(parts))
+    lines += [".control", "op"] + lets + [
+        "let vg1_leak_fa = abs(vg1p_leak_fa)", "if abs(vg1n_leak_fa) > vg1_leak_fa", "  let vg1_leak_fa = abs(vg1n_leak_fa)", "end",
+        "let vg2_leak_fa = abs(vg2p_leak_fa)", "if abs(vg2n_leak_fa) > vg2_leak_fa", "  let vg2_leak_fa = abs(vg2n_leak_fa)", "end",
+        "print " + " ".join(ln.split()[1] for ln in lets), "print vg1_leak_fa vg2_leak_fa", ".endc", ".end"]
+    return lines
+
+
+def deck_body(bench):
+    """The bench's own deck less its title, its netlist includes and its xdut line."""
+    path = os.path.join(ROOT, "benches", f"{bench}.sp")
+    lines = open(path).read().splitlines()[1:]
+    keep = []
+    for ln in lines:
+        low = ln.strip().lower()
+        if low.startswith(".include") and "build/netlists" in low:
+            continue
+        if low.startswith("xdut "):
+            if " ".join(low.split()[1:-1]) != TOP_PORTS:
+                fail(f"benches/{bench}.sp: its xdut line is not on the nets {TOP_PORTS}")
+            continue
+        keep.append(ln)
+    return keep
+
+
+def ngspice(run_dir, deck, lines):
+    """Run one deck in run_dir; any error stops the bench. Returns ngspice's output."""
+    open(os.path.join(run_dir, deck + ".sp"), "w").write("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck + ".sp"], cwd=run_dir, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
+    out = done.stdout + done.stderr
+    open(os.path.join(run_dir, deck + ".log"), "w").write(out)
+    bad = [ln.strip() for ln in out.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                        r"Unable to find definition|Too (few|many) parameters|no such vector", ln)]
+    if done.returncode != 0 or bad:
+        fail(f"ngspice failed on {deck}.sp ({done.returncode}): {'; '.join(bad[:3])}; see {run_dir}/{deck}.log")
+    return done.stdout
+
+
+def figures(text):
+    """The 'name = number' lines that ngspice printed."""
+    return [ln.strip() for ln in text.splitlines() if re.match(r"^\s*[a-z][a-z0-9_]* = \S+$", ln)]
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "leak"):
+        fail("usage: flat_bench.py loop|leak")
+    bench = sys.argv[1]
+    header, run_dir = env("SIGNOFF_HEADER"), env("SIGNOFF_DIR")
+    devs = chain()
+    kit_init = os.path.join(env("PDK_ROOT"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    open(os.path.join(run_dir, ".spiceinit"), "w").write(
+        open(kit_init).read() + f"\nset num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    body = deck_body(bench)
+    probes, hits = [], {}
+    if bench == "loop":
+        probes = loop_probes(devs)
+    else:
+        hits = leak_hits(devs)
+        nets = sorted({n for hs in hits.values() for d, _ in hs for n in d.nets if n != "0"})
+        i = next((k for k, ln in enumerate(body) if ln.strip() == "* @print_nets"), None)
+        if i is None:
+            fail("benches/leak.sp has no '* @print_nets' line")
+        body[i:i + 1] = [f"let v_{n} = v({n})" for n in nets] + ["print " + " ".join(f"v_{n}" for n in nets)]
+    deck = [f"* {bench} bench on the flat chain (tools/flat_bench.py {bench}); generated, not committed",
+            f".include {header}", "* the chain, flattened, with the bench's probes"]
+    deck += [d.line() for d in devs] + probes + body
+    if not any(ln.strip().lower() == ".end" for ln in body):
+        deck.append(".end")
+    out = ngspice(run_dir, "run", deck)
+    if bench == "leak":
+        volts = {"0": 0.0}
+        for ln in figures(out):
+            name, val = [x.strip() for x in ln.split("=")]
+            if name.startswith("v_"):
+                volts[name[2:]] = float(val)
+        out = ngspice(run_dir, "dc", leak_dc(hits, volts, header, run_dir))
+    for ln in figures(out):
+        if not ln.startswith("v_"):
+            print(ln)
+    post = os.path.join(ROOT, "benches", f"post_{bench}.py")
+    if os.path.exists(post):
+        p = subprocess.run([sys.executable, post], cwd=ROOT, env=os.environ)
+        if p.returncode != 0:
+            fail(f"benches/post_{bench}.py failed")
+
+
+if __name__ == "__main__":
+    main()
