@@ -3,9 +3,11 @@
 vn_uvrms: input-referred PSD (noise_in.txt: f, V/sqrt(Hz)) integrated from 1 Hz to 10 kHz.
 nef = vn * sqrt(2 Itot / (pi UT 4kT BW)), BW = 10 kHz - 1 Hz, UT = kT/q at the corner's temperature,
 Itot the mean VDD current of the settled transient (itot.txt), IREF included.
-Breakdown: ngspice's per-device input-referred totals (noise_totals.txt) grouped by the block that
-holds the device (subcircuit names read from build/netlists/pilnoa.spice), printed as the block's
-share of the summed noise power, in percent: noise_share_<block>_pct.
+Breakdown (design review, R15): the squares of ngspice's per-device input-referred totals
+(noise_totals.txt), by the block that holds the device (subcircuit names from
+build/netlists/pilnoa.spice) and by device kind, as shares of their sum: noise_share_<block>_pct,
+noise_share_<kind>_pct, noise_share_pr1_pct (stage 1's pseudo-resistor elements); noise_sum_pct is
+that sum against the square of the total, which must be 100 +- 1 %.
 """
 import os
 import re
@@ -71,25 +73,44 @@ try:
     print(f"vn_uvrms = {vn * 1e6:.4f}")
     print(f"nef = {nef:.4f}")
     print(f"itot_ua = {itot * 1e6:.4f}")
-    # breakdown: component lines inoise_total_<dev>_<component>; the device-level line without a
-    # component is skipped (for OSDI devices it is not the sum of its parts)
+    # breakdown (design review, R15): ngspice's device-level totals inoise_total_<dev> are rms
+    # values whose squares add up to the square of inoise_total; each device's power goes to the
+    # block that holds it and to its device kind (the kit model). The component lines (idid,
+    # flicker, ...) are left out: they are not on the device total's scale for the OSDI devices.
     tree = subckt_map(os.path.join(os.getcwd(), "build", "netlists", "pilnoa.spice"))
-    shares = {}
+    totals = {}
     for line in open(os.path.join(d, "noise_totals.txt")):
-        m = re.match(r"\s*inoise_total_(\S+)\s*=\s*([-+0-9.eE]+)", line)
-        if not m:
-            continue
-        key, val = m.group(1), float(m.group(2))
-        dev = re.match(r"[a-z]\.(x\S+?)\.[a-z]\w*?_(\w+)$", key)
+        m = re.match(r"\s*inoise_total(?:_(\S+))?\s*=\s*([-+0-9.eE]+)", line)
+        if m:
+            totals.setdefault(m.group(1), float(m.group(2)))
+    total = totals.pop(None, None)
+    # a device-level key is one that no component key extends (KEY_idid, KEY_flicker, ...)
+    keys = sorted(totals)
+    device_keys = [k for i, k in enumerate(keys) if not any(k.startswith(j + "_") for j in keys[max(0, i - 40):i])]
+    blocks, kinds, pr1 = {}, {}, 0.0
+    for key in device_keys:
+        dev = re.match(r"[a-z]\.(x\S+)\.([a-z]\w*)$", key)
         if not dev:
             continue
-        blk = block_of(dev.group(1), tree)
-        shares[blk] = shares.get(blk, 0.0) + val
-    total = sum(shares.values())
-    if total <= 0:
+        path, kind = dev.group(1), dev.group(2)
+        kind = kind[1:] if re.match(r"n(sg13_\w+)$", kind) else kind
+        val = totals[key] ** 2
+        blk = block_of(path, tree)
+        blocks[blk] = blocks.get(blk, 0.0) + val
+        kinds[kind] = kinds.get(kind, 0.0) + val
+        if blk == "dcfb1" and re.search(r"\.xmr\d+$", path):
+            pr1 += val
+    if not total or not blocks:
         raise MeasError("no per-device noise totals in noise_totals.txt")
-    for blk in sorted(shares):
-        print(f"noise_share_{blk}_pct = {100 * shares[blk] / total:.2f}")
+    power = sum(blocks.values())
+    print(f"noise_sum_pct = {100 * power / total ** 2:.2f}")
+    if abs(power / total ** 2 - 1.0) > 0.01:
+        raise MeasError(f"the devices' noise powers add up to {100 * power / total ** 2:.2f}% of the total, not 100 +- 1%")
+    for blk in sorted(blocks):
+        print(f"noise_share_{blk}_pct = {100 * blocks[blk] / power:.2f}")
+    for kind in sorted(kinds):
+        print(f"noise_share_{kind}_pct = {100 * kinds[kind] / power:.2f}")
+    print(f"noise_share_pr1_pct = {100 * pr1 / power:.2f}")
 except (MeasError, OSError) as e:
     print(f"error: {e}", file=sys.stderr)
     sys.exit(1)
