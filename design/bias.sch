@@ -471,3 +471,124 @@ T {as MI1P} 3730 400 0 0 0.2 0.2 {}
 T {Ratio stacks: identical diode-connected lv PMOS, each well on its own source} 1400 -260 0 0 0.3 0.3 {}
 T {Power-on pulse: MP5 charges CP; Schmitt MS1-MS6 and two inverters, thick oxide} 3100 -260 0 0 0.3 0.3 {}
 T {Mirrors (weak inversion, L >= 2u) and cascode biases} 200 -260 0 0 0.3 0.3 {}
+T {Estimated wire loads inside the bias block (design review, R11): about 20 um of route at 0.1 fF/um plus one via stack, 3 fF a net, from a block of some 150 x 100 um} 0 2000 0 0 0.3 0.3 {}
+C {devices/capa.sym} 100 2200 0 0 {name=CW_P1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 100 2170 100 2150 {lab=P1}
+C {devices/lab_pin.sym} 100 2150 0 1 {name=l_e51 sig_type=std_logic lab=P1}
+N 100 2230 100 2250 {lab=VSS}
+C {devices/lab_pin.sym} 100 2250 0 1 {name=l_e52 sig_type=std_logic lab=VSS}
+T {20 um + 1 via stack} 140 2180 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 400 2200 0 0 {name=CW_P2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 400 2170 400 2150 {lab=P2}
+C {devices/lab_pin.sym} 400 2150 0 1 {name=l_e53 sig_type=std_logic lab=P2}
+N 400 2230 400 2250 {lab=VSS}
+C {devices/lab_pin.sym} 400 2250 0 1 {name=l_e54 sig_type=std_logic lab=VSS}
+T {inside the block} 440 2180 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 700 2200 0 0 {name=CW_PC m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 700 2170 700 2150 {lab=PC}
+C {devices/lab_pin.sym} 700 2150 0 1 {name=l_e55 sig_type=std_logic lab=PC}
+N 700 2230 700 2250 {lab=VSS}
+C {devices/lab_pin.sym} 700 2250 0 1 {name=l_e56 sig_type=std_logic lab=VSS}
+T {inside the block} 740 2180 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 1000 2200 0 0 {name=CW_PB m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 1000 2170 1000 2150 {lab=PB}
+C {devices/lab_pin.sym} 1000 2150 0 1 {name=l_e57 sig_type=std_logic lab=PB}
+N 1000 2230 1000 2250 {lab=VSS}
+C {devices/lab_pin.sym} 1000 2250 0 1 {name=l_e58 sig_type=std_logic lab=VSS}
+T {inside the block} 1040 2180 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 1300 2200 0 0 {name=CW_NG m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 1300 2170 1300 2150 {lab=NG}
+C {devices/lab_pin.sym} 1300 2150 0 1 {name=l_e59 sig_type=std_logic lab=NG}
+N 1300 2230 1300 2250 {lab=VSS}
+C {devices/lab_pin.sym} 1300 2250 0 1 {name=l_e60 sig_type=std_logic lab=VSS}
+T {inside the block} 1340 2180 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 1600 2200 0 0 {name=CW_NC m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 1600 2170 1600 2150 {lab=NC}
+C {devices/lab_pin.sym} 1600 2150 0 1 {name=l_e61 sig_type=std_logic lab=NC}
+N 1600 2230 1600 2250 {lab=VSS}
+C {devices/lab_pin.sym} 1600 2250 0 1 {name=l_e62 sig_type=std_logic lab=VSS}
+T {inside the block} 1640 2180 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 1900 2200 0 0 {name=CW_NX0 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 1900 2170 1900 2150 {lab=NX0}
+C {devices/lab_pin.sym} 1900 2150 0 1 {name=l_e63 sig_type=std_logic lab=NX0}
+N 1900 2230 1900 2250 {lab=VSS}
+C {devices/lab_pin.sym} 1900 2250 0 1 {name=l_e64 sig_type=std_logic lab=VSS}
+T {inside the block} 1940 2180 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 2200 2200 0 0 {name=CW_X1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 2200 2170 2200 2150 {lab=X1}
+C {devices/lab_pin.sym} 2200 2150 0 1 {name=l_e65 sig_type=std_logic lab=X1}
+N 2200 2230 2200 2250 {lab=VSS}
+C {devices/lab_pin.sym} 2200 2250 0 1 {name=l_e66 sig_type=std_logic lab=VSS}
+T {inside the block} 2240 2180 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 2500 2200 0 0 {name=CW_X2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 2500 2170 2500 2150 {lab=X2}
+C {devices/lab_pin.sym} 2500 2150 0 1 {name=l_e67 sig_type=std_logic lab=X2}
+N 2500 2230 2500 2250 {lab=VSS}
+C {devices/lab_pin.sym} 2500 2250 0 1 {name=l_e68 sig_type=std_logic lab=VSS}
+T {inside the block} 2540 2180 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 2800 2200 0 0 {name=CW_VC m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 2800 2170 2800 2150 {lab=VC}
+C {devices/lab_pin.sym} 2800 2150 0 1 {name=l_e69 sig_type=std_logic lab=VC}
+N 2800 2230 2800 2250 {lab=VSS}
+C {devices/lab_pin.sym} 2800 2250 0 1 {name=l_e70 sig_type=std_logic lab=VSS}
+T {inside the block} 2840 2180 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 100 2500 0 0 {name=CW_K1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 100 2470 100 2450 {lab=K1}
+C {devices/lab_pin.sym} 100 2450 0 1 {name=l_e71 sig_type=std_logic lab=K1}
+N 100 2530 100 2550 {lab=VSS}
+C {devices/lab_pin.sym} 100 2550 0 1 {name=l_e72 sig_type=std_logic lab=VSS}
+T {inside the block} 140 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 400 2500 0 0 {name=CW_K2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 400 2470 400 2450 {lab=K2}
+C {devices/lab_pin.sym} 400 2450 0 1 {name=l_e73 sig_type=std_logic lab=K2}
+N 400 2530 400 2550 {lab=VSS}
+C {devices/lab_pin.sym} 400 2550 0 1 {name=l_e74 sig_type=std_logic lab=VSS}
+T {inside the block} 440 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 700 2500 0 0 {name=CW_K3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 700 2470 700 2450 {lab=K3}
+C {devices/lab_pin.sym} 700 2450 0 1 {name=l_e75 sig_type=std_logic lab=K3}
+N 700 2530 700 2550 {lab=VSS}
+C {devices/lab_pin.sym} 700 2550 0 1 {name=l_e76 sig_type=std_logic lab=VSS}
+T {inside the block} 740 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 1000 2500 0 0 {name=CW_L1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 1000 2470 1000 2450 {lab=L1}
+C {devices/lab_pin.sym} 1000 2450 0 1 {name=l_e77 sig_type=std_logic lab=L1}
+N 1000 2530 1000 2550 {lab=VSS}
+C {devices/lab_pin.sym} 1000 2550 0 1 {name=l_e78 sig_type=std_logic lab=VSS}
+T {inside the block} 1040 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 1300 2500 0 0 {name=CW_L2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 1300 2470 1300 2450 {lab=L2}
+C {devices/lab_pin.sym} 1300 2450 0 1 {name=l_e79 sig_type=std_logic lab=L2}
+N 1300 2530 1300 2550 {lab=VSS}
+C {devices/lab_pin.sym} 1300 2550 0 1 {name=l_e80 sig_type=std_logic lab=VSS}
+T {inside the block} 1340 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 1600 2500 0 0 {name=CW_H1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 1600 2470 1600 2450 {lab=H1}
+C {devices/lab_pin.sym} 1600 2450 0 1 {name=l_e81 sig_type=std_logic lab=H1}
+N 1600 2530 1600 2550 {lab=VSS}
+C {devices/lab_pin.sym} 1600 2550 0 1 {name=l_e82 sig_type=std_logic lab=VSS}
+T {inside the block} 1640 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 1900 2500 0 0 {name=CW_H2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 1900 2470 1900 2450 {lab=H2}
+C {devices/lab_pin.sym} 1900 2450 0 1 {name=l_e83 sig_type=std_logic lab=H2}
+N 1900 2530 1900 2550 {lab=VSS}
+C {devices/lab_pin.sym} 1900 2550 0 1 {name=l_e84 sig_type=std_logic lab=VSS}
+T {inside the block} 1940 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 2200 2500 0 0 {name=CW_SP m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 2200 2470 2200 2450 {lab=SP}
+C {devices/lab_pin.sym} 2200 2450 0 1 {name=l_e85 sig_type=std_logic lab=SP}
+N 2200 2530 2200 2550 {lab=VSS}
+C {devices/lab_pin.sym} 2200 2550 0 1 {name=l_e86 sig_type=std_logic lab=VSS}
+T {inside the block} 2240 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 2500 2500 0 0 {name=CW_SO m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 2500 2470 2500 2450 {lab=SO}
+C {devices/lab_pin.sym} 2500 2450 0 1 {name=l_e87 sig_type=std_logic lab=SO}
+N 2500 2530 2500 2550 {lab=VSS}
+C {devices/lab_pin.sym} 2500 2550 0 1 {name=l_e88 sig_type=std_logic lab=VSS}
+T {inside the block} 2540 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 2800 2500 0 0 {name=CW_SN m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 2800 2470 2800 2450 {lab=SN}
+C {devices/lab_pin.sym} 2800 2450 0 1 {name=l_e89 sig_type=std_logic lab=SN}
+N 2800 2530 2800 2550 {lab=VSS}
+C {devices/lab_pin.sym} 2800 2550 0 1 {name=l_e90 sig_type=std_logic lab=VSS}
+T {inside the block} 2840 2480 0 0 0.22 0.22 {layer=4}
