@@ -142,9 +142,9 @@ N 1420 600 1440 600 {lab=VSS}
 C {devices/lab_pin.sym} 1440 600 0 1 {name=l_135 sig_type=std_logic lab=VSS}
 N 1420 570 1420 550 {lab=PRG}
 C {devices/lab_pin.sym} 1420 550 0 1 {name=l_137 sig_type=std_logic lab=PRG}
-N 1420 630 1420 650 {lab=VSS}
-C {devices/lab_pin.sym} 1420 650 0 1 {name=l_139 sig_type=std_logic lab=VSS}
-T {PR gate preset to VSS during POR: low R at release, then the replica charges PRG up to its level} 1510 580 0 0 0.22 0.22 {layer=4}
+N 1420 630 1420 650 {lab=PRF}
+C {devices/lab_pin.sym} 1420 650 0 1 {name=l_139 sig_type=std_logic lab=PRF}
+T {PR gate preset during POR to PRF, the fast replica level: at release PRG starts near its own level, so that R1 needs no slow settling after the pulse} 1510 580 0 0 0.22 0.22 {layer=4}
 C {devices/iopin.sym} -400 0 0 0 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p_VSS lab=VSS}
 C {devices/ipin.sym} -400 80 0 0 {name=p_X lab=X}
@@ -183,3 +183,23 @@ C {devices/lab_pin.sym} 20 750 0 1 {name=l_MFBE_2 sig_type=std_logic lab=bsx}
 N 20 830 20 850 {lab=VSS}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l_MFBE_3 sig_type=std_logic lab=VSS}
 T {boost enable on POR, in the sink's source: off after release, so the boost draws nothing and LSB floats} 110 780 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 800 0 0 {name=MRF l=2u w=0.34u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1380 800 1360 800 {lab=PRF}
+C {devices/lab_pin.sym} 1360 800 0 0 {name=l_e1 sig_type=std_logic lab=PRF}
+N 1420 800 1440 800 {lab=LS}
+C {devices/lab_pin.sym} 1440 800 0 1 {name=l_e2 sig_type=std_logic lab=LS}
+N 1420 770 1420 750 {lab=LS}
+C {devices/lab_pin.sym} 1420 750 0 1 {name=l_e3 sig_type=std_logic lab=LS}
+N 1420 830 1420 850 {lab=PRF}
+C {devices/lab_pin.sym} 1420 850 0 1 {name=l_e4 sig_type=std_logic lab=PRF}
+T {fast replica: W/L 0.17, 1/100 of MRR, at 100x its current: the same current density and VSG, on a node that settles in microseconds} 1510 780 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=MQF l=30u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1380 1000 1360 1000 {lab=VBQ}
+C {devices/lab_pin.sym} 1360 1000 0 0 {name=l_e5 sig_type=std_logic lab=VBQ}
+N 1420 1000 1440 1000 {lab=VSS}
+C {devices/lab_pin.sym} 1440 1000 0 1 {name=l_e6 sig_type=std_logic lab=VSS}
+N 1420 970 1420 950 {lab=PRF}
+C {devices/lab_pin.sym} 1420 950 0 1 {name=l_e7 sig_type=std_logic lab=PRF}
+N 1420 1030 1420 1050 {lab=VSS}
+C {devices/lab_pin.sym} 1420 1050 0 1 {name=l_e8 sig_type=std_logic lab=VSS}
+T {100x the MQS sink (same L): the fast replica current} 1510 980 0 0 0.22 0.22 {layer=4}
