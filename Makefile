@@ -3,6 +3,8 @@
 #   make netlist   every block's netlist from its xschem schematic into build/netlists
 #   make test      CI: netlists, known-answer tests of meas/, signoff run on every configuration
 #   make drift     VG2 over a 100 ms full-swing run at tt (design review, R3); its result is in the review table, R3
+#   make crossings each block's shortest benches at the crossings of supply, temperature and passives
+#                  that the five corners do not hold (crossings/crossings.toml; outside CI)
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 KIT     := $(PDK_ROOT)/ihp-sg13g2
@@ -18,7 +20,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings
 .DELETE_ON_ERROR:
 
 all: table
@@ -75,6 +77,13 @@ test: netlist pytest signoff
 # the review table, R3, failures too)
 drift: netlist
 	$(PYTHON) tools/drift.py
+
+# the crossings (design review, R18 and the corners issue): recorded in docs/review.md, failures too
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs
+crossings: netlist
+	@signoff sim crossings/crossings.toml startup ac tune leak loop --corner $(CROSSINGS) -j 4 \
+	  --out build/signoff/crossings >build/crossings.log 2>&1; rc=$$?; \
+	  grep -E "^row |^[a-z0-9_]+ [a-z_]+( vdd=[0-9.]+)?: " build/crossings.log; exit $$rc
 
 clean:
 	rm -rf build
