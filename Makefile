@@ -2,6 +2,8 @@
 #   make           netlists, then every bench at tt through signoff sim, then the results table
 #   make netlist   every block's netlist from its xschem schematic into build/netlists
 #   make test      CI: netlists, known-answer tests of meas/, signoff run on every configuration
+#   make layout   stage 1's layout: build/layout/stage1.gds from layout/stage1.py (KLayout, IHP PCells)
+#   make layout-png  docs/stage1-layout.png from that GDS (KLayout's image export, layout/plot.py)
 #   make drift     VG2 over a 100 ms full-swing run at tt (design review, R3); its result is in the review table, R3
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -18,7 +20,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift
+.PHONY: all netlist table test pytest signoff check-tools clean drift layout layout-png
 .DELETE_ON_ERROR:
 
 all: table
@@ -75,6 +77,18 @@ test: netlist pytest signoff
 # the review table, R3, failures too)
 drift: netlist
 	$(PYTHON) tools/drift.py
+
+# stage 1's layout: one KLayout script placing the kit's PCells (library SG13_dev, technology sg13g2)
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(KIT)/libs.tech/klayout
+export KLAYOUT_PATH
+layout: build/layout/stage1.gds
+build/layout/stage1.gds: layout/stage1.py
+	@mkdir -p build/layout
+	@echo "layout stage1 (layout/stage1.py)"; $(KLAYOUT) -zz -r layout/stage1.py
+
+layout-png: build/layout/stage1.gds layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py
 
 clean:
 	rm -rf build

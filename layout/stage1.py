@@ -1,0 +1,408 @@
+# Pilnoa stage 1 layout: places IHP SG13G2 PCells (library SG13_dev) and draws every wire by
+# coordinates. Run from the project's root: `make layout` (klayout -zz -r layout/stage1.py) writes
+# build/layout/stage1.gds. Units are um.
+#
+# Floorplan (bottom to top): rows of transistors, each with substrate or well tap strips below and
+# above it and a wiring channel above it; then the capacitor array.
+# - Wiring: each device terminal (every source/drain strip, one gate pad) rises on Metal2 to its net's
+#   Metal3 track in the channel over its row; a net used in several channels has one Metal4 spine
+#   that joins its tracks. Tracks and spines are fixed per net in the tables below (no router).
+# - Capacitor array: 8 active rows of 20 Cu1 units plus a centre column, in a ring of dummy units
+#   (both plates on VSS). Rows alternate sides as P N N P N P P N (equal centroids of the two sides,
+#   row-wise interleaving); the two Cf1 units sit at the centre (row 3: Cf1 P, row 4: Cf1 N) and the
+#   other centre slots are left empty. Top plates (VG1P, VG1N) join on TopMetal1 only: a bar along
+#   each row into a strap in the gap left (VG1P) or right (VG1N) of the array. Bottom plates (INP,
+#   INN) join on Metal4 under each row's lower border into a Metal4 strap in the same gap. The Cf1
+#   bottom plates (X1N, X1P) leave down the centre column on Metal3.
+import os
+import sys
+import pya
+
+# ---- Device sizes: schematic instance -> PCell, total W (um), L (um), units, fingers per unit ------
+# Instances of ota1 are xota1/..., of the two dcfb1 xdcp/... (holds VG1P) and xdcn/... (VG1N).
+# Units are parallel pieces of one schematic device (LVS merges them); their widths add up to W.
+SIZES = {
+    # ota1: tail, input pair (hv PMOS), sinks, cascodes, folded sources, bias branch
+    "XMT":   ("pmos",   48.0,  8.0, 1, 4),
+    "XMTC":  ("pmos",    1.0,  4.0, 1, 1),
+    "XMP1":  ("pmosHV", 800.0, 3.0, 8, 4),    # common centroid ABBAABBA over BAABBAAB
+    "XMP2":  ("pmosHV", 800.0, 3.0, 8, 4),
+    "XMSN":  ("nmos",   56.0, 40.0, 2, 1),    # interdigitated ABBA with dummies
+    "XMSP":  ("nmos",   56.0, 40.0, 2, 1),
+    "XMNCN": ("nmosHV", 20.0, 10.0, 1, 1),
+    "XMNCP": ("nmosHV", 20.0, 10.0, 1, 1),
+    "XMPCN": ("pmos",    4.0,  2.0, 1, 1),
+    "XMPCP": ("pmos",    4.0,  2.0, 1, 1),
+    "XMTN":  ("pmos",    3.0, 40.0, 1, 1),    # folded sources, AB with dummies
+    "XMTP":  ("pmos",    3.0, 40.0, 1, 1),
+    "XMBTD": ("pmos",    0.6, 40.0, 1, 1),
+    "XMBTN": ("nmos",    1.6, 40.0, 1, 1),
+    "XMBNP": ("pmos",    0.8,  8.0, 1, 1),
+    "XMBNH": ("nmosHV",  5.4, 10.0, 1, 1),
+    "XMBND": ("nmos",    4.0, 40.0, 1, 1),
+    "XMBPD": ("pmos",   0.15, 20.0, 1, 1),
+    "XMBPN": ("nmos",    1.6, 40.0, 1, 1),
+    # ota1: common-mode feedback (design review R13 may resize these; the rows re-place themselves)
+    "XMDT1": ("nmos",   16.0,  4.0, 1, 1),
+    "XMDT2": ("nmos",   16.0,  4.0, 1, 1),
+    "XMD1":  ("nmos",    0.5,  8.0, 1, 1),
+    "XMD2":  ("nmos",    0.5,  8.0, 1, 1),
+    "XMD3":  ("nmos",    0.5,  8.0, 1, 1),
+    "XMD4":  ("nmos",    0.5,  8.0, 1, 1),
+    "XMDA":  ("pmos",    0.4,  4.0, 1, 1),
+    "XMDB":  ("pmos",    0.4,  4.0, 1, 1),
+    # dcfb1 (each of xdcp, xdcn): follower, pseudo-resistor chain, replica, switches, boost follower
+    "XMF":   ("nmos",    0.5,  4.0, 1, 1),
+    "XMFS":  ("nmos",    4.2,  4.0, 1, 1),
+    "XMR":   ("pmosHV",  0.3, 40.0, 1, 1),    # XMR1 ... XMR8
+    "XMRR":  ("pmosHV", 34.0,  2.0, 1, 1),
+    "XMQS":  ("nmosHV",  0.3, 30.0, 1, 1),
+    "XMSW":  ("nmosHV",  0.3,  0.5, 1, 1),
+    "XMPRS": ("nmosHV",  0.3,  0.5, 1, 1),
+    "XMFB":  ("nmos",    5.0,  4.0, 1, 10),
+    "XMFBS": ("nmos",   42.0,  4.0, 1, 10),
+    "XMFBE": ("nmosHV",  2.0,  0.5, 1, 1),
+    # stage1's local bias devices
+    "XMPREF": ("pmos",   2.0,  8.0, 1, 1),
+    "XMNREF": ("nmos",   4.0, 40.0, 1, 1),
+    "XMWP1":  ("pmos",   0.4, 16.0, 1, 1),
+    "XMWN1":  ("nmos",   4.0,  4.0, 1, 1),
+    "XMWP2":  ("pmos",  0.16, 16.0, 1, 1),
+    "XMQN":   ("nmosHV", 120.0, 4.0, 1, 8),
+    # dummies (all terminals on the bulk net, so LVS drops them)
+    "DSINK": ("nmos",   28.0, 40.0, 1, 1),
+    "DTOP":  ("pmos",    3.0, 40.0, 1, 1),
+    "DCM":   ("nmos",    0.5,  8.0, 1, 1),
+    "DCT":   ("nmos",   16.0,  4.0, 1, 1),
+    "DPAIR": ("pmosHV", 25.0,  3.0, 1, 1),
+}
+CU_W = "14.09u"           # Cu1 = cap_cmim 14.09 x 14.09 um (300 fF)
+
+# ---- Connections (drain, gate, source, bulk), from build/netlists/stage1.spice ------------------------
+O = "xota1_"
+NETS = {
+    "XMT": (O+"tail", "IBP1", "VDD", "VDD"), "XMTC": (O+"tail", O+"VCMFB", "VDD", "VDD"),
+    "XMP1": (O+"fn", "VG1P", O+"tail", O+"tail"), "XMP2": (O+"fp", "VG1N", O+"tail", O+"tail"),
+    "XMSN": (O+"fn", "IBN1", "VSS", "VSS"), "XMSP": (O+"fp", "IBN1", "VSS", "VSS"),
+    "XMNCN": ("X1N", O+"VBNC", O+"fn", "VSS"), "XMNCP": ("X1P", O+"VBNC", O+"fp", "VSS"),
+    "XMPCN": ("X1N", O+"VBPC", O+"topn", "VDD"), "XMPCP": ("X1P", O+"VBPC", O+"topp", "VDD"),
+    "XMTN": (O+"topn", O+"VBT", "VDD", "VDD"), "XMTP": (O+"topp", O+"VBT", "VDD", "VDD"),
+    "XMBTD": (O+"VBT", O+"VBT", "VDD", "VDD"), "XMBTN": (O+"VBT", "IBN1", "VSS", "VSS"),
+    "XMBNP": (O+"VBNC", "IBP1", "VDD", "VDD"), "XMBNH": (O+"VBNC", O+"VBNC", O+"nb1", "VSS"),
+    "XMBND": (O+"nb1", O+"nb1", "VSS", "VSS"), "XMBPD": (O+"VBPC", O+"VBPC", "VDD", "VDD"),
+    "XMBPN": (O+"VBPC", "IBN1", "VSS", "VSS"),
+    "XMDT1": (O+"cs1", "VBW", "VSS", "VSS"), "XMDT2": (O+"cs2", "VBW", "VSS", "VSS"),
+    "XMD1": (O+"cma", "X1P", O+"cs1", "VSS"), "XMD2": (O+"VCMFB", "VCM1", O+"cs1", "VSS"),
+    "XMD3": (O+"cma", "X1N", O+"cs2", "VSS"), "XMD4": (O+"VCMFB", "VCM1", O+"cs2", "VSS"),
+    "XMDA": (O+"cma", O+"cma", "VDD", "VDD"), "XMDB": (O+"VCMFB", O+"VCMFB", "VDD", "VDD"),
+    "XMPREF": ("IBP1", "IBP1", "VDD", "VDD"), "XMNREF": ("IBN1", "IBN1", "VSS", "VSS"),
+    "XMWP1": ("VBW", "IBP1", "VDD", "VDD"), "XMWN1": ("VBW", "VBW", "VSS", "VSS"),
+    "XMWP2": ("VBQ", "IBP1", "VDD", "VDD"), "XMQN": ("VBQ", "VBQ", "VSS", "VSS"),
+}
+for side, x, vg, ls in (("p", "X1N", "VG1P", "LS1N"), ("n", "X1P", "VG1N", "LS1P")):
+    D = "xdc%s_" % side
+    NETS.update({side+k: v for k, v in {
+        "XMF": ("VDD", x, ls, "VSS"), "XMFS": (ls, "VBW", "VSS", "VSS"),
+        "XMRR": (D+"PRG", D+"PRG", ls, ls), "XMQS": (D+"PRG", "VBQ", "VSS", "VSS"),
+        "XMSW": (vg, "POR", D+"LSB", "VSS"), "XMPRS": (D+"PRG", "POR", "VSS", "VSS"),
+        "XMFB": ("VDD", x, D+"LSB", "VSS"), "XMFBS": (D+"LSB", "VBW", D+"bsx", "VSS"),
+        "XMFBE": (D+"bsx", "POR", "VSS", "VSS")}.items()})
+    chain = [ls] + [D+"m%d" % i for i in range(1, 8)] + [vg]
+    for i in range(1, 9):
+        NETS[side+"XMR%d" % i] = (chain[i], D+"PRG", chain[i-1], ls)
+
+# ---- Rows, bottom to top: groups of (kind n/p, bulk net, thick oxide, devices) ----------------------
+# A device is "NAME" or "NAME.k" (unit k); "D:TYPE" is a dummy on the group's bulk net.
+A, B = "XMP1.%d", "XMP2.%d"
+def pair_row(pattern, base):
+    out, n = ["D:DPAIR"], {"A": base[0], "B": base[1]}
+    for ch in pattern:
+        out.append((A if ch == "A" else B) % n[ch]); n[ch] += 1
+    return out + ["D:DPAIR"]
+CMFB = ["D:DCM", "XMD1", "XMD2", "XMD4", "XMD3", "D:DCM", "D:DCT", "XMDT1", "XMDT2", "D:DCT"]
+ROWS = [
+    [("n", "VSS", False, ["D:DSINK", "XMSN.0", "XMSP.0", "XMSP.1", "XMSN.1", "D:DSINK",
+                          "XMBTN", "XMBND", "XMBPN", "XMNREF"])],
+    [("n", "VSS", False, ["pXMFBS", "pXMFB", "pXMFS", "pXMF"] + CMFB + ["XMWN1"] +
+                         ["nXMF", "nXMFS", "nXMFB", "nXMFBS"])],
+    [("n", "VSS", True, ["pXMQS", "pXMSW", "pXMPRS", "pXMFBE", "XMNCN", "XMNCP", "XMBNH", "XMQN",
+                         "nXMFBE", "nXMPRS", "nXMSW", "nXMQS"])],
+    [("p", "VDD", False, ["XMPREF", "XMWP1", "XMWP2", "XMT", "D:DTOP", "XMTN", "XMTP", "D:DTOP",
+                          "XMBTD", "XMBPD", "XMBNP", "XMTC", "XMPCN", "XMPCP", "XMDA", "XMDB"])],
+    [("p", O+"tail", True, pair_row("ABBAABBA", (0, 0)))],
+    [("p", O+"tail", True, pair_row("BAABBAAB", (4, 4)))],
+    [("p", "LS1N", True, ["pXMR1", "pXMR2", "pXMR3", "pXMR4"]),
+     ("p", "LS1P", True, ["nXMR4", "nXMR3", "nXMR2", "nXMR1"])],
+    [("p", "LS1N", True, ["pXMRR", "pXMR5", "pXMR6", "pXMR7", "pXMR8"]),
+     ("p", "LS1P", True, ["nXMR8", "nXMR7", "nXMR6", "nXMR5", "nXMRR"])],
+]
+PORTS = ["VDD", "VSS", "INP", "INN", "X1P", "X1N", "VCM1", "POR", "PORB", "IBP1", "IBN1"]
+# track order in a channel, top first: the VG nodes away from the outputs, shielded by VSS
+TRACK_FIRST = ["VG1P", "VG1N", "VSS"]
+TRACK_LAST = ["VDD", "X1P", "X1N"]
+
+# ---- Layers and drawing helpers ------------------------------------------------------------------
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("stage1")
+L = {n: ly.layer(a, b) for n, (a, b) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "pSD": (14, 0), "V1": (19, 0),
+    "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "V4": (66, 0),
+    "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "NWell": (31, 0), "TGO": (44, 0)}.items()}
+PIN = {"M3": (30, 2, 30, 25), "M4": (50, 2, 50, 25), "M5": (67, 2, 67, 25), "TM1": (126, 2, 126, 25)}
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(L[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+def via(lower, x, y):
+    """A single via from metal `lower` (1..4) up one level, with 0.36 um pads."""
+    m = ["M1", "M2", "M3", "M4", "M5"]
+    for lay in (m[lower-1], m[lower]):
+        box(lay, x-0.18, y-0.18, x+0.18, y+0.18)
+    box("V%d" % lower, x-0.095, y-0.095, x+0.095, y+0.095)
+
+def label(layer, net, x0, y0, x1, y1):
+    pa, pd, ta, td = PIN[layer]
+    top.shapes(ly.layer(pa, pd)).insert(pya.DBox(x0, y0, x1, y1))
+    top.shapes(ly.layer(ta, td)).insert(pya.DText(net, (x0+x1)/2, (y0+y1)/2))
+
+def pcell(name, params, x, y):
+    c = ly.create_cell(name, "SG13_dev", params)
+    if c is None:
+        sys.exit("error: the kit has no PCell %s" % name)
+    top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
+    return c
+
+def shapes_of(c):
+    """Gate fingers (x0, x1, top), source/drain strip centres and the active's top, from the PCell."""
+    def boxes(layer):
+        out, it = set(), c.begin_shapes_rec(L[layer])
+        while not it.at_end():
+            if not it.shape().is_text():
+                b = it.shape().dbbox().transformed(it.dtrans())
+                out.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
+            it.next()
+        return sorted(out)
+    gates = sorted({(b[0], b[2], b[3]) for b in boxes("GatPoly")})
+    strips = sorted({round((b[0]+b[2])/2, 3) for b in boxes("M1")})
+    return gates, strips, max(b[3] for b in boxes("Activ"))
+
+def um(v):
+    return "%gu" % v
+
+def check_finger(dev, w_finger):
+    """The kit draws no contacts on a finger under 0.3 um that is no multiple of 10 nm."""
+    if w_finger < 0.3 - 1e-9 and abs(w_finger*100 - round(w_finger*100)) > 1e-6:
+        sys.exit("error: %s: finger width %.4g um under 0.3 um is no multiple of 10 nm" % (dev, w_finger))
+
+# ---- Transistor rows --------------------------------------------------------------------------------
+GAP = 3.0           # between devices in a row
+terms = []          # (row, net, x, y): every terminal's via point on Metal2
+rows_y = []         # (row, y of its channel's first track)
+x_max = 0.0
+y = 0.0
+for ri, groups in enumerate(ROWS):
+    gdevs = []
+    for kind, bulk, hv, items in groups:
+        devs = []
+        for it in items:
+            if it.startswith("D:"):
+                key, nets = it[2:], (bulk,)*4
+            else:
+                base = it.split(".")[0]
+                key = base[1:] if base[0] in "pn" and base not in SIZES else base
+                key = "XMR" if key.startswith("XMR") and key != "XMRR" else key
+                nets = NETS[base]
+            devs.append((it, key, nets))
+        gdevs.append(devs)
+    hmax = max(SIZES[k][1] / SIZES[k][3] / SIZES[k][4] for devs in gdevs for _, k, _ in devs)
+    x = 0.0
+    for gi, (kind, bulk, hv, items) in enumerate(groups):
+        gx0 = x
+        for it, key, nets in gdevs[gi]:
+            cellname, W, Lg, units, ng = SIZES[key]
+            w = W / units
+            check_finger(it, w / ng)
+            wf = w / ng
+            x += 1.1
+            c = pcell(cellname, {"w": um(w), "l": um(Lg), "ng": str(ng)}, x, y)
+            gates, strips, atop = shapes_of(c)
+            if len(gates) != ng or len(strips) != ng+1:
+                sys.exit("error: %s: the PCell drew %d gates and %d strips" % (it, len(gates), len(strips)))
+            yb = y + atop + 0.25                      # poly bar over the device, one contact
+            for g0, g1, gt in gates:
+                box("GatPoly", x+g0, y+gt-0.05, x+g1, yb+0.4)
+            box("GatPoly", x-1.1, yb, x+gates[-1][1], yb+0.4)
+            box("Cont", x-0.88, yb+0.12, x-0.72, yb+0.28)
+            via(1, x-0.8, yb+0.2)
+            terms.append((ri, nets[1], x-0.8, yb+0.2))
+            for s, sx in enumerate(strips):           # source/drain strips, alternately S and D
+                via(1, x+sx, y+wf/2)
+                terms.append((ri, nets[2] if s % 2 == 0 else nets[0], x+sx, y+wf/2))
+            pitch = (strips[-1] - strips[0]) / ng
+            x += strips[-1] + 0.15 + GAP
+        gx1 = x - GAP
+        # tap strips below and above, each with one terminal at the group's right end
+        for ty, tx in ((y-2.0, gx1+0.8), (y+hmax+1.2, gx1+1.8)):
+            box("Activ", gx0-0.5, ty, gx1+2.3, ty+0.6)
+            if kind == "n":
+                box("pSD", gx0-0.68, ty-0.18, gx1+2.48, ty+0.78)
+            k = gx0 - 0.3
+            while k < gx1 + 2.0:
+                box("Cont", k, ty+0.22, k+0.16, ty+0.38)
+                k += 0.5
+            box("M1", gx0-0.4, ty+0.12, gx1+2.2, ty+0.48)
+            via(1, tx, ty+0.3)
+            terms.append((ri, bulk, tx, ty+0.3))
+        if kind == "p":
+            box("NWell", gx0-1.6, y-2.6, gx1+3.1, y+hmax+2.4)
+        if hv:
+            box("TGO", gx0-1.6, y-0.9, gx1+0.9, y+hmax+0.8)
+        x = gx1 + 2.3 + (8.0 if gi < len(groups)-1 else 0)
+    x_max = max(x_max, x)
+    rows_y.append(y+hmax+3.2)
+    nets_here = sorted({t[1] for t in terms if t[0] == ri})
+    y += hmax + 3.2 + 0.8*len(nets_here) + 3.6
+
+# ---- Capacitor array ---------------------------------------------------------------------------------
+PX, PY, G = 16.5, 16.5, 6.0                # unit pitch; extra gap left and right for the straps
+SIDE = "PNNPNPPN"                          # active rows 0..7, bottom to top
+AX, AY = 0.0, y + 12.0                     # array origin (the bottom-left dummy)
+def ux(c):
+    return AX + c*PX + (G if c >= 1 else 0) + (G if c >= 22 else 0)
+def uy(r):
+    return AY + r*PY
+u = 14.09
+gl = (ux(0)+u+0.6, ux(1)-0.6)              # left gap (Metal5 edges)
+gr = (ux(21)+u+0.6, ux(22)-0.6)
+vg1p_x, inp_x = gl[0]+4.6, gl[0]+1.0       # VG1P strap / spine and INP strap, left gap
+vg1n_x, inn_x = gr[0]+2.6, gr[0]+6.2       # right gap
+x1n_x, x1p_x = ux(11)+u/2-2.5, ux(11)+u/2+2.5
+cells = {}
+for r in range(10):
+    for c in range(23):
+        if r in (0, 9) or c in (0, 22):
+            cells[(r, c)] = "dummy"
+        elif c == 11:
+            cells[(r, c)] = {4: "CfP", 5: "CfN"}.get(r, None)
+        else:
+            cells[(r, c)] = "Cin" + SIDE[r-1]
+for (r, c), kind in cells.items():
+    if kind is None:
+        continue
+    x0, y0 = ux(c), uy(r)
+    pcell("cmim", {"w": CU_W, "l": CU_W}, x0, y0)
+    if kind == "dummy":                            # outward tab: TopMetal1 joined to Metal5, VSS
+        dx = -1 if c == 0 else (1 if c == 22 else 0)
+        dy = -1 if r == 0 else (1 if r == 9 else 0)
+        for ddx, ddy in ((dx, 0), (0, dy)):
+            if ddx == 0 and ddy == 0:
+                continue
+            if ddx:
+                tx0 = x0-3.6 if ddx < 0 else x0+u+0.6
+                box("M5", tx0-0.6 if ddx < 0 else tx0, y0-0.6, tx0+3.0 if ddx < 0 else tx0+3.6, y0+u+0.6)
+                box("TM1", min(tx0, x0+0.115), y0+0.115, max(tx0+3.0, x0+u-0.115), y0+u-0.115)
+                for k in range(3):
+                    vx = tx0 + 1.29
+                    vy = y0 + 4.6 + k*1.7
+                    box("TV1", vx, vy, vx+0.42, vy+0.42)
+            else:
+                ty0 = y0-3.6 if ddy < 0 else y0+u+0.6
+                box("M5", x0-0.6, ty0-0.6 if ddy < 0 else ty0, x0+u+0.6, ty0+3.0 if ddy < 0 else ty0+3.6)
+                box("TM1", x0+0.115, min(ty0, y0+0.115), x0+u-0.115, max(ty0+3.0, y0+u-0.115))
+                for k in range(3):
+                    vx = x0 + 4.6 + k*1.7
+                    box("TV1", vx, ty0+1.29, vx+0.42, ty0+1.71)
+    elif kind in ("CfP", "CfN"):                   # bottom plate out through the top border
+        box("M4", x0-0.6, y0+u+0.05, x0+u+0.6, y0+u+0.55)
+        for k in range(6):
+            via(4, x0+1.0+k*2.4, y0+u+0.3)
+        sx = x1n_x if kind == "CfP" else x1p_x
+        via(3, sx, y0+u+0.3)
+        box("M3", sx-0.5, y0+u+0.3, sx+0.5, uy(0)-6.5)
+    else:                                          # Cin: bottom plate to the row's Metal4 bar
+        for k in range(6):
+            via(4, x0+1.0+k*2.4, y0-0.3)
+# dummy ring: Metal5 around the outside, VSS
+ring = (ux(0)-4.2, uy(0)-4.2, ux(22)+u+4.2, uy(9)+u+4.2)
+box("M5", ring[0], ring[1], ring[2], ring[1]+0.6)
+box("M5", ring[0], ring[3]-0.6, ring[2], ring[3])
+box("M5", ring[0], ring[1], ring[0]+0.6, ring[3])
+box("M5", ring[2]-0.6, ring[1], ring[2], ring[3])
+# active rows: TopMetal1 bars (top plates), Metal4 bars under the lower border (bottom plates)
+for r in range(1, 9):
+    s = SIDE[r-1]
+    xa, xb = (vg1p_x-1.0, ux(21)+u-0.115) if s == "P" else (ux(1)+0.115, vg1n_x+1.0)
+    box("TM1", xa, uy(r)+6.045, xb, uy(r)+8.045)
+    xa, xb = (inp_x-0.5, ux(21)+u+0.6) if s == "P" else (ux(1)-0.6, inn_x+0.5)
+    box("M4", xa, uy(r)-0.55, xb, uy(r)-0.05)
+# straps in the gaps, leaving the array at the bottom
+ybot = ring[1] - 6.0
+box("TM1", vg1p_x-1.0, ybot, vg1p_x+1.0, uy(8)+8.045)
+box("TM1", vg1n_x-1.0, ybot, vg1n_x+1.0, uy(8)+8.045)
+box("M4", inp_x-0.5, ybot+2.0, inp_x+0.5, uy(8))
+box("M4", inn_x-0.5, ybot+2.0, inn_x+0.5, uy(8))
+label("M4", "INP", inp_x-0.5, ybot+2.0, inp_x+0.5, ybot+3.0)
+label("M4", "INN", inn_x-0.5, ybot+2.0, inn_x+0.5, ybot+3.0)
+for vx in (vg1p_x, vg1n_x):                        # TopMetal1 down to Metal4
+    box("M5", vx-1.0, ybot, vx+1.0, ybot+2.0)
+    box("TV1", vx-0.21, ybot+0.79, vx+0.21, ybot+1.21)
+    via(4, vx, ybot+1.0)
+
+# ---- Channels: one Metal3 track per net over each row; Metal4 spines join a net's tracks -----------
+special_x = {"VG1P": vg1p_x, "VG1N": vg1n_x, "X1N": x1n_x, "X1P": x1p_x}
+special_top = {"VG1P": ybot+1.0, "VG1N": ybot+1.0, "X1N": uy(0)-6.0, "X1P": uy(0)-6.0,
+               "VSS": ring[1]+0.3}
+chan = {}
+for ri, ty0 in enumerate(rows_y):
+    nets_here = sorted({t[1] for t in terms if t[0] == ri},
+                       key=lambda n: (n not in TRACK_FIRST, n in TRACK_LAST,
+                                      TRACK_FIRST.index(n) if n in TRACK_FIRST else 0,
+                                      TRACK_LAST.index(n) if n in TRACK_LAST else 0, n))
+    nets_here.reverse()                             # first in the list = top track
+    for k, net in enumerate(nets_here):
+        chan[(ri, net)] = ty0 + 0.5 + 0.8*k
+all_nets = sorted({n for _, n in chan})
+spined = [n for n in all_nets if n in PORTS or n in special_x or sum(1 for k in chan if k[1] == n) > 1]
+xs = x_max + 3.0
+spine_x = {}
+for n in spined:
+    if n in special_x:
+        spine_x[n] = special_x[n]
+    else:
+        spine_x[n] = xs
+        xs += 1.2
+for (ri, net), ty in chan.items():
+    tx = [t[2] for t in terms if t[0] == ri and t[1] == net]
+    for t in terms:
+        if t[0] == ri and t[1] == net:
+            box("M2", t[2]-0.1, t[3], t[2]+0.1, ty)
+            via(2, t[2], ty)
+    if net in spine_x:
+        tx.append(spine_x[net])
+        via(3, spine_x[net], ty)
+    box("M3", min(tx)-0.18, ty-0.15, max(tx)+0.18, ty+0.15)
+for n in spined:
+    ys = [ty for (ri, net), ty in chan.items() if net == n]
+    y0s = min(ys) - 4.0
+    y1s = max(ys + [special_top.get(n, max(ys))])
+    box("M4", spine_x[n]-0.3, y0s, spine_x[n]+0.3, y1s)
+    if n in PORTS:
+        label("M4", n, spine_x[n]-0.3, y0s, spine_x[n]+0.3, y0s+1.0)
+# VSS spine meets the dummy ring's Metal5 through a Metal5 tab
+vx = spine_x["VSS"]
+box("M5", min(vx, ring[2])-0.6, ring[1], max(vx, ring[2])+0.6, ring[1]+0.6)
+via(4, vx, ring[1]+0.3)
+# X1N, X1P: the centre-column Metal3 escapes meet their spines
+for n in ("X1N", "X1P"):
+    via(3, spine_x[n], uy(0)-6.3)
+# PORB is a port with no connection inside stage 1 today
+box("M4", xs, -6.0, xs+0.6, -3.0)
+label("M4", "PORB", xs, -6.0, xs+0.6, -5.0)
+
+out = os.environ.get("STAGE1_GDS", "build/layout/stage1.gds")
+os.makedirs(os.path.dirname(out), exist_ok=True)
+ly.write(out)
+print("wrote %s: %d terminals, %d tracks, %d spines, bbox %s" %
+      (out, len(terms), len(chan), len(spine_x), top.dbbox()))
