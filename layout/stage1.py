@@ -21,14 +21,16 @@ import pya
 # ---- Device sizes: schematic instance -> PCell, total W (um), L (um), units, fingers per unit ------
 # Instances of ota1 are xota1/..., of the two dcfb1 xdcp/... (holds VG1P) and xdcn/... (VG1N).
 # Units are parallel pieces of one schematic device (LVS merges them); their widths add up to W.
+# Every finger keeps the schematic's width W/ng: the kit's models scale with the finger's width, and
+# 28 um fingers in place of the sinks' 4 um ones left the first stage's outputs at ground (design notes).
 SIZES = {
     # ota1: tail, input pair (hv PMOS), sinks, cascodes, folded sources, bias branch
     "XMT":   ("pmos",   48.0,  8.0, 1, 4),
     "XMTC":  ("pmos",    1.0,  4.0, 1, 1),
-    "XMP1":  ("pmosHV", 800.0, 3.0, 8, 4),    # common centroid ABBAABBA over BAABBAAB
-    "XMP2":  ("pmosHV", 800.0, 3.0, 8, 4),
-    "XMSN":  ("nmos",   56.0, 40.0, 2, 1),    # interdigitated ABBA with dummies
-    "XMSP":  ("nmos",   56.0, 40.0, 2, 1),
+    "XMP1":  ("pmosHV", 800.0, 3.0, 8, 2),    # common centroid ABBAABBA over BAABBAAB
+    "XMP2":  ("pmosHV", 800.0, 3.0, 8, 2),
+    "XMSN":  ("nmos",   56.0, 40.0, 14, 1),   # interdigitated ABAB over BABA, dummies at the ends
+    "XMSP":  ("nmos",   56.0, 40.0, 14, 1),
     "XMNCN": ("nmosHV", 20.0, 10.0, 1, 1),
     "XMNCP": ("nmosHV", 20.0, 10.0, 1, 1),
     "XMPCN": ("pmos",    4.0,  2.0, 1, 1),
@@ -70,11 +72,11 @@ SIZES = {
     "XMWP2":  ("pmos",  0.16, 16.0, 1, 1),
     "XMQN":   ("nmosHV", 120.0, 4.0, 1, 8),
     # dummies (all terminals on the bulk net, so LVS drops them)
-    "DSINK": ("nmos",   28.0, 40.0, 1, 1),
+    "DSINK": ("nmos",    4.0, 40.0, 1, 1),
     "DTOP":  ("pmos",    3.0, 40.0, 1, 1),
     "DCM":   ("nmos",    0.5,  8.0, 1, 1),
     "DCT":   ("nmos",   16.0,  4.0, 1, 1),
-    "DPAIR": ("pmosHV", 25.0,  3.0, 1, 1),
+    "DPAIR": ("pmosHV", 50.0,  3.0, 1, 1),
 }
 CU_W = "14.09u"           # Cu1 = cap_cmim 14.09 x 14.09 um (300 fF)
 
@@ -114,23 +116,30 @@ for side, x, vg, ls in (("p", "X1N", "VG1P", "LS1N"), ("n", "X1P", "VG1N", "LS1P
 # ---- Rows, bottom to top: groups of (kind n/p, bulk net, thick oxide, devices) ----------------------
 # A device is "NAME" or "NAME.k" (unit k); "D:TYPE" is a dummy on the group's bulk net.
 A, B = "XMP1.%d", "XMP2.%d"
-def pair_row(pattern, base):
-    out, n = ["D:DPAIR"], {"A": base[0], "B": base[1]}
-    for ch in pattern:
-        out.append((A if ch == "A" else B) % n[ch]); n[ch] += 1
-    return out + ["D:DPAIR"]
+def common_centroid(pattern, base, names=(A, B), ends="D:DPAIR", tap_every=0):
+    """Units of two devices in the order of pattern (A, B), dummies at both ends, and a vertical
+    well tap "T" after every tap_every units."""
+    out, n = [ends], {"A": base[0], "B": base[1]}
+    for i, ch in enumerate(pattern):
+        if tap_every and i % tap_every == 0:
+            out.append("T")
+        out.append(names["AB".index(ch)] % n[ch]); n[ch] += 1
+    return out + (["T"] if tap_every else []) + [ends]
+S = ("XMSN.%d", "XMSP.%d")
 CMFB = ["D:DCM", "XMD1", "XMD2", "XMD4", "XMD3", "D:DCM", "D:DCT", "XMDT1", "XMDT2", "D:DCT"]
 ROWS = [
-    [("n", "VSS", False, ["D:DSINK", "XMSN.0", "XMSP.0", "XMSP.1", "XMSN.1", "D:DSINK",
-                          "XMBTN", "XMBND", "XMBPN", "XMNREF"])],
+    [("n", "VSS", False, common_centroid("ABABABA", (0, 0), S, "D:DSINK") + ["XMBTN"])],
+    [("n", "VSS", False, common_centroid("BABABAB", (4, 3), S, "D:DSINK") + ["XMBND"])],
+    [("n", "VSS", False, common_centroid("BABABAB", (7, 7), S, "D:DSINK") + ["XMBPN"])],
+    [("n", "VSS", False, common_centroid("ABABABA", (10, 11), S, "D:DSINK") + ["XMNREF"])],
     [("n", "VSS", False, ["pXMFBS", "pXMFB", "pXMFS", "pXMF"] + CMFB + ["XMWN1"] +
                          ["nXMF", "nXMFS", "nXMFB", "nXMFBS"])],
     [("n", "VSS", True, ["pXMQS", "pXMSW", "pXMPRS", "pXMFBE", "XMNCN", "XMNCP", "XMBNH", "XMQN",
                          "nXMFBE", "nXMPRS", "nXMSW", "nXMQS"])],
     [("p", "VDD", False, ["XMPREF", "XMWP1", "XMWP2", "XMT", "D:DTOP", "XMTN", "XMTP", "D:DTOP",
                           "XMBTD", "XMBPD", "XMBNP", "XMTC", "XMPCN", "XMPCP", "XMDA", "XMDB"])],
-    [("p", O+"tail", True, pair_row("ABBAABBA", (0, 0)))],
-    [("p", O+"tail", True, pair_row("BAABBAAB", (4, 4)))],
+    [("p", O+"tail", True, common_centroid("ABBAABBA", (0, 0), tap_every=2))],
+    [("p", O+"tail", True, common_centroid("BAABBAAB", (4, 4), tap_every=2))],
     [("p", "LS1N", True, ["pXMR1", "pXMR2", "pXMR3", "pXMR4"]),
      ("p", "LS1P", True, ["nXMR4", "nXMR3", "nXMR2", "nXMR1"])],
     [("p", "LS1N", True, ["pXMRR", "pXMR5", "pXMR6", "pXMR7", "pXMR8"]),
@@ -207,7 +216,9 @@ for ri, groups in enumerate(ROWS):
     for kind, bulk, hv, items in groups:
         devs = []
         for it in items:
-            if it.startswith("D:"):
+            if it == "T":
+                key, nets = None, (bulk,)*4
+            elif it.startswith("D:"):
                 key, nets = it[2:], (bulk,)*4
             else:
                 base = it.split(".")[0]
@@ -216,11 +227,25 @@ for ri, groups in enumerate(ROWS):
                 nets = NETS[base]
             devs.append((it, key, nets))
         gdevs.append(devs)
-    hmax = max(SIZES[k][1] / SIZES[k][3] / SIZES[k][4] for devs in gdevs for _, k, _ in devs)
+    hmax = max(SIZES[k][1] / SIZES[k][3] / SIZES[k][4] for devs in gdevs for _, k, _ in devs if k)
     x = 0.0
     for gi, (kind, bulk, hv, items) in enumerate(groups):
         gx0 = x
         for it, key, nets in gdevs[gi]:
+            if key is None:                          # a vertical tap strip inside the row
+                x += 0.5
+                box("Activ", x, y, x+0.6, y+hmax)
+                if kind == "n":
+                    box("pSD", x-0.18, y-0.18, x+0.78, y+hmax+0.18)
+                k = y + 0.22
+                while k < y + hmax - 0.38:
+                    box("Cont", x+0.22, k, x+0.38, k+0.16)
+                    k += 0.5
+                box("M1", x+0.12, y, x+0.48, y+hmax)
+                via(1, x+0.3, y+hmax-0.3)
+                terms.append((ri, nets[0], x+0.3, y+hmax-0.3))
+                x += 0.6 + GAP
+                continue
             cellname, W, Lg, units, ng = SIZES[key]
             w = W / units
             check_finger(it, w / ng)

@@ -1,0 +1,13 @@
+# Writes docs/stage1-layout.png from build/layout/stage1.gds with KLayout's own image export
+# (`make layout-png`): klayout -zz -r layout/plot.py, with the kit's layer properties.
+import os
+import pya
+
+lv = pya.LayoutView()
+lv.load_layout(os.environ.get("STAGE1_GDS", "build/layout/stage1.gds"))
+lv.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+lv.max_hier()
+lv.set_config("background-color", "#ffffff")
+lv.set_config("grid-visible", "false")
+lv.zoom_fit()
+lv.save_image(os.environ.get("STAGE1_PNG", "docs/stage1-layout.png"), 1200, 1200)
