@@ -161,8 +161,10 @@ L = {n: ly.layer(a, b) for n, (a, b) in {
     "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "NWell": (31, 0), "TGO": (44, 0)}.items()}
 PIN = {"M3": (30, 2, 30, 25), "M4": (50, 2, 50, 25), "M5": (67, 2, 67, 25), "TM1": (126, 2, 126, 25)}
 
+target = top         # the cell that box() and pcell() draw into (each row has its own)
+
 def box(layer, x0, y0, x1, y1):
-    top.shapes(L[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    target.shapes(L[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 def via(lower, x, y):
     """A single via from metal `lower` (1..4) up one level, with 0.36 um pads."""
@@ -180,7 +182,7 @@ def pcell(name, params, x, y):
     c = ly.create_cell(name, "SG13_dev", params)
     if c is None:
         sys.exit("error: the kit has no PCell %s" % name)
-    top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
+    target.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
     return c
 
 def shapes_of(c):
@@ -209,9 +211,15 @@ def check_finger(dev, w_finger):
 GAP = 3.0           # between devices in a row
 terms = []          # (row, net, x, y): every terminal's via point on Metal2
 rows_y = []         # (row, y of its channel's first track)
+PX, PY, G = 16.5, 16.5, 6.0                # capacitor unit pitch; extra gap left and right of the array
+AX = 0.0                                   # array origin (the bottom-left dummy)
+u = 14.09
+XC = AX + 11*PX + G + u/2                  # the centre line: every row is centred on it
 x_max = 0.0
 y = 0.0
 for ri, groups in enumerate(ROWS):
+    target = ly.create_cell("row%d" % ri)
+    t0 = len(terms)
     gdevs = []
     for kind, bulk, hv, items in groups:
         devs = []
@@ -262,9 +270,10 @@ for ri, groups in enumerate(ROWS):
             box("Cont", x-0.88, yb+0.12, x-0.72, yb+0.28)
             via(1, x-0.8, yb+0.2)
             terms.append((ri, nets[1], x-0.8, yb+0.2))
+            vy = y + max(wf/2, wf-0.25)               # via near the strip's top: short Metal2
             for s, sx in enumerate(strips):           # source/drain strips, alternately S and D
-                via(1, x+sx, y+wf/2)
-                terms.append((ri, nets[2] if s % 2 == 0 else nets[0], x+sx, y+wf/2))
+                via(1, x+sx, vy)
+                terms.append((ri, nets[2] if s % 2 == 0 else nets[0], x+sx, vy))
             pitch = (strips[-1] - strips[0]) / ng
             x += strips[-1] + 0.15 + GAP
         gx1 = x - GAP
@@ -285,20 +294,22 @@ for ri, groups in enumerate(ROWS):
         if hv:
             box("TGO", gx0-1.6, y-0.9, gx1+0.9, y+hmax+0.8)
         x = gx1 + 2.3 + (8.0 if gi < len(groups)-1 else 0)
-    x_max = max(x_max, x)
+    dx = round(XC - x/2, 3)                # centre the row: move its cell and its terminals
+    top.insert(pya.DCellInstArray(target.cell_index(), pya.DTrans(dx, 0)))
+    terms[t0:] = [(r, n, tx+dx, ty) for r, n, tx, ty in terms[t0:]]
+    x_max = max(x_max, x+dx)
     rows_y.append(y+hmax+3.2)
     nets_here = sorted({t[1] for t in terms if t[0] == ri})
     y += hmax + 3.2 + 0.8*len(nets_here) + 3.6
 
 # ---- Capacitor array ---------------------------------------------------------------------------------
-PX, PY, G = 16.5, 16.5, 6.0                # unit pitch; extra gap left and right for the straps
 SIDE = "PNNPNPPN"                          # active rows 0..7, bottom to top
-AX, AY = 0.0, y + 12.0                     # array origin (the bottom-left dummy)
+target = top
+AY = y + 12.0
 def ux(c):
     return AX + c*PX + (G if c >= 1 else 0) + (G if c >= 22 else 0)
 def uy(r):
     return AY + r*PY
-u = 14.09
 gl = (ux(0)+u+0.6, ux(1)-0.6)              # left gap (Metal5 edges)
 gr = (ux(21)+u+0.6, ux(22)-0.6)
 vg1p_x, inp_x = gl[0]+4.6, gl[0]+1.0       # VG1P strap / spine and INP strap, left gap
