@@ -15,7 +15,6 @@
 #   INN) join on Metal4 under each row's lower border into a Metal4 strap in the same gap. The Cf1
 #   bottom plates (X1N, X1P) leave down the centre column on Metal3.
 import os
-import sys
 import pya
 
 # ---- Device sizes: schematic instance -> PCell, total W (um), L (um), units, fingers per unit ------
@@ -181,7 +180,7 @@ def label(layer, net, x0, y0, x1, y1):
 def pcell(name, params, x, y):
     c = ly.create_cell(name, "SG13_dev", params)
     if c is None:
-        sys.exit("error: the kit has no PCell %s" % name)
+        raise RuntimeError("error: the kit has no PCell %s" % name)
     target.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
     return c
 
@@ -205,7 +204,7 @@ def um(v):
 def check_finger(dev, w_finger):
     """The kit draws no contacts on a finger under 0.3 um that is no multiple of 10 nm."""
     if w_finger < 0.3 - 1e-9 and abs(w_finger*100 - round(w_finger*100)) > 1e-6:
-        sys.exit("error: %s: finger width %.4g um under 0.3 um is no multiple of 10 nm" % (dev, w_finger))
+        raise RuntimeError("error: %s: finger width %.4g um under 0.3 um is no multiple of 10 nm" % (dev, w_finger))
 
 # ---- Transistor rows --------------------------------------------------------------------------------
 GAP = 3.0           # between devices in a row
@@ -262,7 +261,7 @@ for ri, groups in enumerate(ROWS):
             c = pcell(cellname, {"w": um(w), "l": um(Lg), "ng": str(ng)}, x, y)
             gates, strips, atop = shapes_of(c)
             if len(gates) != ng or len(strips) != ng+1:
-                sys.exit("error: %s: the PCell drew %d gates and %d strips" % (it, len(gates), len(strips)))
+                raise RuntimeError("error: %s: the PCell drew %d gates and %d strips" % (it, len(gates), len(strips)))
             yb = y + atop + 0.25                      # poly bar over the device, one contact
             for g0, g1, gt in gates:
                 box("GatPoly", x+g0, y+gt-0.05, x+g1, yb+0.4)

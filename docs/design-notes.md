@@ -116,3 +116,34 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
   2 mV/s for hours). The bench has no settled DC state to read.
 - Status: open. The leak rows stay in signoff/pending until the bench reads a DC figure (a held VG
   needs a forcing network that neither closes a fast loop nor settles for tens of ms).
+
+## Stage 1 layout: fingers wider than the schematic's
+
+- Seen: the first extraction of layout/stage1.py (LVS matched, 71 devices) gave gain1 of 1.9 to
+  5.7 dB on benches/stage1_gain.sp (signoff run signoff/stage1.toml, tt, ss_cold, ff_hot) against
+  37.8 dB on the schematic; X1P and X1N sat at 69 mV, cma at 1.06 V: the CMFB cut off. Without the
+  wiring capacitors and the junction areas the extracted netlist did the same; the schematic with
+  XMSN and XMSP as ng=2 in place of ng=14 did the same too.
+- Cause: the sinks were drawn as 28 um fingers (two units of 28/40 a side) where the schematic has
+  fourteen 4 um fingers; the kit's models scale with the finger's width, the sinks carried more
+  than the folded branches deliver, and the outputs fell below the CMFB's input range (R13).
+- Fix: every finger keeps the schematic's W/ng (sinks as 4 um x 40 um units in four interdigitated
+  rows, pair fingers of 50 um). Then gain1 = 37.69 dB at tt, 37.65 dB at ss_cold, 37.71 dB at
+  ff_hot on the extraction (signoff run signoff/stage1.toml, commit a892640).
+
+## Stage 1 layout: DRC on the first drawing
+
+- Gat.d: the kit's pmos with a width under 0.3 um (XMBPD 0.15 um, XMWP2 0.16 um) draws a wider
+  active at the contacts and moves its gate, so gate extensions placed from the nominal pitch
+  touched the active. Fix: the script reads each PCell's gate, strip and active positions from
+  the drawn cell.
+- TM1.b: the dummies' TopMetal1 tabs (to tie the top plate to VSS) left 0.7 um notches against the
+  plate. Fix: one rectangle from the tab over the plate.
+- LU.a: 50 um pair fingers at the row ends were more than 20 um from an n-well tie. Fix: vertical
+  well taps between every two pair units and beside the end dummies.
+
+## Stage 1 layout: the layout script stopped but exited 0
+
+- Seen: `sys.exit("error: ...")` inside `klayout -zz -r` ended the script without its message and
+  with exit status 0.
+- Fix: the script raises RuntimeError, which KLayout prints and ends with status 1.
