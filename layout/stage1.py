@@ -273,7 +273,6 @@ for ri, groups in enumerate(ROWS):
             for s, sx in enumerate(strips):           # source/drain strips, alternately S and D
                 via(1, x+sx, vy)
                 terms.append((ri, nets[2] if s % 2 == 0 else nets[0], x+sx, vy))
-            pitch = (strips[-1] - strips[0]) / ng
             x += strips[-1] + 0.15 + GAP
         gx1 = x - GAP
         # tap strips below and above, each with one terminal at the group's right end
