@@ -1,7 +1,7 @@
 # Pilnoa: build the netlists from the schematics, print the typical results, run CI's test.
 #   make           netlists, then every bench at tt through signoff sim, then the results table
 #   make netlist   every block's netlist from its xschem schematic into build/netlists
-#   make test      CI: netlists, known-answer tests of meas/, signoff run on every configuration
+#   make test      CI: netlists, stage 1 layout, known-answer tests of meas/, signoff run on every configuration
 #   make layout   stage 1's layout: build/layout/stage1.gds from layout/stage1.py (KLayout, IHP PCells)
 #   make layout-png  docs/stage1-layout.png from that GDS (KLayout's image export, layout/plot.py)
 #   make drift     VG2 over a 100 ms full-swing run at tt (design review, R3); its result is in the review table, R3
@@ -66,7 +66,7 @@ table: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 1; }
 	@echo "== signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
