@@ -222,9 +222,9 @@ for ri, groups in enumerate(ROWS):
     gdevs = []
     for kind, bulk, hv, items in groups:
         devs = []
-        for it in items:
-            if it == "T":
-                key, nets = None, (bulk,)*4
+        for it in ["R"] + items + ["R"]:          # a tie ring: taps at both ends join the strips
+            if it in ("T", "R"):
+                key, nets = it, (bulk,)*4
             elif it.startswith("D:"):
                 key, nets = it[2:], (bulk,)*4
             else:
@@ -234,21 +234,22 @@ for ri, groups in enumerate(ROWS):
                 nets = NETS[base]
             devs.append((it, key, nets))
         gdevs.append(devs)
-    hmax = max(SIZES[k][1] / SIZES[k][3] / SIZES[k][4] for devs in gdevs for _, k, _ in devs if k)
+    hmax = max(SIZES[k][1] / SIZES[k][3] / SIZES[k][4] for devs in gdevs for _, k, _ in devs if k in SIZES)
     x = 0.0
     for gi, (kind, bulk, hv, items) in enumerate(groups):
         gx0 = x
         for it, key, nets in gdevs[gi]:
-            if key is None:                          # a vertical tap strip inside the row
+            if key in ("T", "R"):                    # a vertical tap strip; "R" closes the ring
                 x += 0.5
-                box("Activ", x, y, x+0.6, y+hmax)
+                y0t, y1t = (y-2.0, y+hmax+1.8) if key == "R" else (y, y+hmax)
+                box("Activ", x, y0t, x+0.6, y1t)
                 if kind == "n":
-                    box("pSD", x-0.18, y-0.18, x+0.78, y+hmax+0.18)
+                    box("pSD", x-0.18, y0t-0.18, x+0.78, y1t+0.18)
                 k = y + 0.22
                 while k < y + hmax - 0.38:
                     box("Cont", x+0.22, k, x+0.38, k+0.16)
                     k += 0.5
-                box("M1", x+0.12, y, x+0.48, y+hmax)
+                box("M1", x+0.12, y0t+0.12 if key == "R" else y, x+0.48, y1t-0.12 if key == "R" else y+hmax)
                 via(1, x+0.3, y+hmax-0.3)
                 terms.append((ri, nets[0], x+0.3, y+hmax-0.3))
                 x += 0.6 + GAP
