@@ -1,13 +1,13 @@
 Pilnoa stage-1 bench: midband gain of stage 1 alone at 1 kHz (signoff/stage1.toml)
-* Stage 1 with the bias block, ideal VDD at the corner's vdd, 500 nA drawn out of IREF, the
-* electrode model and 2 pF loads of benches/electrode.inc (outp, outn are X1P, X1N here).
-* signoff replaces stage1 by its extraction. Prints gain1_db = 20 log10 |X1P - X1N| / |vin| at 1 kHz:
-* Cin1/Cf1 = 80 gives 38.06 dB, less the electrode's 0.21 dB.
+* Stage 1 with the bias block; the supply and IREF of benches/supply.inc (switched on inside the
+* transient operating point, design review R18), the electrode model and 2 pF loads of
+* benches/electrode.inc (outp, outn are X1P, X1N here). signoff replaces stage1 by its extraction.
+* Prints gain1_db = 20 log10 |X1P - X1N| / |vin| at 1 kHz: Cin1/Cf1 = 80 gives 38.06 dB, less the
+* electrode's 0.21 dB.
 .include build/netlists/bias.spice
 .include build/netlists/stage1.spice
-
-vdd vdd 0 {vdd}
-iref iref 0 500n
+.include benches/vtune.inc
+.include benches/supply.inc
 
 vsrc vd 0 dc 0 ac 1
 esp ep 0 vd 0 0.5
@@ -19,10 +19,10 @@ xdut vdd 0 inp inn outp outn vcm1 por porb ibp1 ibn1 stage1
 
 .control
 set num_threads=1
-* Operating point as in benches/ac.sp: the state 0.4 ms after power-up from ngspice's transient
-* op, so that the power-on pulse has run and released the settle switches (design review, R3).
+* Operating point as in benches/ac.sp: ngspice's transient op with the supply ramped inside it, so
+* that the power-on pulse has run and released the settle switches (design review, R3).
 save outp outn
-optran 0 0 0 0.1u 0.4m 0
+optran 0 0 0 0.2u 0.3m 0
 ac lin 1 1k 1k
 let h = v(outp) - v(outn)
 let g = db(h)

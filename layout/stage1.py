@@ -25,7 +25,7 @@ import pya
 SIZES = {
     # ota1: tail, input pair (hv PMOS), sinks, cascodes, folded sources, bias branch
     "XMT":   ("pmos",   48.0,  8.0, 1, 4),
-    "XMTC":  ("pmos",    1.0,  4.0, 1, 1),
+    "XMTC":  ("pmos",    1.4,  4.0, 1, 1),
     "XMP1":  ("pmosHV", 800.0, 3.0, 8, 2),    # common centroid ABBAABBA over BAABBAAB
     "XMP2":  ("pmosHV", 800.0, 3.0, 8, 2),
     "XMSN":  ("nmos",   56.0, 40.0, 14, 1),   # interdigitated ABAB over BABA, dummies at the ends
@@ -43,15 +43,20 @@ SIZES = {
     "XMBND": ("nmos",    4.0, 40.0, 1, 1),
     "XMBPD": ("pmos",   0.15, 20.0, 1, 1),
     "XMBPN": ("nmos",    1.6, 40.0, 1, 1),
-    # ota1: common-mode feedback (design review R13 may resize these; the rows re-place themselves)
-    "XMDT1": ("nmos",   16.0,  4.0, 1, 1),
-    "XMDT2": ("nmos",   16.0,  4.0, 1, 1),
-    "XMD1":  ("nmos",    0.5,  8.0, 1, 1),
-    "XMD2":  ("nmos",    0.5,  8.0, 1, 1),
-    "XMD3":  ("nmos",    0.5,  8.0, 1, 1),
-    "XMD4":  ("nmos",    0.5,  8.0, 1, 1),
-    "XMDA":  ("pmos",    0.4,  4.0, 1, 1),
-    "XMDB":  ("pmos",    0.4,  4.0, 1, 1),
+    # ota1: common-mode feedback, PMOS pairs each in its own well (design review, R13); the rows
+    # re-place themselves when these sizes change
+    "XMCT1": ("pmos",    1.6,  8.0, 1, 1),
+    "XMCT2": ("pmos",    1.6,  8.0, 1, 1),
+    "XMD1":  ("pmos",    1.0,  4.0, 1, 1),
+    "XMD2":  ("pmos",    1.0,  4.0, 1, 1),
+    "XMD3":  ("pmos",    1.0,  4.0, 1, 1),
+    "XMD4":  ("pmos",    1.0,  4.0, 1, 1),
+    "XMDA":  ("nmos",    1.0,  4.0, 1, 1),
+    "XMDB":  ("nmos",    1.0,  4.0, 1, 1),
+    "XMDM":  ("nmos",    1.0,  4.0, 1, 1),
+    "XMDP":  ("pmos",    0.4,  4.0, 1, 1),
+    "XCFF1": ("cmim",    8.2,  8.2, 1, 1),    # feedforward lead, outputs to VCMFB (W and L)
+    "XCFF2": ("cmim",    8.2,  8.2, 1, 1),
     # dcfb1 (each of xdcp, xdcn): follower, pseudo-resistor chain, replica, switches, boost follower
     "XMF":   ("nmos",    0.5,  4.0, 1, 1),
     "XMFS":  ("nmos",    4.2,  4.0, 1, 1),
@@ -73,8 +78,9 @@ SIZES = {
     # dummies (all terminals on the bulk net, so LVS drops them)
     "DSINK": ("nmos",    4.0, 40.0, 1, 1),
     "DTOP":  ("pmos",    3.0, 40.0, 1, 1),
-    "DCM":   ("nmos",    0.5,  8.0, 1, 1),
-    "DCT":   ("nmos",   16.0,  4.0, 1, 1),
+    "DCP":   ("pmos",    1.0,  4.0, 1, 1),
+    "DCN":   ("nmos",    1.0,  4.0, 1, 1),
+    "DCT":   ("pmos",    1.6,  8.0, 1, 1),
     "DPAIR": ("pmosHV", 50.0,  3.0, 1, 1),
 }
 CU_W = "14.09u"           # Cu1 = cap_cmim 14.09 x 14.09 um (300 fF)
@@ -92,10 +98,12 @@ NETS = {
     "XMBNP": (O+"VBNC", "IBP1", "VDD", "VDD"), "XMBNH": (O+"VBNC", O+"VBNC", O+"nb1", "VSS"),
     "XMBND": (O+"nb1", O+"nb1", "VSS", "VSS"), "XMBPD": (O+"VBPC", O+"VBPC", "VDD", "VDD"),
     "XMBPN": (O+"VBPC", "IBN1", "VSS", "VSS"),
-    "XMDT1": (O+"cs1", "VBW", "VSS", "VSS"), "XMDT2": (O+"cs2", "VBW", "VSS", "VSS"),
-    "XMD1": (O+"cma", "X1P", O+"cs1", "VSS"), "XMD2": (O+"VCMFB", "VCM1", O+"cs1", "VSS"),
-    "XMD3": (O+"cma", "X1N", O+"cs2", "VSS"), "XMD4": (O+"VCMFB", "VCM1", O+"cs2", "VSS"),
-    "XMDA": (O+"cma", O+"cma", "VDD", "VDD"), "XMDB": (O+"VCMFB", O+"VCMFB", "VDD", "VDD"),
+    "XMCT1": (O+"cs1", "IBP1", "VDD", "VDD"), "XMCT2": (O+"cs2", "IBP1", "VDD", "VDD"),
+    "XMD1": (O+"cma", "X1P", O+"cs1", O+"cs1"), "XMD2": (O+"cmb", "VCM1", O+"cs1", O+"cs1"),
+    "XMD3": (O+"cma", "X1N", O+"cs2", O+"cs2"), "XMD4": (O+"cmb", "VCM1", O+"cs2", O+"cs2"),
+    "XMDA": (O+"cma", O+"cma", "VSS", "VSS"), "XMDB": (O+"cmb", O+"cmb", "VSS", "VSS"),
+    "XMDM": (O+"VCMFB", O+"cma", "VSS", "VSS"), "XMDP": (O+"VCMFB", O+"VCMFB", "VDD", "VDD"),
+    "XCFF1": (O+"VCMFB", "X1P"), "XCFF2": (O+"VCMFB", "X1N"),        # (top plate, bottom plate)
     "XMPREF": ("IBP1", "IBP1", "VDD", "VDD"), "XMNREF": ("IBN1", "IBN1", "VSS", "VSS"),
     "XMWP1": ("VBW", "IBP1", "VDD", "VDD"), "XMWN1": ("VBW", "VBW", "VSS", "VSS"),
     "XMWP2": ("VBQ", "IBP1", "VDD", "VDD"), "XMQN": ("VBQ", "VBQ", "VSS", "VSS"),
@@ -125,18 +133,21 @@ def common_centroid(pattern, base, names=(A, B), ends="D:DPAIR", tap_every=0):
         out.append(names["AB".index(ch)] % n[ch]); n[ch] += 1
     return out + (["T"] if tap_every else []) + [ends]
 S = ("XMSN.%d", "XMSP.%d")
-CMFB = ["D:DCM", "XMD1", "XMD2", "XMD4", "XMD3", "D:DCM", "D:DCT", "XMDT1", "XMDT2", "D:DCT"]
+CMFB_N = ["XCFF1", "D:DCN", "XMDB", "XMDA", "XMDM", "D:DCN", "XCFF2"]
 ROWS = [
     [("n", "VSS", False, common_centroid("ABABABA", (0, 0), S, "D:DSINK") + ["XMBTN"])],
     [("n", "VSS", False, common_centroid("BABABAB", (4, 3), S, "D:DSINK") + ["XMBND"])],
     [("n", "VSS", False, common_centroid("BABABAB", (7, 7), S, "D:DSINK") + ["XMBPN"])],
     [("n", "VSS", False, common_centroid("ABABABA", (10, 11), S, "D:DSINK") + ["XMNREF"])],
-    [("n", "VSS", False, ["pXMFBS", "pXMFB", "pXMFS", "pXMF"] + CMFB + ["XMWN1"] +
+    [("n", "VSS", False, ["pXMFBS", "pXMFB", "pXMFS", "pXMF"] + CMFB_N + ["XMWN1"] +
                          ["nXMF", "nXMFS", "nXMFB", "nXMFBS"])],
     [("n", "VSS", True, ["pXMQS", "pXMSW", "pXMPRS", "pXMFBE", "XMNCN", "XMNCP", "XMBNH", "XMQN",
                          "nXMFBE", "nXMPRS", "nXMSW", "nXMQS"])],
     [("p", "VDD", False, ["XMPREF", "XMWP1", "XMWP2", "XMT", "D:DTOP", "XMTN", "XMTP", "D:DTOP",
-                          "XMBTD", "XMBPD", "XMBNP", "XMTC", "XMPCN", "XMPCP", "XMDA", "XMDB"])],
+                          "XMBTD", "XMBPD", "XMBNP", "XMPCN", "XMPCP"])],
+    [("p", O+"cs1", False, ["D:DCP", "XMD1", "XMD2", "D:DCP"]),       # CMFB pairs, one well each
+     ("p", "VDD", False, ["D:DCT", "XMCT1", "XMCT2", "D:DCT", "XMTC", "XMDP"]),
+     ("p", O+"cs2", False, ["D:DCP", "XMD4", "XMD3", "D:DCP"])],
     [("p", O+"tail", True, common_centroid("ABBAABBA", (0, 0), tap_every=2))],
     [("p", O+"tail", True, common_centroid("BAABBAAB", (4, 4), tap_every=2))],
     [("p", "LS1N", True, ["pXMR1", "pXMR2", "pXMR3", "pXMR4"]),
@@ -166,11 +177,15 @@ def box(layer, x0, y0, x1, y1):
     target.shapes(L[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 def via(lower, x, y):
-    """A single via from metal `lower` (1..4) up one level, with 0.36 um pads."""
+    """A single via from metal `lower` (1..4) up one level, with 0.4 um pads (M3.d, M4.d: 0.144 um2)."""
     m = ["M1", "M2", "M3", "M4", "M5"]
     for lay in (m[lower-1], m[lower]):
-        box(lay, x-0.18, y-0.18, x+0.18, y+0.18)
+        box(lay, x-0.2, y-0.2, x+0.2, y+0.2)
     box("V%d" % lower, x-0.095, y-0.095, x+0.095, y+0.095)
+
+def via_stack(lower, upper, x, y):
+    for k in range(lower, upper+1):
+        via(k, x, y)
 
 def label(layer, net, x0, y0, x1, y1):
     pa, pd, ta, td = PIN[layer]
@@ -209,6 +224,7 @@ def check_finger(dev, w_finger):
 # ---- Transistor rows --------------------------------------------------------------------------------
 GAP = 3.0           # between devices in a row
 terms = []          # (row, net, x, y): every terminal's via point on Metal2
+caps_x = []         # x of the capacitors' via stacks, which no Metal4 spine may cross
 rows_y = []         # (row, y of its channel's first track)
 PX, PY, G = 16.5, 16.5, 6.0                # capacitor unit pitch; extra gap left and right of the array
 AX = 0.0                                   # array origin (the bottom-left dummy)
@@ -218,7 +234,7 @@ x_max = 0.0
 y = 0.0
 for ri, groups in enumerate(ROWS):
     target = ly.create_cell("row%d" % ri)
-    t0 = len(terms)
+    t0, c0 = len(terms), len(caps_x)
     gdevs = []
     for kind, bulk, hv, items in groups:
         devs = []
@@ -234,7 +250,8 @@ for ri, groups in enumerate(ROWS):
                 nets = NETS[base]
             devs.append((it, key, nets))
         gdevs.append(devs)
-    hmax = max(SIZES[k][1] / SIZES[k][3] / SIZES[k][4] for devs in gdevs for _, k, _ in devs if k in SIZES)
+    hmax = max(SIZES[k][1] / SIZES[k][3] / SIZES[k][4] + (0.6 if SIZES[k][0] == "cmim" else 0)
+               for devs in gdevs for _, k, _ in devs if k in SIZES)
     x = 0.0
     for gi, (kind, bulk, hv, items) in enumerate(groups):
         gx0 = x
@@ -255,6 +272,18 @@ for ri, groups in enumerate(ROWS):
                 x += 0.6 + GAP
                 continue
             cellname, W, Lg, units, ng = SIZES[key]
+            if cellname == "cmim":                   # a MIM capacitor: both plates down to Metal2
+                pcell("cmim", {"w": um(W), "l": um(Lg)}, x, y)
+                via_stack(2, 4, x+1.0, y-0.3)          # bottom plate, from its lower border
+                terms.append((ri, nets[1], x+1.0, y-0.3))
+                box("TM1", x+W-1.0, y+Lg/2-1.0, x+W+3.2, y+Lg/2+1.0)   # top plate out to the right
+                box("M5", x+W+1.0, y+Lg/2-1.0, x+W+3.2, y+Lg/2+1.0)
+                box("TV1", x+W+2.3, y+Lg/2-0.21, x+W+2.72, y+Lg/2+0.21)
+                via_stack(2, 4, x+W+1.5, y+Lg/2)
+                terms.append((ri, nets[0], x+W+1.5, y+Lg/2))
+                caps_x.extend([x+1.0, x+W+1.5])
+                x += W + 3.2 + GAP
+                continue
             w = W / units
             check_finger(it, w / ng)
             wf = w / ng
@@ -296,6 +325,7 @@ for ri, groups in enumerate(ROWS):
     dx = round(XC - x/2, 3)                # centre the row: move its cell and its terminals
     top.insert(pya.DCellInstArray(target.cell_index(), pya.DTrans(dx, 0)))
     terms[t0:] = [(r, n, tx+dx, ty) for r, n, tx, ty in terms[t0:]]
+    caps_x[:] = [cx+dx if i >= c0 else cx for i, cx in enumerate(caps_x)]
     x_max = max(x_max, x+dx)
     rows_y.append(y+hmax+3.2)
     nets_here = sorted({t[1] for t in terms if t[0] == ri})
@@ -408,6 +438,9 @@ for n in spined:
     else:
         spine_x[n] = xs
         xs += 1.2
+for n, sx in spine_x.items():
+    if any(abs(sx - cx) < 1.2 for cx in caps_x):
+        raise RuntimeError("error: the Metal4 spine of %s crosses a capacitor's via stack" % n)
 for (ri, net), ty in chan.items():
     tx = [t[2] for t in terms if t[0] == ri and t[1] == net]
     for t in terms:
