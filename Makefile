@@ -26,7 +26,7 @@ XHOME   := $(CURDIR)/build/xhome
 all: table
 
 check-tools:
-	@for t in xschem ngspice signoff $(PYTHON); do \
+	@for t in xschem ngspice signoff $(KLAYOUT) $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 1; }; done
 	@test -f $(KIT)/libs.tech/xschem/xschemrc || { echo "error: no IHP SG13G2 kit at $(KIT)" >&2; exit 1; }
 

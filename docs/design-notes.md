@@ -141,6 +141,8 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
   plate. Fix: one rectangle from the tab over the plate.
 - LU.a: 50 um pair fingers at the row ends were more than 20 um from an n-well tie. Fix: vertical
   well taps between every two pair units and beside the end dummies.
+- M3.d, M4.d: the via stacks of the CMFB's feedforward capacitors (after main's R13 CMFB) left
+  lone 0.36 um pads on Metal3 and Metal4, under the 0.144 um2 minimum area. Fix: 0.4 um via pads.
 
 ## Stage 1 layout: the layout script stopped but exited 0
 
