@@ -150,15 +150,18 @@ ROWS = [
      ("p", O+"cs2", False, ["D:DCP", "XMD4", "XMD3", "D:DCP"])],
     [("p", O+"tail", True, common_centroid("ABBAABBA", (0, 0), tap_every=2))],
     [("p", O+"tail", True, common_centroid("BAABBAAB", (4, 4), tap_every=2))],
+    [("p", "LS1N", True, ["pXMRR"]), ("p", "LS1P", True, ["nXMRR"])],     # replicas
     [("p", "LS1N", True, ["pXMR1", "pXMR2", "pXMR3", "pXMR4"]),
      ("p", "LS1P", True, ["nXMR4", "nXMR3", "nXMR2", "nXMR1"])],
-    [("p", "LS1N", True, ["pXMRR", "pXMR5", "pXMR6", "pXMR7", "pXMR8"]),
-     ("p", "LS1P", True, ["nXMR8", "nXMR7", "nXMR6", "nXMR5", "nXMRR"])],
+    [("p", "LS1N", True, ["pXMR8", "pXMR7", "pXMR6", "pXMR5"]),       # XMR8 (drain VG) outermost,
+     ("p", "LS1P", True, ["nXMR5", "nXMR6", "nXMR7", "nXMR8"])],      # next to its VG spine
 ]
 PORTS = ["VDD", "VSS", "INP", "INN", "X1P", "X1N", "VCM1", "POR", "PORB", "IBP1", "IBN1"]
-# track order in a channel, top first: the VG nodes away from the outputs, shielded by VSS
+# track order in a channel, top first: the VG nodes away from the outputs and from the followers'
+# outputs (LS1N, LS1P), shielded by VSS
 TRACK_FIRST = ["VG1P", "VG1N", "VSS"]
-TRACK_LAST = ["VDD", "X1P", "X1N"]
+TRACK_LAST = ["VDD", "LS1N", "LS1P", "X1P", "X1N"]
+LEFT = ("LS1N", "xdcp_")     # the nets of xdcp have their spines left of the rows, the rest right
 
 # ---- Layers and drawing helpers ------------------------------------------------------------------
 ly = pya.Layout()
@@ -230,7 +233,8 @@ PX, PY, G = 16.5, 16.5, 6.0                # capacitor unit pitch; extra gap lef
 AX = 0.0                                   # array origin (the bottom-left dummy)
 u = 14.09
 XC = AX + 11*PX + G + u/2                  # the centre line: every row is centred on it
-x_max = 0.0
+x_min, x_max = 0.0, 0.0
+ls_wells = {}       # the follower outputs' wells (x0, x1) of the pseudo-resistor groups
 y = 0.0
 for ri, groups in enumerate(ROWS):
     target = ly.create_cell("row%d" % ri)
@@ -319,6 +323,8 @@ for ri, groups in enumerate(ROWS):
             terms.append((ri, bulk, tx, ty+0.3))
         if kind == "p":
             box("NWell", gx0-1.6, y-2.6, gx1+3.1, y+hmax+2.4)
+            if bulk in ("LS1N", "LS1P"):
+                ls_wells.setdefault(bulk, []).append((ri, gx0-1.6, gx1+3.1))
         if hv:
             box("TGO", gx0-1.6, y-0.9, gx1+0.9, y+hmax+0.8)
         x = gx1 + 2.3 + (8.0 if gi < len(groups)-1 else 0)
@@ -327,6 +333,9 @@ for ri, groups in enumerate(ROWS):
     terms[t0:] = [(r, n, tx+dx, ty) for r, n, tx, ty in terms[t0:]]
     caps_x[:] = [cx+dx if i >= c0 else cx for i, cx in enumerate(caps_x)]
     x_max = max(x_max, x+dx)
+    x_min = min(x_min, dx)
+    for b in ls_wells:
+        ls_wells[b] = [(r, a+dx, c+dx) if r == ri else (r, a, c) for r, a, c in ls_wells[b]]
     rows_y.append(y+hmax+3.2)
     nets_here = sorted({t[1] for t in terms if t[0] == ri})
     y += hmax + 3.2 + 0.8*len(nets_here) + 3.6
@@ -410,13 +419,18 @@ box("M4", inp_x-0.5, ybot+2.0, inp_x+0.5, uy(8))
 box("M4", inn_x-0.5, ybot+2.0, inn_x+0.5, uy(8))
 label("M4", "INP", inp_x-0.5, ybot+2.0, inp_x+0.5, ybot+3.0)
 label("M4", "INN", inn_x-0.5, ybot+2.0, inn_x+0.5, ybot+3.0)
-for vx in (vg1p_x, vg1n_x):                        # TopMetal1 down to Metal4
+# TopMetal1 down to Metal4, then over to spines that pass outside the pseudo-resistors' wells
+# (Metal4 over the LS1 well put 7 fF from VG1 onto its follower's output, an extra Cf)
+vg1p_sx = min(a for _, a, _ in ls_wells["LS1N"]) - 3.0
+vg1n_sx = max(c for _, _, c in ls_wells["LS1P"]) + 3.0
+for vx, sx in ((vg1p_x, vg1p_sx), (vg1n_x, vg1n_sx)):
     box("M5", vx-1.0, ybot, vx+1.0, ybot+2.0)
     box("TV1", vx-0.21, ybot+0.79, vx+0.21, ybot+1.21)
     via(4, vx, ybot+1.0)
+    box("M4", min(vx, sx)-0.3, ybot+0.7, max(vx, sx)+0.3, ybot+1.3)
 
 # ---- Channels: one Metal3 track per net over each row; Metal4 spines join a net's tracks -----------
-special_x = {"VG1P": vg1p_x, "VG1N": vg1n_x, "X1N": x1n_x, "X1P": x1p_x}
+special_x = {"VG1P": vg1p_sx, "VG1N": vg1n_sx, "X1N": x1n_x, "X1P": x1p_x}
 special_top = {"VG1P": ybot+1.0, "VG1N": ybot+1.0, "X1N": uy(0)-6.0, "X1P": uy(0)-6.0,
                "VSS": ring[1]+0.3}
 chan = {}
@@ -430,11 +444,14 @@ for ri, ty0 in enumerate(rows_y):
         chan[(ri, net)] = ty0 + 0.5 + 0.8*k
 all_nets = sorted({n for _, n in chan})
 spined = [n for n in all_nets if n in PORTS or n in special_x or sum(1 for k in chan if k[1] == n) > 1]
-xs = x_max + 3.0
+xs, xl = x_max + 3.0, x_min - 3.0
 spine_x = {}
 for n in spined:
     if n in special_x:
         spine_x[n] = special_x[n]
+    elif n.startswith(LEFT):
+        spine_x[n] = xl
+        xl -= 1.2
     else:
         spine_x[n] = xs
         xs += 1.2

@@ -149,3 +149,22 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
 - Seen: `sys.exit("error: ...")` inside `klayout -zz -r` ended the script without its message and
   with exit status 0.
 - Fix: the script raises RuntimeError, which KLayout prints and ends with status 1.
+
+## Stage 1 layout: wiring capacitance onto VG1 took 0.2 dB of gain
+
+- Seen: after main's CMFB (R13) the extracted stage 1 gave gain1 = 37.51 dB at tt against 37.82 dB
+  on the schematic (benches/stage1_gain.sp, signoff run signoff/stage1.toml). Deleting the
+  extraction's capacitors one at a time in the tt run's netlist: VG1N to the N-side PR gate node
+  (xdcn_prg, 12 fF) took 0.12 dB, and VG1 to its own follower output LS1 (5 to 7 fF a side) most of
+  the rest; both act as extra Cf (Cf1 = 300 fF).
+- Cause: the VG1 Metal3 tracks ran some 200 um beside the PR nets' tracks in the PR rows' channels
+  (XMR8 sat at the inner end of its group, far from its VG spine), and the VG1 Metal4 spines ran over
+  the LS1 wells of the PR groups and beside XMRR's 34 um tall row.
+- Fix: XMR8 at the outer end of each PR group next to its VG spine, the VG spines outside the LS1
+  wells, XMRR in a row of its own (the PR rows are 0.3 um tall), LS1 tracks near the bottom of each
+  channel and the dcfb1 P-side spines left of the rows. Then gain1 = 37.74 dB at tt, 37.71 dB at
+  ss_cold, 37.73 dB at ff_hot (schematic: 37.82, 37.79, 37.84 dB).
+- Left as it is: Magic's kit deck counts every gate's area as poly-to-well capacitance too
+  (defaultareacap allpoly active, and allpoly includes the fets): 258 fF from each VG1 to the pair's
+  tail on 2400 um2 of gate, 0.11 fF/um2 on top of the model's gate capacitance. It is common-mode
+  and moves gain1 by less than 0.001 dB.
