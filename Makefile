@@ -1,7 +1,9 @@
 # Pilnoa: build the netlists from the schematics, print the typical results, run CI's test.
 #   make           netlists, then every bench at tt through signoff sim, then the results table
 #   make netlist   every block's netlist from its xschem schematic into build/netlists
-#   make test      CI: netlists, known-answer tests of meas/, signoff run on every configuration
+#   make test      CI: netlists, stage 1 layout, known-answer tests of meas/, signoff run on every configuration
+#   make layout   stage 1's layout: build/layout/stage1.gds from layout/stage1.py (KLayout, IHP PCells)
+#   make layout-png  docs/stage1-layout.png from that GDS (KLayout's image export, layout/plot.py)
 #   make drift     VG2 over a 100 ms full-swing run at tt (design review, R3); its result is in the review table, R3
 #   make crossings each block's shortest benches at the crossings of supply, temperature and passives
 #                  that the five corners do not hold (crossings/crossings.toml; outside CI)
@@ -20,13 +22,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift crossings
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png
 .DELETE_ON_ERROR:
 
 all: table
 
 check-tools:
-	@for t in xschem ngspice signoff $(PYTHON); do \
+	@for t in xschem ngspice signoff $(KLAYOUT) $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 1; }; done
 	@test -f $(KIT)/libs.tech/xschem/xschemrc || { echo "error: no IHP SG13G2 kit at $(KIT)" >&2; exit 1; }
 
@@ -66,7 +68,7 @@ table: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 1; }
 	@echo "== signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
@@ -84,6 +86,18 @@ crossings: netlist
 	@signoff sim crossings/crossings.toml startup ac tune leak loop --corner $(CROSSINGS) -j 4 \
 	  --out build/signoff/crossings >build/crossings.log 2>&1; rc=$$?; \
 	  grep -E "^row |^[a-z0-9_]+ [a-z_]+( vdd=[0-9.]+)?: " build/crossings.log; exit $$rc
+
+# stage 1's layout: one KLayout script placing the kit's PCells (library SG13_dev, technology sg13g2)
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(KIT)/libs.tech/klayout
+export KLAYOUT_PATH
+layout: build/layout/stage1.gds
+build/layout/stage1.gds: layout/stage1.py
+	@mkdir -p build/layout
+	@echo "layout stage1 (layout/stage1.py)"; $(KLAYOUT) -zz -r layout/stage1.py
+
+layout-png: build/layout/stage1.gds layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py
 
 clean:
 	rm -rf build

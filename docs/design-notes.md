@@ -116,3 +116,55 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
   2 mV/s for hours). The bench has no settled DC state to read.
 - Status: open. The leak rows stay in signoff/pending until the bench reads a DC figure (a held VG
   needs a forcing network that neither closes a fast loop nor settles for tens of ms).
+
+## Stage 1 layout: fingers wider than the schematic's
+
+- Seen: the first extraction of layout/stage1.py (LVS matched, 71 devices) gave gain1 of 1.9 to
+  5.7 dB on benches/stage1_gain.sp (signoff run signoff/stage1.toml, tt, ss_cold, ff_hot) against
+  37.8 dB on the schematic; X1P and X1N sat at 69 mV, cma at 1.06 V: the CMFB cut off. Without the
+  wiring capacitors and the junction areas the extracted netlist did the same; the schematic with
+  XMSN and XMSP as ng=2 in place of ng=14 did the same too.
+- Cause: the sinks were drawn as 28 um fingers (two units of 28/40 a side) where the schematic has
+  fourteen 4 um fingers; the kit's models scale with the finger's width, the sinks carried more
+  than the folded branches deliver, and the outputs fell below the CMFB's input range (R13).
+- Fix: every finger keeps the schematic's W/ng (sinks as 4 um x 40 um units in four interdigitated
+  rows, pair fingers of 50 um). Then gain1 = 37.69 dB at tt, 37.65 dB at ss_cold, 37.71 dB at
+  ff_hot on the extraction (signoff run signoff/stage1.toml, commit a892640).
+
+## Stage 1 layout: DRC on the first drawing
+
+- Gat.d: the kit's pmos with a width under 0.3 um (XMBPD 0.15 um, XMWP2 0.16 um) draws a wider
+  active at the contacts and moves its gate, so gate extensions placed from the nominal pitch
+  touched the active. Fix: the script reads each PCell's gate, strip and active positions from
+  the drawn cell.
+- TM1.b: the dummies' TopMetal1 tabs (to tie the top plate to VSS) left 0.7 um notches against the
+  plate. Fix: one rectangle from the tab over the plate.
+- LU.a: 50 um pair fingers at the row ends were more than 20 um from an n-well tie. Fix: vertical
+  well taps between every two pair units and beside the end dummies.
+- M3.d, M4.d: the via stacks of the CMFB's feedforward capacitors (after main's R13 CMFB) left
+  lone 0.36 um pads on Metal3 and Metal4, under the 0.144 um2 minimum area. Fix: 0.4 um via pads.
+
+## Stage 1 layout: the layout script stopped but exited 0
+
+- Seen: `sys.exit("error: ...")` inside `klayout -zz -r` ended the script without its message and
+  with exit status 0.
+- Fix: the script raises RuntimeError, which KLayout prints and ends with status 1.
+
+## Stage 1 layout: wiring capacitance onto VG1 took 0.2 dB of gain
+
+- Seen: after main's CMFB (R13) the extracted stage 1 gave gain1 = 37.51 dB at tt against 37.82 dB
+  on the schematic (benches/stage1_gain.sp, signoff run signoff/stage1.toml). Deleting the
+  extraction's capacitors one at a time in the tt run's netlist: VG1N to the N-side PR gate node
+  (xdcn_prg, 12 fF) took 0.12 dB, and VG1 to its own follower output LS1 (5 to 7 fF a side) most of
+  the rest; both act as extra Cf (Cf1 = 300 fF).
+- Cause: the VG1 Metal3 tracks ran some 200 um beside the PR nets' tracks in the PR rows' channels
+  (XMR8 sat at the inner end of its group, far from its VG spine), and the VG1 Metal4 spines ran over
+  the LS1 wells of the PR groups and beside XMRR's 34 um tall row.
+- Fix: XMR8 at the outer end of each PR group next to its VG spine, the VG spines outside the LS1
+  wells, XMRR in a row of its own (the PR rows are 0.3 um tall), LS1 tracks near the bottom of each
+  channel and the dcfb1 P-side spines left of the rows. Then gain1 = 37.74 dB at tt, 37.71 dB at
+  ss_cold, 37.73 dB at ff_hot (schematic: 37.82, 37.79, 37.84 dB).
+- Left as it is: Magic's kit deck counts every gate's area as poly-to-well capacitance too
+  (defaultareacap allpoly active, and allpoly includes the fets): 258 fF from each VG1 to the pair's
+  tail on 2400 um2 of gate, 0.11 fF/um2 on top of the model's gate capacitance. It is common-mode
+  and moves gain1 by less than 0.001 dB.
