@@ -6,7 +6,8 @@ Itot the mean VDD current of the settled transient (itot.txt), IREF included.
 Breakdown (design review, R15): the squares of ngspice's per-device input-referred totals
 (noise_totals.txt), by the block that holds the device (subcircuit names from
 build/netlists/pilnoa.spice) and by device kind, as shares of their sum: noise_share_<block>_pct,
-noise_share_<kind>_pct, noise_share_pr1_pct (stage 1's pseudo-resistor elements); noise_sum_pct is
+noise_share_<kind>_pct, noise_share_pr1_pct (stage 1's pseudo-resistor elements, where stage 1 is a
+schematic: an extraction renumbers its devices); noise_sum_pct is
 that sum against the square of the total, which must be 100 +- 1 %.
 """
 import os
@@ -110,7 +111,8 @@ try:
         print(f"noise_share_{blk}_pct = {100 * blocks[blk] / power:.2f}")
     for kind in sorted(kinds):
         print(f"noise_share_{kind}_pct = {100 * kinds[kind] / power:.2f}")
-    print(f"noise_share_pr1_pct = {100 * pr1 / power:.2f}")
+    if "dcfb1" in blocks:     # on an extracted stage 1 its devices are renumbered: no PR1 figure
+        print(f"noise_share_pr1_pct = {100 * pr1 / power:.2f}")
 except (MeasError, OSError) as e:
     print(f"error: {e}", file=sys.stderr)
     sys.exit(1)
