@@ -168,3 +168,65 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
   (defaultareacap allpoly active, and allpoly includes the fets): 258 fF from each VG1 to the pair's
   tail on 2400 um2 of gate, 0.11 fF/um2 on top of the model's gate capacitance. It is common-mode
   and moves gain1 by less than 0.001 dB.
+
+## CMFB1's range (design review, R13)
+
+- Seen (startup at ff_hot, run A): the first-stage output common mode 39.4 mV above 0.4 VDD.
+- Cause, read from a transient at the five corners (the bench's deck with the devices' currents at
+  0.6 ms): the tail trim MTC was not at the end of its range (0.65 uA of 0 to 1.5 uA). The NMOS CMFB
+  pairs at 0.4 VDD left their tail MDT no headroom at 1.08 V, 0 C (its drain near 0 V), so the CMFB
+  tail current, and with it the trim share at balance, moved from 0.54 to 0.77 uA between ss_cold and
+  ff_hot while the share that the corners needed stayed within 0.65 to 0.75 uA.
+- First try: a PMOS CMFB pair (W/L 2, weak inversion) acting on trim sinks of 4u/40u in parallel with
+  the NMOS sinks: the common mode within 13 mV at every corner, but pm1_cm 1 deg at 418 kHz (loop at
+  tt): the long trims' gates put some 3 pF on VCMFB, a pole near the crossing.
+- Second try: the PMOS pair (tail from VBP, as the main tail) on NMOS diodes, mirrored into a small
+  PMOS diode that drives the tail share MTC (3.5x): common mode within 14 mV, pm1_cm 43 deg at
+  680 kHz (loop at tt). Pair at W/L 1/4 (lower gm): 55 deg at 483 kHz; 1.5u/3u: 48.5 deg.
+- Fix: the pair at 1u/4u and 100 fF from each output to VCMFB, a lead whose zero sits near
+  gm(MD)/(2 pi 2 Cff): pm1_cm 59.3 deg at tt (loop at tt, flattened chain); the common mode within
+  19.5 mV at every corner and both supply ends (startup at the five corners, --at vdd=1.08,1.32).
+
+## The transient operating point's step (design review, R18)
+
+- Tried: the sources ramping inside the transient operating point (benches/supply.inc: every source
+  follows a node that an RC lifts from 0 to 1; optran holds independent sources at their t = 0
+  value). With it, optran at 0.5 us steps still stopped with 'timestep too small' at ff_hot (ac at
+  ff_hot, codes 1 to 3; trouble with node iref); by hand at ff_hot, code 0: 0.1, 0.2, 0.5 and 2 us
+  finished, 1 us did not.
+- Cause, bracketed with a plain transient of the same deck (uic, the same sources): it stops at 75 us
+  at 0.5 us steps, as the power-on Schmitt trigger (MS1 to MS6) regenerates; not a property of
+  optran. Capacitors of 2 fF on SO, SP and SN did not help; 10 fF moved the failure to other steps;
+  itl4 = 100 did not help.
+- Tried: the Schmitt trigger without its feedback devices (a plain threshold inverter), and then
+  with two more gain stages: every step finished, but VG1 was left 94 to 294 mV off its source
+  (startup at the five corners): the pulse that the threshold inverter gives no longer settles VG1.
+  Both reverted.
+- Status: the ramp stays (no all-at-once start), and the benches step at 0.2 us to 0.3 ms, with
+  which every bench finished at every corner and supply end of the runs recorded in the review
+  table; the step can still decide a run at the Schmitt trigger's edge. Open in the review table.
+
+## Leak bench: a DC reading (design review, R14)
+
+- The bench read 0 V ammeters in the chain 0.4 ms after power-up, when VG still drifts, so the
+  ammeter at the pair's gate carried C dV/dt (22 fA at ss_cold in run A).
+- Fix: tools/flat_bench.py leak finds every DC path into VG by net and terminal (the pair's gate, the
+  settle switches' channels), reads their terminal voltages in the settled chain, and then runs each
+  of those devices alone with its terminals held at those voltages by DC sources: a DC operating
+  point, where no capacitor carries current. leak_vg1 0.24 fA (the settle switch; the hv gate has no
+  gate current in the model), leak_vg2 0.06 fA at tt (leak at tt).
+
+## PR1's channel noise (design review, R15)
+
+- Seen (noise at tt, breakdown by squares): PR1's eight elements a side took 16% of the noise power,
+  dcfb1 16.3%, ota1 75.7%; the sum of squares is the total to 0.01%.
+- Cause: during the power-on pulse MPRS pulled the PR gate node PRG to VSS; after release the
+  picoampere replica alone charges it (0.025 V at 0.3 ms, 0.083 V at 1.9 ms and still rising, a
+  transient of the startup deck at tt). At the benches' operating point PR1 was therefore far more
+  conductive than settled, and its channel noise entered as that of a resistor of some 0.4 TOhm at VG1.
+  The same bench with its operating point at 2 ms gave 3.84 uVrms, PR1 1.4% (noise at tt, by hand in
+  a copy of the project with optran to 2 ms).
+- Fix: a fast replica MRF (W/L 1/100 of MRR's, at 100x its current from MQF: the same current
+  density, so the same VSG) on a node that settles in microseconds; MPRS ties PRG to it during the
+  pulse, so PRG starts near its level. Noise at tt 3.81 uVrms, PR1 0.04% (noise at tt); fl_low at
+  ff_hot 0.625 Hz, vg1_err within 10.4 mV at the five corners (tune and startup).
