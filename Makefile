@@ -16,7 +16,6 @@ export PDK_ROOT
 BLOCKS  := gain_decoder bias ota1 dcfb1 stage1 ota2 capbank dcfb2 stage2 pilnoa
 NETLIST := build/netlists
 BENCHES := ac tune noise thd reject loop startup power leak
-PROBES  := bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # xschem keeps state under HOME/.xschem; give it a folder of its own inside build/ so that the
 # build works with any HOME, an empty one too.
@@ -32,7 +31,7 @@ check-tools:
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 1; }; done
 	@test -f $(KIT)/libs.tech/xschem/xschemrc || { echo "error: no IHP SG13G2 kit at $(KIT)" >&2; exit 1; }
 
-netlist: check-tools $(addprefix $(NETLIST)/,$(addsuffix .spice,$(BLOCKS))) $(addprefix $(NETLIST)/pilnoa_,$(addsuffix .spice,$(PROBES)))
+netlist: check-tools $(addprefix $(NETLIST)/,$(addsuffix .spice,$(BLOCKS)))
 
 $(NETLIST)/%.spice: design/%.sch design/%.sym design/xschemrc
 	@mkdir -p $(NETLIST) $(XHOME)/.xschem
@@ -50,10 +49,6 @@ $(NETLIST)/stage1.spice: design/ota1.sch design/dcfb1.sch design/ota1.sym design
 $(NETLIST)/stage2.spice: design/ota2.sch design/capbank.sch design/dcfb2.sch design/ota2.sym design/capbank.sym design/dcfb2.sym
 $(NETLIST)/pilnoa.spice: design/bias.sch design/stage1.sch design/stage2.sch design/gain_decoder.sch \
   design/ota1.sch design/dcfb1.sch design/ota2.sch design/capbank.sch design/dcfb2.sch
-
-# copies of the chain with measuring elements (loop breaks, ammeters), generated from its netlist
-$(NETLIST)/pilnoa_%.spice: $(NETLIST)/pilnoa.spice tools/probe_netlist.py
-	@echo "netlist pilnoa_$* (tools/probe_netlist.py $*)"; $(PYTHON) tools/probe_netlist.py $* $< $@
 
 # the typical results: each bench once at tt, then the table that signoff sim leaves
 table: netlist

@@ -2,6 +2,7 @@
 """Run a bench that inserts its probes into the chain by net and terminal (design review, R19).
 
   flat_bench.py loop     the loop bench: breaks for Middlebrook's double injection (benches/loop.sp)
+  flat_bench.py startup  the start-up bench: ammeters in the bias block's output currents (benches/startup.sp)
   flat_bench.py leak     the leak bench: each DC leakage path into VG1 and VG2 (benches/leak.sp),
                          then each path's device alone at DC (design review, R14)
 
@@ -182,6 +183,19 @@ def loop_probes(devs):
     return out
 
 
+def startup_probes(devs):
+    """A 0 V ammeter vam_NET in each current that the bias block delivers (IBP1, IBN1, IBP2, IBN2),
+    between the bias block's own terminals on the net and every other terminal on it."""
+    out = []
+    for net in ("ibp1", "ibn1", "ibp2", "ibn2"):
+        hits = [(d, t) for d in devs if d.name.startswith("xdut_xbias_") for t in range(len(d.nets))
+                if d.nets[t] == "xdut_" + net]
+        for d, t in need(hits, f"bias block terminal on {net}"):
+            d.nets[t] = f"xdut_{net}_b"
+        out.append(f"vam_{net} xdut_{net}_b xdut_{net} 0")
+    return out
+
+
 def leak_hits(devs):
     """The DC paths into each OTA input other than the pseudo-resistor's channel: the gate of each
     MOS whose gate is on VG (the input pair), and the drain or source of each MOS on VG whose gate is
@@ -262,8 +276,8 @@ def figures(text):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "leak"):
-        fail("usage: flat_bench.py loop|leak")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "startup", "leak"):
+        fail("usage: flat_bench.py loop|startup|leak")
     bench = sys.argv[1]
     header, run_dir = env("SIGNOFF_HEADER"), env("SIGNOFF_DIR")
     devs = chain()
@@ -274,6 +288,8 @@ def main():
     probes, hits = [], {}
     if bench == "loop":
         probes = loop_probes(devs)
+    elif bench == "startup":
+        probes = startup_probes(devs)
     else:
         hits = leak_hits(devs)
         nets = sorted({n for hs in hits.values() for d, _ in hs for n in d.nets if n != "0"})
