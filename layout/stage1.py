@@ -57,12 +57,14 @@ SIZES = {
     "XMDP":  ("pmos",    0.4,  4.0, 1, 1),
     "XCFF1": ("cmim",    8.2,  8.2, 1, 1),    # feedforward lead, outputs to VCMFB (W and L)
     "XCFF2": ("cmim",    8.2,  8.2, 1, 1),
-    # dcfb1 (each of xdcp, xdcn): follower, pseudo-resistor chain, replica, switches, boost follower
+    # dcfb1 (each of xdcp, xdcn): follower, pseudo-resistor chain, replica, fast replica (XMRF, XMQF), switches, boost follower
     "XMF":   ("nmos",    0.5,  4.0, 1, 1),
     "XMFS":  ("nmos",    4.2,  4.0, 1, 1),
     "XMR":   ("pmosHV",  0.3, 40.0, 1, 1),    # XMR1 ... XMR8
     "XMRR":  ("pmosHV", 34.0,  2.0, 1, 1),
+    "XMRF":  ("pmosHV", 0.34,  2.0, 1, 1),    # fast replica, in XMRR's well (both on LS)
     "XMQS":  ("nmosHV",  0.3, 30.0, 1, 1),
+    "XMQF":  ("nmosHV", 30.0, 30.0, 1, 1),    # the fast replica's sink, beside XMQS
     "XMSW":  ("nmosHV",  0.3,  0.5, 1, 1),
     "XMPRS": ("nmosHV",  0.3,  0.5, 1, 1),
     "XMFB":  ("nmos",    5.0,  4.0, 1, 10),
@@ -113,7 +115,8 @@ for side, x, vg, ls in (("p", "X1N", "VG1P", "LS1N"), ("n", "X1P", "VG1N", "LS1P
     NETS.update({side+k: v for k, v in {
         "XMF": ("VDD", x, ls, "VSS"), "XMFS": (ls, "VBW", "VSS", "VSS"),
         "XMRR": (D+"PRG", D+"PRG", ls, ls), "XMQS": (D+"PRG", "VBQ", "VSS", "VSS"),
-        "XMSW": (vg, "POR", D+"LSB", "VSS"), "XMPRS": (D+"PRG", "POR", "VSS", "VSS"),
+        "XMSW": (vg, "POR", D+"LSB", "VSS"), "XMPRS": (D+"PRG", "POR", D+"PRF", "VSS"),
+        "XMRF": (D+"PRF", D+"PRF", ls, ls), "XMQF": (D+"PRF", "VBQ", "VSS", "VSS"),
         "XMFB": ("VDD", x, D+"LSB", "VSS"), "XMFBS": (D+"LSB", "VBW", D+"bsx", "VSS"),
         "XMFBE": (D+"bsx", "POR", "VSS", "VSS")}.items()})
     chain = [ls] + [D+"m%d" % i for i in range(1, 8)] + [vg]
@@ -141,8 +144,8 @@ ROWS = [
     [("n", "VSS", False, common_centroid("ABABABA", (10, 11), S, "D:DSINK") + ["XMNREF"])],
     [("n", "VSS", False, ["pXMFBS", "pXMFB", "pXMFS", "pXMF"] + CMFB_N + ["XMWN1"] +
                          ["nXMF", "nXMFS", "nXMFB", "nXMFBS"])],
-    [("n", "VSS", True, ["pXMQS", "pXMSW", "pXMPRS", "pXMFBE", "XMNCN", "XMNCP", "XMBNH", "XMQN",
-                         "nXMFBE", "nXMPRS", "nXMSW", "nXMQS"])],
+    [("n", "VSS", True, ["pXMQF", "pXMQS", "pXMSW", "pXMPRS", "pXMFBE", "XMNCN", "XMNCP", "XMBNH",
+                         "XMQN", "nXMFBE", "nXMPRS", "nXMSW", "nXMQS", "nXMQF"])],
     [("p", "VDD", False, ["XMPREF", "XMWP1", "XMWP2", "XMT", "D:DTOP", "XMTN", "XMTP", "D:DTOP",
                           "XMBTD", "XMBPD", "XMBNP", "XMPCN", "XMPCP"])],
     [("p", O+"cs1", False, ["D:DCP", "XMD1", "XMD2", "D:DCP"]),       # CMFB pairs, one well each
@@ -150,7 +153,7 @@ ROWS = [
      ("p", O+"cs2", False, ["D:DCP", "XMD4", "XMD3", "D:DCP"])],
     [("p", O+"tail", True, common_centroid("ABBAABBA", (0, 0), tap_every=2))],
     [("p", O+"tail", True, common_centroid("BAABBAAB", (4, 4), tap_every=2))],
-    [("p", "LS1N", True, ["pXMRR"]), ("p", "LS1P", True, ["nXMRR"])],     # replicas
+    [("p", "LS1N", True, ["pXMRR", "pXMRF"]), ("p", "LS1P", True, ["nXMRF", "nXMRR"])],  # replicas
     [("p", "LS1N", True, ["pXMR1", "pXMR2", "pXMR3", "pXMR4"]),
      ("p", "LS1P", True, ["nXMR4", "nXMR3", "nXMR2", "nXMR1"])],
     [("p", "LS1N", True, ["pXMR8", "pXMR7", "pXMR6", "pXMR5"]),       # XMR8 (drain VG) outermost,
@@ -250,7 +253,7 @@ for ri, groups in enumerate(ROWS):
             else:
                 base = it.split(".")[0]
                 key = base[1:] if base[0] in "pn" and base not in SIZES else base
-                key = "XMR" if key.startswith("XMR") and key != "XMRR" else key
+                key = "XMR" if key[:3] == "XMR" and key[3:].isdigit() else key
                 nets = NETS[base]
             devs.append((it, key, nets))
         gdevs.append(devs)
