@@ -304,13 +304,13 @@ C {devices/lab_pin.sym} 2820 550 0 1 {name=l_e39 sig_type=std_logic lab=VDD}
 N 2820 630 2820 650 {lab=VCMFB}
 C {devices/lab_pin.sym} 2820 650 0 1 {name=l_e40 sig_type=std_logic lab=VCMFB}
 T {VCMFB diode 0.2 uA: output CM up -> less current -> MTC share down -> CM down} 2910 580 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=CFF1 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=CFF1 model=cap_cmim w=11.6u l=11.6u m=1 spiceprefix=X}
 N 3400 -30 3400 -50 {lab=VCMFB}
 C {devices/lab_pin.sym} 3400 -50 0 1 {name=l_e1 sig_type=std_logic lab=VCMFB}
 N 3400 30 3400 50 {lab=OUTP}
 C {devices/lab_pin.sym} 3400 50 0 1 {name=l_e2 sig_type=std_logic lab=OUTP}
-T {CM-loop lead, 100 fF: a zero near gm(MD)/(2 pi 2 Cff), about 1 MHz: pm1_cm 60 deg at tt against 55 without (loop bench); DM cancels at VCMFB} 3440 -20 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 3400 200 0 0 {name=CFF2 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+T {CM-loop lead, 200 fF: a zero near gm(MD)/(2 pi 2 Cff): on the extracted stage 1 pm1_cm 60 deg at tt with the cma-VCMFB coupling kept apart (100 fF gave 55; loop bench); DM cancels at VCMFB} 3440 -20 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 3400 200 0 0 {name=CFF2 model=cap_cmim w=11.6u l=11.6u m=1 spiceprefix=X}
 N 3400 170 3400 150 {lab=VCMFB}
 C {devices/lab_pin.sym} 3400 150 0 1 {name=l_e3 sig_type=std_logic lab=VCMFB}
 N 3400 230 3400 250 {lab=OUTN}
