@@ -1,4 +1,5 @@
-"""Post script of the tune bench: lower -3 dB corners against the 1 kHz gain.
+"""Post script of the tune bench: lower -3 dB corners against the 1 kHz gain, and the 56 dB code's
+1 kHz gain with VTUNE at VTUNE_HIGH_FC (design review, R20: the passband kept at the highest corner).
 Reads tune_high_c0.txt and tune_low_c0..3.txt (f, Re, Im of V(OUTP,OUTN) per volt of the source)."""
 import os
 import sys
@@ -10,16 +11,22 @@ d = os.environ["SIGNOFF_DIR"]
 
 
 def f_low(name):
+    return gain_and_f_low(name)[1]
+
+
+def gain_and_f_low(name):
     f, h = read_complex(os.path.join(d, name))
-    _, fl, _ = corners(f, h)
+    g, fl, _ = corners(f, h)
     if fl is None:
         raise MeasError(f"{name}: no lower -3 dB corner above {f[0]:g} Hz")
-    return fl
+    return g, fl
 
 
 try:
     print(f"fl_low_hz = {f_low('tune_low_c0.txt'):.5g}")
-    print(f"fl_high_hz = {f_low('tune_high_c0.txt'):.5g}")
+    g_high, fl_high = gain_and_f_low("tune_high_c0.txt")
+    print(f"fl_high_hz = {fl_high:.5g}")
+    print(f"gain56_high_db = {g_high:.4f}")
     for code in (1, 2, 3):
         print(f"fl_low_c{code}_hz = {f_low(f'tune_low_c{code}.txt'):.5g}")
 except MeasError as e:

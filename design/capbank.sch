@@ -189,3 +189,78 @@ C {devices/ipin.sym} -200 310 0 0 {name=p72 lab=EN2}
 C {devices/ipin.sym} -200 340 0 0 {name=p73 lab=EN2B}
 C {devices/ipin.sym} -200 370 0 0 {name=p74 lab=EN3}
 C {devices/ipin.sym} -200 400 0 0 {name=p75 lab=EN3B}
+T {Wire loads (design review, R11), from a floorplan of one row of 8 units (10 um pitch) with the switches under it: 0.1 fF/um of
+route plus 1 fF a via stack; cap_cmim's Metal5 bottom plate has about 7 aF/um2 to substrate (65.6 um2 a unit: 0.46 fF).
+VG is on the top plates (TopMetal1), shielded by the bottom plates: it carries its route only.} 2000 100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 300 0 0 {name=CW_VG m=1 value=9f footprint=1206 device="ceramic capacitor"}
+N 2000 270 2020 270 {lab=VG}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l1000 sig_type=std_logic lab=VG}
+N 2000 330 2020 330 {lab=VSS}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l1001 sig_type=std_logic lab=VSS}
+T {CW_VG: TopMetal1 across the 8 top plates: 80 um + 1 via stack} 2040 290 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2000 400 0 0 {name=CW_OUT m=1 value=10f footprint=1206 device="ceramic capacitor"}
+N 2000 370 2020 370 {lab=OUT}
+C {devices/lab_pin.sym} 2020 370 0 1 {name=l1002 sig_type=std_logic lab=OUT}
+N 2000 430 2020 430 {lab=VSS}
+C {devices/lab_pin.sym} 2020 430 0 1 {name=l1003 sig_type=std_logic lab=VSS}
+T {CW_OUT: C0's bottom plate 0.46 fF + 60 um to C0 and the three OUT switches + 3 via stacks} 2040 390 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2000 500 0 0 {name=CW_P1 m=1 value=3.5f footprint=1206 device="ceramic capacitor"}
+N 2000 470 2020 470 {lab=P1}
+C {devices/lab_pin.sym} 2020 470 0 1 {name=l1004 sig_type=std_logic lab=P1}
+N 2000 530 2020 530 {lab=VSS}
+C {devices/lab_pin.sym} 2020 530 0 1 {name=l1005 sig_type=std_logic lab=VSS}
+T {CW_P1: 1 bottom plate 0.46 fF + 20 um to its switches + 1 via stack} 2040 490 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2000 600 0 0 {name=CW_P2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 2000 570 2020 570 {lab=P2}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l1006 sig_type=std_logic lab=P2}
+N 2000 630 2020 630 {lab=VSS}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l1007 sig_type=std_logic lab=VSS}
+T {CW_P2: 2 bottom plates 0.92 fF + 30 um + 1 via stack} 2040 590 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2000 700 0 0 {name=CW_P3 m=1 value=8f footprint=1206 device="ceramic capacitor"}
+N 2000 670 2020 670 {lab=P3}
+C {devices/lab_pin.sym} 2020 670 0 1 {name=l1008 sig_type=std_logic lab=P3}
+N 2000 730 2020 730 {lab=VSS}
+C {devices/lab_pin.sym} 2020 730 0 1 {name=l1009 sig_type=std_logic lab=VSS}
+T {CW_P3: 4 bottom plates 1.84 fF + 50 um + 1 via stack} 2040 690 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2000 800 0 0 {name=CW_VHOLD m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 2000 770 2020 770 {lab=VHOLD}
+C {devices/lab_pin.sym} 2020 770 0 1 {name=l1010 sig_type=std_logic lab=VHOLD}
+N 2000 830 2020 830 {lab=VSS}
+C {devices/lab_pin.sym} 2020 830 0 1 {name=l1011 sig_type=std_logic lab=VSS}
+T {CW_VHOLD: 40 um along the hold switches + 1 via stack} 2040 790 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2000 900 0 0 {name=CW_EN1 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 2000 870 2020 870 {lab=EN1}
+C {devices/lab_pin.sym} 2020 870 0 1 {name=l1012 sig_type=std_logic lab=EN1}
+N 2000 930 2020 930 {lab=VSS}
+C {devices/lab_pin.sym} 2020 930 0 1 {name=l1013 sig_type=std_logic lab=VSS}
+T {CW_EN1: 30 um to its switch gates + 1 via stack} 2040 890 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2000 1000 0 0 {name=CW_EN1B m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 2000 970 2020 970 {lab=EN1B}
+C {devices/lab_pin.sym} 2020 970 0 1 {name=l1014 sig_type=std_logic lab=EN1B}
+N 2000 1030 2020 1030 {lab=VSS}
+C {devices/lab_pin.sym} 2020 1030 0 1 {name=l1015 sig_type=std_logic lab=VSS}
+T {CW_EN1B: as CW_EN1} 2040 990 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2000 1100 0 0 {name=CW_EN2 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 2000 1070 2020 1070 {lab=EN2}
+C {devices/lab_pin.sym} 2020 1070 0 1 {name=l1016 sig_type=std_logic lab=EN2}
+N 2000 1130 2020 1130 {lab=VSS}
+C {devices/lab_pin.sym} 2020 1130 0 1 {name=l1017 sig_type=std_logic lab=VSS}
+T {CW_EN2: as CW_EN1} 2040 1090 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2000 1200 0 0 {name=CW_EN2B m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 2000 1170 2020 1170 {lab=EN2B}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l1018 sig_type=std_logic lab=EN2B}
+N 2000 1230 2020 1230 {lab=VSS}
+C {devices/lab_pin.sym} 2020 1230 0 1 {name=l1019 sig_type=std_logic lab=VSS}
+T {CW_EN2B: as CW_EN1} 2040 1190 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2000 1300 0 0 {name=CW_EN3 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 2000 1270 2020 1270 {lab=EN3}
+C {devices/lab_pin.sym} 2020 1270 0 1 {name=l1020 sig_type=std_logic lab=EN3}
+N 2000 1330 2020 1330 {lab=VSS}
+C {devices/lab_pin.sym} 2020 1330 0 1 {name=l1021 sig_type=std_logic lab=VSS}
+T {CW_EN3: as CW_EN1} 2040 1290 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2000 1400 0 0 {name=CW_EN3B m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 2000 1370 2020 1370 {lab=EN3B}
+C {devices/lab_pin.sym} 2020 1370 0 1 {name=l1022 sig_type=std_logic lab=EN3B}
+N 2000 1430 2020 1430 {lab=VSS}
+C {devices/lab_pin.sym} 2020 1430 0 1 {name=l1023 sig_type=std_logic lab=VSS}
+T {CW_EN3B: as CW_EN1} 2040 1390 0 0 0.18 0.18 {}

@@ -27,9 +27,9 @@ T {LS} -55 -26 0 0 0.15 0.15 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VG dir=inout}
 L 4 -80 0 -60 0 {}
 T {VG} -55 -6 0 0 0.15 0.15 {}
-B 5 77.5 -82.5 82.5 -77.5 {name=VTUNE dir=in}
+B 5 77.5 -82.5 82.5 -77.5 {name=PRG dir=in}
 L 4 60 -80 80 -80 {}
-T {VTUNE} 55 -86 0 1 0.15 0.15 {}
+T {PRG} 55 -86 0 1 0.15 0.15 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=POR dir=in}
 L 4 60 -60 80 -60 {}
 T {POR} 55 -66 0 1 0.15 0.15 {}
@@ -41,13 +41,13 @@ L 4 60 -20 80 -20 {}
 T {VBN} 55 -26 0 1 0.15 0.15 {}
 T {@symname} -50 -120 0 0 0.25 0.25 {}
 T {@name} 65 -120 0 0 0.2 0.2 {}
-T {dcfb2: R2(VTUNE) from LS to VG, LS = follower of OUT
+T {dcfb2: R2 (replica-biased by the current into PRG) from LS to VG, LS = follower of OUT
 VDD: supply
 VSS: ground
 OUT: output to be fed back (follower gate)
 LS: follower output, PR return (OUT - ~0.25 V)
 VG: OTA input node held by the PR
-VTUNE: PR gates
+PRG: PR gate node; the replica current (from VTUNE, in stage2) flows in here
 POR: settle switch, high = closed
 PORB: complement of POR
 VBN: NMOS reference gate (25 nA sink)} 100 -100 0 0 0.12 0.12 {layer=8}

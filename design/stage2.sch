@@ -190,15 +190,15 @@ N 2420 180 2400 180 {lab=LS2N}
 C {devices/lab_pin.sym} 2400 180 0 0 {name=l75 sig_type=std_logic lab=LS2N}
 N 2420 200 2400 200 {lab=VG2P}
 C {devices/lab_pin.sym} 2400 200 0 0 {name=l76 sig_type=std_logic lab=VG2P}
-N 2580 120 2600 120 {lab=VTUNE}
-C {devices/lab_pin.sym} 2600 120 0 1 {name=l77 sig_type=std_logic lab=VTUNE}
+N 2580 120 2600 120 {lab=PRGP}
+C {devices/lab_pin.sym} 2600 120 0 1 {name=l77 sig_type=std_logic lab=PRGP}
 N 2580 140 2600 140 {lab=POR}
 C {devices/lab_pin.sym} 2600 140 0 1 {name=l78 sig_type=std_logic lab=POR}
 N 2580 160 2600 160 {lab=PORB}
 C {devices/lab_pin.sym} 2600 160 0 1 {name=l79 sig_type=std_logic lab=PORB}
 N 2580 180 2600 180 {lab=IBN2}
 C {devices/lab_pin.sym} 2600 180 0 1 {name=l80 sig_type=std_logic lab=IBN2}
-T {xdcp: PR2 from LS2N to VG2P} 2440 100 0 0 0.18 0.18 {}
+T {xdcp: PR2 from LS2N to VG2P, gates on PRGP} 2440 100 0 0 0.18 0.18 {}
 C {dcfb2.sym} 2500 500 0 0 {name=xdcn}
 N 2420 420 2400 420 {lab=VDD}
 C {devices/lab_pin.sym} 2400 420 0 0 {name=l81 sig_type=std_logic lab=VDD}
@@ -210,15 +210,15 @@ N 2420 480 2400 480 {lab=LS2P}
 C {devices/lab_pin.sym} 2400 480 0 0 {name=l84 sig_type=std_logic lab=LS2P}
 N 2420 500 2400 500 {lab=VG2N}
 C {devices/lab_pin.sym} 2400 500 0 0 {name=l85 sig_type=std_logic lab=VG2N}
-N 2580 420 2600 420 {lab=VTUNE}
-C {devices/lab_pin.sym} 2600 420 0 1 {name=l86 sig_type=std_logic lab=VTUNE}
+N 2580 420 2600 420 {lab=PRGN}
+C {devices/lab_pin.sym} 2600 420 0 1 {name=l86 sig_type=std_logic lab=PRGN}
 N 2580 440 2600 440 {lab=POR}
 C {devices/lab_pin.sym} 2600 440 0 1 {name=l87 sig_type=std_logic lab=POR}
 N 2580 460 2600 460 {lab=PORB}
 C {devices/lab_pin.sym} 2600 460 0 1 {name=l88 sig_type=std_logic lab=PORB}
 N 2580 480 2600 480 {lab=IBN2}
 C {devices/lab_pin.sym} 2600 480 0 1 {name=l89 sig_type=std_logic lab=IBN2}
-T {xdcn: PR2 from LS2P to VG2N} 2440 400 0 0 0.18 0.18 {}
+T {xdcn: PR2 from LS2P to VG2N, gates on PRGN} 2440 400 0 0 0.18 0.18 {}
 C {devices/iopin.sym} -200 100 0 0 {name=p90 lab=VDD}
 C {devices/iopin.sym} -200 130 0 0 {name=p91 lab=VSS}
 C {devices/ipin.sym} -200 160 0 0 {name=p92 lab=X1P}
@@ -238,3 +238,326 @@ C {devices/ipin.sym} -200 550 0 0 {name=p105 lab=POR}
 C {devices/ipin.sym} -200 580 0 0 {name=p106 lab=PORB}
 C {devices/iopin.sym} -200 610 0 0 {name=p107 lab=IBP2}
 C {devices/iopin.sym} -200 640 0 0 {name=p108 lab=IBN2}
+T {VTUNE sets the current of the PR2 replicas in dcfb2 (design review, R20). A 13.6 nA tail from IBP2 is steered by VTUNE against VHOLD (VDD/2):
+at VTUNE_HIGH_FC = VDD/2 - 0.2 V it all goes into MND, copied 1:1 to each replica (13.6 nA); at VTUNE_LOW_FC = VDD/2 + 0.3 V it all goes into
+MNE (50 units), of which one unit's copy reaches each replica (0.27 nA). The window's ratio of 50 is a count of identical devices, and both
+ends are currents from IREF at every corner and supply (R10), not thresholds. MPD mirrors the sum into both replicas; MSC* take the
+same sum back out of LS2N and LS2P, so that the followers' current, and LS2, do not move with VTUNE. During POR, MTP sends the whole tail
+into MND whatever VTUNE is: the replicas start at their high current and settle from above (the least current, 0.27 nA, would take ms
+to charge PRG from below).} 0 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=MTT l=72u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 120 1170 140 1170 {lab=VDD}
+C {devices/lab_pin.sym} 140 1170 0 1 {name=l1000 sig_type=std_logic lab=VDD}
+N 80 1200 60 1200 {lab=IBP2}
+C {devices/lab_pin.sym} 60 1200 0 0 {name=l1001 sig_type=std_logic lab=IBP2}
+N 120 1230 140 1230 {lab=TT}
+C {devices/lab_pin.sym} 140 1230 0 1 {name=l1002 sig_type=std_logic lab=TT}
+N 120 1200 140 1200 {lab=VDD}
+C {devices/lab_pin.sym} 140 1200 0 1 {name=l1003 sig_type=std_logic lab=VDD}
+T {MTT: tail 13.6 nA from MBP (2u/4u, 250 nA) by length (simulated 13.6 nA at tt, ss 0 C and ff 70 C); it sets both ends alike} 170 1190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=MTA l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 520 1170 540 1170 {lab=TT}
+C {devices/lab_pin.sym} 540 1170 0 1 {name=l1004 sig_type=std_logic lab=TT}
+N 480 1200 460 1200 {lab=VTUNE}
+C {devices/lab_pin.sym} 460 1200 0 0 {name=l1005 sig_type=std_logic lab=VTUNE}
+N 520 1230 540 1230 {lab=ND}
+C {devices/lab_pin.sym} 540 1230 0 1 {name=l1006 sig_type=std_logic lab=ND}
+N 520 1200 540 1200 {lab=TT}
+C {devices/lab_pin.sym} 540 1200 0 1 {name=l1007 sig_type=std_logic lab=TT}
+T {MTA: VTUNE side, small (W/L 0.5) so that TT sits a VSG of 0.4 V above VTUNE_HIGH_FC: MTA keeps 0.15 V over MND at ss_cold, 1.08 V} 570 1190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MTB l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 1170 940 1170 {lab=TT}
+C {devices/lab_pin.sym} 940 1170 0 1 {name=l1008 sig_type=std_logic lab=TT}
+N 880 1200 860 1200 {lab=VHOLD}
+C {devices/lab_pin.sym} 860 1200 0 0 {name=l1009 sig_type=std_logic lab=VHOLD}
+N 920 1230 940 1230 {lab=NE}
+C {devices/lab_pin.sym} 940 1230 0 1 {name=l1010 sig_type=std_logic lab=NE}
+N 920 1200 940 1200 {lab=TT}
+C {devices/lab_pin.sym} 940 1200 0 1 {name=l1011 sig_type=std_logic lab=TT}
+T {MTB: VHOLD side, as MTA; 0.3 V between the gates at VTUNE_LOW_FC leaves MTA 3% of the least current at 70 C} 970 1190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MTP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1320 1170 1340 1170 {lab=TT}
+C {devices/lab_pin.sym} 1340 1170 0 1 {name=l1012 sig_type=std_logic lab=TT}
+N 1280 1200 1260 1200 {lab=PORB}
+C {devices/lab_pin.sym} 1260 1200 0 0 {name=l1013 sig_type=std_logic lab=PORB}
+N 1320 1230 1340 1230 {lab=ND}
+C {devices/lab_pin.sym} 1340 1230 0 1 {name=l1014 sig_type=std_logic lab=ND}
+N 1320 1200 1340 1200 {lab=TT}
+C {devices/lab_pin.sym} 1340 1200 0 1 {name=l1015 sig_type=std_logic lab=TT}
+T {MTP: during POR (PORB low) takes the whole tail into MND: the replicas preset high; off after release} 1370 1190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1500 0 0 {name=MND l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 120 1470 140 1470 {lab=ND}
+C {devices/lab_pin.sym} 140 1470 0 1 {name=l1016 sig_type=std_logic lab=ND}
+N 80 1500 60 1500 {lab=ND}
+C {devices/lab_pin.sym} 60 1500 0 0 {name=l1017 sig_type=std_logic lab=ND}
+N 120 1530 140 1530 {lab=VSS}
+C {devices/lab_pin.sym} 140 1530 0 1 {name=l1018 sig_type=std_logic lab=VSS}
+N 120 1500 140 1500 {lab=VSS}
+C {devices/lab_pin.sym} 140 1500 0 1 {name=l1019 sig_type=std_logic lab=VSS}
+T {MND: diode, unit 2u/2u in two 1u fingers (hv: saturated at its least current at 70 C, where an lv diode sat at 28 mV)} 170 1490 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1500 0 0 {name=MNO l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 520 1470 540 1470 {lab=PD}
+C {devices/lab_pin.sym} 540 1470 0 1 {name=l1020 sig_type=std_logic lab=PD}
+N 480 1500 460 1500 {lab=ND}
+C {devices/lab_pin.sym} 460 1500 0 0 {name=l1021 sig_type=std_logic lab=ND}
+N 520 1530 540 1530 {lab=VSS}
+C {devices/lab_pin.sym} 540 1530 0 1 {name=l1022 sig_type=std_logic lab=VSS}
+N 520 1500 540 1500 {lab=VSS}
+C {devices/lab_pin.sym} 540 1500 0 1 {name=l1023 sig_type=std_logic lab=VSS}
+T {MNO: 1:1 copy of MND into MPD} 570 1490 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1500 0 0 {name=MSCDP l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 920 1470 940 1470 {lab=LS2N}
+C {devices/lab_pin.sym} 940 1470 0 1 {name=l1024 sig_type=std_logic lab=LS2N}
+N 880 1500 860 1500 {lab=ND}
+C {devices/lab_pin.sym} 860 1500 0 0 {name=l1025 sig_type=std_logic lab=ND}
+N 920 1530 940 1530 {lab=VSS}
+C {devices/lab_pin.sym} 940 1530 0 1 {name=l1026 sig_type=std_logic lab=VSS}
+N 920 1500 940 1500 {lab=VSS}
+C {devices/lab_pin.sym} 940 1500 0 1 {name=l1027 sig_type=std_logic lab=VSS}
+T {MSCDP: 1:1 copy of MND out of LS2N (xdcp's replica source)} 970 1490 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1500 0 0 {name=MSCDN l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1320 1470 1340 1470 {lab=LS2P}
+C {devices/lab_pin.sym} 1340 1470 0 1 {name=l1028 sig_type=std_logic lab=LS2P}
+N 1280 1500 1260 1500 {lab=ND}
+C {devices/lab_pin.sym} 1260 1500 0 0 {name=l1029 sig_type=std_logic lab=ND}
+N 1320 1530 1340 1530 {lab=VSS}
+C {devices/lab_pin.sym} 1340 1530 0 1 {name=l1030 sig_type=std_logic lab=VSS}
+N 1320 1500 1340 1500 {lab=VSS}
+C {devices/lab_pin.sym} 1340 1500 0 1 {name=l1031 sig_type=std_logic lab=VSS}
+T {MSCDN: as MSCDP, out of LS2P} 1370 1490 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1800 0 0 {name=MNE l=2u w=100u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 120 1770 140 1770 {lab=NE}
+C {devices/lab_pin.sym} 140 1770 0 1 {name=l1032 sig_type=std_logic lab=NE}
+N 80 1800 60 1800 {lab=NE}
+C {devices/lab_pin.sym} 60 1800 0 0 {name=l1033 sig_type=std_logic lab=NE}
+N 120 1830 140 1830 {lab=VSS}
+C {devices/lab_pin.sym} 140 1830 0 1 {name=l1034 sig_type=std_logic lab=VSS}
+N 120 1800 140 1800 {lab=VSS}
+C {devices/lab_pin.sym} 140 1800 0 1 {name=l1035 sig_type=std_logic lab=VSS}
+T {MNE: diode, 50 units of 2u/2u (100 fingers of 1u)} 170 1790 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1800 0 0 {name=MNEO l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 520 1770 540 1770 {lab=PD}
+C {devices/lab_pin.sym} 540 1770 0 1 {name=l1036 sig_type=std_logic lab=PD}
+N 480 1800 460 1800 {lab=NE}
+C {devices/lab_pin.sym} 460 1800 0 0 {name=l1037 sig_type=std_logic lab=NE}
+N 520 1830 540 1830 {lab=VSS}
+C {devices/lab_pin.sym} 540 1830 0 1 {name=l1038 sig_type=std_logic lab=VSS}
+N 520 1800 540 1800 {lab=VSS}
+C {devices/lab_pin.sym} 540 1800 0 1 {name=l1039 sig_type=std_logic lab=VSS}
+T {MNEO: 1 unit: 1/50 of MNE into MPD} 570 1790 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1800 0 0 {name=MSCEP l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 920 1770 940 1770 {lab=LS2N}
+C {devices/lab_pin.sym} 940 1770 0 1 {name=l1040 sig_type=std_logic lab=LS2N}
+N 880 1800 860 1800 {lab=NE}
+C {devices/lab_pin.sym} 860 1800 0 0 {name=l1041 sig_type=std_logic lab=NE}
+N 920 1830 940 1830 {lab=VSS}
+C {devices/lab_pin.sym} 940 1830 0 1 {name=l1042 sig_type=std_logic lab=VSS}
+N 920 1800 940 1800 {lab=VSS}
+C {devices/lab_pin.sym} 940 1800 0 1 {name=l1043 sig_type=std_logic lab=VSS}
+T {MSCEP: 1/50 of MNE out of LS2N} 970 1790 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1800 0 0 {name=MSCEN l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1320 1770 1340 1770 {lab=LS2P}
+C {devices/lab_pin.sym} 1340 1770 0 1 {name=l1044 sig_type=std_logic lab=LS2P}
+N 1280 1800 1260 1800 {lab=NE}
+C {devices/lab_pin.sym} 1260 1800 0 0 {name=l1045 sig_type=std_logic lab=NE}
+N 1320 1830 1340 1830 {lab=VSS}
+C {devices/lab_pin.sym} 1340 1830 0 1 {name=l1046 sig_type=std_logic lab=VSS}
+N 1320 1800 1340 1800 {lab=VSS}
+C {devices/lab_pin.sym} 1340 1800 0 1 {name=l1047 sig_type=std_logic lab=VSS}
+T {MSCEN: as MSCEP, out of LS2P} 1370 1790 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2100 0 0 {name=MPD l=2u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 120 2070 140 2070 {lab=VDD}
+C {devices/lab_pin.sym} 140 2070 0 1 {name=l1048 sig_type=std_logic lab=VDD}
+N 80 2100 60 2100 {lab=PD}
+C {devices/lab_pin.sym} 60 2100 0 0 {name=l1049 sig_type=std_logic lab=PD}
+N 120 2130 140 2130 {lab=PD}
+C {devices/lab_pin.sym} 140 2130 0 1 {name=l1050 sig_type=std_logic lab=PD}
+N 120 2100 140 2100 {lab=VDD}
+C {devices/lab_pin.sym} 140 2100 0 1 {name=l1051 sig_type=std_logic lab=VDD}
+T {MPD: hv diode, 4u/2u: VSG 0.65 V at 13.6 nA, ss 0 C} 170 2090 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2100 0 0 {name=MPOP l=2u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 520 2070 540 2070 {lab=VDD}
+C {devices/lab_pin.sym} 540 2070 0 1 {name=l1052 sig_type=std_logic lab=VDD}
+N 480 2100 460 2100 {lab=PD}
+C {devices/lab_pin.sym} 460 2100 0 0 {name=l1053 sig_type=std_logic lab=PD}
+N 520 2130 540 2130 {lab=PRGP}
+C {devices/lab_pin.sym} 540 2130 0 1 {name=l1054 sig_type=std_logic lab=PRGP}
+N 520 2100 540 2100 {lab=VDD}
+C {devices/lab_pin.sym} 540 2100 0 1 {name=l1055 sig_type=std_logic lab=VDD}
+T {MPOP: 1:1 into xdcp's replica (PRGP); thick oxide on PRG (no gate current); 0.19 V over PRG at ss_cold, 1.08 V} 570 2090 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2100 0 0 {name=MPON l=2u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 920 2070 940 2070 {lab=VDD}
+C {devices/lab_pin.sym} 940 2070 0 1 {name=l1056 sig_type=std_logic lab=VDD}
+N 880 2100 860 2100 {lab=PD}
+C {devices/lab_pin.sym} 860 2100 0 0 {name=l1057 sig_type=std_logic lab=PD}
+N 920 2130 940 2130 {lab=PRGN}
+C {devices/lab_pin.sym} 940 2130 0 1 {name=l1058 sig_type=std_logic lab=PRGN}
+N 920 2100 940 2100 {lab=VDD}
+C {devices/lab_pin.sym} 940 2100 0 1 {name=l1059 sig_type=std_logic lab=VDD}
+T {MPON: into xdcn's replica (PRGN), as MPOP} 970 2090 0 0 0.18 0.18 {}
+T {Wire loads (design review, R11): floorplan per side, Cin2 as a row of 8 units (10 um pitch, 80 um), the capbank's row of 8 beside it,
+OTA2 between the two sides, dcfb2 at the VG2 end of each row, the VTUNE converter beside OTA2. 0.1 fF/um of route plus 1 fF a via stack;
+cap_cmim's Metal5 bottom plate has about 7 aF/um2 to substrate. VG2 is on the top plates (TopMetal1, over the Metal5 plates), so
+the array's bottom-plate parasitic is on X1P/X1N here and on the switched plates in capbank.} 1700 900 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 1100 0 0 {name=CW_VG2P m=1 value=17f footprint=1206 device="ceramic capacitor"}
+N 1700 1070 1720 1070 {lab=VG2P}
+C {devices/lab_pin.sym} 1720 1070 0 1 {name=l1060 sig_type=std_logic lab=VG2P}
+N 1700 1130 1720 1130 {lab=VSS}
+C {devices/lab_pin.sym} 1720 1130 0 1 {name=l1061 sig_type=std_logic lab=VSS}
+T {CW_VG2P: along the Cin2 row (80 um), to OTA2 (30 um) and to dcfb2 (30 um): 140 um + 3 via stacks} 1740 1090 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 1200 0 0 {name=CW_VG2N m=1 value=17f footprint=1206 device="ceramic capacitor"}
+N 1700 1170 1720 1170 {lab=VG2N}
+C {devices/lab_pin.sym} 1720 1170 0 1 {name=l1062 sig_type=std_logic lab=VG2N}
+N 1700 1230 1720 1230 {lab=VSS}
+C {devices/lab_pin.sym} 1720 1230 0 1 {name=l1063 sig_type=std_logic lab=VSS}
+T {CW_VG2N: as CW_VG2P} 1740 1190 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 1300 0 0 {name=CW_X1P m=1 value=13f footprint=1206 device="ceramic capacitor"}
+N 1700 1270 1720 1270 {lab=X1P}
+C {devices/lab_pin.sym} 1720 1270 0 1 {name=l1064 sig_type=std_logic lab=X1P}
+N 1700 1330 1720 1330 {lab=VSS}
+C {devices/lab_pin.sym} 1720 1330 0 1 {name=l1065 sig_type=std_logic lab=VSS}
+T {CW_X1P: Cin2's bottom plates, 8 x 65.6 um2 x 7 aF = 3.7 fF, + 80 um along the row + 1 via stack} 1740 1290 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 1400 0 0 {name=CW_X1N m=1 value=13f footprint=1206 device="ceramic capacitor"}
+N 1700 1370 1720 1370 {lab=X1N}
+C {devices/lab_pin.sym} 1720 1370 0 1 {name=l1066 sig_type=std_logic lab=X1N}
+N 1700 1430 1720 1430 {lab=VSS}
+C {devices/lab_pin.sym} 1720 1430 0 1 {name=l1067 sig_type=std_logic lab=VSS}
+T {CW_X1N: as CW_X1P} 1740 1390 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 1500 0 0 {name=CW_OUTP m=1 value=13f footprint=1206 device="ceramic capacitor"}
+N 1700 1470 1720 1470 {lab=OUTP}
+C {devices/lab_pin.sym} 1720 1470 0 1 {name=l1068 sig_type=std_logic lab=OUTP}
+N 1700 1530 1720 1530 {lab=VSS}
+C {devices/lab_pin.sym} 1720 1530 0 1 {name=l1069 sig_type=std_logic lab=VSS}
+T {CW_OUTP: OTA2 output to the far capbank (60 um), to dcfb2's follower (40 um): 100 um + 3 via stacks} 1740 1490 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 1600 0 0 {name=CW_OUTN m=1 value=13f footprint=1206 device="ceramic capacitor"}
+N 1700 1570 1720 1570 {lab=OUTN}
+C {devices/lab_pin.sym} 1720 1570 0 1 {name=l1070 sig_type=std_logic lab=OUTN}
+N 1700 1630 1720 1630 {lab=VSS}
+C {devices/lab_pin.sym} 1720 1630 0 1 {name=l1071 sig_type=std_logic lab=VSS}
+T {CW_OUTN: as CW_OUTP} 1740 1590 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 1700 0 0 {name=CW_LS2P m=1 value=12f footprint=1206 device="ceramic capacitor"}
+N 1700 1670 1720 1670 {lab=LS2P}
+C {devices/lab_pin.sym} 1720 1670 0 1 {name=l1072 sig_type=std_logic lab=LS2P}
+N 1700 1730 1720 1730 {lab=VSS}
+C {devices/lab_pin.sym} 1720 1730 0 1 {name=l1073 sig_type=std_logic lab=VSS}
+T {CW_LS2P: converter's sinks to xdcn: 100 um + 2 via stacks} 1740 1690 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 1800 0 0 {name=CW_LS2N m=1 value=12f footprint=1206 device="ceramic capacitor"}
+N 1700 1770 1720 1770 {lab=LS2N}
+C {devices/lab_pin.sym} 1720 1770 0 1 {name=l1074 sig_type=std_logic lab=LS2N}
+N 1700 1830 1720 1830 {lab=VSS}
+C {devices/lab_pin.sym} 1720 1830 0 1 {name=l1075 sig_type=std_logic lab=VSS}
+T {CW_LS2N: as CW_LS2P, to xdcp} 1740 1790 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 1900 0 0 {name=CW_PRGP m=1 value=12f footprint=1206 device="ceramic capacitor"}
+N 1700 1870 1720 1870 {lab=PRGP}
+C {devices/lab_pin.sym} 1720 1870 0 1 {name=l1076 sig_type=std_logic lab=PRGP}
+N 1700 1930 1720 1930 {lab=VSS}
+C {devices/lab_pin.sym} 1720 1930 0 1 {name=l1077 sig_type=std_logic lab=VSS}
+T {CW_PRGP: converter to xdcp's replica: 100 um + 2 via stacks} 1740 1890 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 2000 0 0 {name=CW_PRGN m=1 value=12f footprint=1206 device="ceramic capacitor"}
+N 1700 1970 1720 1970 {lab=PRGN}
+C {devices/lab_pin.sym} 1720 1970 0 1 {name=l1078 sig_type=std_logic lab=PRGN}
+N 1700 2030 1720 2030 {lab=VSS}
+C {devices/lab_pin.sym} 1720 2030 0 1 {name=l1079 sig_type=std_logic lab=VSS}
+T {CW_PRGN: as CW_PRGP} 1740 1990 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 2100 0 0 {name=CW_TT m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 1700 2070 1720 2070 {lab=TT}
+C {devices/lab_pin.sym} 1720 2070 0 1 {name=l1080 sig_type=std_logic lab=TT}
+N 1700 2130 1720 2130 {lab=VSS}
+C {devices/lab_pin.sym} 1720 2130 0 1 {name=l1081 sig_type=std_logic lab=VSS}
+T {CW_TT: pair sources: 20 um + 1 via stack} 1740 2090 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 2200 0 0 {name=CW_ND m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 1700 2170 1720 2170 {lab=ND}
+C {devices/lab_pin.sym} 1720 2170 0 1 {name=l1082 sig_type=std_logic lab=ND}
+N 1700 2230 1720 2230 {lab=VSS}
+C {devices/lab_pin.sym} 1720 2230 0 1 {name=l1083 sig_type=std_logic lab=VSS}
+T {CW_ND: MND to its three copies: 30 um + 1 via stack} 1740 2190 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 2300 0 0 {name=CW_NE m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 1700 2270 1720 2270 {lab=NE}
+C {devices/lab_pin.sym} 1720 2270 0 1 {name=l1084 sig_type=std_logic lab=NE}
+N 1700 2330 1720 2330 {lab=VSS}
+C {devices/lab_pin.sym} 1720 2330 0 1 {name=l1085 sig_type=std_logic lab=VSS}
+T {CW_NE: as CW_ND} 1740 2290 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 2400 0 0 {name=CW_PD m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 1700 2370 1720 2370 {lab=PD}
+C {devices/lab_pin.sym} 1720 2370 0 1 {name=l1086 sig_type=std_logic lab=PD}
+N 1700 2430 1720 2430 {lab=VSS}
+C {devices/lab_pin.sym} 1720 2430 0 1 {name=l1087 sig_type=std_logic lab=VSS}
+T {CW_PD: MPD to both outputs: 30 um + 1 via stack} 1740 2390 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 1100 0 0 {name=CW_VTUNE m=1 value=6f footprint=1206 device="ceramic capacitor"}
+N 2600 1070 2620 1070 {lab=VTUNE}
+C {devices/lab_pin.sym} 2620 1070 0 1 {name=l1088 sig_type=std_logic lab=VTUNE}
+N 2600 1130 2620 1130 {lab=VSS}
+C {devices/lab_pin.sym} 2620 1130 0 1 {name=l1089 sig_type=std_logic lab=VSS}
+T {CW_VTUNE: pin route to MTA: 50 um + 1 via stack} 2640 1090 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 1200 0 0 {name=CW_VHOLD m=1 value=17f footprint=1206 device="ceramic capacitor"}
+N 2600 1170 2620 1170 {lab=VHOLD}
+C {devices/lab_pin.sym} 2620 1170 0 1 {name=l1090 sig_type=std_logic lab=VHOLD}
+N 2600 1230 2620 1230 {lab=VSS}
+C {devices/lab_pin.sym} 2620 1230 0 1 {name=l1091 sig_type=std_logic lab=VSS}
+T {CW_VHOLD: to both capbanks and MTB: 150 um + 2 via stacks} 2640 1190 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 1300 0 0 {name=CW_VCM2 m=1 value=6f footprint=1206 device="ceramic capacitor"}
+N 2600 1270 2620 1270 {lab=VCM2}
+C {devices/lab_pin.sym} 2620 1270 0 1 {name=l1092 sig_type=std_logic lab=VCM2}
+N 2600 1330 2620 1330 {lab=VSS}
+C {devices/lab_pin.sym} 2620 1330 0 1 {name=l1093 sig_type=std_logic lab=VSS}
+T {CW_VCM2: to OTA2's CMFB: 50 um + 1 via stack (its own unloaded branch, R9: a route only)} 2640 1290 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 1400 0 0 {name=CW_IBP2 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+N 2600 1370 2620 1370 {lab=IBP2}
+C {devices/lab_pin.sym} 2620 1370 0 1 {name=l1094 sig_type=std_logic lab=IBP2}
+N 2600 1430 2620 1430 {lab=VSS}
+C {devices/lab_pin.sym} 2620 1430 0 1 {name=l1095 sig_type=std_logic lab=VSS}
+T {CW_IBP2: MBP to the OTA2 mirrors and MTT: 100 um + 2 via stacks} 2640 1390 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 1500 0 0 {name=CW_IBN2 m=1 value=22f footprint=1206 device="ceramic capacitor"}
+N 2600 1470 2620 1470 {lab=IBN2}
+C {devices/lab_pin.sym} 2620 1470 0 1 {name=l1096 sig_type=std_logic lab=IBN2}
+N 2600 1530 2620 1530 {lab=VSS}
+C {devices/lab_pin.sym} 2620 1530 0 1 {name=l1097 sig_type=std_logic lab=VSS}
+T {CW_IBN2: MBN to OTA2 and both dcfb2 sinks: 200 um + 2 via stacks} 2640 1490 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 1600 0 0 {name=CW_POR m=1 value=22f footprint=1206 device="ceramic capacitor"}
+N 2600 1570 2620 1570 {lab=POR}
+C {devices/lab_pin.sym} 2620 1570 0 1 {name=l1098 sig_type=std_logic lab=POR}
+N 2600 1630 2620 1630 {lab=VSS}
+C {devices/lab_pin.sym} 2620 1630 0 1 {name=l1099 sig_type=std_logic lab=VSS}
+T {CW_POR: to both dcfb2: 200 um + 2 via stacks} 2640 1590 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 1700 0 0 {name=CW_PORB m=1 value=22f footprint=1206 device="ceramic capacitor"}
+N 2600 1670 2620 1670 {lab=PORB}
+C {devices/lab_pin.sym} 2620 1670 0 1 {name=l1100 sig_type=std_logic lab=PORB}
+N 2600 1730 2620 1730 {lab=VSS}
+C {devices/lab_pin.sym} 2620 1730 0 1 {name=l1101 sig_type=std_logic lab=VSS}
+T {CW_PORB: to both dcfb2 and MTP: 200 um + 2 via stacks} 2640 1690 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 1800 0 0 {name=CW_EN1 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+N 2600 1770 2620 1770 {lab=EN1}
+C {devices/lab_pin.sym} 2620 1770 0 1 {name=l1102 sig_type=std_logic lab=EN1}
+N 2600 1830 2620 1830 {lab=VSS}
+C {devices/lab_pin.sym} 2620 1830 0 1 {name=l1103 sig_type=std_logic lab=VSS}
+T {CW_EN1: to both capbanks: 100 um + 2 via stacks} 2640 1790 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 1900 0 0 {name=CW_EN1B m=1 value=12f footprint=1206 device="ceramic capacitor"}
+N 2600 1870 2620 1870 {lab=EN1B}
+C {devices/lab_pin.sym} 2620 1870 0 1 {name=l1104 sig_type=std_logic lab=EN1B}
+N 2600 1930 2620 1930 {lab=VSS}
+C {devices/lab_pin.sym} 2620 1930 0 1 {name=l1105 sig_type=std_logic lab=VSS}
+T {CW_EN1B: as CW_EN1} 2640 1890 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 2000 0 0 {name=CW_EN2 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+N 2600 1970 2620 1970 {lab=EN2}
+C {devices/lab_pin.sym} 2620 1970 0 1 {name=l1106 sig_type=std_logic lab=EN2}
+N 2600 2030 2620 2030 {lab=VSS}
+C {devices/lab_pin.sym} 2620 2030 0 1 {name=l1107 sig_type=std_logic lab=VSS}
+T {CW_EN2: as CW_EN1} 2640 1990 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 2100 0 0 {name=CW_EN2B m=1 value=12f footprint=1206 device="ceramic capacitor"}
+N 2600 2070 2620 2070 {lab=EN2B}
+C {devices/lab_pin.sym} 2620 2070 0 1 {name=l1108 sig_type=std_logic lab=EN2B}
+N 2600 2130 2620 2130 {lab=VSS}
+C {devices/lab_pin.sym} 2620 2130 0 1 {name=l1109 sig_type=std_logic lab=VSS}
+T {CW_EN2B: as CW_EN1} 2640 2090 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 2200 0 0 {name=CW_EN3 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+N 2600 2170 2620 2170 {lab=EN3}
+C {devices/lab_pin.sym} 2620 2170 0 1 {name=l1110 sig_type=std_logic lab=EN3}
+N 2600 2230 2620 2230 {lab=VSS}
+C {devices/lab_pin.sym} 2620 2230 0 1 {name=l1111 sig_type=std_logic lab=VSS}
+T {CW_EN3: as CW_EN1} 2640 2190 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 2300 0 0 {name=CW_EN3B m=1 value=12f footprint=1206 device="ceramic capacitor"}
+N 2600 2270 2620 2270 {lab=EN3B}
+C {devices/lab_pin.sym} 2620 2270 0 1 {name=l1112 sig_type=std_logic lab=EN3B}
+N 2600 2330 2620 2330 {lab=VSS}
+C {devices/lab_pin.sym} 2620 2330 0 1 {name=l1113 sig_type=std_logic lab=VSS}
+T {CW_EN3B: as CW_EN1} 2640 2290 0 0 0.18 0.18 {}
