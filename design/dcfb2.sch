@@ -32,7 +32,7 @@ N 120 430 140 430 {lab=VSS}
 C {devices/lab_pin.sym} 140 430 0 1 {name=l1006 sig_type=std_logic lab=VSS}
 N 120 400 140 400 {lab=VSS}
 C {devices/lab_pin.sym} 140 400 0 1 {name=l1007 sig_type=std_logic lab=VSS}
-T {MS: 25 nA = 0.1 x the 10u/4u ref; the replica's current (0.27 to 13.6 nA) flows into LS and stage2's MSC* take it back out} 170 390 0 0 0.18 0.18 {}
+T {MS: 25 nA = 0.1 x the 10u/4u ref; the replica's current (0.2 to 25 nA) flows into LS and stage2's MSC* take it back out} 170 390 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=MR1 l=80u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 620 120 640 120 {lab=LS}
 C {devices/lab_pin.sym} 640 120 0 1 {name=l1008 sig_type=std_logic lab=LS}
@@ -42,7 +42,7 @@ N 620 180 640 180 {lab=r1}
 C {devices/lab_pin.sym} 640 180 0 1 {name=l1010 sig_type=std_logic lab=r1}
 N 620 150 640 150 {lab=VSS}
 C {devices/lab_pin.sym} 640 150 0 1 {name=l1011 sig_type=std_logic lab=VSS}
-T {MR1: PR element 0.5u/80u, hv NMOS, body VSS, the replica's finger width; R2 = 81 GOhm at 13.6 nA (ss, 0 C) and 4.3 TOhm at 0.27 nA (ff, 70 C); long, so that the replica's current, and so its settling, is large} 670 140 0 0 0.18 0.18 {}
+T {MR1: PR element 0.5u/80u, hv NMOS, body VSS, the replica's finger width; R2 = 44 GOhm at 25 nA (ss, 0 C) and 6 TOhm at 0.2 nA (ff, 70 C), with VG2 = LS; long, so that the replica's current, and so its settling, is large} 670 140 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MR2 l=80u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 620 270 640 270 {lab=r1}
 C {devices/lab_pin.sym} 640 270 0 1 {name=l1012 sig_type=std_logic lab=r1}
@@ -82,7 +82,7 @@ N 1120 180 1140 180 {lab=LS}
 C {devices/lab_pin.sym} 1140 180 0 1 {name=l1026 sig_type=std_logic lab=LS}
 N 1120 150 1140 150 {lab=VSS}
 C {devices/lab_pin.sym} 1140 150 0 1 {name=l1027 sig_type=std_logic lab=VSS}
-T {MRR: PR gate replica, 400 fingers of 0.5u/1u (W/L 200): source on LS, body VSS, as the elements; L = 1u: R2 x current within 16% over the corners (0.5u: within a factor 2.5); its gate and the elements' settle in about 70 us at 0.27 nA} 1170 140 0 0 0.18 0.18 {}
+T {MRR: PR gate replica, 400 fingers of 0.5u/1u (W/L 200): source on LS, body VSS, as the elements; L = 1u: R2 x current within 16% over the corners (0.5u: within a factor 2.5); its gate and the elements' settle in about 100 us at 0.2 nA} 1170 140 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MSN l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1620 170 1640 170 {lab=VG}
 C {devices/lab_pin.sym} 1640 170 0 1 {name=l1028 sig_type=std_logic lab=VG}

@@ -238,14 +238,14 @@ C {devices/ipin.sym} -200 550 0 0 {name=p105 lab=POR}
 C {devices/ipin.sym} -200 580 0 0 {name=p106 lab=PORB}
 C {devices/iopin.sym} -200 610 0 0 {name=p107 lab=IBP2}
 C {devices/iopin.sym} -200 640 0 0 {name=p108 lab=IBN2}
-T {VTUNE sets the current of the PR2 replicas in dcfb2 (design review, R20). A 13.6 nA tail from IBP2 is steered by VTUNE against VHOLD (VDD/2):
-at VTUNE_HIGH_FC = VDD/2 - 0.2 V it all goes into MND, copied 1:1 to each replica (13.6 nA); at VTUNE_LOW_FC = VDD/2 + 0.3 V it all goes into
-MNE (50 units), of which one unit's copy reaches each replica (0.27 nA). The window's ratio of 50 is a count of identical devices, and both
+T {VTUNE sets the current of the PR2 replicas in dcfb2 (design review, R20). A 25 nA tail from IBP2 is steered by VTUNE against VHOLD (VDD/2):
+at VTUNE_HIGH_FC = VDD/2 - 0.2 V it all goes into MND, copied 1:1 to each replica (25 nA); at VTUNE_LOW_FC = VDD/2 + 0.3 V it all goes into
+MNE (128 units), of which one unit's copy reaches each replica (0.2 nA). The window's ratio of 128 is a count of identical devices, and both
 ends are currents from IREF at every corner and supply (R10), not thresholds. MPD mirrors the sum into both replicas; MSC* take the
 same sum back out of LS2N and LS2P, so that the followers' current, and LS2, do not move with VTUNE. During POR, MTP sends the whole tail
-into MND whatever VTUNE is: the replicas start at their high current and settle from above (the least current, 0.27 nA, would take ms
+into MND whatever VTUNE is: the replicas start at their high current and settle from above (the least current, 0.2 nA, would take ms
 to charge PRG from below).} 0 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=MTT l=72u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=MTT l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 120 1170 140 1170 {lab=VDD}
 C {devices/lab_pin.sym} 140 1170 0 1 {name=l1000 sig_type=std_logic lab=VDD}
 N 80 1200 60 1200 {lab=IBP2}
@@ -254,7 +254,7 @@ N 120 1230 140 1230 {lab=TT}
 C {devices/lab_pin.sym} 140 1230 0 1 {name=l1002 sig_type=std_logic lab=TT}
 N 120 1200 140 1200 {lab=VDD}
 C {devices/lab_pin.sym} 140 1200 0 1 {name=l1003 sig_type=std_logic lab=VDD}
-T {MTT: tail 13.6 nA from MBP (2u/4u, 250 nA) by length (simulated 13.6 nA at tt, ss 0 C and ff 70 C); it sets both ends alike} 170 1190 0 0 0.18 0.18 {}
+T {MTT: tail 25 nA from MBP (2u/4u, 250 nA) by length (simulated 25.0 nA at tt, ss 0 C and ff 70 C); it sets both ends alike; sized with the window's ratio for a margin of 2 against the VG2-LS offsets of up to 17 mV that the bench reads 0.3 ms after release} 170 1190 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=MTA l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 520 1170 540 1170 {lab=TT}
 C {devices/lab_pin.sym} 540 1170 0 1 {name=l1004 sig_type=std_logic lab=TT}
@@ -274,7 +274,7 @@ N 920 1230 940 1230 {lab=NE}
 C {devices/lab_pin.sym} 940 1230 0 1 {name=l1010 sig_type=std_logic lab=NE}
 N 920 1200 940 1200 {lab=TT}
 C {devices/lab_pin.sym} 940 1200 0 1 {name=l1011 sig_type=std_logic lab=TT}
-T {MTB: VHOLD side, as MTA; 0.3 V between the gates at VTUNE_LOW_FC leaves MTA 3% of the least current at 70 C} 970 1190 0 0 0.18 0.18 {}
+T {MTB: VHOLD side, as MTA; 0.3 V between the gates at VTUNE_LOW_FC leaves MTA 7% of the least current at 70 C} 970 1190 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MTP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 1170 1340 1170 {lab=TT}
 C {devices/lab_pin.sym} 1340 1170 0 1 {name=l1012 sig_type=std_logic lab=TT}
@@ -325,7 +325,7 @@ C {devices/lab_pin.sym} 1340 1530 0 1 {name=l1030 sig_type=std_logic lab=VSS}
 N 1320 1500 1340 1500 {lab=VSS}
 C {devices/lab_pin.sym} 1340 1500 0 1 {name=l1031 sig_type=std_logic lab=VSS}
 T {MSCDN: as MSCDP, out of LS2P} 1370 1490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1800 0 0 {name=MNE l=2u w=100u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1800 0 0 {name=MNE l=2u w=256u ng=256 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 120 1770 140 1770 {lab=NE}
 C {devices/lab_pin.sym} 140 1770 0 1 {name=l1032 sig_type=std_logic lab=NE}
 N 80 1800 60 1800 {lab=NE}
@@ -334,7 +334,7 @@ N 120 1830 140 1830 {lab=VSS}
 C {devices/lab_pin.sym} 140 1830 0 1 {name=l1034 sig_type=std_logic lab=VSS}
 N 120 1800 140 1800 {lab=VSS}
 C {devices/lab_pin.sym} 140 1800 0 1 {name=l1035 sig_type=std_logic lab=VSS}
-T {MNE: diode, 50 units of 2u/2u (100 fingers of 1u)} 170 1790 0 0 0.18 0.18 {}
+T {MNE: diode, 128 units of 2u/2u (256 fingers of 1u)} 170 1790 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1800 0 0 {name=MNEO l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 520 1770 540 1770 {lab=PD}
 C {devices/lab_pin.sym} 540 1770 0 1 {name=l1036 sig_type=std_logic lab=PD}
@@ -344,7 +344,7 @@ N 520 1830 540 1830 {lab=VSS}
 C {devices/lab_pin.sym} 540 1830 0 1 {name=l1038 sig_type=std_logic lab=VSS}
 N 520 1800 540 1800 {lab=VSS}
 C {devices/lab_pin.sym} 540 1800 0 1 {name=l1039 sig_type=std_logic lab=VSS}
-T {MNEO: 1 unit: 1/50 of MNE into MPD} 570 1790 0 0 0.18 0.18 {}
+T {MNEO: 1 unit: 1/128 of MNE into MPD} 570 1790 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1800 0 0 {name=MSCEP l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 920 1770 940 1770 {lab=LS2N}
 C {devices/lab_pin.sym} 940 1770 0 1 {name=l1040 sig_type=std_logic lab=LS2N}
@@ -354,7 +354,7 @@ N 920 1830 940 1830 {lab=VSS}
 C {devices/lab_pin.sym} 940 1830 0 1 {name=l1042 sig_type=std_logic lab=VSS}
 N 920 1800 940 1800 {lab=VSS}
 C {devices/lab_pin.sym} 940 1800 0 1 {name=l1043 sig_type=std_logic lab=VSS}
-T {MSCEP: 1/50 of MNE out of LS2N} 970 1790 0 0 0.18 0.18 {}
+T {MSCEP: 1/128 of MNE out of LS2N} 970 1790 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1800 0 0 {name=MSCEN l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1320 1770 1340 1770 {lab=LS2P}
 C {devices/lab_pin.sym} 1340 1770 0 1 {name=l1044 sig_type=std_logic lab=LS2P}
@@ -374,7 +374,7 @@ N 120 2130 140 2130 {lab=PD}
 C {devices/lab_pin.sym} 140 2130 0 1 {name=l1050 sig_type=std_logic lab=PD}
 N 120 2100 140 2100 {lab=VDD}
 C {devices/lab_pin.sym} 140 2100 0 1 {name=l1051 sig_type=std_logic lab=VDD}
-T {MPD: hv diode, 4u/2u: VSG 0.65 V at 13.6 nA, ss 0 C} 170 2090 0 0 0.18 0.18 {}
+T {MPD: hv diode, 4u/2u: VSG 0.67 V at 25 nA, ss 0 C} 170 2090 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 2100 0 0 {name=MPOP l=2u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 520 2070 540 2070 {lab=VDD}
 C {devices/lab_pin.sym} 540 2070 0 1 {name=l1052 sig_type=std_logic lab=VDD}
