@@ -116,3 +116,64 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
   2 mV/s for hours). The bench has no settled DC state to read.
 - Status: open. The leak rows stay in signoff/pending until the bench reads a DC figure (a held VG
   needs a forcing network that neither closes a fast loop nor settles for tens of ms).
+
+## Stage-2 pseudo-resistor: gates from a replica, elements hv NMOS (design review, R20)
+
+- Seen (run A): with PR2's gates on the VTUNE pin, fl_high 0.38 Hz at ss_cold and 707 Hz at ff_hot.
+- Cause: a gate voltage sets the corner, so the corner follows the hv threshold and UT over 3.3 decades.
+- First try, on paper from one-device operating points (build/ decks, not kept): PMOS elements with
+  their gates on a replica referenced to LS2, as in dcfb1. For 130 GOhm at ss, 0 C, four 0.5u/40u
+  elements need VSG = 0.5 V, a gate below VSS (LS2 is 0.25 to 0.5 V). Wider elements lower the VSG,
+  but the replica then carries femtoamperes a square and its gate settles in tens of ms.
+- Fix: four hv NMOS elements (0.5u/80u, bodies on VSS) with their gate PRG a replica's VGS above LS2
+  (200u/1u in 0.5 um fingers, source on LS2), where 0.25 V of headroom is left at 1.08 V. R2 times
+  the replica's current is 1.1 to 1.3 V over the five corners at LS2 = 0.2 to 0.5 V with VG2 = LS2
+  (one-device deck). VTUNE steers a 25 nA tail from IBP2 against VHOLD; the ends are a count ratio
+  (1 unit of 128). The specification's request says "sg13_hv_pmos pseudo-resistors": the datasheet
+  must state the NMOS elements with this reason.
+
+## Replica gate charged from below
+
+- Seen (tune at tt, first cut: elements 0.5u/40u, replica 50u/1u, least current 36 pA): fl_low
+  0.057 Hz at every code, which is stage 1's corner; PRG at 0.43 V after the bench's 0.4 ms start and
+  0.74 V after 2 ms (the bench's deck by hand, node prints after optran).
+- Cause: at its least current the replica charges the PR gates (some 0.2 to 0.4 pF) from below at I/C.
+- Fix: elements 0.5u/80u and replica 200u/1u (eight times the current for the same R2), and MTP sends
+  the whole tail into the replicas while POR is high, so that PRG starts above its level and the
+  replica's own diode current brings it down. tt: fl_low 0.35 Hz (tune at tt).
+
+## lv NMOS mirror in triode at picoamperes
+
+- Seen: the converter's first mirror diode (lv NMOS, 14 units of 1u/2u at 0.5 nA) sat at 7.7 mV at
+  tt; an lv 0.5u/50u diode at 0.28 nA sits at 28 mV at ff, 70 C (one-device deck). A diode at about
+  one UT is in triode, and its saturated copies carry 1.6 to 4 times its current.
+- Fix: hv NMOS mirrors (0.17 V at 0.28 nA at ff, 70 C).
+
+## VTUNE ends at the rails: no headroom for the steering pair
+
+- Seen (operating points by hand): with VTUNE_HIGH_FC = VSS the PMOS pair's conducting device has
+  its source one VSG (0.2 to 0.4 V) above VSS, below the hv NMOS diode it feeds (0.5 to 0.57 V at ss,
+  0 C).
+- Fix: the ends as offsets from VDD/2, -0.2 V (highest corner) and +0.3 V (lowest), and a pair device
+  of W/L 0.5, so that the tail sits 0.4 V above VTUNE.
+
+## Replica length
+
+- Seen (one-device deck): with the replica at L = 0.5u, R2 times the current spread from 0.17 to
+  0.42 V between ss, 0 C and ff, 70 C; at L = 1u, 0.14 to 0.17 V (elements 0.5u/40u).
+- Cause: the short device's threshold (halo) differs from the long elements' and moves with corner.
+- Fix: L = 1u.
+
+## VG2 off LS2 when the tune bench reads
+
+- Seen (tune, window of 50 on a 13.6 nA tail): fl_high 7.9 Hz at ss_cold 1.08 V (14.2 Hz at 1.32 V),
+  fl_low 0.85 Hz at ff_hot 1.08 V (0.48 Hz at 1.32 V). VG2P - LS2N after the bench's 0.4 ms start:
+  +16 to +18.5 mV at ss_cold 1.08 V, -16.5 to -18.6 mV at ff_hot 1.08 V, under 5 mV at 1.32 V (the
+  bench's deck by hand, node prints after optran of 85, 150 and 400 us).
+- Cause: after POR opens the settle switches, nodes that couple into VG2 still move: at ss_cold 1.08 V
+  VHOLD rises from 0.494 V at release to 0.534 V at 0.4 ms and reaches VG2 through the seven off Cu2
+  units (0.7 of 1.7 pF); at ff_hot 1.08 V stage 1's output moves (R13). R2 (0.05 to 6 TOhm on 1.7 pF)
+  cannot take that out within the bench, and a weak-inversion PR's conductance goes as
+  exp(-(VG2 - LS2)/UT): a factor of 2 for 17 mV. The same offset is startup_vg2's 17.5 mV at ss_cold.
+- Fix here: the window widened for a margin of 2 (tail 25 nA, ratio 128). Open: VHOLD settled before
+  POR's release (bias) and stage 1's common mode (R13).
