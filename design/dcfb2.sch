@@ -10,7 +10,7 @@ T {LS = OUT shifted down by an lv NMOS follower (25 nA), so that VG sits 0.2-0.4
 PR2: four series hv NMOS (0.5u/40u), gates on PRG, bodies on VSS. PRG = LS + VGS of the replica MRR, a diode-connected
 hv NMOS of the same 0.5 um finger with its source on LS, carrying the current into PRG that VTUNE sets in stage2
 (design review, R20): at VDS = 0 each element conducts as a fixed fraction of the replica's current over UT, so R2 is set by a
-current from IREF and by UT, not by a threshold (R2 x I = 1.1 to 1.3 V over the five corners, simulated). NMOS, not PMOS: a PMOS gate would need 0.5 V below LS at ss_cold
+current from IREF and by UT, not by a threshold (R2 x I = 1.1 to 1.3 V between ss, 0 C and ff, 70 C, simulated). NMOS, not PMOS: a PMOS gate would need 0.5 V below LS at ss_cold
 for 130 GOhm, below VSS; the NMOS gate goes up, where 0.25 V of headroom is left at 1.08 V.
 Settle switch VG-LS (hv NMOS + hv PMOS) closed while POR is high; everything on VG and PRG is thick oxide (R1, R7).} 0 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MF l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -72,7 +72,7 @@ N 620 630 640 630 {lab=VG}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l1022 sig_type=std_logic lab=VG}
 N 620 600 640 600 {lab=VSS}
 C {devices/lab_pin.sym} 640 600 0 1 {name=l1023 sig_type=std_logic lab=VSS}
-T {MR4: as MR1} 670 590 0 0 0.18 0.18 {}
+T {MR4: as MR1; its drain junction on VG is n+ to VSS: the chain's junctions leak about 2 fA at ff, 70 C (one-device deck), a few mV on VG at the low end} 670 590 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 150 0 0 {name=MRR l=1u w=200u ng=400 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1120 120 1140 120 {lab=PRG}
 C {devices/lab_pin.sym} 1140 120 0 1 {name=l1024 sig_type=std_logic lab=PRG}
@@ -82,7 +82,7 @@ N 1120 180 1140 180 {lab=LS}
 C {devices/lab_pin.sym} 1140 180 0 1 {name=l1026 sig_type=std_logic lab=LS}
 N 1120 150 1140 150 {lab=VSS}
 C {devices/lab_pin.sym} 1140 150 0 1 {name=l1027 sig_type=std_logic lab=VSS}
-T {MRR: PR gate replica, 400 fingers of 0.5u/1u (W/L 200): source on LS, body VSS, as the elements; L = 1u: R2 x current within 16% over the corners (0.5u: within a factor 2.5); its gate and the elements' settle in about 100 us at 0.2 nA} 1170 140 0 0 0.18 0.18 {}
+T {MRR: PR gate replica, 400 fingers of 0.5u/1u (W/L 200): source on LS, body VSS, as the elements; L = 1u: R2 x current within 20% between ss, 0 C and ff, 70 C (L = 0.5u: a factor 2.5); its gate and the elements' settle in about 100 us at 0.2 nA} 1170 140 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MSN l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1620 170 1640 170 {lab=VG}
 C {devices/lab_pin.sym} 1640 170 0 1 {name=l1028 sig_type=std_logic lab=VG}
@@ -120,7 +120,7 @@ N 2100 360 2120 360 {lab=PRG}
 C {devices/lab_pin.sym} 2120 360 0 1 {name=l1040 sig_type=std_logic lab=PRG}
 N 2100 420 2120 420 {lab=VSS}
 C {devices/lab_pin.sym} 2120 420 0 1 {name=l1041 sig_type=std_logic lab=VSS}
-T {CW_PRG: replica to the four PR gates, which run 4 x 40 um beside each other: ~60 um x 0.1 fF/um + 2 via stacks} 2140 380 0 0 0.18 0.18 {}
+T {CW_PRG: replica to the four PR gates, which run 4 x 80 um beside each other: ~60 um x 0.1 fF/um + 2 via stacks} 2140 380 0 0 0.18 0.18 {}
 C {devices/capa.sym} 2100 510 0 0 {name=CW_OUT m=1 value=2f footprint=1206 device="ceramic capacitor"}
 N 2100 480 2120 480 {lab=OUT}
 C {devices/lab_pin.sym} 2120 480 0 1 {name=l1042 sig_type=std_logic lab=OUT}
