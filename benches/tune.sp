@@ -5,8 +5,11 @@ Pilnoa tune bench: lower -3 dB corner at both ends of VTUNE (code 0), and at VTU
 * 2 pF on each output, 500 nA drawn out of IREF, G1 G0 static.
 .include build/netlists/pilnoa.spice
 .include benches/vtune.inc
-* Prints fl_low_hz, fl_high_hz (code 0, the locked rows) and fl_low_c1_hz .. fl_low_c3_hz
-* (the design review's R7 run). Post: benches/post_tune.py.
+* Prints fl_low_hz, fl_high_hz (code 0, the locked rows), gain56_high_db (code 0's 1 kHz gain with
+* VTUNE at VTUNE_HIGH_FC: the passband kept at the highest corner, design review R20) and
+* fl_low_c1_hz .. fl_low_c3_hz (the design review's R7 run). Post: benches/post_tune.py.
+* The start (0.4 ms, POR released near 80 us) leaves stage 2's PR gate replicas within about 2 mV of
+* their level at the least current (ff_hot, 1.08 V: PRG 2.2 mV above its value after 1.2 ms).
 .param g1sel=0 g0sel=0 vtsel=0
 vdd vdd 0 {vdd}
 iref iref 0 500n
