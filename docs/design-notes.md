@@ -177,3 +177,5 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
   exp(-(VG2 - LS2)/UT): a factor of 2 for 17 mV. The same offset is startup_vg2's 17.5 mV at ss_cold.
 - Fix here: the window widened for a margin of 2 (tail 25 nA, ratio 128). Open: VHOLD settled before
   POR's release (bias) and stage 1's common mode (R13).
+- With the wire loads and the converter in, startup_vg2 at ss_cold reads 20.0 mV (run A: 17.5 mV;
+  startup at ss_cold, commit after 'Tune bench: comments'), still under 30 mV; the cause is the same.
