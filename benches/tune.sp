@@ -8,14 +8,9 @@ Pilnoa tune bench: lower -3 dB corner at both ends of VTUNE (code 0), and at VTU
 * Prints fl_low_hz, fl_high_hz (code 0, the locked rows), gain56_high_db (code 0's 1 kHz gain with
 * VTUNE at VTUNE_HIGH_FC: the passband kept at the highest corner, design review R20) and
 * fl_low_c1_hz .. fl_low_c3_hz (the design review's R7 run). Post: benches/post_tune.py.
-* The start (0.4 ms, POR released near 80 us) leaves stage 2's PR gate replicas within about 2 mV of
+* The start (POR released near 80 us) leaves stage 2's PR gate replicas within about 2 mV of
 * their level at the least current (ff_hot, 1.08 V: PRG 2.2 mV above its value after 1.2 ms).
-.param g1sel=0 g0sel=0 vtsel=0
-vdd vdd 0 {vdd}
-iref iref 0 500n
-vg1 g1 0 {g1sel*vdd}
-vg0 g0 0 {g0sel*vdd}
-vtune vtune 0 {vtune_low + vtsel*(vtune_high - vtune_low)}
+.include benches/supply.inc
 
 vsrc vd 0 dc 0 ac 1
 esp ep 0 vd 0 0.5
@@ -26,16 +21,16 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 
 .control
 set num_threads=1
-* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
-* values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
-* Newton's method finds, and the power-on pulse must have run and released the settle switches
-* (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
-* before every analysis.
+* Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
+* sources of benches/supply.inc ramping up inside it (the power-on pulse ends near 80 us). The nodes
+* that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
+* power-on pulse must have run and released the settle switches (design review, R3, R18). reset
+* brings back ngspice's default optran (10 us), so optran is given before every analysis.
 save outp outn
 * code 0 at both ends of VTUNE, then codes 0 to 3 at VTUNE_LOW_FC (design review, R7)
 alterparam vtsel=1
 reset
-optran 0 0 0 0.1u 0.4m 0
+optran 0 0 0 0.2u 0.3m 0
 ac dec 40 1u 100k
 let h = v(outp) - v(outn)
 wrdata tune_high_c0.txt h
@@ -58,7 +53,7 @@ foreach code 0 1 2 3
     alterparam g0sel=1
   end
   reset
-  optran 0 0 0 0.1u 0.4m 0
+  optran 0 0 0 0.2u 0.3m 0
   ac dec 40 1u 100k
   let h = v(outp) - v(outn)
   wrdata tune_low_c{$code}.txt h
