@@ -199,13 +199,18 @@ def startup_probes(devs):
 def leak_hits(devs):
     """The DC paths into each OTA input other than the pseudo-resistor's channel: the gate of each
     MOS whose gate is on VG (the input pair), and the drain or source of each MOS on VG whose gate is
-    POR or PORB (the settle switches). The PR element on VG (a MOS with a drain or source on VG and
-    its gate on the PR gate net) and the capacitors (no DC path in the kit's model) are left out."""
+    POR or PORB (the settle switches), and the junction of the PR element's diffusion on VG (a MOS
+    with a drain or source on VG and its gate on neither VG nor POR/PORB): its channel current is
+    the pseudo-resistor's, its junction leakage is not. The capacitors (no DC path in the kit's
+    model) are left out. Returns {VG net: [(device, terminal, kind)]}."""
     hits = {}
     for vg in ("xdut_xstage1_vg1p", "xdut_xstage1_vg1n", "xdut_xstage2_vg2p", "xdut_xstage2_vg2n"):
-        h = need(on(devs, vg, (1,)), f"OTA input gate on {vg}")
-        sw = [(d, t) for d, t in on(devs, vg, (0, 2)) if d.nets[1] in ("xdut_por", "xdut_porb")]
-        hits[vg] = h + need(sw, f"settle switch on {vg} (a MOS on it gated by POR or PORB)")
+        h = [(d, t, "gate") for d, t in need(on(devs, vg, (1,)), f"OTA input gate on {vg}")]
+        diff = on(devs, vg, (0, 2))
+        sw = [(d, t, "channel") for d, t in diff if d.nets[1] in ("xdut_por", "xdut_porb")]
+        pr = [(d, t, "junction") for d, t in diff if d.nets[1] not in ("xdut_por", "xdut_porb", vg)]
+        hits[vg] = h + need(sw, f"settle switch on {vg} (a MOS on it gated by POR or PORB)") + \
+            need(pr, f"pseudo-resistor element on {vg}")
     return hits
 
 
@@ -213,21 +218,23 @@ def leak_dc(hits, volts, header, run_dir):
     """Each path's DC current, from a second deck: every metered device alone, its four terminals
     held by DC sources at the voltages of the settled chain, and a DC operating point. A capacitor
     carries nothing at DC there, so no displacement current of a drifting VG enters the figure
-    (design review, R14). Returns the deck's lines."""
+    (design review, R14). A PR element's junction is read with both its diffusions at VG's voltage,
+    so that its channel carries nothing. Returns the deck's lines."""
     lines = [f"* leak bench, DC part: each path into VG alone at the chain's voltages (tools/flat_bench.py)",
              f".include {header}"]
     lets = []
     for vg, hs in hits.items():
         tag = vg.split("_")[-1]
         parts = []
-        for i, (d, t) in enumerate(hs):
+        for i, (d, t, kind) in enumerate(hs):
             nets = [f"{tag}_{i}_{k}" for k in range(4)]
             for k, n in enumerate(d.nets):
                 if n not in volts:
                     fail(f"the chain run printed no voltage of {n}")
-                lines.append(f"vt_{tag}_{i}_{k} {nets[k]} 0 dc {volts[n]:.9e}")
+                held = d.nets[t] if kind == "junction" and k in (0, 2) else n
+                lines.append(f"vt_{tag}_{i}_{k} {nets[k]} 0 dc {volts[held]:.9e}")
             lines.append(" ".join([f"X{tag}_{i}"] + nets + [d.model] + d.params))
-            share = f"{tag}_{d.path[-1]}_{'gate' if t == 1 else 'channel'}_fa"
+            share = f"{tag}_{d.path[-1]}_{kind}_fa"
             lets.append(f"let {share} = i(vt_{tag}_{i}_{t}) * 1e15")
             parts.append(share)
         lets.append(f"let {tag}_leak_fa = " + " + ".join(parts))
@@ -292,7 +299,7 @@ def main():
         probes = startup_probes(devs)
     else:
         hits = leak_hits(devs)
-        nets = sorted({n for hs in hits.values() for d, _ in hs for n in d.nets if n != "0"})
+        nets = sorted({n for hs in hits.values() for d, _, _ in hs for n in d.nets if n != "0"})
         i = next((k for k, ln in enumerate(body) if ln.strip() == "* @print_nets"), None)
         if i is None:
             fail("benches/leak.sp has no '* @print_nets' line")
