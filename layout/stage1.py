@@ -55,8 +55,8 @@ SIZES = {
     "XMDB":  ("nmos",    1.0,  4.0, 1, 1),
     "XMDM":  ("nmos",    1.0,  4.0, 1, 1),
     "XMDP":  ("pmos",    0.4,  4.0, 1, 1),
-    "XCFF1": ("cmim",    8.2,  8.2, 1, 1),    # feedforward lead, outputs to VCMFB (W and L)
-    "XCFF2": ("cmim",    8.2,  8.2, 1, 1),
+    "XCFF1": ("cmim",   11.6, 11.6, 1, 1),    # feedforward lead, outputs to VCMFB (W and L), 200 fF
+    "XCFF2": ("cmim",   11.6, 11.6, 1, 1),
     # dcfb1 (each of xdcp, xdcn): follower, pseudo-resistor chain, replica, fast replica (XMRF, XMQF), switches, boost follower
     "XMF":   ("nmos",    0.5,  4.0, 1, 1),
     "XMFS":  ("nmos",    4.2,  4.0, 1, 1),
@@ -162,8 +162,29 @@ ROWS = [
 PORTS = ["VDD", "VSS", "INP", "INN", "X1P", "X1N", "VCM1", "POR", "PORB", "IBP1", "IBN1"]
 # track order in a channel, top first: the VG nodes away from the outputs and from the followers'
 # outputs (LS1N, LS1P), shielded by VSS
-TRACK_FIRST = ["VG1P", "VG1N", "VSS"]
+# VCMFB right under VSS, so that its other neighbour is the channel's first net by name, a DC bias
+# (VBW, IBP1), never cma: 49 fF from cma to VCMFB cost the common-mode loop some 7 deg (design notes)
+TRACK_FIRST = ["VG1P", "VG1N", "VSS", O+"VCMFB"]
 TRACK_LAST = ["VDD", "LS1N", "LS1P", "X1P", "X1N"]
+# pairs that never take neighbouring tracks: an empty track goes between them
+APART = [{O+"cma", O+"VCMFB"}, {"VCM1", O+"VCMFB"}, {"VCM1", O+"cma"},
+         {"xdcp_PRF", "xdcp_PRG"}, {"xdcn_PRF", "xdcn_PRG"}]
+# spine order (sort names): VCMFB between the VSS and VBNC spines, each follower output (LS1N, LS1P)
+# between its PRF and PRG spines
+SPINE_KEY = {O+"VCMFB": "VSS~", O+"VBNC": "VSS~~", "LS1N": "xdcp_PRF~", "LS1P": "xdcn_PRF~"}
+
+def track_order(nets):
+    """A channel's tracks, bottom first; None is an empty track between two nets kept APART."""
+    nets = sorted(nets, key=lambda n: (n not in TRACK_FIRST, n in TRACK_LAST,
+                                       TRACK_FIRST.index(n) if n in TRACK_FIRST else 0,
+                                       TRACK_LAST.index(n) if n in TRACK_LAST else 0, n))
+    nets.reverse()                                  # first in the list = top track
+    out = []
+    for n in nets:
+        if out and {out[-1], n} in APART:
+            out.append(None)
+        out.append(n)
+    return out
 LEFT = ("LS1N", "xdcp_")     # the nets of xdcp have their spines left of the rows, the rest right
 
 # ---- Layers and drawing helpers ------------------------------------------------------------------
@@ -340,8 +361,7 @@ for ri, groups in enumerate(ROWS):
     for b in ls_wells:
         ls_wells[b] = [(r, a+dx, c+dx) if r == ri else (r, a, c) for r, a, c in ls_wells[b]]
     rows_y.append(y+hmax+3.2)
-    nets_here = sorted({t[1] for t in terms if t[0] == ri})
-    y += hmax + 3.2 + 0.8*len(nets_here) + 3.6
+    y += hmax + 3.2 + 0.8*len(track_order({t[1] for t in terms if t[0] == ri})) + 3.6
 
 # ---- Capacitor array ---------------------------------------------------------------------------------
 SIDE = "PNNPNPPN"                          # active rows 0..7, bottom to top
@@ -438,15 +458,12 @@ special_top = {"VG1P": ybot+1.0, "VG1N": ybot+1.0, "X1N": uy(0)-6.0, "X1P": uy(0
                "VSS": ring[1]+0.3}
 chan = {}
 for ri, ty0 in enumerate(rows_y):
-    nets_here = sorted({t[1] for t in terms if t[0] == ri},
-                       key=lambda n: (n not in TRACK_FIRST, n in TRACK_LAST,
-                                      TRACK_FIRST.index(n) if n in TRACK_FIRST else 0,
-                                      TRACK_LAST.index(n) if n in TRACK_LAST else 0, n))
-    nets_here.reverse()                             # first in the list = top track
-    for k, net in enumerate(nets_here):
-        chan[(ri, net)] = ty0 + 0.5 + 0.8*k
+    for k, net in enumerate(track_order({t[1] for t in terms if t[0] == ri})):
+        if net is not None:
+            chan[(ri, net)] = ty0 + 0.5 + 0.8*k
 all_nets = sorted({n for _, n in chan})
-spined = [n for n in all_nets if n in PORTS or n in special_x or sum(1 for k in chan if k[1] == n) > 1]
+spined = sorted([n for n in all_nets if n in PORTS or n in special_x or sum(1 for k in chan if k[1] == n) > 1],
+                key=lambda n: SPINE_KEY.get(n, n))
 xs, xl = x_max + 3.0, x_min - 3.0
 spine_x = {}
 for n in spined:
