@@ -230,3 +230,18 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
   density, so the same VSG) on a node that settles in microseconds; MPRS ties PRG to it during the
   pulse, so PRG starts near its level. Noise at tt 3.81 uVrms, PR1 0.04% (noise at tt); fl_low at
   ff_hot 0.625 Hz, vg1_err within 10.4 mV at the five corners (tune and startup).
+
+## Stage 1 layout: cma beside VCMFB cost the common-mode loop 11 deg
+
+- Seen: on stage 1's extraction (4f72445) pm1_cm fell from 59 deg (schematic) to 48 deg (loop at
+  tt). The extraction had 49.4 fF from the CMFB's sensed diode node cma to its output VCMFB, 18.2 fF
+  from VCM1 to VCMFB, and 54 to 56 fF from each dcfb1's PRF to its PRG.
+- Cause: the channel tracks were in name order, which put xota1_VCMFB beside xota1_cma (and VCM1
+  beside VCMFB) in the CMFB rows' channels, and the Metal4 spines, also in name order at 1.2 um
+  pitch, ran VCMFB's beside cma's and PRF's beside PRG's over the whole height of their rows.
+- Fix (layout/stage1.py): VCMFB's track right under VSS, so that its other neighbour is a DC bias
+  (VBW, IBP1); an empty track between nets kept apart (cma/VCMFB, VCM1/VCMFB, VCM1/cma, PRF/PRG);
+  the VCMFB spine between the VSS and VBNC spines, each follower output's spine (LS1N, LS1P) between
+  its PRF and PRG spines; CFF1, CFF2 at 11.6 um (200 fF, main's 8df9949). Extracted: cma-VCMFB
+  0.37 fF, VCM1-VCMFB 0.25 fF, VCM1-cma 9.3 fF, PRF-PRG 15.1 and 16.3 fF; pm1_cm 59.23 deg, pm1_dm
+  94.4 deg (loop at tt on the extraction); gain1 37.73 dB at tt (signoff run signoff/stage1.toml).
