@@ -231,7 +231,7 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
   pulse, so PRG starts near its level. Noise at tt 3.81 uVrms, PR1 0.04% (noise at tt); fl_low at
   ff_hot 0.625 Hz, vg1_err within 10.4 mV at the five corners (tune and startup).
 
-## Stage 1 layout: cma beside VCMFB cost the common-mode loop 11 deg
+## Stage 1 layout: wiring onto VCMFB cost the common-mode loop 11 deg
 
 - Seen: on stage 1's extraction (4f72445) pm1_cm fell from 59 deg (schematic) to 48 deg (loop at
   tt). The extraction had 49.4 fF from the CMFB's sensed diode node cma to its output VCMFB, 18.2 fF
