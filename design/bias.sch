@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 220 1300 3 0 {name=l31 sig_type=std_logic lab=VC}
 N 220 1240 260 1240 {lab=VDD}
 C {devices/lab_pin.sym} 260 1240 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {1/16 unit = 8 nA charges CP:
-sets the POR width (C*Vtrip/I = 75 us)} 310 1200 0 0 0.2 0.2 {}
+sets the POR width (C*Vtrip/I, about 110 to 130 us)} 310 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1440 0 0 {name=MPB1 l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 180 1440 140 1440 {lab=PB}
 C {devices/lab_pin.sym} 140 1440 0 0 {name=l33 sig_type=std_logic lab=PB}
@@ -357,12 +357,12 @@ N 2500 1130 2500 1160 {lab=VHOLD}
 C {devices/lab_pin.sym} 2500 1160 3 0 {name=l128 sig_type=std_logic lab=VHOLD}
 T {2 pF to VDD, equal to CH1: VHOLD starts
 at VDD/2 during the ramp} 2540 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 1300 0 0 {name=CP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 1300 0 0 {name=CP model=cap_cmim w=32.6u l=32.6u m=1 spiceprefix=X}
 N 2500 1270 2500 1240 {lab=VC}
 C {devices/lab_pin.sym} 2500 1240 1 0 {name=l129 sig_type=std_logic lab=VC}
 N 2500 1330 2500 1360 {lab=VSS}
 C {devices/lab_pin.sym} 2500 1360 3 0 {name=l130 sig_type=std_logic lab=VSS}
-T {POR timing, 1 pF} 2540 1280 0 0 0.2 0.2 {}
+T {POR timing, 1.6 pF: a pulse of 67 us at ff, 70 C, 1.08 V left X1 and VG1 unsettled (VG1 51 mV off LS1 on the extraction); 1.6x that} 2540 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -160 0 0 {name=MS1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3080 -160 3040 -160 {lab=VC}
 C {devices/lab_pin.sym} 3040 -160 0 0 {name=l131 sig_type=std_logic lab=VC}

@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 720 1350 0 1 {name=l_97 sig_type=std_logic lab=m7}
 N 720 1430 720 1450 {lab=VG}
 C {devices/lab_pin.sym} 720 1450 0 1 {name=l_99 sig_type=std_logic lab=VG}
 T {PR element 8: 8 x 0.3/40: R1 86 TOhm at tt, 7.9 TOhm at ff 70 C where the replica runs out of VSG} 810 1380 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MRR l=2u w=34u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MRR l=2u w=34u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1380 0 1360 0 {lab=PRG}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l_103 sig_type=std_logic lab=PRG}
 N 1420 0 1440 0 {lab=LS}
@@ -114,7 +114,7 @@ N 1420 -30 1420 -50 {lab=LS}
 C {devices/lab_pin.sym} 1420 -50 0 1 {name=l_107 sig_type=std_logic lab=LS}
 N 1420 30 1420 50 {lab=PRG}
 C {devices/lab_pin.sym} 1420 50 0 1 {name=l_109 sig_type=std_logic lab=PRG}
-T {PR gate replica W/L 17, source and well on LS: VSG set by the pA sink (about 0.11 V at tt), so R does not follow VDD} 1510 -20 0 0 0.22 0.22 {layer=4}
+T {PR gate replica W/L 17 in ten 3.4u fingers (MRF is one of them), source and well on LS: VSG set by the pA sink (about 0.11 V at tt), so R does not follow VDD} 1510 -20 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MQS l=30u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1380 200 1360 200 {lab=VBQ}
 C {devices/lab_pin.sym} 1360 200 0 0 {name=l_113 sig_type=std_logic lab=VBQ}
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 20 750 0 1 {name=l_MFBE_2 sig_type=std_logic lab=bsx}
 N 20 830 20 850 {lab=VSS}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l_MFBE_3 sig_type=std_logic lab=VSS}
 T {boost enable on POR, in the sink's source: off after release, so the boost draws nothing and LSB floats} 110 780 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 800 0 0 {name=MRF l=2u w=0.34u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 800 0 0 {name=MRF l=2u w=3.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1380 800 1360 800 {lab=PRF}
 C {devices/lab_pin.sym} 1360 800 0 0 {name=l_e1 sig_type=std_logic lab=PRF}
 N 1420 800 1440 800 {lab=LS}
@@ -192,8 +192,8 @@ N 1420 770 1420 750 {lab=LS}
 C {devices/lab_pin.sym} 1420 750 0 1 {name=l_e3 sig_type=std_logic lab=LS}
 N 1420 830 1420 850 {lab=PRF}
 C {devices/lab_pin.sym} 1420 850 0 1 {name=l_e4 sig_type=std_logic lab=PRF}
-T {fast replica: W/L 0.17, 1/100 of MRR, at 100x its current: the same current density and VSG, on a node that settles in microseconds} 1510 780 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=MQF l=30u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fast replica: one 3.4u finger of the ten of MRR, at 10x its current: the same finger and current density, so the same VSG at every corner (a 0.34u device against 34u lost its level to narrow-width effects at ff, 70 C), on a node that settles within the pulse} 1510 780 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=MQF l=30u w=3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1380 1000 1360 1000 {lab=VBQ}
 C {devices/lab_pin.sym} 1360 1000 0 0 {name=l_e5 sig_type=std_logic lab=VBQ}
 N 1420 1000 1440 1000 {lab=VSS}
@@ -202,4 +202,4 @@ N 1420 970 1420 950 {lab=PRF}
 C {devices/lab_pin.sym} 1420 950 0 1 {name=l_e7 sig_type=std_logic lab=PRF}
 N 1420 1030 1420 1050 {lab=VSS}
 C {devices/lab_pin.sym} 1420 1050 0 1 {name=l_e8 sig_type=std_logic lab=VSS}
-T {100x the MQS sink (same L): the fast replica current} 1510 980 0 0 0.22 0.22 {layer=4}
+T {ten 0.3u fingers of the MQS unit (same L): 10x its current} 1510 980 0 0 0.22 0.22 {layer=4}
