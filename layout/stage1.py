@@ -61,10 +61,10 @@ SIZES = {
     "XMF":   ("nmos",    0.5,  4.0, 1, 1),
     "XMFS":  ("nmos",    4.2,  4.0, 1, 1),
     "XMR":   ("pmosHV",  0.3, 40.0, 1, 1),    # XMR1 ... XMR8
-    "XMRR":  ("pmosHV", 34.0,  2.0, 1, 1),
-    "XMRF":  ("pmosHV", 0.34,  2.0, 1, 1),    # fast replica, in XMRR's well (both on LS)
+    "XMRR":  ("pmosHV", 34.0,  2.0, 1, 10),   # ten 3.4 um fingers
+    "XMRF":  ("pmosHV",  3.4,  2.0, 1, 1),    # fast replica: one finger of XMRR's, in its well (LS)
     "XMQS":  ("nmosHV",  0.3, 30.0, 1, 1),
-    "XMQF":  ("nmosHV", 30.0, 30.0, 1, 1),    # the fast replica's sink, beside XMQS
+    "XMQF":  ("nmosHV",  3.0, 30.0, 1, 10),   # the fast replica's sink: ten XMQS units, beside it
     "XMSW":  ("nmosHV",  0.3,  0.5, 1, 1),
     "XMPRS": ("nmosHV",  0.3,  0.5, 1, 1),
     "XMFB":  ("nmos",    5.0,  4.0, 1, 10),
@@ -84,6 +84,7 @@ SIZES = {
     "DCN":   ("nmos",    1.0,  4.0, 1, 1),
     "DCT":   ("pmos",    1.6,  8.0, 1, 1),
     "DPAIR": ("pmosHV", 50.0,  3.0, 1, 1),
+    "DRR":   ("pmosHV",  3.4,  2.0, 1, 1),    # one XMRR finger, at both ends of the replica pair
 }
 CU_W = "14.09u"           # Cu1 = cap_cmim 14.09 x 14.09 um (300 fF)
 
@@ -144,8 +145,13 @@ ROWS = [
     [("n", "VSS", False, common_centroid("ABABABA", (10, 11), S, "D:DSINK") + ["XMNREF"])],
     [("n", "VSS", False, ["pXMFBS", "pXMFB", "pXMFS", "pXMF"] + CMFB_N + ["XMWN1"] +
                          ["nXMF", "nXMFS", "nXMFB", "nXMFBS"])],
-    [("n", "VSS", True, ["pXMQF", "pXMQS", "pXMSW", "pXMPRS", "pXMFBE", "XMNCN", "XMNCP", "XMBNH",
-                         "XMQN", "nXMFBE", "nXMPRS", "nXMSW", "nXMQS", "nXMQF"])],
+    # the fast replica's sink XMQF, ten XMQS units (0.3 x 30 um each), beside XMQS: some 340 um a
+    # side, so each dcfb1 has a row of its own; XMQS on the side of its spines, so that PRG's track
+    # does not run along PRF's over XMQF
+    [("n", "VSS", True, ["pXMQS", "pXMQF"])],
+    [("n", "VSS", True, ["nXMQF", "nXMQS"])],
+    [("n", "VSS", True, ["pXMSW", "pXMPRS", "pXMFBE", "XMNCN", "XMNCP", "XMBNH",
+                         "XMQN", "nXMFBE", "nXMPRS", "nXMSW"])],
     [("p", "VDD", False, ["XMPREF", "XMWP1", "XMWP2", "XMT", "D:DTOP", "XMTN", "XMTP", "D:DTOP",
                           "XMBTD", "XMBPD", "XMBNP", "XMPCN", "XMPCP"])],
     [("p", O+"cs1", False, ["D:DCP", "XMD1", "XMD2", "D:DCP"]),       # CMFB pairs, one well each
@@ -153,7 +159,10 @@ ROWS = [
      ("p", O+"cs2", False, ["D:DCP", "XMD4", "XMD3", "D:DCP"])],
     [("p", O+"tail", True, common_centroid("ABBAABBA", (0, 0), tap_every=2))],
     [("p", O+"tail", True, common_centroid("BAABBAAB", (4, 4), tap_every=2))],
-    [("p", "LS1N", True, ["pXMRR", "pXMRF"]), ("p", "LS1P", True, ["nXMRF", "nXMRR"])],  # replicas
+    # replicas: XMRF beside XMRR's fingers, on the side of its dcfb1's spines, so that the PRF
+    # track does not run along PRG's over XMRR
+    [("p", "LS1N", True, ["D:DRR", "pXMRF", "pXMRR", "D:DRR"]),
+     ("p", "LS1P", True, ["D:DRR", "nXMRR", "nXMRF", "D:DRR"])],
     [("p", "LS1N", True, ["pXMR1", "pXMR2", "pXMR3", "pXMR4"]),
      ("p", "LS1P", True, ["nXMR4", "nXMR3", "nXMR2", "nXMR1"])],
     [("p", "LS1N", True, ["pXMR8", "pXMR7", "pXMR6", "pXMR5"]),       # XMR8 (drain VG) outermost,
