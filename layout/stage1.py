@@ -188,6 +188,14 @@ def track_order(nets):
                                        TRACK_FIRST.index(n) if n in TRACK_FIRST else 0,
                                        TRACK_LAST.index(n) if n in TRACK_LAST else 0, n))
     nets.reverse()                                  # first in the list = top track
+    for d, ls in (("xdcp_", "LS1N"), ("xdcn_", "LS1P")):
+        # a shield track between PRF and PRG: the follower output where the channel has it, else
+        # VSS where no VG1 track needs VSS beside it
+        if d+"PRF" in nets and d+"PRG" in nets:
+            sh = ls if ls in nets else ("VSS" if "VSS" in nets and not {"VG1P", "VG1N"} & set(nets) else None)
+            if sh:
+                nets.remove(sh)
+                nets.insert(max(nets.index(d+"PRF"), nets.index(d+"PRG")), sh)
     out = []
     for n in nets:
         if out and {out[-1], n} in APART:
