@@ -315,12 +315,12 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
   XMQS units) drawn as the devices were placed before (XMQF on the far side of XMQS, XMRF on the
   far side of XMRR from the dcfb1's spines), the extraction had 24.2 and 26.0 fF from each dcfb1's
   PRF to its PRG (15.1 and 16.3 fF in round 3), all else unchanged (signoff run
-  signoff/stage1.toml, commit 301b472 before its device order was fixed).
+  signoff/stage1.toml on that first placement, which was not committed).
 - Cause: XMQF is some 310 um long now; its PRF track ran along XMQS's PRG track (one empty track
   apart) from XMQF's drains over XMQS to the spines, and in the replica row PRG's track ran over
   XMRF from XMRR to the spines, each along PRF's for the whole way.
 - Fix (layout/stage1.py): each XMQF has a row of its own (both in one row would be 700 um wide),
   with XMQS on the side of its dcfb1's spines and XMRF on that side of XMRR, so that the nets cross
-  less of each other's device (16.2 and 16.9 fF); then a shield track between PRF and PRG in every
+  less of each other's device (16.2 and 16.9 fF, commit 301b472); then a shield track between PRF and PRG in every
   channel that has both: the follower output (LS1N, LS1P) in the replica rows, VSS in XMQF's rows
   (not in the switches' row, where VSS shields VG1): 9.6 and 8.8 fF (commit e34e305).
