@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 1240 730 0 1 {name=l43 sig_type=std_logic lab=c6}
 N 1220 700 1240 700 {lab=VSS}
 C {devices/lab_pin.sym} 1240 700 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {M6C: as M5C} 1270 690 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M7 l=8u w=4u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M7 l=8u w=1.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 370 840 370 {lab=VDD}
 C {devices/lab_pin.sym} 840 370 0 1 {name=l45 sig_type=std_logic lab=VDD}
 N 780 400 760 400 {lab=CMC}
@@ -140,8 +140,8 @@ N 820 430 840 430 {lab=OUTP}
 C {devices/lab_pin.sym} 840 430 0 1 {name=l47 sig_type=std_logic lab=OUTP}
 N 820 400 840 400 {lab=VDD}
 C {devices/lab_pin.sym} 840 400 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {M7: 0.5 uA load = 5 x MPY (0.8u fingers as MPY); no cascode: saturated to VSD ~0.12 V; L 8u: ~60 MOhm at ss_cold, and the CMC pole (~1 MHz) stays above the CM crossover} 870 390 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M8 l=8u w=4u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M7: 0.5 uA load = 5 x MPY (0.3u fingers as MPY); no cascode; L 8u for ro; narrow fingers keep the CMC node small: with 0.8u fingers pm2_cm was 50 deg (CMC pole near 300 kHz), with 0.3u 61 to 65 deg} 870 390 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M8 l=8u w=1.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 370 1240 370 {lab=VDD}
 C {devices/lab_pin.sym} 1240 370 0 1 {name=l49 sig_type=std_logic lab=VDD}
 N 1180 400 1160 400 {lab=CMC}
@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 2640 580 0 1 {name=l95 sig_type=std_logic lab=VBR}
 N 2620 550 2640 550 {lab=VDD}
 C {devices/lab_pin.sym} 2640 550 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {MR4: as MR1} 2670 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 250 0 0 {name=MPX l=8u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 250 0 0 {name=MPX l=8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1720 220 1740 220 {lab=VDD}
 C {devices/lab_pin.sym} 1740 220 0 1 {name=l97 sig_type=std_logic lab=VDD}
 N 1680 250 1660 250 {lab=X}
@@ -271,7 +271,7 @@ C {devices/lab_pin.sym} 1740 280 0 1 {name=l99 sig_type=std_logic lab=X}
 N 1720 250 1740 250 {lab=VDD}
 C {devices/lab_pin.sym} 1740 250 0 1 {name=l100 sig_type=std_logic lab=VDD}
 T {MPX: dummy diode: keeps the sense drains at the CMC level} 1770 240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 250 0 0 {name=MPY l=8u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 250 0 0 {name=MPY l=8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2320 220 2340 220 {lab=VDD}
 C {devices/lab_pin.sym} 2340 220 0 1 {name=l101 sig_type=std_logic lab=VDD}
 N 2280 250 2260 250 {lab=CMC}
