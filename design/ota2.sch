@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1240 430 0 1 {name=l51 sig_type=std_logic lab=OUTN}
 N 1220 400 1240 400 {lab=VDD}
 C {devices/lab_pin.sym} 1240 400 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {M8: as M7} 1270 390 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 450 0 0 {name=MC1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 450 0 0 {name=MC1 l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1720 420 1740 420 {lab=X}
 C {devices/lab_pin.sym} 1740 420 0 1 {name=l53 sig_type=std_logic lab=X}
 N 1680 450 1660 450 {lab=OUTP}
@@ -160,8 +160,8 @@ N 1720 480 1740 480 {lab=sa}
 C {devices/lab_pin.sym} 1740 480 0 1 {name=l55 sig_type=std_logic lab=sa}
 N 1720 450 1740 450 {lab=VSS}
 C {devices/lab_pin.sym} 1740 450 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {MC1: CMFB pair, long and narrow: strong inversion, linear over +-0.16 V} 1770 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 450 0 0 {name=MC2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MC1: CMFB pair, W/L 1/67: strong inversion, so the CM sense stays linear over about +-0.3 V a side (at 0.5u/10u the output CM sagged 110 mV at the peaks of 1.2 Vpp); lower gm also takes pm2_cm from 61 to 66 deg (tt, code 0); 6 um2 for matching} 1770 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 450 0 0 {name=MC2 l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1920 420 1940 420 {lab=CMC}
 C {devices/lab_pin.sym} 1940 420 0 1 {name=l57 sig_type=std_logic lab=CMC}
 N 1880 450 1860 450 {lab=VCM}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1940 480 0 1 {name=l59 sig_type=std_logic lab=sa}
 N 1920 450 1940 450 {lab=VSS}
 C {devices/lab_pin.sym} 1940 450 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {MC2: as MC1} 1970 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 450 0 0 {name=MC3 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 450 0 0 {name=MC3 l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2120 420 2140 420 {lab=X}
 C {devices/lab_pin.sym} 2140 420 0 1 {name=l61 sig_type=std_logic lab=X}
 N 2080 450 2060 450 {lab=OUTN}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 2140 480 0 1 {name=l63 sig_type=std_logic lab=sb}
 N 2120 450 2140 450 {lab=VSS}
 C {devices/lab_pin.sym} 2140 450 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {MC3: as MC1} 2170 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 450 0 0 {name=MC4 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 450 0 0 {name=MC4 l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2320 420 2340 420 {lab=CMC}
 C {devices/lab_pin.sym} 2340 420 0 1 {name=l65 sig_type=std_logic lab=CMC}
 N 2280 450 2260 450 {lab=VCM}
