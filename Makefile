@@ -2,7 +2,8 @@
 #   make           netlists, then every bench at tt through signoff sim, then the results table
 #   make netlist   every block's netlist from its xschem schematic into build/netlists
 #   make test      CI: netlists, known-answer tests of meas/, signoff run on every configuration
-#   make drift     VG2 over a 100 ms full-swing run at tt (design review, R3); its result is in the review table, R3
+#   make drift     VG2 over a 100 ms full-swing run (design review, R3, R21); CORNER=tt|ss_cold|ff_hot|fs_cold|sf_hot
+#                  and VTUNE=low|high pick the corner and VTUNE's end (default tt, low); results in the review table
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 KIT     := $(PDK_ROOT)/ihp-sg13g2
@@ -71,10 +72,12 @@ signoff: netlist
 
 test: netlist pytest signoff
 
-# design review R3: VG2 over a 100 ms full-swing run at tt (too long for CI; result recorded in
-# the review table, R3, failures too)
+# design review R3 and R21: VG2 over a 100 ms full-swing run and OTA2's tail headroom after it, at one
+# corner and one VTUNE end (too long for CI; results recorded in the review table, failures too)
+CORNER  ?= tt
+VTUNE   ?= low
 drift: netlist
-	$(PYTHON) tools/drift.py
+	CORNER=$(CORNER) VTUNE=$(VTUNE) $(PYTHON) tools/drift.py
 
 clean:
 	rm -rf build

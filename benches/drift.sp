@@ -9,8 +9,9 @@ Pilnoa drift run (make drift; not a signoff bench): VG2 over a long full-swing r
 * 2 pF on each output, 500 nA drawn out of IREF, G1 G0 static.
 .include build/netlists/pilnoa.spice
 .include benches/vtune.inc
-* VTUNE at VTUNE_LOW_FC. The record V(OUTP,OUTN) from 2 ms to 10 ms (eight whole periods) goes to
-* benches/post_thd.py, which prints thd_pct (harmonics 2 to 10 against the fundamental).
+* VTUNE at VTUNE_LOW_FC; tools/drift.py moves it to VTUNE_HIGH_FC for `make drift VTUNE=high`. The run
+* records VG2's and LS2's common modes, V(OUTP,OUTN) and OTA2's tail node; tools/drift.py prints VG2 - LS2
+* over time and the tail's source-drain voltage after the drift (design review, R21).
 .param g1sel=0 g0sel=1
 vdd vdd 0 {vdd}
 iref iref 0 500n
@@ -27,14 +28,15 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 
 .control
 set num_threads=1
-save xdut.xstage2.vg2p xdut.xstage2.vg2n xdut.xstage2.ls2p xdut.xstage2.ls2n outp outn
+save xdut.xstage2.vg2p xdut.xstage2.vg2n xdut.xstage2.ls2p xdut.xstage2.ls2n outp outn xdut.xstage2.xota2.tail vdd
 optran 0 0 0 0.1u 0.4m 0
 tran 2u 100m 0 2u
 let vg2cm = (v(xdut.xstage2.vg2p) + v(xdut.xstage2.vg2n)) / 2
 let ls2cm = (v(xdut.xstage2.ls2p) + v(xdut.xstage2.ls2n)) / 2
 let vout = v(outp) - v(outn)
+let tail2 = v(vdd) - v(xdut.xstage2.xota2.tail)
 set wr_singlescale
 set wr_vecnames
-wrdata drift.txt vg2cm ls2cm vout
+wrdata drift.txt vg2cm ls2cm vout tail2
 .endc
 .end
