@@ -116,3 +116,78 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
   2 mV/s for hours). The bench has no settled DC state to read.
 - Status: open. The leak rows stay in signoff/pending until the bench reads a DC figure (a held VG
   needs a forcing network that neither closes a fast loop nor settles for tens of ms).
+
+## OTA2 output stage: the cascodes ran out at 1.08 V (design review, R16)
+
+- Seen (thd at ss_cold, commit 7da7ede): thd_pct 0.269 %. A copy of that run with OTA2's inner nodes
+  saved: M5's drain (c5) at 0.33 V and M7's drain (p7) at 0.675 V, while OUTP swung 0.368 to 0.671 V:
+  M7C kept 4 mV at the top, M5C 0.05 V at the bottom.
+- Cause: the cascode biases (stacked diodes MBC2/MBC3, MBPC2/MBPC3) held M5 at 0.33 V and M7 at 0.4 V,
+  twice what a weak-inversion device needs.
+- First idea, dropped: no cascode on either side. An lv NMOS at 0.5 uA (op, mos_ss, 0 C, VDS 0.4 V) has
+  2.8 MOhm at L 2 um and only 10 MOhm at L 16 um (DIBL; the lv PMOS has 26 to 93 MOhm): gm1 Rout about
+  100, 40 dB, too little for the gain rows.
+- Fix: PMOS loads uncascoded and long (1.5u/8u in 0.3u fingers); the NMOS side a low-voltage cascode,
+  VBC from a self-cascode (MBC2 over MBC3, gate on VBC), so that M5 sits at 0.12 to 0.17 V over the
+  corners; M3C holds the diode M3 at the same VDS, so the 1:1 ratio holds. The pair went to W/L 400
+  (200u/0.5u) for the tail (next note). thd at ss_cold 0.156 % (commit a7b1a34), tt 0.0090 %.
+- What is left at ss_cold is stage 1's: X1P - X1N alone has 0.151 % (H3 116 uV of 77 mV) in the same
+  run, and OTA2 now adds about 0.005 %. At 3 mVpp stage 1's output reaches 0.45 V at its top and 0.52 %
+  (thd bench's levels, ss_cold), so vout_thd05_vpp at ss_cold (0.89 Vpp) is stage 1's figure; at
+  fs_cold, where stage 1 is clean, OTA2 gives 1.37 Vpp at 1.08 V (about 0.2 V from each rail).
+
+## OTA2 tail headroom (design review, R21)
+
+- Seen: tail2_vsd_v 0.115 V at fs_cold (run A).
+- Fix: the hv pair at W/L 400 (200u/0.5u, 8 fingers) instead of 40 (40u/1u): VSG about 0.11 V lower at
+  0.5 uA (op, mos_ss, 0 C: 0.553 V against 0.662 V), Cgg 0.14 pF against 0.07 pF. tail2_vsd_v 0.236 V
+  at fs_cold and 0.258 V at ss_cold (startup, a7b1a34); after 100 ms at full swing 0.241 V (fs_cold)
+  and 0.264 V (ss_cold) (make drift, VTUNE low).
+
+## OTA2 CMFB: lv NMOS tails moved the output common mode
+
+- Seen (OTA2 alone, op at each corner, inputs at 0.3 V, 250 nA references): with the new output
+  stage, the output CM was 26 mV above VCM at ff_hot; in the thd run its mean sat 42 mV high.
+- Cause: the CMFB tails MCT1/MCT2 (lv NMOS from VBN) carried 127 nA instead of 100 nA: their VDS
+  (0.43 V) is above the reference diode's (0.28 V), and an lv NMOS gains some 180 %/V there (DIBL).
+  The CM error is that excess over the CMFB pair's gm (1.1 uS). Earlier, two geometry slips gave the
+  same kind of error: loads of one 4u finger against the 0.8u finger of MPY (-16 mV), and M5 at a lower
+  VDS than M3 (+21 mV), fixed by equal fingers and by M3C.
+- Fix: hv NMOS tails (MCT1/MCT2 from the diode MCR), fed from VBP through four reference units in
+  series (MR1..MR4), so that the CMFB current follows the OTA tail: CM within 1 to 3 mV of VCM at every
+  corner (OTA alone); vcm2_err_mv 2.25 mV tt, 3.56 mV ss_cold, 2.00 mV fs_cold, 1.96 mV sf_hot
+  (startup, a7b1a34; run A: up to 28.1 mV). VBN is no longer used inside ota2; the port stays so that
+  stage2 is not edited while dcfb2 is redesigned.
+- signoff then took vcm2_err_mv = 0.76 for a figure in volts ("seems not to be printed in mV"); it is
+  printed in mV, so the startup [[bench]] in signoff/pilnoa.toml has as_printed = ["vcm2_err_mv"].
+
+## OTA2 common-mode loop: 50 degrees with long loads
+
+- Seen (loop at tt, commit 9b63a54): pm2_cm 50.1 deg at 264 kHz, code 0.
+- Cause: the CMC node carries the gates of both loads; with 4u/8u loads (0.8u fingers) its pole sat
+  near 300 kHz, at the crossover.
+- Tries (a copy of the loop deck that runs OTA2's two injections at code 0 only; tt unless named):
+  CMFB pairs 0.5u/20u: 51.4 deg; 0.5u/40u: 50.9 deg (the pair's source node grows); loads with 0.4u
+  fingers: 57.9 deg; loads at L 4u: 68.6 deg but the differential loop gain at 10 Hz fell from 47 to 35;
+  loads with 0.3u fingers (1.5u/8u): 61.1 deg (64.8 ss_cold, 62.6 ff_hot), loop gain 55 at 10 Hz.
+- Fix: loads and MPX/MPY in 0.3u fingers, then the CMFB pairs at 0.3u/20u (next note): pm2_cm 66.4 deg
+  (tt, code 0, same copy), 70.56 deg at ss_cold and 68.36 deg at ff_hot (loop bench, a7b1a34).
+
+## OTA2: the output common mode sagged at the peaks of a large swing
+
+- Seen (thd deck's levels at tt, copy with OUTP and OUTN saved): at 4 mVpp in (1.23 Vpp out) the output
+  CM fell from 0.598 V to 0.490 V at each peak, so the low output reached 0.18 V and THD was 0.091 %.
+- Cause: the CMFB pairs (0.5u/10u) leave their linear range near +-0.3 V a side and lose their CM gain
+  at the peaks; the loads' compression at the top then pulls the CM down.
+- Fix: pairs at 0.3u/20u (W/L 1/67, about 1.8x the overdrive): CM sag 65 mV at 4 mVpp, THD 0.036 %;
+  at 5 mVpp (1.53 Vpp) both outputs are at their limits anyway (0.51 %).
+
+## Startup bench at ff_hot: 'timestep too small' at the pulse's release (design review, R18)
+
+- Seen (startup at ff_hot, a7b1a34): ngspice stops at 74.57 us with 'timestep too small', node iref:
+  the failure that R18 reports for the power bench at ff_hot and 1.32 V, same time and node.
+- Bracketed by hand on the run folder's deck: without OTA2's wire loads it finishes; without CW_VCM alone
+  or CW_tail alone it finishes; without CW_VBP or without CW_OUTP/CW_OUTN it still stops. A few fF
+  anywhere move it, so no value of OTA2's is its cause: it is the start-up's fragility of R18.
+- Status: open. The wire loads stay (R11); the fix is R18's, in the start-up of the benches. The deck
+  without CW_VCM gives, as an indication only: vcm2_err_mv 1.87, tail2_vsd_v 0.524 at ff_hot.
