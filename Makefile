@@ -3,7 +3,8 @@
 #   make netlist   every block's netlist from its xschem schematic into build/netlists
 #   make test      CI: netlists, known-answer tests of meas/, signoff run on every configuration
 #   make drift     VG2 over a 100 ms full-swing run (design review, R3, R21); CORNER=tt|ss_cold|ff_hot|fs_cold|sf_hot
-#                  and VTUNE=low|high pick the corner and VTUNE's end (default tt, low); results in the review table
+#                  and VTUNE=low|high pick the corner and VTUNE's end (default tt, low), DRIFT_MS the run's length
+#                  (default 100); results in the review table
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 KIT     := $(PDK_ROOT)/ihp-sg13g2
@@ -76,8 +77,9 @@ test: netlist pytest signoff
 # corner and one VTUNE end (too long for CI; results recorded in the review table, failures too)
 CORNER  ?= tt
 VTUNE   ?= low
+DRIFT_MS ?= 100
 drift: netlist
-	CORNER=$(CORNER) VTUNE=$(VTUNE) $(PYTHON) tools/drift.py
+	CORNER=$(CORNER) VTUNE=$(VTUNE) DRIFT_MS=$(DRIFT_MS) $(PYTHON) tools/drift.py
 
 clean:
 	rm -rf build

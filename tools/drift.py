@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""make drift [CORNER=tt] [VTUNE=low]: run benches/drift.sp at one of the corners of
+"""make drift [CORNER=tt] [VTUNE=low] [DRIFT_MS=100]: run benches/drift.sp at one of the corners of
 signoff/pilnoa.limits.toml (tt, ss_cold, ff_hot, fs_cold, sf_hot) with VTUNE at its low-corner or
 high-corner end, in build/drift/CORNER_VTUNE, then print VG2's drift against its DC-feedback source
 over the run and OTA2's tail headroom after it (design review, R3 and R21).
@@ -8,11 +8,13 @@ The deck is a plain ngspice deck like the signoff benches; this script writes in
 that signoff would: the kit's corner libraries for the corner's process, res, cap and hbt (typ where the
 corner names none; the diode library dio_ss, dio_ff or dio_tt after the process), the options of
 signoff/pilnoa.toml, the corner's temperature and vdd, and the standard cells (for the decoder); it
-inlines the deck's includes. Exit status is non-zero when ngspice fails or the record is short: a failed
+inlines the deck's includes; DRIFT_MS other than 100 lengthens or shortens its transient (to show where
+the drift settles). Exit status is non-zero when ngspice fails or the record is short: a failed
 run is reported, never turned into a figure.
 
-Prints: vg2_minus_ls2_mv_at_<t>ms at 1, 2, 5, 10, 20, 50 and 100 ms (VG2's common mode minus LS2's,
-mean over the period that ends there); vg2_drift_mv_per_s, the slope over the last 50 ms;
+Prints: vg2_minus_ls2_mv_at_<t>ms at 1, 2, 5, 10, 20, 50, 100 ms and on in steps of 100 ms to the end
+(VG2's common mode minus LS2's, mean over the period that ends there); vg2_drift_mv_per_s, the slope
+over the second half of the run;
 tail2_vsd_v_start (mean over the period that ends at 2 ms, as the startup bench's headroom_tail2),
 tail2_vsd_v_end and tail2_vsd_min_v_end (mean and lowest over the last period)."""
 import os
@@ -31,9 +33,7 @@ from meas import MeasError, read_table  # noqa: E402
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 KIT = os.path.join(PDK, "libs.tech", "ngspice")
 CELLS = os.path.join(PDK, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-T_END = 0.1
 PERIOD = 1e-3
-MARKS_MS = (1, 2, 5, 10, 20, 50, 100)
 
 
 def fail(msg):
@@ -79,10 +79,21 @@ def main():
     vtune = os.environ.get("VTUNE", "low") or "low"
     if vtune not in ("low", "high"):
         fail(f"VTUNE={vtune}: give low (VTUNE_LOW_FC) or high (VTUNE_HIGH_FC)")
+    try:
+        t_end_ms = int(os.environ.get("DRIFT_MS", "100") or "100")
+    except ValueError:
+        fail(f"DRIFT_MS={os.environ['DRIFT_MS']}: give a whole number of ms")
+    if t_end_ms < 60:
+        fail("DRIFT_MS: at least 60 ms")
+    t_end = t_end_ms * 1e-3
+    marks = [m for m in (1, 2, 5, 10, 20, 50) if m < t_end_ms] + list(range(100, t_end_ms + 1, 100))
+    if marks[-1] != t_end_ms:
+        marks.append(t_end_ms)
     c = corner(cname)
     if not os.path.isdir(KIT) or not os.path.isfile(CELLS):
         fail(f"no IHP SG13G2 ngspice set-up at {KIT} or no cell netlist at {CELLS}")
-    out = os.path.join(ROOT, "build", "drift", f"{cname}_{vtune}")
+    tag = f"{cname}_{vtune}" + ("" if t_end_ms == 100 else f"_{t_end_ms}ms")
+    out = os.path.join(ROOT, "build", "drift", tag)
     os.makedirs(out, exist_ok=True)
     for f in ("drift.txt", "run.log"):
         if os.path.exists(os.path.join(out, f)):
@@ -100,6 +111,10 @@ def main():
         fail(f"benches/drift.sp has no single line '{src}'")
     if vtune == "high":
         deck = [ln.replace(src, "vtune vtune 0 {vtune_high}") for ln in deck]
+    tran = "tran 2u 100m 0 2u"
+    if deck.count(tran) != 1:
+        fail(f"benches/drift.sp has no single line '{tran}'")
+    deck = [ln.replace(tran, f"tran 2u {t_end_ms}m 0 2u") for ln in deck]
     head = [f"* drift run at {cname} ({proc}, {c['vdd']} V, {c['temp']} C), VTUNE at its {vtune}-corner end "
             "(written by tools/drift.py)"] + libs + \
            [f".option seed=1 {options()}", f".temp {c['temp']}", f".param vdd={c['vdd']}", f".include {CELLS}"]
@@ -114,13 +129,13 @@ def main():
         t, col = read_table(os.path.join(out, "drift.txt"), ("vg2cm", "ls2cm", "vout", "tail2"), minrows=100)
     except MeasError as e:
         fail(str(e))
-    if t[-1] < T_END * (1 - 1e-3):
-        fail(f"the run stops at {t[-1]:g} s, not at {T_END * 1e3:g} ms")
+    if t[-1] < t_end * (1 - 1e-3):
+        fail(f"the run stops at {t[-1]:g} s, not at {t_end_ms} ms")
     d = col["vg2cm"] - col["ls2cm"]
-    print(f"drift {cname}, VTUNE {vtune} (build/drift/{cname}_{vtune}):")
-    for ms in MARKS_MS:
+    print(f"drift {cname}, VTUNE {vtune}, {t_end_ms} ms (build/drift/{tag}):")
+    for ms in marks:
         print(f"vg2_minus_ls2_mv_at_{ms}ms = {period_mean(t, d, min(ms * 1e-3, t[-1])) * 1e3:.3f}")
-    w = t >= T_END / 2
+    w = t >= t_end / 2
     print(f"vg2_drift_mv_per_s = {np.polyfit(t[w], d[w], 1)[0] * 1e3:.3f}")
     tail = col["tail2"]
     last = t >= t[-1] - PERIOD
