@@ -191,3 +191,43 @@ carries, as R1 said: the pairs stay sg13_hv_pmos.
   anywhere move it, so no value of OTA2's is its cause: it is the start-up's fragility of R18.
 - Status: open. The wire loads stay (R11); the fix is R18's, in the start-up of the benches. The deck
   without CW_VCM gives, as an indication only: vcm2_err_mv 1.87, tail2_vsd_v 0.524 at ff_hot.
+
+## VG2's drift under full swing and OTA2's tail after it (design review, R3 and R21)
+
+Runs: `make drift CORNER=... VTUNE=...` (2 mVpp at the 50 dB code, +-160 mV a side, design a7b1a34 with
+today's dcfb2; 100 ms unless named). VG2 - LS2 is the common modes' difference, mean over one period.
+
+| corner, VTUNE end | VG2 - LS2 at 1 ms | at 100 ms | at the end | tail VSD at 2 ms | tail VSD at the end |
+|---|---|---|---|---|---|
+| tt, low | -1.2 mV | -3.5 mV (-21 mV/s) | | 0.389 V | 0.392 V |
+| tt, high | -0.3 mV | +28.0 mV (settled by 50 ms) | | 0.386 V | 0.360 V |
+| fs_cold, low | +5.9 mV | +4.8 mV (-12 mV/s) | | 0.240 V | 0.241 V |
+| fs_cold, high, 500 ms | +6.0 mV | +19.4 mV | +28.1 mV at 500 ms (5 mV/s) | 0.240 V | 0.217 V |
+| ss_cold, low | +15.1 mV | +15.9 mV (+6 mV/s) | | 0.265 V | 0.264 V |
+| ss_cold, high | +15.1 mV | +16.7 mV (+14 mV/s) | | 0.265 V | 0.263 V |
+
+At the high-corner end the drift settles near +28 mV (tt within 50 ms, fs_cold within some 400 ms), a
+quarter of the 0.1 V that R3 budgets; the tail keeps at least 0.217 V. At the low-corner end R2 is so
+large that the drift is a few mV over 100 ms. These figures are on today's dcfb2 and are to be rerun
+after PR2's redesign.
+
+## OTA2's output CM moved the stage-2 lower corner
+
+- Seen (tune at tt, a7b1a34): fl_high_hz 43.3 Hz against 58.0 Hz in run A; fl_low_hz 0.0591 Hz
+  (0.0592 in run A).
+- Cause: the output common mode now sits within 2 to 3 mV of VDD/2 (11 mV off in run A); LS2 follows
+  it, and PR2's channel, referenced to LS2 with its gate from VTUNE, is exponential in that shift.
+- Status: for dcfb2's redesign (R20), whose window must hold with the output CM at VDD/2.
+
+## OTA2 swing at 1.08 V: about 0.2 V from each rail, not 0.15 V (design review, R16)
+
+- Seen (thd, a7b1a34): vout_thd05_vpp 1.371 Vpp at fs_cold (1.08 V; +-0.34 V a side), 1.527 at tt,
+  1.549 at ff_hot, 1.679 at sf_hot; 0.890 at ss_cold, where stage 1 sets it (note above).
+- Cause (copy of the thd deck at fs_cold with both outputs saved): at 4 mVpp the output CM falls from
+  0.538 V to 0.470 V at each peak, while the high output is still 0.3 V under VDD; the low output then
+  meets the NMOS cascode's limit (0.16 V). The CMFB (100 nA a pair) cannot hold the CM against the
+  output stage's imbalance at the peaks.
+- Tries, same deck: loads in 0.5u fingers instead of 0.3u: THD at 4 mVpp 0.227 % against 0.219 %, no
+  gain; CMFB pairs at 0.15u/40u (wider range, half the gm): 0.369 %, CM sag 90 mV, worse; CMFB pairs
+  at 0.3u/20u instead of 0.5u/10u (tt): 0.036 % against 0.091 % at 4 mVpp, kept.
+- Status: open. Next step: more CMFB current or a capacitive CM sense that keeps its gain at the peaks.
