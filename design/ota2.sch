@@ -7,8 +7,9 @@ S {}
 E {}
 T {ota2: fully differential mirror OTA, hv PMOS pair, uncascoded PMOS loads, low-voltage NMOS cascodes, NMOS difference-pair CMFB} 0 -160 0 0 0.4 0.4 {}
 T {Tail 1 uA from VBP (4x ref); each pair half (0.5 uA) is mirrored 1:1 by a low-voltage cascode mirror (M3/M3C -> M5/M5C)
-into its output; the PMOS loads M7/M8 are uncascoded and long, so each output swings to within about 0.15 V of VDD
-and 0.25 V of VSS at 1.08 V (design review, R16; the cascoded loads of the first cut left M7C 4 mV at +160 mV).
+into its output; the PMOS loads M7/M8 are uncascoded and long (design review, R16; the cascoded loads of the first
+cut left M7C 4 mV at +160 mV). For 0.5 % THD each output swings to about 0.2 V from either rail at 1.08 V (thd
+bench, fs_cold: 1.37 Vpp differential); the CMFB's hold on the CM at the peaks sets that (design notes).
 The NMOS side keeps a cascode: an lv NMOS of L 4 to 16 um has only 3 to 10 MOhm at 0.5 uA (DIBL), 40 dB with the loads;
 its source sits at about 4 to 6 kT/q (VBC from the self-cascode MBC2/MBC3), and the diode side M3C holds M3 at the
 same VDS as M5, so the 1:1 ratio holds at every corner.
@@ -140,7 +141,7 @@ N 320 2260 340 2260 {lab=OUTP}
 C {devices/lab_pin.sym} 340 2260 0 1 {name=l47 sig_type=std_logic lab=OUTP}
 N 320 2230 340 2230 {lab=VDD}
 C {devices/lab_pin.sym} 340 2230 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {M7: 0.5 uA load = 5 x MPY (0.3u fingers as MPY); no cascode; L 8u for ro; narrow fingers keep the CMC node small: with 0.8u fingers pm2_cm was 50 deg (CMC pole near 300 kHz), with 0.3u 61 to 65 deg} 370 2220 0 0 0.18 0.18 {}
+T {M7: 0.5 uA load = 5 x MPY (0.3u fingers as MPY); no cascode; L 8u for ro; narrow fingers keep the CMC node small: with 0.8u fingers pm2_cm was 50 deg (CMC pole near 300 kHz), with 0.3u 61 deg (tt, code 0)} 370 2220 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2410 0 0 {name=M8 l=8u w=1.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 320 2380 340 2380 {lab=VDD}
 C {devices/lab_pin.sym} 340 2380 0 1 {name=l49 sig_type=std_logic lab=VDD}
