@@ -121,7 +121,7 @@ N 320 1900 340 1900 {lab=c5}
 C {devices/lab_pin.sym} 340 1900 0 1 {name=l39 sig_type=std_logic lab=c5}
 N 320 1870 340 1870 {lab=VSS}
 C {devices/lab_pin.sym} 340 1870 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {M5C: cascode, W/L 4 deep weak inversion (VDSsat ~0.1 V); lifts the NMOS side from ~5 MOhm to >100 MOhm} 370 1860 0 0 0.18 0.18 {}
+T {M5C: cascode, W/L 4 deep weak inversion (VDSsat ~0.1 V); lifts the NMOS side from 3 MOhm (M5 alone at 0.14 V) to ~140 MOhm (op, tt)} 370 1860 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2050 0 0 {name=M6C l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 2020 340 2020 {lab=OUTN}
 C {devices/lab_pin.sym} 340 2020 0 1 {name=l41 sig_type=std_logic lab=OUTN}
@@ -141,7 +141,7 @@ N 320 2260 340 2260 {lab=OUTP}
 C {devices/lab_pin.sym} 340 2260 0 1 {name=l47 sig_type=std_logic lab=OUTP}
 N 320 2230 340 2230 {lab=VDD}
 C {devices/lab_pin.sym} 340 2230 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {M7: 0.5 uA load = 5 x MPY (0.3u fingers as MPY); no cascode; L 8u for ro; narrow fingers keep the CMC node small: with 0.8u fingers pm2_cm was 50 deg (CMC pole near 300 kHz), with 0.3u 61 deg (tt, code 0)} 370 2220 0 0 0.18 0.18 {}
+T {M7: 0.5 uA load = 5 x MPY (0.3u fingers as MPY); no cascode; L 8u: 150 MOhm (op, tt), so gm1 Rout ~900; narrow fingers keep the CMC node small: with 0.8u fingers pm2_cm was 50 deg (CMC pole near 300 kHz), with 0.3u 61 deg (tt, code 0)} 370 2220 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2410 0 0 {name=M8 l=8u w=1.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 320 2380 340 2380 {lab=VDD}
 C {devices/lab_pin.sym} 340 2380 0 1 {name=l49 sig_type=std_logic lab=VDD}
