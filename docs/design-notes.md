@@ -204,12 +204,13 @@ today's dcfb2; 100 ms unless named). VG2 - LS2 is the common modes' difference, 
 | fs_cold, low | +5.9 mV | +4.8 mV (-12 mV/s) | | 0.240 V | 0.241 V |
 | fs_cold, high, 500 ms | +6.0 mV | +19.4 mV | +28.1 mV at 500 ms (5 mV/s) | 0.240 V | 0.217 V |
 | ss_cold, low | +15.1 mV | +15.9 mV (+6 mV/s) | | 0.265 V | 0.264 V |
-| ss_cold, high, 500 ms | +15.1 mV | +16.7 mV (+14 mV/s) | +21.2 mV at 500 ms (+11 mV/s) | 0.265 V | 0.259 V |
+| ss_cold, high, 1500 ms | +15.1 mV | +16.7 mV (+14 mV/s) | +21.2 mV at 500 ms, +28.4 mV at 1.5 s (+5 mV/s, slowing) | 0.265 V | 0.251 V |
 
 At the high-corner end the drift settles near +28 mV (tt within 50 ms, fs_cold within some 400 ms), a
 quarter of the 0.1 V that R3 budgets; the tail keeps at least 0.217 V. At ss_cold it has not settled in
-500 ms (R2 there is the R12 case, far above the 130 GOhm that R20 aims at): the tail moves 1:1 with VG2
-(0.006 V for 6 mV), so it keeps 0.2 V until VG2 - LS2 reaches about +80 mV. At the low-corner end R2 is
+1.5 s (R2 there is the R12 case, far above the 130 GOhm that R20 aims at), though its rate has fallen
+from 14 to about 5 mV/s; the tail moves 1:1 with VG2 (0.013 V for 13 mV), so it keeps 0.2 V until
+VG2 - LS2 reaches about +80 mV. At the low-corner end R2 is
 so large that the drift is a few mV over 100 ms. These figures are on today's dcfb2 and are to be rerun
 after PR2's redesign.
 
