@@ -2,9 +2,11 @@
 #   make           netlists, then every bench at tt through signoff sim, then the results table
 #   make netlist   every block's netlist from its xschem schematic into build/netlists
 #   make test      CI: netlists, stage 1 layout, known-answer tests of meas/, signoff run on every configuration
-#   make layout   stage 1's layout: build/layout/stage1.gds from layout/stage1.py (KLayout, IHP PCells)
+#   make layout    stage 1's layout: build/layout/stage1.gds from layout/stage1.py (KLayout, IHP PCells)
 #   make layout-png  docs/stage1-layout.png from that GDS (KLayout's image export, layout/plot.py)
-#   make drift     VG2 over a 100 ms full-swing run at tt (design review, R3); its result is in the review table, R3
+#   make drift     VG2 over a 100 ms full-swing run (design review, R3, R21); CORNER=tt|ss_cold|ff_hot|fs_cold|sf_hot
+#                  and VTUNE=low|high pick the corner and VTUNE's end (default tt, low), DRIFT_MS the run's length
+#                  (default 100); results in the review table
 #   make crossings each block's shortest benches at the crossings of supply, temperature and passives
 #                  that the five corners do not hold (crossings/crossings.toml; outside CI)
 SHELL   := /bin/bash
@@ -70,10 +72,13 @@ signoff: netlist layout
 
 test: netlist pytest signoff
 
-# design review R3: VG2 over a 100 ms full-swing run at tt (too long for CI; result recorded in
-# the review table, R3, failures too)
+# design review R3 and R21: VG2 over a 100 ms full-swing run and OTA2's tail headroom after it, at one
+# corner and one VTUNE end (too long for CI; results recorded in the review table, failures too)
+CORNER  ?= tt
+VTUNE   ?= low
+DRIFT_MS ?= 100
 drift: netlist
-	$(PYTHON) tools/drift.py
+	CORNER=$(CORNER) VTUNE=$(VTUNE) DRIFT_MS=$(DRIFT_MS) $(PYTHON) tools/drift.py
 
 # the crossings (design review, R18 and the corners issue): recorded in docs/review.md, failures too
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs
