@@ -13,12 +13,8 @@ Pilnoa thd bench: 2 mVpp differential 1 kHz sine from t = 0, code 1 (50 dB), 10 
 * 1 Hz, so one period after a step is steady; the first 10 ms are the thd row's record, unchanged. post_thd.py
 * prints vout_thd05_vpp and vout_thd1_vpp, the differential output (fundamental, peak to peak) at which THD
 * reaches 0.5 % and 1 %, interpolated in log THD between the levels that bracket it.
-.param g1sel=0 g0sel=1
-vdd vdd 0 {vdd}
-iref iref 0 500n
-vg1 g1 0 {g1sel*vdd}
-vg0 g0 0 {g0sel*vdd}
-vtune vtune 0 {vtune_low}
+.include benches/supply.inc
+.param g0sel=1
 
 * vamp: the sine's peak amplitude (V) over time; vsrc: the differential source, 2 mVpp up to 10 ms as before
 vamp amp 0 pwl(0 1m 10m 1m 10.001m 1.5m 11.5m 1.5m 11.501m 2m 13m 2m 13.001m 2.5m 14.5m 2.5m 14.501m 3m
@@ -32,13 +28,11 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 
 .control
 set num_threads=1
-* Operating point: the state 0.4 ms after power-up (the pulse ends near 80 us), from ngspice's transient op (all sources at their
-* values from t = 0). The nodes that femtoampere pseudo-resistors hold have no DC solution that
-* Newton's method finds, and the power-on pulse must have run and released the settle switches
-* (design review, R3). reset brings back ngspice's default optran (10 us), so optran is given
-* before every analysis.
+* Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
+* sources of benches/supply.inc ramping up inside it (the power-on pulse ends near 110 us), so that
+* the power-on pulse has run and released the settle switches (design review, R3, R18).
 save outp outn amp
-optran 0 0 0 0.1u 0.4m 0
+optran 0 0 0 0.2u 0.3m 0
 tran 1u 19m 0 2u
 let vout = v(outp) - v(outn)
 let vamp = v(amp)
