@@ -196,6 +196,14 @@ def track_order(nets):
             if sh:
                 nets.remove(sh)
                 nets.insert(max(nets.index(d+"PRF"), nets.index(d+"PRG")), sh)
+    # VG1P and VG1N side by side between two VSS tracks (VSS#2 a second VSS track, above them):
+    # each VG node then has one VSS neighbour and the other VG node, mirror images of each other;
+    # VG1N alone next to fn put 38 fF of CM-to-DM imbalance on it (design notes)
+    if "VG1P" in nets and "VG1N" in nets:
+        for n in ("VG1P", "VG1N", "VSS"):
+            if n in nets:
+                nets.remove(n)
+        nets += ["VSS", "VG1N", "VG1P", "VSS#2"]          # bottom first: VSS#2 on top
     out = []
     for n in nets:
         if out and {out[-1], n} in APART:
@@ -345,9 +353,13 @@ for ri, groups in enumerate(ROWS):
             via(1, x-0.8, yb+0.2)
             terms.append((ri, nets[1], x-0.8, yb+0.2))
             vy = y + max(wf/2, wf-0.25)               # via near the strip's top: short Metal2
-            for s, sx in enumerate(strips):           # source/drain strips, alternately S and D
+            # source/drain strips, alternately S and D; xdcp's pseudo-resistors (one finger each)
+            # drain first, the mirror image of xdcn's, so that VG1P's and VG1N's tracks match
+            b = it.split(".")[0]
+            flip = b[:4] == "pXMR" and b[4:].isdigit()
+            for s, sx in enumerate(strips):
                 via(1, x+sx, vy)
-                terms.append((ri, nets[2] if s % 2 == 0 else nets[0], x+sx, vy))
+                terms.append((ri, nets[2] if (s % 2 == 0) != flip else nets[0], x+sx, vy))
             x += strips[-1] + 0.15 + GAP
         gx1 = x - GAP
         # tap strips below and above, each with one terminal at the group's right end
@@ -478,7 +490,12 @@ for ri, ty0 in enumerate(rows_y):
     for k, net in enumerate(track_order({t[1] for t in terms if t[0] == ri})):
         if net is not None:
             chan[(ri, net)] = ty0 + 0.5 + 0.8*k
-all_nets = sorted({n for _, n in chan})
+vg_rows = {ri for ri, n in chan if n == "VSS#2"}      # the rows whose VG1 tracks have VSS beside them
+for (ri, net), ty in list(chan.items()):
+    if net == "VSS#2":
+        del chan[(ri, net)]
+        chan[(ri, "VSS", 2)] = ty
+all_nets = sorted({k[1] for k in chan})
 spined = sorted([n for n in all_nets if n in PORTS or n in special_x or sum(1 for k in chan if k[1] == n) > 1],
                 key=lambda n: SPINE_KEY.get(n, n))
 xs, xl = x_max + 3.0, x_min - 3.0
@@ -495,10 +512,15 @@ for n in spined:
 for n, sx in spine_x.items():
     if any(abs(sx - cx) < 1.2 for cx in caps_x):
         raise RuntimeError("error: the Metal4 spine of %s crosses a capacitor's via stack" % n)
-for (ri, net), ty in chan.items():
-    tx = [t[2] for t in terms if t[0] == ri and t[1] == net]
+# a shield track (VSS#2) and the VSS track beside the VG1 tracks run from left of the VG1P spine
+# to the VSS spine, past both VG1 tracks' ends
+for key, ty in chan.items():
+    ri, net = key[0], key[1]
+    tx = [t[2] for t in terms if t[0] == ri and t[1] == net and len(key) == 2]
+    if net == "VSS" and ri in vg_rows:
+        tx.append(vg1p_sx - 3.0)
     for t in terms:
-        if t[0] == ri and t[1] == net:
+        if t[0] == ri and t[1] == net and len(key) == 2:
             box("M2", t[2]-0.1, t[3], t[2]+0.1, ty)
             via(2, t[2], ty)
     if net in spine_x:
@@ -506,7 +528,7 @@ for (ri, net), ty in chan.items():
         via(3, spine_x[net], ty)
     box("M3", min(tx)-0.18, ty-0.15, max(tx)+0.18, ty+0.15)
 for n in spined:
-    ys = [ty for (ri, net), ty in chan.items() if net == n]
+    ys = [ty for k, ty in chan.items() if k[1] == n]
     y0s = min(ys) - 4.0
     y1s = max(ys + [special_top.get(n, max(ys))])
     box("M4", spine_x[n]-0.3, y0s, spine_x[n]+0.3, y1s)
