@@ -204,6 +204,11 @@ def track_order(nets):
             if n in nets:
                 nets.remove(n)
         nets += ["VSS", "VG1N", "VG1P", "VSS#2"]          # bottom first: VSS#2 on top
+    # likewise X1P and X1N at the bottom between two VSS tracks: X1P alone beside VDD had 14 fF more
+    # to VDD than X1N
+    if "X1P" in nets and "X1N" in nets:
+        nets.remove("X1P"); nets.remove("X1N")
+        nets[:0] = ["VSS#3", "X1N", "X1P", "VSS#4"]
     out = []
     for n in nets:
         if out and {out[-1], n} in APART:
@@ -490,11 +495,14 @@ for ri, ty0 in enumerate(rows_y):
     for k, net in enumerate(track_order({t[1] for t in terms if t[0] == ri})):
         if net is not None:
             chan[(ri, net)] = ty0 + 0.5 + 0.8*k
-vg_rows = {ri for ri, n in chan if n == "VSS#2"}      # the rows whose VG1 tracks have VSS beside them
+# shield tracks: a second VSS track (VSS#k) keyed (row, "VSS", k), and the VG1 and X1 tracks that
+# they shield, whose span they cover
+shielded = {}
 for (ri, net), ty in list(chan.items()):
-    if net == "VSS#2":
+    if "#" in net:
         del chan[(ri, net)]
-        chan[(ri, "VSS", 2)] = ty
+        chan[(ri, "VSS", int(net[4:]))] = ty
+        shielded.setdefault(ri, set()).update(("VG1P", "VG1N") if net == "VSS#2" else ("X1P", "X1N"))
 all_nets = sorted({k[1] for k in chan})
 spined = sorted([n for n in all_nets if n in PORTS or n in special_x or sum(1 for k in chan if k[1] == n) > 1],
                 key=lambda n: SPINE_KEY.get(n, n))
@@ -512,13 +520,14 @@ for n in spined:
 for n, sx in spine_x.items():
     if any(abs(sx - cx) < 1.2 for cx in caps_x):
         raise RuntimeError("error: the Metal4 spine of %s crosses a capacitor's via stack" % n)
-# a shield track (VSS#2) and the VSS track beside the VG1 tracks run from left of the VG1P spine
-# to the VSS spine, past both VG1 tracks' ends
+# the VSS tracks of a row with shields run past both ends of the tracks they shield, to the VSS spine
 for key, ty in chan.items():
     ri, net = key[0], key[1]
     tx = [t[2] for t in terms if t[0] == ri and t[1] == net and len(key) == 2]
-    if net == "VSS" and ri in vg_rows:
-        tx.append(vg1p_sx - 3.0)
+    if net == "VSS" and ri in shielded:
+        sh = [t[2] for t in terms if t[0] == ri and t[1] in shielded[ri]]
+        sh += [special_x[n] for n in shielded[ri]]
+        tx += [min(sh) - 3.0, max(sh) + 3.0]
     for t in terms:
         if t[0] == ri and t[1] == net and len(key) == 2:
             box("M2", t[2]-0.1, t[3], t[2]+0.1, ty)
