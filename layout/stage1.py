@@ -480,6 +480,8 @@ label("M4", "INN", inn_x-0.5, ybot+2.0, inn_x+0.5, ybot+3.0)
 # (Metal4 over the LS1 well put 7 fF from VG1 onto its follower's output, an extra Cf)
 vg1p_sx = min(a for _, a, _ in ls_wells["LS1N"]) - 3.0
 vg1n_sx = max(c for _, _, c in ls_wells["LS1P"]) + 3.0
+m = max(XC - vg1p_sx, vg1n_sx - XC)       # the two spines the same distance from the centre line
+vg1p_sx, vg1n_sx = XC - m, XC + m
 for vx, sx in ((vg1p_x, vg1p_sx), (vg1n_x, vg1n_sx)):
     box("M5", vx-1.0, ybot, vx+1.0, ybot+2.0)
     box("TV1", vx-0.21, ybot+0.79, vx+0.21, ybot+1.21)
@@ -535,6 +537,9 @@ for key, ty in chan.items():
     if net in spine_x:
         tx.append(spine_x[net])
         via(3, spine_x[net], ty)
+    if net in ("VG1P", "VG1N"):      # each VG1 track covers the mirror image of the other's too
+        other = "VG1N" if net == "VG1P" else "VG1P"
+        tx += [2*XC - t[2] for t in terms if t[0] == ri and t[1] == other] + [2*XC - spine_x[other]]
     box("M3", min(tx)-0.18, ty-0.15, max(tx)+0.18, ty+0.15)
 for n in spined:
     ys = [ty for k, ty in chan.items() if k[1] == n]
