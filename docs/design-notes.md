@@ -442,3 +442,26 @@ after PR2's redesign.
   gain; CMFB pairs at 0.15u/40u (wider range, half the gm): 0.369 %, CM sag 90 mV, worse; CMFB pairs
   at 0.3u/20u instead of 0.5u/10u (tt): 0.036 % against 0.091 % at 4 mVpp, kept.
 - Status: open. Next step: more CMFB current or a capacitive CM sense that keeps its gain at the peaks.
+
+## Stage 1 layout: CMRR fell from 84 dB to 57 dB on the extraction
+
+- Seen (reject, tt, 30 samples, stage 1 extracted at e34e305): cmrr_db 56.5 to 57.0 dB in every
+  sample against 84 to 86 dB on the schematic: systematic, not mismatch.
+- Cause: a common-mode input reaches VG1P and VG1N through the two Cin1 (24 pF each), and a
+  difference dC in what else loads the two nodes turns about dC / 24 pF of it into a differential
+  input. The extraction had 672.6 fF on VG1N against 638.7 fF on VG1P: in the input pair's channels
+  the track order was VG1P, VG1N, fn, fp, tail, so VG1N ran beside fn over some 230 um in each of the
+  two rows (38.5 fF) while VG1P had no folded node beside it. X1P likewise sat between VDD and X1N
+  (23.3 fF to VDD against 9.0 fF on X1N).
+- Fix (layout/stage1.py): in every channel with both VG1 tracks, a second VSS track above them and
+  the VSS track below (VSS, VG1P, VG1N, VSS from the top), both running past the two VG1 tracks' ends
+  to the VSS spine; in every channel with both X1 tracks, X1P and X1N between two VSS tracks; xdcp's
+  pseudo-resistors drawn drain first (the mirror image of xdcn's, so XMR8's VG1 drain is at the outer
+  end on both sides); the two VG1 spines the same distance from the centre line, and each VG1 track
+  also covering the mirror image of the other's span (the common-centroid pattern puts the two
+  pairs' gate pads at different places). Extraction at 40c769a: VG1P 678.0 fF, VG1N 679.4 fF (each
+  31 fF to its own folded node, none to the other's); X1P 130.7 fF, X1N 131.7 fF.
+- Result: reject at tt, 4 samples: cmrr_db 76.75 to 79.0 dB at 489f03e (VG1 shields only), 75.3 to
+  78.0 dB at 28d848d (X1 shields too), 80.9 to 85.9 dB at 40c769a (mirrored spans), against 84 to
+  86 dB on the schematic; psrr_db 89.6 to 103.1 dB at 40c769a. loop at tt: pm1_cm_deg 60.01 at
+  28d848d.
