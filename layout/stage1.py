@@ -12,8 +12,9 @@
 #   row-wise interleaving); the two Cf1 units sit at the centre (row 3: Cf1 P, row 4: Cf1 N) and the
 #   other centre slots are left empty. Top plates (VG1P, VG1N) join on TopMetal1 only: a bar along
 #   each row into a strap in the gap left (VG1P) or right (VG1N) of the array. Bottom plates (INP,
-#   INN) join on Metal4 under each row's lower border into a Metal4 strap in the same gap. The Cf1
-#   bottom plates (X1N, X1P) leave down the centre column on Metal3.
+#   INN) join on Metal4 under each row's lower border (lower half) or over its upper border (upper
+#   half) into a Metal4 strap in the same gap. The Cf1 bottom plates (X1N, X1P) leave through the
+#   border between them and down the centre column on Metal3.
 import os
 import pya
 
@@ -405,6 +406,11 @@ def ux(c):
     return AX + c*PX + (G if c >= 1 else 0) + (G if c >= 22 else 0)
 def uy(r):
     return AY + r*PY
+def bar_y(r):
+    """The Metal4 bar of active row r: under its lower border in the lower half, over its upper
+    border in the upper half, so that the array is its own mirror image with P and N swapped (a bar
+    at every lower border left INP's lowest bar alone beside the dummy row: 4 fF more to VSS)."""
+    return uy(r)-0.3 if r <= 4 else uy(r)+u+0.3
 gl = (ux(0)+u+0.6, ux(1)-0.6)              # left gap (Metal5 edges)
 gr = (ux(21)+u+0.6, ux(22)-0.6)
 vg1p_x, inp_x = gl[0]+4.6, gl[0]+1.0       # VG1P strap / spine and INP strap, left gap
@@ -445,35 +451,36 @@ for (r, c), kind in cells.items():
                 for k in range(3):
                     vx = x0 + 4.6 + k*1.7
                     box("TV1", vx, ty0+1.29, vx+0.42, ty0+1.71)
-    elif kind in ("CfP", "CfN"):                   # bottom plate out through the top border
-        box("M4", x0-0.6, y0+u+0.05, x0+u+0.6, y0+u+0.55)
+    elif kind in ("CfP", "CfN"):                   # bottom plate out through the border at the centre
+        yb = y0+u+0.3 if kind == "CfP" else y0-0.3
+        box("M4", x0-0.6, yb-0.25, x0+u+0.6, yb+0.25)
         for k in range(6):
-            via(4, x0+1.0+k*2.4, y0+u+0.3)
+            via(4, x0+1.0+k*2.4, yb)
         sx = x1n_x if kind == "CfP" else x1p_x
-        via(3, sx, y0+u+0.3)
-        box("M3", sx-0.5, y0+u+0.3, sx+0.5, uy(0)-6.5)
+        via(3, sx, yb)
+        box("M3", sx-0.5, yb, sx+0.5, uy(0)-6.5)
     else:                                          # Cin: bottom plate to the row's Metal4 bar
         for k in range(6):
-            via(4, x0+1.0+k*2.4, y0-0.3)
+            via(4, x0+1.0+k*2.4, bar_y(r))
 # dummy ring: Metal5 around the outside, VSS
 ring = (ux(0)-4.2, uy(0)-4.2, ux(22)+u+4.2, uy(9)+u+4.2)
 box("M5", ring[0], ring[1], ring[2], ring[1]+0.6)
 box("M5", ring[0], ring[3]-0.6, ring[2], ring[3])
 box("M5", ring[0], ring[1], ring[0]+0.6, ring[3])
 box("M5", ring[2]-0.6, ring[1], ring[2], ring[3])
-# active rows: TopMetal1 bars (top plates), Metal4 bars under the lower border (bottom plates)
+# active rows: TopMetal1 bars (top plates), Metal4 bars at bar_y (bottom plates)
 for r in range(1, 9):
     s = SIDE[r-1]
     xa, xb = (vg1p_x-1.0, ux(21)+u-0.115) if s == "P" else (ux(1)+0.115, vg1n_x+1.0)
     box("TM1", xa, uy(r)+6.045, xb, uy(r)+8.045)
     xa, xb = (inp_x-0.5, ux(21)+u+0.6) if s == "P" else (ux(1)-0.6, inn_x+0.5)
-    box("M4", xa, uy(r)-0.55, xb, uy(r)-0.05)
+    box("M4", xa, bar_y(r)-0.25, xb, bar_y(r)+0.25)
 # straps in the gaps, leaving the array at the bottom
 ybot = ring[1] - 6.0
 box("TM1", vg1p_x-1.0, ybot, vg1p_x+1.0, uy(8)+8.045)
 box("TM1", vg1n_x-1.0, ybot, vg1n_x+1.0, uy(8)+8.045)
-box("M4", inp_x-0.5, ybot+2.0, inp_x+0.5, uy(8))
-box("M4", inn_x-0.5, ybot+2.0, inn_x+0.5, uy(8))
+box("M4", inp_x-0.5, ybot+2.0, inp_x+0.5, bar_y(8)+0.25)     # both up to the top bar
+box("M4", inn_x-0.5, ybot+2.0, inn_x+0.5, bar_y(8)+0.25)
 label("M4", "INP", inp_x-0.5, ybot+2.0, inp_x+0.5, ybot+3.0)
 label("M4", "INN", inn_x-0.5, ybot+2.0, inn_x+0.5, ybot+3.0)
 # TopMetal1 down to Metal4, then over to spines that pass outside the pseudo-resistors' wells
