@@ -459,8 +459,12 @@ after PR2's redesign.
   pseudo-resistors drawn drain first (the mirror image of xdcn's, so XMR8's VG1 drain is at the outer
   end on both sides); the two VG1 spines the same distance from the centre line, and each VG1 track
   also covering the mirror image of the other's span (the common-centroid pattern puts the two
-  pairs' gate pads at different places). Extraction at 40c769a: VG1P 678.0 fF, VG1N 679.4 fF (each
-  31 fF to its own folded node, none to the other's); X1P 130.7 fF, X1N 131.7 fF.
+  pairs' gate pads at different places); in the capacitor array the bottom-plate Metal4 bars under
+  the lower border in the lower half and over the upper border in the upper half, CfN out through
+  its lower border, so that the array is its own mirror image with P and N swapped (with every bar
+  under its row's lower border, INP's lowest bar alone lay beside the dummy row: INP 4 fF more to
+  VSS than INN). Extraction at 10f3f65: VG1P 678.0 fF, VG1N 679.4 fF (each 31 fF to its own folded
+  node, none to the other's); X1P 129.5 fF, X1N 131.7 fF; INP 479.8 fF, INN 479.4 fF.
 - Result: reject at tt, 4 samples: cmrr_db 76.75 to 79.0 dB at 489f03e (VG1 shields only), 75.3 to
   78.0 dB at 28d848d (X1 shields too), 80.9 to 85.9 dB at 40c769a (mirrored spans), against 84 to
   86 dB on the schematic; psrr_db 89.6 to 103.1 dB at 40c769a. loop at tt: pm1_cm_deg 60.01 at
