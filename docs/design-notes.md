@@ -468,7 +468,7 @@ after PR2's redesign.
 - Result: reject at tt, 4 samples: cmrr_db 76.75 to 79.0 dB at 489f03e (VG1 shields only), 75.3 to
   78.0 dB at 28d848d (X1 shields too), 80.9 to 85.9 dB at 40c769a (mirrored spans), 80.5 to 85.2 dB
   at 10f3f65 (mirrored array), against 84 to 86 dB on the schematic; psrr_db 89.6 to 103.1 dB at
-  10f3f65. loop at tt: pm1_cm_deg 60.01 at 28d848d and at 40c769a.
+  10f3f65. loop at tt: pm1_cm_deg 60.01 at 28d848d and at 40c769a, 59.98 at 10f3f65.
 - Tried and dropped: the X1 tracks also covering each other's mirror image (as the VG1 tracks do)
   put 33 fF more on each X1 node, some of it to VDD past the VSS shields' ends, and left them 2.2 fF
   apart the other way.
