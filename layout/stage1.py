@@ -12,8 +12,9 @@
 #   row-wise interleaving); the two Cf1 units sit at the centre (row 3: Cf1 P, row 4: Cf1 N) and the
 #   other centre slots are left empty. Top plates (VG1P, VG1N) join on TopMetal1 only: a bar along
 #   each row into a strap in the gap left (VG1P) or right (VG1N) of the array. Bottom plates (INP,
-#   INN) join on Metal4 under each row's lower border into a Metal4 strap in the same gap. The Cf1
-#   bottom plates (X1N, X1P) leave down the centre column on Metal3.
+#   INN) join on Metal4 under each row's lower border (lower half) or over its upper border (upper
+#   half) into a Metal4 strap in the same gap. The Cf1 bottom plates (X1N, X1P) leave through the
+#   border between them and down the centre column on Metal3.
 import os
 import pya
 
@@ -196,6 +197,19 @@ def track_order(nets):
             if sh:
                 nets.remove(sh)
                 nets.insert(max(nets.index(d+"PRF"), nets.index(d+"PRG")), sh)
+    # VG1P and VG1N side by side between two VSS tracks (VSS#2 a second VSS track, above them):
+    # each VG node then has one VSS neighbour and the other VG node, mirror images of each other;
+    # VG1N alone next to fn put 38 fF of CM-to-DM imbalance on it (design notes)
+    if "VG1P" in nets and "VG1N" in nets:
+        for n in ("VG1P", "VG1N", "VSS"):
+            if n in nets:
+                nets.remove(n)
+        nets += ["VSS", "VG1N", "VG1P", "VSS#2"]          # bottom first: VSS#2 on top
+    # likewise X1P and X1N at the bottom between two VSS tracks: X1P alone beside VDD had 14 fF more
+    # to VDD than X1N
+    if "X1P" in nets and "X1N" in nets:
+        nets.remove("X1P"); nets.remove("X1N")
+        nets[:0] = ["VSS#3", "X1N", "X1P", "VSS#4"]
     out = []
     for n in nets:
         if out and {out[-1], n} in APART:
@@ -345,9 +359,13 @@ for ri, groups in enumerate(ROWS):
             via(1, x-0.8, yb+0.2)
             terms.append((ri, nets[1], x-0.8, yb+0.2))
             vy = y + max(wf/2, wf-0.25)               # via near the strip's top: short Metal2
-            for s, sx in enumerate(strips):           # source/drain strips, alternately S and D
+            # source/drain strips, alternately S and D; xdcp's pseudo-resistors (one finger each)
+            # drain first, the mirror image of xdcn's, so that VG1P's and VG1N's tracks match
+            b = it.split(".")[0]
+            flip = b[:4] == "pXMR" and b[4:].isdigit()
+            for s, sx in enumerate(strips):
                 via(1, x+sx, vy)
-                terms.append((ri, nets[2] if s % 2 == 0 else nets[0], x+sx, vy))
+                terms.append((ri, nets[2] if (s % 2 == 0) != flip else nets[0], x+sx, vy))
             x += strips[-1] + 0.15 + GAP
         gx1 = x - GAP
         # tap strips below and above, each with one terminal at the group's right end
@@ -388,6 +406,11 @@ def ux(c):
     return AX + c*PX + (G if c >= 1 else 0) + (G if c >= 22 else 0)
 def uy(r):
     return AY + r*PY
+def bar_y(r):
+    """The Metal4 bar of active row r: under its lower border in the lower half, over its upper
+    border in the upper half, so that the array is its own mirror image with P and N swapped (a bar
+    at every lower border left INP's lowest bar alone beside the dummy row: 4 fF more to VSS)."""
+    return uy(r)-0.3 if r <= 4 else uy(r)+u+0.3
 gl = (ux(0)+u+0.6, ux(1)-0.6)              # left gap (Metal5 edges)
 gr = (ux(21)+u+0.6, ux(22)-0.6)
 vg1p_x, inp_x = gl[0]+4.6, gl[0]+1.0       # VG1P strap / spine and INP strap, left gap
@@ -428,41 +451,44 @@ for (r, c), kind in cells.items():
                 for k in range(3):
                     vx = x0 + 4.6 + k*1.7
                     box("TV1", vx, ty0+1.29, vx+0.42, ty0+1.71)
-    elif kind in ("CfP", "CfN"):                   # bottom plate out through the top border
-        box("M4", x0-0.6, y0+u+0.05, x0+u+0.6, y0+u+0.55)
+    elif kind in ("CfP", "CfN"):                   # bottom plate out through the border at the centre
+        yb = y0+u+0.3 if kind == "CfP" else y0-0.3
+        box("M4", x0-0.6, yb-0.25, x0+u+0.6, yb+0.25)
         for k in range(6):
-            via(4, x0+1.0+k*2.4, y0+u+0.3)
+            via(4, x0+1.0+k*2.4, yb)
         sx = x1n_x if kind == "CfP" else x1p_x
-        via(3, sx, y0+u+0.3)
-        box("M3", sx-0.5, y0+u+0.3, sx+0.5, uy(0)-6.5)
+        via(3, sx, yb)
+        box("M3", sx-0.5, yb, sx+0.5, uy(0)-6.5)
     else:                                          # Cin: bottom plate to the row's Metal4 bar
         for k in range(6):
-            via(4, x0+1.0+k*2.4, y0-0.3)
+            via(4, x0+1.0+k*2.4, bar_y(r))
 # dummy ring: Metal5 around the outside, VSS
 ring = (ux(0)-4.2, uy(0)-4.2, ux(22)+u+4.2, uy(9)+u+4.2)
 box("M5", ring[0], ring[1], ring[2], ring[1]+0.6)
 box("M5", ring[0], ring[3]-0.6, ring[2], ring[3])
 box("M5", ring[0], ring[1], ring[0]+0.6, ring[3])
 box("M5", ring[2]-0.6, ring[1], ring[2], ring[3])
-# active rows: TopMetal1 bars (top plates), Metal4 bars under the lower border (bottom plates)
+# active rows: TopMetal1 bars (top plates), Metal4 bars at bar_y (bottom plates)
 for r in range(1, 9):
     s = SIDE[r-1]
     xa, xb = (vg1p_x-1.0, ux(21)+u-0.115) if s == "P" else (ux(1)+0.115, vg1n_x+1.0)
     box("TM1", xa, uy(r)+6.045, xb, uy(r)+8.045)
     xa, xb = (inp_x-0.5, ux(21)+u+0.6) if s == "P" else (ux(1)-0.6, inn_x+0.5)
-    box("M4", xa, uy(r)-0.55, xb, uy(r)-0.05)
+    box("M4", xa, bar_y(r)-0.25, xb, bar_y(r)+0.25)
 # straps in the gaps, leaving the array at the bottom
 ybot = ring[1] - 6.0
 box("TM1", vg1p_x-1.0, ybot, vg1p_x+1.0, uy(8)+8.045)
 box("TM1", vg1n_x-1.0, ybot, vg1n_x+1.0, uy(8)+8.045)
-box("M4", inp_x-0.5, ybot+2.0, inp_x+0.5, uy(8))
-box("M4", inn_x-0.5, ybot+2.0, inn_x+0.5, uy(8))
+box("M4", inp_x-0.5, ybot+2.0, inp_x+0.5, bar_y(8)+0.25)     # both up to the top bar
+box("M4", inn_x-0.5, ybot+2.0, inn_x+0.5, bar_y(8)+0.25)
 label("M4", "INP", inp_x-0.5, ybot+2.0, inp_x+0.5, ybot+3.0)
 label("M4", "INN", inn_x-0.5, ybot+2.0, inn_x+0.5, ybot+3.0)
 # TopMetal1 down to Metal4, then over to spines that pass outside the pseudo-resistors' wells
 # (Metal4 over the LS1 well put 7 fF from VG1 onto its follower's output, an extra Cf)
 vg1p_sx = min(a for _, a, _ in ls_wells["LS1N"]) - 3.0
 vg1n_sx = max(c for _, _, c in ls_wells["LS1P"]) + 3.0
+m = max(XC - vg1p_sx, vg1n_sx - XC)       # the two spines the same distance from the centre line
+vg1p_sx, vg1n_sx = XC - m, XC + m
 for vx, sx in ((vg1p_x, vg1p_sx), (vg1n_x, vg1n_sx)):
     box("M5", vx-1.0, ybot, vx+1.0, ybot+2.0)
     box("TV1", vx-0.21, ybot+0.79, vx+0.21, ybot+1.21)
@@ -478,7 +504,15 @@ for ri, ty0 in enumerate(rows_y):
     for k, net in enumerate(track_order({t[1] for t in terms if t[0] == ri})):
         if net is not None:
             chan[(ri, net)] = ty0 + 0.5 + 0.8*k
-all_nets = sorted({n for _, n in chan})
+# shield tracks: a second VSS track (VSS#k) keyed (row, "VSS", k), and the VG1 and X1 tracks that
+# they shield, whose span they cover
+shielded = {}
+for (ri, net), ty in list(chan.items()):
+    if "#" in net:
+        del chan[(ri, net)]
+        chan[(ri, "VSS", int(net[4:]))] = ty
+        shielded.setdefault(ri, set()).update(("VG1P", "VG1N") if net == "VSS#2" else ("X1P", "X1N"))
+all_nets = sorted({k[1] for k in chan})
 spined = sorted([n for n in all_nets if n in PORTS or n in special_x or sum(1 for k in chan if k[1] == n) > 1],
                 key=lambda n: SPINE_KEY.get(n, n))
 xs, xl = x_max + 3.0, x_min - 3.0
@@ -495,18 +529,27 @@ for n in spined:
 for n, sx in spine_x.items():
     if any(abs(sx - cx) < 1.2 for cx in caps_x):
         raise RuntimeError("error: the Metal4 spine of %s crosses a capacitor's via stack" % n)
-for (ri, net), ty in chan.items():
-    tx = [t[2] for t in terms if t[0] == ri and t[1] == net]
+# the VSS tracks of a row with shields run past both ends of the tracks they shield, to the VSS spine
+for key, ty in chan.items():
+    ri, net = key[0], key[1]
+    tx = [t[2] for t in terms if t[0] == ri and t[1] == net and len(key) == 2]
+    if net == "VSS" and ri in shielded:
+        sh = [t[2] for t in terms if t[0] == ri and t[1] in shielded[ri]]
+        sh += [special_x[n] for n in shielded[ri]]
+        tx += [min(sh) - 3.0, max(sh) + 3.0]
     for t in terms:
-        if t[0] == ri and t[1] == net:
+        if t[0] == ri and t[1] == net and len(key) == 2:
             box("M2", t[2]-0.1, t[3], t[2]+0.1, ty)
             via(2, t[2], ty)
     if net in spine_x:
         tx.append(spine_x[net])
         via(3, spine_x[net], ty)
+    if net in ("VG1P", "VG1N"):      # each VG1 track covers the mirror image of the other's too
+        other = "VG1N" if net == "VG1P" else "VG1P"
+        tx += [2*XC - t[2] for t in terms if t[0] == ri and t[1] == other] + [2*XC - spine_x[other]]
     box("M3", min(tx)-0.18, ty-0.15, max(tx)+0.18, ty+0.15)
 for n in spined:
-    ys = [ty for (ri, net), ty in chan.items() if net == n]
+    ys = [ty for k, ty in chan.items() if k[1] == n]
     y0s = min(ys) - 4.0
     y1s = max(ys + [special_top.get(n, max(ys))])
     box("M4", spine_x[n]-0.3, y0s, spine_x[n]+0.3, y1s)
