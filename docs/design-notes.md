@@ -472,3 +472,25 @@ after PR2's redesign.
 - Tried and dropped: the X1 tracks also covering each other's mirror image (as the VG1 tracks do)
   put 33 fF more on each X1 node, some of it to VDD past the VSS shields' ends, and left them 2.2 fF
   apart the other way.
+
+## The power-on pulse too short at ff, 70 C, 1.08 V on the extracted stage 1
+
+- Seen (tune at ff_hot, --at vdd=1.08, stage 1 extracted, commit 15b0dee): fl_low 1.74 Hz, every
+  code near 1.5 Hz, so stage 1's own corner. The same deck by hand, VG1P and LS1N at the operating
+  point: VG1P 51 mV above LS1N. A transient of it: POR fell at 67 us, when X1N was still 53 mV from
+  its level and VG1 29 mV above the boost follower's output; PR1 then held that offset, and with 51 mV
+  across it its conductance is far above the settled one.
+- Fix: CP from 1 pF to 1.6 pF (a pulse some 1.6x longer; it still ends well before the startup
+  rows' 210 us). Then every tune and startup row met at the five corners and both supply ends
+  (startup and tune on the extraction, --at vdd=1.08,1.32).
+
+## The fast replica lost its level at ff, 70 C
+
+- Seen (the same run): PRF, the fast replica's node, at 1.7 mV: MRF (0.34u/2u) could not supply
+  MQF's current (30u/30u, meant as 100x MQS's 0.3u/30u) at any VSG, so the preset put PRG near VSS as
+  before; fl_low at ff_hot 1.32 V 0.86 Hz.
+- Cause: a 0.34u device against MRR's 34u, and a 30u sink against a 0.3u one, differ by more than
+  their width ratio (narrow-width effects), and most at ff, 70 C.
+- Fix: the replicas matched finger for finger: MRR as ten 3.4u fingers, MRF one such finger, MQF ten
+  0.3u fingers of MQS's unit (a ratio of 10). On the extraction's devices edited by hand to these
+  sizes, fl_low at ff_hot 1.32 V 0.45 Hz; drawn (layout round 4), 0.452 Hz (tune at ff_hot).
