@@ -83,7 +83,7 @@ drift: netlist
 # the crossings (design review, R18 and the corners issue): recorded in docs/review.md, failures too
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs
 crossings: netlist
-	@signoff sim crossings/crossings.toml startup ac tune leak loop --corner $(CROSSINGS) -j 4 \
+	@signoff sim crossings/crossings.toml startup ac tune leak loop --corner $(CROSSINGS) -j 6 \
 	  --out build/signoff/crossings >build/crossings.log 2>&1; rc=$$?; \
 	  grep -E "^row |^[a-z0-9_]+ [a-z_]+( vdd=[0-9.]+)?: " build/crossings.log; exit $$rc
 
