@@ -56,10 +56,10 @@ extracted: ss_cold_hv (ss, 0 C, 1.32 V, wcs passives), ff_hot_lv (ff, 70 C, 1.08
 
 | Crossing | ac: gain56 / fh_min | tune: fl_low / fl_high / gain at VTUNE_HIGH_FC | loop: pm1_dm / pm1_cm / pm2_dm / pm2_cm | startup: vcm1_err / vg2_err / tail2 VSD | leak: VG1 / VG2 | Status |
 |---|---|---|---|---|---|---|
-| ss_cold_hv | 55.62 dB / 38.96 kHz | 0.274 Hz / 26.8 Hz / 55.50 dB | worst 94.5 / 64 to 72 / 85 to 86 / 66.35 deg | 11.5 mV / 9.3 mV / 0.40 V | within 0.23 fA / 1.39 fA (all four crossings) | met |
-| ff_hot_lv | 55.54 dB / 32.04 kHz | 0.415 Hz / 28.3 Hz / 55.42 dB | 92.7 / 61.5 / 84.8 / over 66 deg | 3.0 mV / 8.4 mV / 0.35 V | as above | met |
-| ss_cold_bcs | 55.58 dB / 40.62 kHz | 0.185 Hz / 20.8 Hz / 55.49 dB | 93.4 / over 61 / over 84 / over 66 deg | 14.1 mV / 24.7 mV / 0.26 V | as above | met |
-| ff_hot_wcs | 55.58 dB / 30.52 kHz | 0.384 Hz / 22.4 Hz / 55.48 dB | 93.6 / over 61 / over 84 / over 66 deg | 19.8 mV / 8.2 mV / 0.48 V | as above | met |
+| ss_cold_hv | 55.62 dB / 38.96 kHz | 0.274 Hz / 26.8 Hz / 55.50 dB | 94.50 / 64.30 / 85.91 / 66.35 deg | 11.5 mV / 9.3 mV / 0.41 V | 0.217 fA / 0.081 fA | met |
+| ff_hot_lv | 55.54 dB / 32.04 kHz | 0.415 Hz / 28.3 Hz / 55.42 dB | 92.73 / 61.54 / 84.82 / 68.37 deg | 3.0 mV / 8.4 mV / 0.38 V | 0.030 fA / 1.19 fA | met |
+| ss_cold_bcs | 55.58 dB / 40.62 kHz | 0.185 Hz / 20.8 Hz / 55.49 dB | 93.39 / 71.92 / 85.21 / 70.79 deg | 14.1 mV / 24.7 mV / 0.26 V | 0.226 fA / 0.096 fA | met |
+| ff_hot_wcs | 55.58 dB / 30.52 kHz | 0.384 Hz / 22.4 Hz / 55.48 dB | 93.56 / 61.72 / 84.86 / 68.83 deg | 19.8 mV / 8.2 mV / 0.51 V | 0.145 fA / 1.39 fA | met |
 
 Every row of the chain that these benches print is met at all four crossings, and the rows with
 supply ends also at 1.08 and 1.32 V there (worst: fl_low 0.451 Hz at ff_hot_lv with 1.32 V, fl_high
