@@ -64,5 +64,5 @@ extracted: ss_cold_hv (ss, 0 C, 1.32 V, wcs passives), ff_hot_lv (ff, 70 C, 1.08
 Every row of the chain that these benches print is met at all four crossings, and the rows with
 supply ends also at 1.08 and 1.32 V there (worst: fl_low 0.451 Hz at ff_hot_lv with 1.32 V, fl_high
 18.3 Hz at ss_cold_hv with 1.08 V, vcm1_err 19.8 mV at ff_hot_wcs). Nothing stopped and nothing
-was mended for them; run on commit 202f896 (the Makefile's -j 6 aside), 25 Dec 2026 06:27 to 06:40 UTC,
+was mended for them; run on commit 202f896 (the Makefile's -j 6 aside), 25 Dec 2026 06:27 to 06:36 UTC,
 stage 1 extracted. No crossing row was added to signoff/: none failed.
