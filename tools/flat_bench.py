@@ -170,7 +170,7 @@ def loop_probes(devs):
         for net, sign in ((outp, ""), (outn, "-")):
             for d, t in need(on(devs, net, (0, 2), where), f"OTA{k} output device on {net}"):
                 d.nets[t] = net + "_o"
-            side = "p" if net in (outp,) else "n"
+            side = "p" if net == outp else "n"
             out += [f"vbrk{k}_{side} {net}_o {net} dc 0 ac {{{sign}inj{k}_vdm}}",
                     f"ibrk{k}_{side} 0 {net} dc 0 ac {{{sign}inj{k}_idm}}"]
         cmnet = f"{stage}_{ota}_{cm}"
