@@ -494,3 +494,14 @@ after PR2's redesign.
 - Fix: the replicas matched finger for finger: MRR as ten 3.4u fingers, MRF one such finger, MQF ten
   0.3u fingers of MQS's unit (a ratio of 10). On the extraction's devices edited by hand to these
   sizes, fl_low at ff_hot 1.32 V 0.45 Hz; drawn (layout round 4), 0.452 Hz (tune at ff_hot).
+
+## The stretch rows at typical (one recorded attempt)
+
+- Before: 4.02 uVrms and NEF 5.39 at tt (run A, schematic); 4.17 uVrms, NEF 5.59 after the CMFB1 change
+  (noise at tt, schematic).
+- Attempt: the PR1 gate preset of 'PR1's channel noise' above, which removes PR1's channel noise at
+  the operating point: 3.81 uVrms, NEF 5.11 at tt (noise at tt, schematic); with stage 1 extracted,
+  3.75 uVrms and NEF 5.04 (run B of the review table).
+- Result: the noise stretch (at most 4 uVrms) met; the NEF stretch (at most 5) missed by 0.04, with
+  12.15 uA of total supply current at tt. Not tried further: a lower total current (the bias block's
+  0.8 uA and the CMFBs' some 1 uA are the candidates) against the rows' margins.
