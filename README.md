@@ -8,9 +8,9 @@ differential output around mid-supply (1.08 to 1.32 V, 0 to 70 C). It is one ana
 
 State: the whole chain is on transistors, with stage 1 drawn (layout/stage1.py), DRC-clean, matched
 by LVS and extracted (capacitance only) back into the chain for every bench; stage 2, the bias block
-and the decoder are schematics with estimated wire loads. Every locked row that is built is met at the
-five corners (and at both supply ends where a row says so) and over the 30 mismatch samples; the
-Verilog-A model, the decoder's logic bench and flow, the datasheet and two of the four planted faults
+and the routes between the blocks are schematics with estimated wire loads, the decoder kit cells.
+Every locked row that is built is met at the five corners (and at both supply ends where a row
+says so) and over the 30 mismatch samples; the Verilog-A model, the decoder's logic bench and flow, the datasheet and two of the four planted faults
 are not built yet (signoff/pending, printed by CI).
 
 ## Block diagram
@@ -59,8 +59,8 @@ ended in SIGNOFF PASS. The table is made from that run's spec/table.md and spec/
 tt (1.2 V, 27 C); worst is over the five corners (tt; ss_cold and fs_cold at 1.08 V, 0 C; ff_hot and
 sf_hot at 1.32 V, 70 C), the rows marked R10, R13 also at both supply ends; CMRR and PSRR are the worst
 of 30 fixed-seed mismatch samples at tt. Every chain figure is with stage 1 as Magic's capacitance
-extraction of its layout (signoff's cells.spice of each run holds it) and bias, stage 2 and the decoder
-as schematics with estimated wire loads; signoff's own status words call that "on the schematic", as
+extraction of its layout (signoff's cells.spice of each run holds it) and bias and stage 2 as
+schematics with estimated wire loads, the decoder as kit cells; signoff's own status words call that "on the schematic", as
 not every block is drawn. The design review's runs are in docs/review.md.
 
 | Row | Limit | Typical (tt) | Worst, where | Status |
