@@ -6,12 +6,12 @@ corner tuned from 1 Hz or less to 10 Hz or more by one analog pin, an upper corn
 at most 6 uVrms of input noise from 1 Hz to 10 kHz and at most 25 uW, driving the implant's ADC with a
 differential output around mid-supply (1.08 to 1.32 V, 0 to 70 C). It is one analog IP block.
 
-State: the whole chain is on transistors, with stage 1 drawn (layout/stage1.py), DRC-clean, matched
-by LVS and extracted (capacitance only) back into the chain for every bench; stage 2, the bias block
-and the routes between the blocks are schematics with estimated wire loads, the decoder kit cells.
-Every locked row that is built is met at the five corners (and at both supply ends where a row
-says so) and over the 30 mismatch samples; the Verilog-A model, the decoder's logic bench and flow, the datasheet and two of the four planted faults
-are not built yet (signoff/pending, printed by CI).
+State: the whole chain is on transistors, with stage 1 drawn (layout/stage1.py), DRC-clean, matched by
+LVS and extracted (capacitance only) back into the chain for every bench; stage 2, the bias block and
+the routes between the blocks are schematics with estimated wire loads, the decoder kit cells. Every
+locked row that is built is met at the five corners (and at both supply ends where a row says so) and
+over the 30 mismatch samples; the Verilog-A model, the decoder's logic bench and flow, the datasheet
+and two of the four planted faults are not built yet (signoff/pending, printed by CI).
 
 ## Block diagram
 
