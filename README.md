@@ -55,7 +55,9 @@ Every figure below is from one run, run B: `bash .ci/run` on a clean clone of co
 empty HOME, 25 Dec 2026, 06:07 to 06:21 UTC (810 s of wall time on 8 cores). Its `signoff run
 signoff/pilnoa.toml` ended in SIGNOFF OPEN, 34 of 40 rows met and the six failed rows the ones of
 signoff/pending (the model, the logic bench and the flow, not built); `signoff run signoff/stage1.toml`
-ended in SIGNOFF PASS. The table is made from that run's spec/table.md and spec/values.csv. Typical is
+ended in SIGNOFF PASS. The table is made from that run's spec/table.md and spec/values.csv. A second clean-clone
+run, of 8e467fb (the same circuits, benches and layout; 06:38 to 06:53 UTC), gave the same values in
+926 s. Typical is
 tt (1.2 V, 27 C); worst is over the five corners (tt; ss_cold and fs_cold at 1.08 V, 0 C; ff_hot and
 sf_hot at 1.32 V, 70 C), the rows marked R10, R13 also at both supply ends; CMRR and PSRR are the worst
 of 30 fixed-seed mismatch samples at tt. Every chain figure is with stage 1 as Magic's capacitance
