@@ -214,7 +214,7 @@ def leak_hits(devs):
     return hits
 
 
-def leak_dc(hits, volts, header, run_dir):
+def leak_dc(hits, volts, header):
     """Each path's DC current, from a second deck: every metered device alone, its four terminals
     held by DC sources at the voltages of the settled chain, and a DC operating point. A capacitor
     carries nothing at DC there, so no displacement current of a drifting VG enters the figure
@@ -316,7 +316,7 @@ def main():
             name, val = [x.strip() for x in ln.split("=")]
             if name.startswith("v_"):
                 volts[name[2:]] = float(val)
-        out = ngspice(run_dir, "dc", leak_dc(hits, volts, header, run_dir))
+        out = ngspice(run_dir, "dc", leak_dc(hits, volts, header))
     for ln in figures(out):
         if not ln.startswith("v_"):
             print(ln)
