@@ -30,7 +30,7 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 .control
 set num_threads=1
 * Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
-* sources of benches/supply.inc ramping up inside it (the power-on pulse ends near 80 us). The nodes
+* sources of benches/supply.inc ramping up inside it (the power-on pulse ends 100 to 160 us after power-up). The nodes
 * that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
 * power-on pulse must have run and released the settle switches (design review, R3, R18). reset
 * brings back ngspice's default optran (10 us), so optran is given before every analysis.

@@ -29,7 +29,7 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 .control
 set num_threads=1
 * Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
-* sources of benches/supply.inc ramping up inside it (the power-on pulse ends near 110 us), so that
+* sources of benches/supply.inc ramping up inside it (the power-on pulse ends 100 to 160 us after power-up), so that
 * the power-on pulse has run and released the settle switches (design review, R3, R18).
 save outp outn amp
 optran 0 0 0 0.2u 0.3m 0

@@ -8,7 +8,7 @@ Pilnoa tune bench: lower -3 dB corner at both ends of VTUNE (code 0), and at VTU
 * Prints fl_low_hz, fl_high_hz (code 0, the locked rows), gain56_high_db (code 0's 1 kHz gain with
 * VTUNE at VTUNE_HIGH_FC: the passband kept at the highest corner, design review R20) and
 * fl_low_c1_hz .. fl_low_c3_hz (the design review's R7 run). Post: benches/post_tune.py.
-* The start (POR released near 80 us) leaves stage 2's PR gate replicas within about 2 mV of
+* The start (POR released 100 to 160 us after power-up) leaves stage 2's PR gate replicas within about 2 mV of
 * their level at the least current (ff_hot, 1.08 V: PRG 2.2 mV above its value after 1.2 ms).
 .include benches/supply.inc
 
@@ -22,7 +22,7 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 .control
 set num_threads=1
 * Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
-* sources of benches/supply.inc ramping up inside it (the power-on pulse ends near 80 us). The nodes
+* sources of benches/supply.inc ramping up inside it (the power-on pulse ends 100 to 160 us after power-up). The nodes
 * that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
 * power-on pulse must have run and released the settle switches (design review, R3, R18). reset
 * brings back ngspice's default optran (10 us), so optran is given before every analysis.

@@ -102,7 +102,8 @@ C {devices/lab_pin.sym} 220 1300 3 0 {name=l31 sig_type=std_logic lab=VC}
 N 220 1240 260 1240 {lab=VDD}
 C {devices/lab_pin.sym} 260 1240 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {1/16 unit = 8 nA charges CP:
-sets the POR width (C*Vtrip/I, about 110 to 130 us)} 310 1200 0 0 0.2 0.2 {}
+sets the POR width (C*Vtrip/I): POR falls 116 to 140 us after a 10 us ramp at the five corners,
+97 us at ff, 70 C, 1.08 V and 162 us at ss, 0 C, 1.32 V (the bias block alone)} 310 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1440 0 0 {name=MPB1 l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 180 1440 140 1440 {lab=PB}
 C {devices/lab_pin.sym} 140 1440 0 0 {name=l33 sig_type=std_logic lab=PB}
