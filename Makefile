@@ -2,6 +2,7 @@
 #   make           netlists, then every bench at tt through signoff sim, then the results table
 #   make netlist   every block's netlist from its xschem schematic into build/netlists
 #   make test      CI: netlists, stage 1 layout, known-answer tests of meas/, signoff run on every configuration
+#   make model     the Verilog-A model: build/model/pilnoa.osdi from model/pilnoa.va (OpenVAF)
 #   make layout    stage 1's layout: build/layout/stage1.gds from layout/stage1.py (KLayout, IHP PCells)
 #   make layout-png  docs/stage1-layout.png from that GDS (KLayout's image export, layout/plot.py)
 #   make drift     VG2 over a 100 ms full-swing run (design review, R3, R21); CORNER=tt|ss_cold|ff_hot|fs_cold|sf_hot
@@ -23,13 +24,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png model
 .DELETE_ON_ERROR:
 
 all: table
 
 check-tools:
-	@for t in xschem ngspice signoff $(KLAYOUT) $(PYTHON); do \
+	@for t in xschem ngspice signoff openvaf $(KLAYOUT) $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 1; }; done
 	@test -f $(KIT)/libs.tech/xschem/xschemrc || { echo "error: no IHP SG13G2 kit at $(KIT)" >&2; exit 1; }
 
@@ -65,12 +66,20 @@ table: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout model
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 1; }
 	@echo "== signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: netlist pytest signoff
+test: netlist model pytest signoff
+
+# the behavioural model, compiled for ngspice's OSDI interface (continuous time only: see the model)
+model: build/model/pilnoa.osdi
+build/model/pilnoa.osdi: model/pilnoa.va
+	@mkdir -p build/model
+	@echo "model pilnoa (openvaf)"; openvaf $< -o $@ >build/model/openvaf.log 2>&1 \
+	  || { cat build/model/openvaf.log >&2; echo "error: openvaf failed on $<" >&2; exit 1; }
+	@test -s $@ || { echo "error: openvaf wrote no $@" >&2; exit 1; }
 
 # design review R3 and R21: VG2 over a 100 ms full-swing run and OTA2's tail headroom after it, at one
 # corner and one VTUNE end (too long for CI; results recorded in the review table, failures too)

@@ -17,6 +17,7 @@ vcm vc 0 dc 0 ac {cmac}
 esp ep vc vd 0 0.5
 esn en vc vd 0 -0.5
 .include benches/electrode.inc
+.include benches/load.inc
 
 xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 

@@ -23,6 +23,7 @@ bvsrc vd 0 v = v(amp) * sin(2 * pi * 1k * time)
 esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
 .include benches/electrode.inc
+.include benches/load.inc
 
 xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 

@@ -16,6 +16,7 @@ vsrc vd 0 dc 0 ac 1
 esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
 .include benches/electrode.inc
+.include benches/load.inc
 
 xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
 

@@ -1,0 +1,45 @@
+Pilnoa model bench, stage-1 block: its gain, poles, input capacitance and input-referred noise
+* One of the block simulations that tools/model_bench.py fits the Verilog-A model to (the model
+* bench, signoff/pilnoa.toml). Stage 1 with the bias block, on the supply, IREF and electrode of
+* every bench (benches/supply.inc, benches/electrode.inc); signoff's netlist puts stage 1's
+* extraction in place of its schematic. Each stage-1 output carries the load that the chain gives
+* it: stage 2's input capacitor Cin2 (8 units of Cu2, design/stage2.sch) to its virtual ground,
+* an AC ground here, and the routes' estimated 30 fF (CW_X1P in design/pilnoa.sch and
+* design/stage2.sch).
+* Writes, 0.3 ms after power-up (the transient operating point of every bench):
+*   s1_ac.txt     f, V(X1P,X1N), V(INP,INN), V(EP1,INP) + V(INN,EN1) per volt of the source, 1 mHz to 1 MHz
+*   s1_noise.txt  f, output noise density of V(X1P,X1N) (V/sqrt(Hz)), 1 Hz to 10 kHz, 25 points a decade
+.include build/netlists/bias.spice
+.include build/netlists/stage1.spice
+.include benches/vtune.inc
+.include benches/supply.inc
+
+vsrc vd 0 dc 0 ac 1
+esp ep 0 vd 0 0.5
+esn en 0 vd 0 -0.5
+.include benches/electrode.inc
+
+xbias vdd 0 iref por porb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
+xdut vdd 0 inp inn x1p x1n vcm1 por porb ibp1 ibn1 stage1
+* the chain's load on each output: Cin2 (8 Cu2) and the routes' 30 fF
+xlp 0 x1p cap_cmim w=8.1u l=8.1u m=8
+xln 0 x1n cap_cmim w=8.1u l=8.1u m=8
+clwp x1p 0 30f
+clwn x1n 0 30f
+
+.control
+set num_threads=1
+* noise first: a save list would keep .noise from storing its spectra
+optran 0 0 0 0.2u 0.3m 0
+noise v(x1p,x1n) vsrc dec 25 1 10k 1
+setplot noise1
+wrdata s1_noise.txt onoise_spectrum
+save x1p x1n inp inn ep1 en1
+optran 0 0 0 0.2u 0.3m 0
+ac dec 25 1m 1meg
+let hx = v(x1p) - v(x1n)
+let hpin = v(inp) - v(inn)
+let hel = v(ep1) - v(inp) + v(inn) - v(en1)
+wrdata s1_ac.txt hx hpin hel
+.endc
+.end

@@ -1,0 +1,70 @@
+Pilnoa model bench, stage-2 block: its gain and poles at each code and against VTUNE, and its noise
+* One of the block simulations that tools/model_bench.py fits the Verilog-A model to (the model
+* bench, signoff/pilnoa.toml). Stage 2 with the bias block and the gain decoder, on the supply,
+* IREF, gain code and VTUNE of every bench (benches/supply.inc), loaded by the 2 pF of every bench
+* (benches/load.inc). Stage 1's outputs are an ideal differential source around VCM1: stage 1
+* drives them in closed loop, and the model's stage 1 carries its own poles.
+* Writes, each 0.3 ms after power-up (the transient operating point of every bench):
+*   s2_ac_c{0..3}.txt  f, V(OUTP,OUTN) per volt at X1P-X1N, 1 mHz to 1 MHz, VTUNE_LOW_FC, each code
+*   s2_vt{k}.txt       the same at code 0 and VTUNE = VTUNE_LOW_FC - k * 0.05 V, k = 0..10
+*                      (k = 10: VTUNE_HIGH_FC), 1 mHz to 10 kHz
+*   s2_noise.txt       f, input-referred noise density at X1P-X1N (V/sqrt(Hz)), code 0, VTUNE_LOW_FC
+.include build/netlists/bias.spice
+.include build/netlists/stage2.spice
+.include build/netlists/gain_decoder.spice
+.include benches/vtune.inc
+.include benches/supply.inc
+
+vsrc vd 0 dc 0 ac 1
+ex1p x1p vcm1 vd 0 0.5
+ex1n x1n vcm1 vd 0 -0.5
+.include benches/load.inc
+
+xbias vdd 0 iref por porb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
+xdec vdd 0 g1 g0 en1 en1b en2 en2b en3 en3b gain_decoder
+xdut vdd 0 x1p x1n outp outn vtune vcm2 vhold en1 en1b en2 en2b en3 en3b por porb ibp2 ibn2 stage2
+
+.control
+set num_threads=1
+optran 0 0 0 0.2u 0.3m 0
+noise v(outp,outn) vsrc dec 25 1 10k 1
+setplot noise1
+wrdata s2_noise.txt inoise_spectrum
+save outp outn
+foreach code 0 1 2 3
+  if $code = 0
+    alterparam g1sel=0
+    alterparam g0sel=0
+  end
+  if $code = 1
+    alterparam g1sel=0
+    alterparam g0sel=1
+  end
+  if $code = 2
+    alterparam g1sel=1
+    alterparam g0sel=0
+  end
+  if $code = 3
+    alterparam g1sel=1
+    alterparam g0sel=1
+  end
+  reset
+  optran 0 0 0 0.2u 0.3m 0
+  ac dec 25 1m 1meg
+  let h = v(outp) - v(outn)
+  wrdata s2_ac_c{$code}.txt h
+end
+alterparam g1sel=0
+alterparam g0sel=0
+* vtsel = 0 is VTUNE_LOW_FC, 1 is VTUNE_HIGH_FC, 0.5 V apart (benches/vtune.inc): steps of 0.05 V
+foreach k 1 2 3 4 5 6 7 8 9 10
+  let vts = $k / 10
+  alterparam vtsel = $&vts
+  reset
+  optran 0 0 0 0.2u 0.3m 0
+  ac dec 25 1m 10k
+  let h = v(outp) - v(outn)
+  wrdata s2_vt{$k}.txt h
+end
+.endc
+.end
