@@ -9,6 +9,9 @@
 #                  (default 100); results in the review table
 #   make crossings each block's shortest benches at the crossings of supply, temperature and passives
 #                  that the five corners do not hold (crossings/crossings.toml; outside CI)
+#   make plots     the datasheet's plots (docs/gain-vs-frequency.png, noise-density.png,
+#                  thd-vs-amplitude.png) from the ac, noise and thd benches at tt, ss_cold and ff_hot
+#                  (tools/plots.py; PLOTS_J= cores, default 6; outside CI)
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 KIT     := $(PDK_ROOT)/ihp-sg13g2
@@ -23,7 +26,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png plots
 .DELETE_ON_ERROR:
 
 all: table
@@ -86,6 +89,19 @@ crossings: netlist
 	@signoff sim crossings/crossings.toml startup ac tune leak loop --corner $(CROSSINGS) -j 6 \
 	  --out build/signoff/crossings >build/crossings.log 2>&1; rc=$$?; \
 	  grep -E "^row |^[a-z0-9_]+ [a-z_]+( vdd=[0-9.]+)?: " build/crossings.log; exit $$rc
+
+# the datasheet's plots: the ac, noise and thd benches at typical and the two extreme corners, stage 1
+# extracted, then tools/plots.py reads their run folders (build/plots/sim/spec/BENCH/CORNER)
+PLOT_CORNERS := tt,ss_cold,ff_hot
+PLOTS_J ?= 6
+plots: netlist layout
+	@mkdir -p build/plots
+	@echo "signoff sim: ac noise thd at $(PLOT_CORNERS) (some 5 minutes on 6 cores)"
+	@signoff sim signoff/pilnoa.toml ac noise thd --corner $(PLOT_CORNERS) -j $(PLOTS_J) \
+	  --out build/plots/sim >build/plots/sim.log 2>&1 \
+	  || { cat build/plots/sim.log >&2; echo "error: signoff sim of the plots' benches failed" >&2; exit 1; }
+	@grep -E "^row " build/plots/sim.log
+	$(PYTHON) tools/plots.py --sim build/plots/sim --corners $(PLOT_CORNERS) --out docs
 
 # stage 1's layout: one KLayout script placing the kit's PCells (library SG13_dev, technology sg13g2)
 KLAYOUT      ?= klayout
