@@ -9,6 +9,9 @@
 #                  (default 100); results in the review table
 #   make crossings each block's shortest benches at the crossings of supply, temperature and passives
 #                  that the five corners do not hold (crossings/crossings.toml; outside CI)
+#   make flow      the gain decoder through the kit's stock OpenROAD flow, its slack at the slow and
+#                  fast corners, route violations and the chain's decoder against it (flow/run.sh;
+#                  results in build/flow; CI runs the same script as signoff's flow bench)
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 KIT     := $(PDK_ROOT)/ihp-sg13g2
@@ -23,7 +26,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png flow
 .DELETE_ON_ERROR:
 
 all: table
@@ -86,6 +89,11 @@ crossings: netlist
 	@signoff sim crossings/crossings.toml startup ac tune leak loop --corner $(CROSSINGS) -j 6 \
 	  --out build/signoff/crossings >build/crossings.log 2>&1; rc=$$?; \
 	  grep -E "^row |^[a-z0-9_]+ [a-z_]+( vdd=[0-9.]+)?: " build/crossings.log; exit $$rc
+
+# the gain decoder through $(FLOW_HOME)'s stock ORFS flow (ihp-sg13g2), run in build/flow; the chain's
+# decoder netlist is compared with the flow's, so it is built first
+flow: $(NETLIST)/gain_decoder.spice
+	bash flow/run.sh build/flow
 
 # stage 1's layout: one KLayout script placing the kit's PCells (library SG13_dev, technology sg13g2)
 KLAYOUT      ?= klayout

@@ -1,0 +1,188 @@
+"""The chain's kit-cell decoder against the flow's netlist, over every input code.
+
+The chain simulates build/netlists/gain_decoder.spice (xschem's netlist of design/gain_decoder.sch).
+This types it out as structural Verilog, pins by the kit's SPICE pin order, and runs it beside the
+flow's final netlist in Icarus with the kit's Verilog cell models, through all four codes of G1 G0.
+Both netlists must be combinational cells only (no flip-flop or latch in the kit's Liberty), so
+those four codes are every state there is and the run is a proof. An output that differs, or is X
+or Z in either, is one mismatch. Prints chain_mismatches and chain_codes; exits non-zero when
+anything could not be read or run, so that a figure is never printed for what did not run.
+
+    python3 flow/chain_equal.py CHAIN.spice FLOW_NETLIST.v WORKDIR
+"""
+import os
+import re
+import subprocess
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+CELL_SPICE = os.path.join(KIT, "spice", "sg13g2_stdcell.spice")
+CELL_VERILOG = [os.path.join(KIT, "verilog", f) for f in ("sg13g2_udp.v", "sg13g2_stdcell.v")]
+LIBERTY = os.path.join(KIT, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+SUPPLIES = {"VDD": "VDD", "VSS": "VSS"}  # cell supply pin: the decoder's net it must be on
+
+
+def die(msg):
+    print(f"error: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    out = []
+    for raw in open(path):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def kit_pin_orders():
+    pins = {}
+    for line in spice_lines(CELL_SPICE):
+        f = line.split()
+        if f[0].lower() == ".subckt":
+            pins[f[1]] = f[2:]
+    return pins
+
+
+def stateful_cells():
+    """Kit cells whose Liberty holds an ff or latch group."""
+    text = open(LIBERTY).read()
+    names = re.findall(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)", text)
+    starts = [m.start() for m in re.finditer(r"\bcell\s*\(", text)] + [len(text)]
+    return {n for n, a, b in zip(names, starts, starts[1:]) if re.search(r"\b(ff|latch)\s*\(", text[a:b])}
+
+
+def chain_to_verilog(spice, pins, stateful):
+    ports, insts, body = None, [], False
+    pininfo = {}
+    for raw in open(spice):
+        if raw.upper().startswith("*.PININFO"):
+            pininfo.update(p.split(":") for p in raw.split()[1:])
+    for line in spice_lines(spice):
+        f = line.split()
+        if f[0].lower() == ".subckt" and f[1].lower() == "gain_decoder":
+            ports, body = f[2:], True
+        elif f[0].lower() == ".ends":
+            body = False
+        elif body and f[0].lower().startswith("x"):
+            insts.append(f)
+        elif body and not f[0].startswith("."):
+            die(f"{spice}: a device that is not a kit cell: {line}")
+    if not ports or not insts:
+        die(f"{spice}: no .subckt gain_decoder with cell instances")
+    sig = [p for p in ports if p not in SUPPLIES]
+    kind = {"I": "input", "O": "output"}
+    if any(pininfo.get(p) not in kind for p in sig):
+        die(f"{spice}: no input or output direction in *.PININFO for every signal port")
+    v = [f"module chain_decoder({', '.join(p.lower() for p in sig)});"]
+    v += [f"  {kind[pininfo[p]]} {p.lower()};" for p in sig]
+    nets = sorted({n for f in insts for n in f[1:-1]} - set(ports) - set(SUPPLIES))
+    v += [f"  wire {n.lower()};" for n in nets]
+    for f in insts:
+        name, nodes, cell = f[0], f[1:-1], f[-1]
+        if cell not in pins:
+            die(f"{spice}: {name} is {cell}, not a kit cell")
+        if cell in stateful:
+            die(f"{spice}: {name} is {cell}, which holds state")
+        if len(nodes) != len(pins[cell]):
+            die(f"{spice}: {name} has {len(nodes)} nodes, {cell} has {len(pins[cell])} pins")
+        conn = []
+        for pin, net in zip(pins[cell], nodes):
+            if pin in SUPPLIES:
+                if net != SUPPLIES[pin]:
+                    die(f"{spice}: {name} has its {pin} pin on {net}")
+            else:
+                conn.append(f".{pin}({net.lower()})")
+        v.append(f"  {cell} {name} ({', '.join(conn)});")
+    v.append("endmodule")
+    return "\n".join(v) + "\n", {p.lower(): kind[pininfo[p]] for p in sig}
+
+
+def flow_ports(netlist, stateful):
+    text = open(netlist).read()
+    m = re.search(r"module\s+gain_decoder\s*\(([^)]*)\)", text)
+    if not m:
+        die(f"{netlist}: no module gain_decoder")
+    for cell in set(re.findall(r"^\s*(sg13g2_\w+)\s", text, re.M)) & stateful:
+        die(f"{netlist}: {cell} holds state")
+    ins = re.findall(r"^\s*input\s+(?:wire\s+)?(\w+)\s*;", text, re.M)
+    outs = re.findall(r"^\s*output\s+(?:wire\s+)?(\w+)\s*;", text, re.M)
+    return ins, outs
+
+
+def main():
+    if len(sys.argv) != 4:
+        die(__doc__)
+    spice, netlist, work = sys.argv[1:]
+    for p in (spice, netlist, CELL_SPICE, LIBERTY, *CELL_VERILOG):
+        if not os.path.isfile(p):
+            die(f"missing {p}")
+    os.makedirs(work, exist_ok=True)
+    stateful = stateful_cells()
+    if not stateful:
+        die(f"{LIBERTY}: found no flip-flop or latch cell, so the Liberty was not read")
+    chain_v, chain_sig = chain_to_verilog(spice, kit_pin_orders(), stateful)
+    ins, outs = flow_ports(netlist, stateful)
+    flow_sig = {**{p: "input" for p in ins}, **{p: "output" for p in outs}}
+    if flow_sig != chain_sig:
+        die(f"ports differ: flow {flow_sig}, chain {chain_sig}")
+    if sorted(ins) != ["g0", "g1"]:
+        die(f"the flow's inputs are {ins}, not g1 g0")
+    chain_file = os.path.join(work, "chain_decoder.v")
+    open(chain_file, "w").write(chain_v)
+
+    conn = lambda pre: ", ".join(f".{p}({pre}_{p})" if p in outs else f".{p}({p})" for p in ins + outs)
+    checks = "\n".join(
+        f"      if (f_{o} !== c_{o} || f_{o} === 1'bx || f_{o} === 1'bz) begin\n"
+        f"        mismatches = mismatches + 1;\n"
+        f"        $display(\"mismatch: code %0d {o}: flow %b, chain %b\", code, f_{o}, c_{o});\n"
+        f"      end" for o in outs)
+    tb = f"""`timescale 1ns/10ps
+module tb;
+  reg g1, g0;
+  wire {', '.join('f_' + o for o in outs)};
+  wire {', '.join('c_' + o for o in outs)};
+  integer code, mismatches, codes;
+  gain_decoder flow ({conn('f')});
+  chain_decoder chain ({conn('c')});
+  initial begin
+    mismatches = 0; codes = 0;
+    for (code = 0; code < 4; code = code + 1) begin
+      {{g1, g0}} = code[1:0];
+      #10;
+{checks}
+      codes = codes + 1;
+    end
+    $display("chain_mismatches = %0d", mismatches);
+    $display("chain_codes = %0d", codes);
+    $finish;
+  end
+endmodule
+"""
+    tb_file = os.path.join(work, "tb_chain_equal.v")
+    open(tb_file, "w").write(tb)
+    sim = os.path.join(work, "chain_equal.vvp")
+    r = subprocess.run(["iverilog", "-g2005", "-gno-specify", "-o", sim, tb_file, chain_file, netlist, *CELL_VERILOG],
+                       capture_output=True, text=True)
+    if r.returncode:
+        die("iverilog failed:\n" + r.stdout + r.stderr)
+    r = subprocess.run(["vvp", "-n", sim], capture_output=True, text=True)
+    sys.stderr.write(r.stderr)
+    figs = dict(re.findall(r"^(chain_\w+) = (\d+)$", r.stdout, re.M))
+    for line in r.stdout.splitlines():
+        if line.startswith("mismatch:"):
+            print(line, file=sys.stderr)
+    if r.returncode or figs.get("chain_codes") != "4" or "chain_mismatches" not in figs:
+        die("the Icarus run did not go through the four codes:\n" + r.stdout)
+    print(f"chain_mismatches = {figs['chain_mismatches']}")
+    print(f"chain_codes = {figs['chain_codes']}")
+
+
+if __name__ == "__main__":
+    main()

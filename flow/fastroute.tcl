@@ -1,0 +1,4 @@
+# Global routing: signal layers Metal2 to Metal5 as the platform; layer adjustment 0.3 in place of
+# the platform's 0.05 (signoff help closing, ihp-sg13g2).
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
