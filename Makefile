@@ -91,8 +91,8 @@ crossings: netlist
 	  grep -E "^row |^[a-z0-9_]+ [a-z_]+( vdd=[0-9.]+)?: " build/crossings.log; exit $$rc
 
 # the gain decoder through $(FLOW_HOME)'s stock ORFS flow (ihp-sg13g2), run in build/flow; the chain's
-# decoder netlist is compared with the flow's, so it is built first
-flow: $(NETLIST)/gain_decoder.spice
+# decoder netlists (its own and its copy in the chain's top) are compared with the flow's, so they are built first
+flow: $(NETLIST)/gain_decoder.spice $(NETLIST)/pilnoa.spice
 	bash flow/run.sh build/flow
 
 # stage 1's layout: one KLayout script placing the kit's PCells (library SG13_dev, technology sg13g2)

@@ -1,14 +1,16 @@
 """The chain's kit-cell decoder against the flow's netlist, over every input code.
 
-The chain simulates build/netlists/gain_decoder.spice (xschem's netlist of design/gain_decoder.sch).
-This types it out as structural Verilog, pins by the kit's SPICE pin order, and runs it beside the
-flow's final netlist in Icarus with the kit's Verilog cell models, through all four codes of G1 G0.
-Both netlists must be combinational cells only (no flip-flop or latch in the kit's Liberty), so
-those four codes are every state there is and the run is a proof. An output that differs, or is X
-or Z in either, is one mismatch. Prints chain_mismatches and chain_codes; exits non-zero when
-anything could not be read or run, so that a figure is never printed for what did not run.
+The chain simulates the subcircuit gain_decoder of xschem's netlists of design/gain_decoder.sch:
+build/netlists/gain_decoder.spice, and its copy inside build/netlists/pilnoa.spice, which the
+benches include. This types each out as structural Verilog, pins by the kit's SPICE pin order, and
+runs them beside the flow's final netlist in Icarus with the kit's Verilog cell models, through all
+four codes of G1 G0. Every netlist must be combinational cells only (no flip-flop or latch in the
+kit's Liberty), so those four codes are every state there is and the run is a proof. An output of a
+chain netlist that differs from the flow's, or is X or Z in either, is one mismatch. Prints
+chain_mismatches (summed over the chain netlists), chain_netlists and chain_codes; exits non-zero
+when anything could not be read or run, so that no figure is printed for what did not run.
 
-    python3 flow/chain_equal.py CHAIN.spice FLOW_NETLIST.v WORKDIR
+    python3 flow/chain_equal.py FLOW_NETLIST.v WORKDIR CHAIN.spice [CHAIN.spice ...]
 """
 import os
 import re
@@ -58,16 +60,31 @@ def stateful_cells():
     return {n for n, a, b in zip(names, starts, starts[1:]) if re.search(r"\b(ff|latch)\s*\(", text[a:b])}
 
 
-def chain_to_verilog(spice, pins, stateful):
-    ports, insts, body = None, [], False
-    pininfo = {}
+def decoder_pininfo(spice):
+    """Port directions from xschem's *.PININFO line inside .subckt gain_decoder."""
+    body, info = False, {}
     for raw in open(spice):
-        if raw.upper().startswith("*.PININFO"):
-            pininfo.update(p.split(":") for p in raw.split()[1:])
+        f = raw.split()
+        if f and f[0].lower() == ".subckt":
+            body = len(f) > 1 and f[1].lower() == "gain_decoder"
+        elif f and f[0].lower() == ".ends":
+            body = False
+        elif body and f and f[0].upper() == "*.PININFO":
+            info.update(p.split(":") for p in f[1:])
+    return info
+
+
+def chain_to_verilog(spice, module, pins, stateful):
+    ports, insts, body = None, [], False
+    pininfo = decoder_pininfo(spice)
     for line in spice_lines(spice):
         f = line.split()
         if f[0].lower() == ".subckt" and f[1].lower() == "gain_decoder":
+            if ports:
+                die(f"{spice}: two .subckt gain_decoder")
             ports, body = f[2:], True
+        elif f[0].lower() == ".subckt":
+            body = False
         elif f[0].lower() == ".ends":
             body = False
         elif body and f[0].lower().startswith("x"):
@@ -80,7 +97,7 @@ def chain_to_verilog(spice, pins, stateful):
     kind = {"I": "input", "O": "output"}
     if any(pininfo.get(p) not in kind for p in sig):
         die(f"{spice}: no input or output direction in *.PININFO for every signal port")
-    v = [f"module chain_decoder({', '.join(p.lower() for p in sig)});"]
+    v = [f"module {module}({', '.join(p.lower() for p in sig)});"]
     v += [f"  {kind[pininfo[p]]} {p.lower()};" for p in sig]
     nets = sorted({n for f in insts for n in f[1:-1]} - set(ports) - set(SUPPLIES))
     v += [f"  wire {n.lower()};" for n in nets]
@@ -117,46 +134,51 @@ def flow_ports(netlist, stateful):
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) < 4:
         die(__doc__)
-    spice, netlist, work = sys.argv[1:]
-    for p in (spice, netlist, CELL_SPICE, LIBERTY, *CELL_VERILOG):
+    netlist, work, chains = sys.argv[1], sys.argv[2], sys.argv[3:]
+    for p in (netlist, *chains, CELL_SPICE, LIBERTY, *CELL_VERILOG):
         if not os.path.isfile(p):
             die(f"missing {p}")
     os.makedirs(work, exist_ok=True)
     stateful = stateful_cells()
     if not stateful:
         die(f"{LIBERTY}: found no flip-flop or latch cell, so the Liberty was not read")
-    chain_v, chain_sig = chain_to_verilog(spice, kit_pin_orders(), stateful)
     ins, outs = flow_ports(netlist, stateful)
-    flow_sig = {**{p: "input" for p in ins}, **{p: "output" for p in outs}}
-    if flow_sig != chain_sig:
-        die(f"ports differ: flow {flow_sig}, chain {chain_sig}")
     if sorted(ins) != ["g0", "g1"]:
         die(f"the flow's inputs are {ins}, not g1 g0")
-    chain_file = os.path.join(work, "chain_decoder.v")
-    open(chain_file, "w").write(chain_v)
-
-    conn = lambda pre: ", ".join(f".{p}({pre}_{p})" if p in outs else f".{p}({p})" for p in ins + outs)
-    checks = "\n".join(
-        f"      if (f_{o} !== c_{o} || f_{o} === 1'bx || f_{o} === 1'bz) begin\n"
-        f"        mismatches = mismatches + 1;\n"
-        f"        $display(\"mismatch: code %0d {o}: flow %b, chain %b\", code, f_{o}, c_{o});\n"
-        f"      end" for o in outs)
+    flow_sig = {**{p: "input" for p in ins}, **{p: "output" for p in outs}}
+    pins = kit_pin_orders()
+    files, duts, checks = [], [], []
+    for i, spice in enumerate(chains):
+        module = f"chain{i}"
+        text, chain_sig = chain_to_verilog(spice, module, pins, stateful)
+        if chain_sig != flow_sig:
+            die(f"{spice}: ports differ: flow {flow_sig}, chain {chain_sig}")
+        files.append(os.path.join(work, f"{module}.v"))
+        open(files[-1], "w").write(text)
+        conn = ", ".join(f".{p}({module}_{p})" if p in outs else f".{p}({p})" for p in ins + outs)
+        duts.append(f"  wire {', '.join(f'{module}_{o}' for o in outs)};\n  {module} u_{module} ({conn});")
+        checks += [
+            f"      if (f_{o} !== {module}_{o} || f_{o} === 1'bx || f_{o} === 1'bz) begin\n"
+            f"        mismatches = mismatches + 1;\n"
+            f"        $display(\"mismatch: code %0d {o}: flow %b, {spice} %b\", code, f_{o}, {module}_{o});\n"
+            f"      end" for o in outs]
+    conn = ", ".join(f".{p}(f_{p})" if p in outs else f".{p}({p})" for p in ins + outs)
+    nl = "\n"
     tb = f"""`timescale 1ns/10ps
 module tb;
   reg g1, g0;
   wire {', '.join('f_' + o for o in outs)};
-  wire {', '.join('c_' + o for o in outs)};
   integer code, mismatches, codes;
-  gain_decoder flow ({conn('f')});
-  chain_decoder chain ({conn('c')});
+  gain_decoder flow ({conn});
+{nl.join(duts)}
   initial begin
     mismatches = 0; codes = 0;
     for (code = 0; code < 4; code = code + 1) begin
       {{g1, g0}} = code[1:0];
       #10;
-{checks}
+{nl.join(checks)}
       codes = codes + 1;
     end
     $display("chain_mismatches = %0d", mismatches);
@@ -168,7 +190,7 @@ endmodule
     tb_file = os.path.join(work, "tb_chain_equal.v")
     open(tb_file, "w").write(tb)
     sim = os.path.join(work, "chain_equal.vvp")
-    r = subprocess.run(["iverilog", "-g2005", "-gno-specify", "-o", sim, tb_file, chain_file, netlist, *CELL_VERILOG],
+    r = subprocess.run(["iverilog", "-g2005", "-gno-specify", "-o", sim, tb_file, *files, netlist, *CELL_VERILOG],
                        capture_output=True, text=True)
     if r.returncode:
         die("iverilog failed:\n" + r.stdout + r.stderr)
@@ -181,6 +203,7 @@ endmodule
     if r.returncode or figs.get("chain_codes") != "4" or "chain_mismatches" not in figs:
         die("the Icarus run did not go through the four codes:\n" + r.stdout)
     print(f"chain_mismatches = {figs['chain_mismatches']}")
+    print(f"chain_netlists = {len(chains)}")
     print(f"chain_codes = {figs['chain_codes']}")
 
 

@@ -31,8 +31,10 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export MAKE_TRACKS   = $(FLOW_SRC)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_SRC)/fastroute.tcl
 
-# No clock: the tree builder has no sink; the Liberty fanout limit of 8 holds anyway.
+# No clock net, so the tree builder finds no sink (CTS-0082); the settings of signoff help closing
+# stand should one come: leaves of 8 at most (the Liberty's fanout limit), a root buffer per 100 um.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# Thirteen cells in a 110 um core: a low target density keeps them in one loose cluster.
 export PLACE_DENSITY = 0.30

@@ -9,8 +9,9 @@
 # 2. route_violations: the detailed router's final DRC count (its metrics, and its report).
 # 3. slack_slow_ns, slack_fast_ns: the worst setup or hold slack of the routed netlist with its
 #    extracted SPEF, one corner's Liberty loaded at a time (flow/sta.tcl, 5% derate in the SDC).
-# 4. chain_mismatches: the chain's kit-cell decoder (build/netlists/gain_decoder.spice, from
-#    `make netlist`) against the flow's final netlist over all four codes (flow/chain_equal.py).
+# 4. chain_mismatches: the chain's kit-cell decoder (build/netlists/gain_decoder.spice from
+#    `make netlist`, and its copy in pilnoa.spice that the benches simulate) against the flow's
+#    final netlist over all four codes (flow/chain_equal.py).
 # Prints "name = number" lines; exits non-zero when a step fails or a figure can't be read.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -52,7 +53,7 @@ for corner in slow fast; do
   STA_LIB=$liberty STA_RESULTS=$results STA_SDC=$root/flow/constraint.sdc \
     sta -no_init -no_splash -exit "$root/flow/sta.tcl" >"$log" 2>&1 || { cat "$log" >&2; fail "OpenSTA failed at $corner"; }
   ! grep -q "^Error\|^\[ERROR\|^error:" "$log" || { cat "$log" >&2; fail "OpenSTA reported an error at $corner"; }
-  [[ $(figure unchecked_outputs "$log") == 0 ]] || { cat "$log" >&2; fail "an output without a setup or hold check at $corner"; }
+  [[ $(figure unchecked_ports "$log") == 0 ]] || { cat "$log" >&2; fail "a port without a setup or hold check at $corner"; }
   setup=$(figure setup_slack_ns "$log"); hold=$(figure hold_slack_ns "$log")
   [[ -n $setup && -n $hold ]] || { cat "$log" >&2; fail "no slack read at $corner"; }
   slack[$corner]=$(python3 -c "print(min(float('$setup'), float('$hold')))")
@@ -66,7 +67,8 @@ print(d["finish__design__instance__count__stdcell"], d["finish__design__instance
   || fail "no cell count or area in $logs/6_report.json"
 
 # The chain's decoder against the flow's netlist.
-chain=$(python3 "$root/flow/chain_equal.py" "$root/build/netlists/gain_decoder.spice" "$results/6_final.v" "$work/chain") \
+chain=$(python3 "$root/flow/chain_equal.py" "$results/6_final.v" "$work/chain" \
+  "$root/build/netlists/gain_decoder.spice" "$root/build/netlists/pilnoa.spice") \
   || fail "the chain's decoder could not be compared with the flow's netlist"
 
 echo "route_violations = $drc"

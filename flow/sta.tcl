@@ -7,19 +7,21 @@ link_design gain_decoder
 read_spef $::env(STA_RESULTS)/6_final.spef
 read_sdc $::env(STA_SDC)
 
-# Every output must end a constrained path, for setup and for hold: no figure from an empty set.
+# Every output must end, and every input start, a constrained path, for setup and for hold: no
+# figure from an empty set.
 set unchecked 0
-foreach port [get_ports -filter "direction == output"] {
-  foreach kind {max min} {
-    set path [find_timing_paths -to $port -path_delay $kind]
-    if {[llength $path] == 0} {
-      puts "error: no $kind path to [get_name $port]"
-      incr unchecked
+foreach {dir end} {output -to input -from} {
+  foreach port [get_ports -filter "direction == $dir"] {
+    foreach kind {max min} {
+      if {[llength [find_timing_paths $end $port -path_delay $kind]] == 0} {
+        puts "error: no $kind path $end [get_name $port]"
+        incr unchecked
+      }
     }
   }
 }
 report_checks -path_delay max -format end -group_path_count 20
 report_checks -path_delay min -format end -group_path_count 20
-puts "unchecked_outputs = $unchecked"
+puts "unchecked_ports = $unchecked"
 puts "setup_slack_ns = [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "hold_slack_ns = [sta::format_time [sta::worst_slack_cmd min] 4]"
