@@ -505,3 +505,25 @@ after PR2's redesign.
 - Result: the noise stretch (at most 4 uVrms) met; the NEF stretch (at most 5) missed by 0.04, with
   12.15 uA of total supply current at tt. Not tried further: a lower total current (the bias block's
   0.8 uA and the CMFBs' some 1 uA are the candidates) against the rows' margins.
+
+## The gain decoder through the stock OpenROAD flow
+
+flow/run.sh (the `flow` bench, `make flow`). Figures: `signoff sim signoff/pilnoa.toml flow --corner tt`
+at commit a567d39, written "flow at tt".
+- Core under 100 um after snapping. Seen (first run, by hand): CORE_AREA 20 20 120 120 snapped to
+  (20.16, 22.68) and whole 3.78 um rows, a core of 99.84 by 94.5 um (core area 9,434.88 um2 in
+  6_report.json), under the 100 um that the power ring wants; that run still passed. Fix: a 110 um
+  core in a 150 um die, so that snapping keeps it over 100 um. A 20 um core in a 40 um die (a
+  check of the bench's exit code) stops at PDN-0351 (rings do not fit), and the bench exits 1.
+- Chain's decoder typed out with every port inout. Seen: Icarus stopped ("Variable 'g1' cannot be
+  driven by a primitive"). Cause: SPICE holds no port directions. Fix: directions from xschem's
+  *.PININFO line, read only inside .subckt gain_decoder (pilnoa.spice has one for every subcircuit).
+- The kit's Verilog cell models print 'sorry: ifnone with an edge-sensitive path is not supported'
+  in Icarus for every specify block. Fix: -gno-specify; the comparison needs only the function.
+- A slack read from an empty set. Checked by hand: an SDC without its output delays gives OpenSTA
+  slacks of INF, no path timed. Guard: flow/sta.tcl requires a setup and a hold path from every input
+  and to every output at each corner, and the bench stops when one is missing or a slack is no number.
+- The flow's netlist is 13 cells (8 port buffers from the flow, the rest the six gates less the en2
+  buffer, which the flow dropped: en2 comes from g1's input buffer through its output buffer); the
+  chain's is the six gates of design/gain_decoder.sch. Equal over the four codes, both the chain's
+  gain_decoder.spice and its copy inside pilnoa.spice: chain_mismatches 0 (flow at tt).
