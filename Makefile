@@ -13,6 +13,9 @@
 #   make plots     the datasheet's plots (docs/gain-vs-frequency.png, noise-density.png,
 #                  thd-vs-amplitude.png) from the ac, noise and thd benches at tt, ss_cold and ff_hot
 #                  (tools/plots.py; PLOTS_J= cores, default 6; outside CI)
+#   make flow      the gain decoder through the kit's stock OpenROAD flow, its slack at the slow and
+#                  fast corners, route violations and the chain's decoder against it (flow/run.sh;
+#                  results in build/flow; CI runs the same script as signoff's flow bench)
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 KIT     := $(PDK_ROOT)/ihp-sg13g2
@@ -27,7 +30,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png model plots
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png model plots flow
 .DELETE_ON_ERROR:
 
 all: table
@@ -111,6 +114,10 @@ plots: netlist layout
 	  || { cat build/plots/sim.log >&2; echo "error: signoff sim of the plots' benches failed" >&2; exit 1; }
 	@grep -E "^row " build/plots/sim.log
 	$(PYTHON) tools/plots.py --sim build/plots/sim --corners $(PLOT_CORNERS) --out docs
+# the gain decoder through $(FLOW_HOME)'s stock ORFS flow (ihp-sg13g2), run in build/flow; the chain's
+# decoder netlists (its own and its copy in the chain's top) are compared with the flow's, so they are built first
+flow: $(NETLIST)/gain_decoder.spice $(NETLIST)/pilnoa.spice
+	bash flow/run.sh build/flow
 
 # stage 1's layout: one KLayout script placing the kit's PCells (library SG13_dev, technology sg13g2)
 KLAYOUT      ?= klayout
