@@ -7,7 +7,7 @@ Pilnoa model bench, stage-1 block: its gain, poles, input capacitance and input-
 * an AC ground here, and the routes' estimated 30 fF (CW_X1P in design/pilnoa.sch and
 * design/stage2.sch).
 * Writes, 0.3 ms after power-up (the transient operating point of every bench):
-*   s1_ac.txt     f, V(X1P,X1N), V(INP,INN), V(EP1,INP) + V(INN,EN1) per volt of the source, 1 mHz to 1 MHz
+*   s1_ac.txt     f, V(X1P,X1N), V(INP,INN), V(EP1,INP) + V(INN,EN1) per volt of the source, 1 uHz to 1 MHz
 *   s1_noise.txt  f, output noise density of V(X1P,X1N) (V/sqrt(Hz)), 1 Hz to 10 kHz, 25 points a decade
 .include build/netlists/bias.spice
 .include build/netlists/stage1.spice
@@ -36,7 +36,7 @@ setplot noise1
 wrdata s1_noise.txt onoise_spectrum
 save x1p x1n inp inn ep1 en1
 optran 0 0 0 0.2u 0.3m 0
-ac dec 25 1m 1meg
+ac dec 25 1u 1meg
 let hx = v(x1p) - v(x1n)
 let hpin = v(inp) - v(inn)
 let hel = v(ep1) - v(inp) + v(inn) - v(en1)

@@ -16,7 +16,7 @@ from meas import MeasError, corners  # noqa: E402
 from model.fit import noise_err_pct, noise_moments, poles, steer, tune_law  # noqa: E402
 import model_bench  # noqa: E402
 
-F_AC = np.geomspace(1e-3, 1e6, 9 * 25 + 1)      # the block decks' ac grid, 25 points a decade
+F_AC = np.geomspace(1e-6, 1e6, 12 * 25 + 1)     # the block decks' ac grid, 25 points a decade
 F_NOISE = np.geomspace(1.0, 1e4, 4 * 25 + 1)
 
 
