@@ -10,6 +10,8 @@
 #                  (default 100); results in the review table
 #   make crossings each block's shortest benches at the crossings of supply, temperature and passives
 #                  that the five corners do not hold (crossings/crossings.toml; outside CI)
+#   make sweep     the Verilog-A model over the VTUNE window at each code at tt, fitted there by the model
+#                  bench: docs/model-sweep.md and docs/fl-vs-vtune.png (tools/model_sweep.py; outside CI)
 #   make plots     the datasheet's plots (docs/gain-vs-frequency.png, noise-density.png,
 #                  thd-vs-amplitude.png) from the ac, noise and thd benches at tt, ss_cold and ff_hot
 #                  (tools/plots.py; PLOTS_J= cores, default 6; outside CI)
@@ -30,7 +32,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png model plots flow
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png model plots flow sweep
 .DELETE_ON_ERROR:
 
 all: table
@@ -118,6 +120,10 @@ plots: netlist layout
 # decoder netlists (its own and its copy in the chain's top) are compared with the flow's, so they are built first
 flow: $(NETLIST)/gain_decoder.spice $(NETLIST)/pilnoa.spice
 	bash flow/run.sh build/flow
+
+# the model over VTUNE and code at tt (the specification's make target; results recorded in docs)
+sweep: netlist layout model
+	$(PYTHON) tools/model_sweep.py
 
 # stage 1's layout: one KLayout script placing the kit's PCells (library SG13_dev, technology sg13g2)
 KLAYOUT      ?= klayout

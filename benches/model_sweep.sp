@@ -1,0 +1,56 @@
+Pilnoa model sweep: the Verilog-A model's response at each gain code over the VTUNE window (make sweep)
+* Run by tools/model_sweep.py in build/sweep/run, beside pilnoa_model.spice, the card that the model
+* bench fitted at tt (tools/model_bench.py --card through signoff sim), and with build/model/pilnoa.osdi
+* loaded by that folder's .spiceinit. The conditions of every bench on the model: an ideal VDD, the
+* electrode model (benches/electrode.inc) driven in antiphase, the 2 pF loads (benches/load.inc),
+* 500 nA drawn out of IREF, G1 G0 static at VSS or VDD. VTUNE steps from VTUNE_HIGH_FC to
+* VTUNE_LOW_FC (benches/vtune.inc) in 25 steps of 20 mV, 26 points, at each code. The control
+* block's numbers are tt's (VDD = 1.2 V, so VTUNE_HIGH_FC = 0.4 V and G = VDD is 1.2 V): ngspice's
+* control language does not read .param values, so tools/model_sweep.py checks them against
+* benches/vtune.inc and the card's corner before it runs the deck.
+* Writes sweep_c{code}_{i}.txt: f, Re, Im of V(OUTP,OUTN) per volt of the source, 1 mHz to 1 MHz,
+* with VTUNE = VTUNE_HIGH_FC + i * 20 mV.
+.param vdd = 1.2
+.include pilnoa_model.spice
+.include benches/vtune.inc
+vdd vdd 0 {vdd}
+vsrc vd 0 dc 0 ac 1
+esp ep 0 vd 0 0.5
+esn en 0 vd 0 -0.5
+.include benches/electrode.inc
+.include benches/load.inc
+biref iref 0 500n
+vg1 g1 0 0
+vg0 g0 0 0
+vvt vtune 0 {vtune_high}
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
+
+.control
+set num_threads=1
+foreach code 0 1 2 3
+  let g1v = 0
+  let g0v = 0
+  if $code = 1
+    let g0v = 1.2
+  end
+  if $code = 2
+    let g1v = 1.2
+  end
+  if $code = 3
+    let g1v = 1.2
+    let g0v = 1.2
+  end
+  alter vg1 dc = $&g1v
+  alter vg0 dc = $&g0v
+  let i = 0
+  while i < 26
+    let vt = 0.6 - 0.2 + i * 0.02
+    alter vvt dc = $&vt
+    ac dec 25 1m 1meg
+    let h = v(outp) - v(outn)
+    wrdata sweep_c{$code}_{$&i}.txt h
+    let i = i + 1
+  end
+end
+.endc
+.end
