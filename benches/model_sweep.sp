@@ -19,7 +19,7 @@ esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
 .include benches/electrode.inc
 .include benches/load.inc
-biref iref 0 500n
+iiref iref 0 dc 500n
 vg1 g1 0 0
 vg0 g0 0 0
 vvt vtune 0 {vtune_high}
