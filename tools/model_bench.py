@@ -17,9 +17,11 @@ is written. Nothing is shared with another bench or kept between runs. Steps:
   3. benches/noise.sp twice, unchanged but for its netlist: on the transistor chain (folder chain/)
      and on the model (folder model/); each integrated from 1 Hz to 10 kHz as benches/post_noise.py
      does (meas.integrated_noise).
+  4. benches/ac.sp and benches/tune.sp on the model, with their post scripts: the model's gains and
+     corners (printed as model_<figure>), for the datasheet's model column; judged by no row.
 
-Prints noise_err_pct = 100 |model - chain| / chain, the two integrated noises and the fitted
-parameters. Exits non-zero where a simulation fails or a figure can't be read or fitted.
+Prints noise_err_pct = 100 |model - chain| / chain, the two integrated noises, the model's gains
+and corners and the fitted parameters. Exits non-zero where a simulation fails or a figure can't be read or fitted.
 
   model_bench.py           the bench, as signoff runs it
   model_bench.py --card    steps 1 and 2 only (make sweep uses the card)
@@ -233,9 +235,24 @@ def main():
             vn[what] = vn_of(d)
         except MeasError as e:
             fail(f"the {what}'s noise run: {e}")
+        if what == "model":
+            model_lines = lines
+    # the model's own gains and corners, for the datasheet: the ac and tune benches' decks and posts
+    # on the model (the transistor figures are those benches' own, at the same corner)
+    d = os.path.join(run_dir, "model")
+    extra = []
+    for bench in ("ac", "tune"):
+        deck(f"{bench}_model", d, model_lines, f"benches/{bench}.sp")
+        post = subprocess.run([sys.executable, os.path.join(ROOT, "benches", f"post_{bench}.py")], cwd=ROOT,
+                              env=dict(os.environ, SIGNOFF_DIR=d), capture_output=True, text=True)
+        if post.returncode != 0:
+            fail(f"benches/post_{bench}.py on the model failed: {post.stderr.strip()}")
+        extra += ["model_" + ln for ln in figures(post.stdout)]
     print(f"noise_err_pct = {noise_err_pct(vn['model'], vn['chain']):.4f}")
     print(f"vn_model_uvrms = {vn['model'] * 1e6:.4f}")
     print(f"vn_chain_uvrms = {vn['chain'] * 1e6:.4f}")
+    for ln in extra:
+        print(ln)
     for k, v in rep.items():
         print(f"{k} = {v:.4f}")
     print(f"fit_cin_pf = {p['cin'] * 1e12:.4f}")
