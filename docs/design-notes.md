@@ -527,3 +527,32 @@ at commit a567d39, written "flow at tt".
   buffer, which the flow dropped: en2 comes from g1's input buffer through its output buffer); the
   chain's is the six gates of design/gain_decoder.sch. Equal over the four codes, both the chain's
   gain_decoder.spice and its copy inside pilnoa.spice: chain_mismatches 0 (flow at tt).
+
+## The model bench's first runs
+
+tools/model_bench.py (the `model` bench); figures from `signoff sim signoff/pilnoa.toml model`, stage 1
+extracted, commits 726272a to the model bench's ac and tune step.
+- Stage 1's lower pole out of the ac range at the cold corners. Seen (model at ss_cold and fs_cold,
+  726272a): the fit stopped, 'stage 1's response does not reach both -3 dB points'. Cause: PR1 puts
+  stage 1's lower pole at 0.5 mHz at ss_cold and 0.6 mHz at fs_cold (3 mHz at tt, 221 mHz at ff_hot),
+  under the deck's first point, 1 mHz. Fix: benches/model_stage1.sp sweeps from 1 uHz. After it,
+  model_noise at the five corners: 0.018 % tt, 0.036 % ss_cold, 0.075 % ff_hot, 0.024 % fs_cold,
+  0.044 % sf_hot.
+- The 2 pF loads of every bench were in benches/electrode.inc, so a block bench of stage 1 with the
+  electrode had to load stage 1 with 2 pF, not with the 0.8 pF of Cin2 that the chain gives it. Fix:
+  the loads moved to benches/load.inc, included after electrode.inc by every deck (the same netlists);
+  the stage-1 block carries 8 Cu2 and 30 fF instead.
+- The model's lower corner is the stage-2 block's at 0.3 ms, not the chain's. Seen (model and tune at
+  ss_cold, 1.08 V, 0 C): the stage-2 block's lower corner at VTUNE_HIGH_FC is 10.06 Hz, the chain's
+  18.63 Hz (17 % apart at tt: 24.9 and 27.7 Hz). Node prints after the transient operating point (a
+  deck of the tune bench and one of the stage-2 block, by hand): VG2 - LS2 is +24.0 mV on both sides
+  in the block, +3.9 and +15.3 mV in the chain; PRG 0.7745 V and 0.7816 V. Cause: the offset that
+  'VG2 off LS2 when the tune bench reads' describes, set by what couples into VG2 after the
+  power-on pulse (VHOLD, and in the block X1 = VCM1 from the bias block, which moves with it), and a
+  weak-inversion PR's conductance goes as exp(-(VG2 - LS2)/UT). Longer runs: the chain's corner at
+  VTUNE_HIGH_FC is 15.2 Hz after a 3 ms transient operating point and 16.8 Hz after 30 ms, the block's
+  10.84 Hz after 30 ms (both at ss_cold): neither has settled (PR2's time constant at that end is some
+  16 ms, and the offset decays non-linearly). Status: the model takes its lower pole from the block,
+  as the specification asks (parameters from block simulations); its lower corner is stated beside
+  the chain's in the datasheet and in docs/model-sweep.md, and no row judges it. The chain's settled
+  lower corner (after many of PR2's time constants) is not measured.
