@@ -544,7 +544,7 @@ extracted, commits 726272a to the model bench's ac and tune step.
   the stage-1 block carries 8 Cu2 and 30 fF instead.
 - The model's lower corner is the stage-2 block's at 0.3 ms, not the chain's. Seen (model and tune at
   ss_cold, 1.08 V, 0 C): the stage-2 block's lower corner at VTUNE_HIGH_FC is 10.06 Hz, the chain's
-  18.63 Hz (17 % apart at tt: 24.9 and 27.7 Hz). Node prints after the transient operating point (a
+  18.63 Hz (at tt 24.9 and 27.7 Hz, 11 % apart). Node prints after the transient operating point (a
   deck of the tune bench and one of the stage-2 block, by hand): VG2 - LS2 is +24.0 mV on both sides
   in the block, +3.9 and +15.3 mV in the chain; PRG 0.7745 V and 0.7816 V. Cause: the offset that
   'VG2 off LS2 when the tune bench reads' describes, set by what couples into VG2 after the
