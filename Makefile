@@ -4,6 +4,8 @@
 #   make test      CI: netlists, stage 1 layout, known-answer tests of meas/, signoff run on every configuration
 #   make layout    stage 1's layout: build/layout/stage1.gds from layout/stage1.py (KLayout, IHP PCells)
 #   make layout-png  docs/stage1-layout.png from that GDS (KLayout's image export, layout/plot.py)
+#   make logic     the gain decoder's Icarus benches (self-check and reset test) on the RTL and on the
+#                  chain's kit cells, as signoff's logic bench runs them (tools/logic_bench.py; build/logic)
 #   make drift     VG2 over a 100 ms full-swing run (design review, R3, R21); CORNER=tt|ss_cold|ff_hot|fs_cold|sf_hot
 #                  and VTUNE=low|high pick the corner and VTUNE's end (default tt, low), DRIFT_MS the run's length
 #                  (default 100); results in the review table
@@ -23,13 +25,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png logic
 .DELETE_ON_ERROR:
 
 all: table
 
 check-tools:
-	@for t in xschem ngspice signoff $(KLAYOUT) $(PYTHON); do \
+	@for t in xschem ngspice iverilog vvp signoff $(KLAYOUT) $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 1; }; done
 	@test -f $(KIT)/libs.tech/xschem/xschemrc || { echo "error: no IHP SG13G2 kit at $(KIT)" >&2; exit 1; }
 
@@ -61,6 +63,10 @@ table: netlist
 	  cat build/sim_$$b.log >>build/typical.txt; done
 	@echo "Pilnoa at tt (1.2 V, 27 C), schematic, from signoff sim of each bench:"
 	@grep -E "^row |^[a-z0-9_]+ tt:" build/typical.txt
+
+# the gain decoder's logic bench by hand (signoff's command bench logic runs the same script)
+logic: $(NETLIST)/gain_decoder.spice
+	@$(PYTHON) tools/logic_bench.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
