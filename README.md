@@ -91,6 +91,12 @@ model's code-1 gain moves with it), logic_en3_or (en3 as OR in the RTL; logic_be
 signoff/stage1.toml, layout_cf_sides_swapped (LVS). Stage 1: 282,090 um2 drawn; the whole block about
 0.37 mm2 with the rest estimated (datasheet, 'Area').
 
+Each bench's CPU time in run C, summed over its runs (each run one ngspice thread; from the run
+folders' file times): ac 279 s (5 runs), noise 448 s (15), tune 973 s (15), thd 421 s (5), reject
+1,437 s (30 samples), loop 1,388 s (5), startup 474 s (15), leak 72 s (5), power 67 s (1), model
+543 s (5), flow 41 s (1), logic under 1 s (1); the spec step took 782 s of wall time and the three
+faults' reruns 139 s.
+
 ![Stage 1 layout](docs/stage1-layout.png)
 
 ## Use

@@ -10,6 +10,10 @@ and its status. Figures are from run B unless the line says otherwise:
   Magic's capacitance extraction of layout/stage1.py and the other blocks as schematics with their
   estimated wire loads; and `signoff run signoff/stage1.toml`. Its spec/table.md and values.csv are
   the source of the figures below.
+- **run C**: `bash .ci/run` on a clean clone of commit 26fce08 (25 Dec 2026, 08:42 to 08:58 UTC, 948 s),
+  the whole specification built (the model, logic and flow benches, four planted faults), SIGNOFF
+  PASS on both configurations. Every figure of run B that this table quotes came out the same in run C
+  (its spec/table.md and values.csv, compared row by row).
 - **run A**: `signoff run signoff/pilnoa.toml` of 25 Dec 2026, 00:17 UTC, on bd9c6ab (schematic chain, the
   first review's figures), quoted where a line compares.
 - **drift runs**: `make drift CORNER=... VTUNE=...` on 2ecf7ff (25 Dec, 05:56 UTC; the schematics, stage 1
@@ -39,12 +43,12 @@ finding's fix is not complete (a missed row is in signoff/pending with its figur
 | R14 the leak rows read displacement current | leak bench, every corner | each path's device alone at the settled chain's voltages in a DC operating point: VG1 0.212 fA at tt (the settle switch's channel; the PR element's junction 0.0001 fA; the 16 gates of the pair's units 0), VG2 0.201 fA at tt (the PR element's junction 0.11 fA, the settle switches 0.09 fA) | handled |
 | R15 noise breakdown, PR1's noise | noise bench at tt (breakdown by squares; sum 100.00 %) | PR1's channel noise came from its gate node still charging after the power-on pulse (16 % of the noise power at tt on the schematic); fixed by a fast replica that presets it (design notes, 'PR1's channel noise'): 4.17 to 3.81 uVrms at tt on the schematic, 3.75 uVrms in run B | handled |
 | R16 THD uses half its limit at ss_cold | thd row at every corner; the thd bench's largest outputs | THD worst 0.060 % (ss_cold; run A 0.269 %). Largest differential output for 0.5 % / 1 % THD at 50 dB: tt 1.52 / 1.75 Vpp, ss_cold 1.17 / 1.33, fs_cold 1.39 / 1.51, ff_hot 1.67 / 1.87, sf_hot 1.74 / 1.92 Vpp | handled |
-| R17 CI time | CI's wall time on a clean clone (run B) | 810 s on 8 cores (run A's chain: 1,403 s); bench CPU time in the README | handled |
+| R17 CI time | CI's wall time on a clean clone (run B; run C) | 810 s on 8 cores in run B (run A's chain: 1,403 s); 948 s in run C, with the model bench, the logic and flow benches and three faults in pilnoa.toml; bench CPU time in the README | handled |
 | R18 the transient operating point's step | every bench at every corner and supply end (run B), crossings run | the sources ramp inside the transient operating point (benches/supply.inc); every run of run B finished at 0.2 us steps. The step can still decide a run: at ff_hot 0.5 and 1 us steps stopped at the power-on Schmitt trigger's regeneration, which capacitors and itl4 did not cure, and a trigger without hysteresis left VG1 up to 294 mV off (design notes, 'The transient operating point's step') | open |
 | R19 loop and leak rows blind to the drawn stage 1 | loop, leak and startup as command benches on the flattened chain (tools/flat_bench.py) | run B's loop, leak and startup rows are on the extraction (probes by net and terminal; a missing point stops the bench) | handled |
 | R20 a rail-to-rail window cannot give 10 Hz cold and keep the passband hot | tune bench at every corner and both supply ends, with the 1 kHz gain at VTUNE_HIGH_FC (gain_56_high_fc) | PR2's gates from a replica on LS2 whose current VTUNE steers (ratio 128): fl_high 18.6 to 28.8 Hz, fl_low 0.18 to 0.44 Hz, gain at VTUNE_HIGH_FC 55.50 dB worst (fs_cold) | handled |
 | R21 OTA2's tail headroom and VG2's drift | startup bench (headroom_tail2 at 2 ms); drift runs at tt, fs_cold, ss_cold, both VTUNE ends | tail VSD at 2 ms 0.235 V worst (fs_cold), 0.261 V (ss_cold). Drift at VTUNE_HIGH_FC, full swing: VG2 - LS2 +78 mV at 100 ms at fs_cold and ss_cold (+74 mV tt), settling at +87 mV by 400 ms at fs_cold (11 mV/s over its second half), tail VSD then 0.157 V (ss_cold at 100 ms: 0.201 V; tt 0.313 V). At VTUNE_LOW_FC the drift stays within 17 mV and the tail within 2 mV of its 2 ms value | handled at 2 ms; after the drift the tail keeps 0.157 V (saturated, under the 0.2 V aim): recorded |
-| R22 CI near 30 minutes with stage 1 extracted | run B | 810 s wall; Magic's extraction (237 transistors with the dummies, 226 MIM units, 469 wiring capacitors) is fast enough that no extraction of the project's own was needed; the loop bench's transient operating point cut to 0.3 ms at 0.2 us steps (8 to 10 minutes a corner before, 4 to 5 now) | handled |
+| R22 CI near 30 minutes with stage 1 extracted | run B; run C | 810 s wall (run C, with the model, logic and flow benches and the last two faults: 948 s); Magic's extraction (237 transistors with the dummies, 226 MIM units, 469 wiring capacitors) is fast enough that no extraction of the project's own was needed; the loop bench's transient operating point cut to 0.3 ms at 0.2 us steps (8 to 10 minutes a corner before, 4 to 5 now) | handled |
 | R23 VG1 on the bottom plates | stage 1's LVS (run B, stage1.toml); the extraction; noise row | VG1 on the TopMetal1 plates (stage1.sch, LVS match); VG1P 678.0 fF and VG1N 679.4 fF in all on the extraction (256 fF of it to the pair's tail, the kit's gate-area capacitance), 160 fF to VSS; noise worst 4.38 uVrms | handled |
 
 ## Crossings
