@@ -18,6 +18,8 @@ import re
 import sys
 
 ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+from flat_bench import subckts  # noqa: E402
 NET = os.path.join(ROOT, "build/netlists")
 LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
@@ -32,22 +34,6 @@ def si(v):
     if not m:
         fail(f"cannot read the value {v}")
     return float(m.group(1)) * {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[m.group(2)]
-
-
-def subckts(path):
-    out, cur = {}, None
-    for ln in open(path):
-        w = ln.split()
-        if not w or w[0].startswith("*"):
-            continue
-        if w[0].lower() == ".subckt":
-            cur = w[1].lower()
-            out[cur] = []
-        elif w[0].lower() == ".ends":
-            cur = None
-        elif cur is not None:
-            out[cur].append(w)
-    return out
 
 
 def cell_sizes():
@@ -93,7 +79,8 @@ def main():
     path = os.path.join(NET, "pilnoa.spice")
     if not os.path.exists(path):
         fail("no build/netlists/pilnoa.spice: run `make netlist` first")
-    cells, sizes = subckts(path), cell_sizes()
+    cells = {k: [ln.split() for ln in body] for k, (_, body) in subckts(open(path).read()).items()}
+    sizes = cell_sizes()
     own = {b: area(cells, b, sizes) for b in ("stage1", "bias", "stage2", "gain_decoder")}
     ratio = drawn / own["stage1"]
     print(f"devices_stage1_um2 = {own['stage1']:.0f}")
