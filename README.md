@@ -13,8 +13,8 @@ wire loads, the decoder kit cells. Every locked row and every own row is met at 
 at both supply ends where a row says so) and over the 30 mismatch samples; the Verilog-A model, the
 decoder's logic bench and its stock OpenROAD flow, and the four planted faults are in, and
 `signoff run` ends in SIGNOFF PASS on both configurations (run C below). The reference manual is
-[docs/datasheet.md](docs/datasheet.md). signoff/pending holds one row: the LU.b script, skipped
-with its reason.
+[docs/datasheet.md](docs/datasheet.md). signoff/pending holds two rows: the LU.b script, skipped
+with its reason, and the missed NEF stretch (5.04 against 5 at tt; no row gates it).
 
 ## Block diagram
 
