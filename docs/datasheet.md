@@ -290,10 +290,9 @@ Stage 1 layout (layout/stage1.py):
 ![Stage 1 layout](stage1-layout.png)
 
 Generators: gain, noise and THD by tools/plots.py (`make plots`: signoff sim of the ac, noise and thd
-benches at tt, ss_cold and ff_hot, commit ff8fdd4, 25 Dec 2026 07:47 UTC; the circuits and benches of
-this release but for the loads' move to benches/load.inc, which leaves the netlists the same); the
-lower corner by tools/model_sweep.py (`make sweep`, named in docs/model-sweep.md); the layout by
-layout/plot.py (`make layout-png`). Each PNG's footer names its run.
+benches at tt, ss_cold and ff_hot, commit e2d850b, 25 Dec 2026 09:10 UTC; the circuits and benches of
+run C); the lower corner by tools/model_sweep.py (`make sweep`, commit a181728, named in
+docs/model-sweep.md); the layout by layout/plot.py (`make layout-png`). Each PNG's footer names its run.
 
 ## 11. Known limits and open items
 
