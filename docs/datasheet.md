@@ -6,7 +6,8 @@ the run that made it; each is marked by its source:
 - **extracted**: the transistor chain in ngspice 45 with stage 1 as the capacitance extraction of its
   layout (Magic, from layout/stage1.py), the bias block, stage 2 and the decoder as schematics with
   estimated wire loads (design review, R11);
-- **schematic**: the transistor chain with every block as its schematic;
+- **schematic**: the transistor chain with every block as its schematic (no figure of this manual;
+  the schematic chain's figures are in the design review table and the design notes);
 - **model**: the Verilog-A behavioural model (model/pilnoa.va) with the parameters fitted at that
   corner to block simulations (tools/model_bench.py);
 - **logic**: the gain decoder in Icarus and through the kit's stock OpenROAD flow.
@@ -54,16 +55,19 @@ Cu1 = 300 fF (Cin1 = 24 pF, Cf1 = Cu1), Cu2 = 100 fF (Cin2 = 800 fF, Cf2 = Cu2 (
 |---|---|
 | Supply VDD | 1.08 to 1.32 V (typical 1.2 V) |
 | Temperature | 0 to 70 C (typical 27 C) |
-| Process | SG13G2 MOS corners tt, ss, ff, sf, fs; passives at their bcs and wcs ends |
+| Process | SG13G2 MOS corners tt, ss, ff, sf, fs; passives typical or at their bcs and wcs ends |
 | IREF | 500 nA, drawn out of the pin (in the start-up bench it rises with VDD) |
 | Electrode model (bench) | per input: 10 kOhm (noiseless) in series with 1 nF from the source, 1 TOhm (noiseless) from the pin to ground; the differential source drives the two in antiphase |
 | Load | 2 pF from each output to VSS |
 | VTUNE window | VTUNE_HIGH_FC = VDD/2 - 0.2 V (highest lower corner) to VTUNE_LOW_FC = VDD/2 + 0.3 V (lowest); both within VSS to VDD at every supply |
 | Gain code | G1, G0 static at VSS or VDD |
 
-The five corners of every figure: tt (1.2 V, 27 C, typical passives); ss_cold and fs_cold (1.08 V,
-0 C, wcs passives); ff_hot and sf_hot (1.32 V, 70 C, bcs passives). Rows marked "both supply ends"
-run each corner at 1.08 V and at 1.32 V. Benches read the chain 0.3 ms after power-up (ngspice's
+The five corners of every figure: tt (1.2 V, 27 C, typical passives); ss_cold (1.08 V, 0 C, wcs
+passives); fs_cold (1.08 V, 0 C, typical passives); ff_hot (1.32 V, 70 C, bcs passives); sf_hot
+(1.32 V, 70 C, typical passives). Rows marked "both supply ends" run each corner at 1.08 V and at
+1.32 V. Four crossings that the corners do not hold (ss at 1.32 V, ff at 1.08 V, and slow or fast
+devices against the other end of the passives) ran outside CI (`make crossings`; design review
+table, 'Crossings'). Benches read the chain 0.3 ms after power-up (ngspice's
 transient operating point with the supply ramping inside it), past the power-on pulse (97 to 162 us).
 
 ## 4. Electrical characteristics
@@ -191,7 +195,7 @@ current, IREF included, is 12.15 uA at tt and from 11.96 uA (ss_cold, 1.08 V) to
 
 | Block | Area | How |
 |---|---|---|
-| Stage 1 (OTA1, CMFB1, two dcfb1, Cin1 and Cf1 arrays, local bias) | 282,090 um2 | drawn: layout/stage1.py, stage1.area_um2 of `signoff run signoff/stage1.toml` (run B) |
+| Stage 1 (OTA1, CMFB1, two dcfb1, Cin1 and Cf1 arrays, local bias) | 282,090 um2 | drawn: layout/stage1.py, stage1.area_um2 of `signoff run signoff/stage1.toml` (run C) |
 | Bias block | 43,209 um2 | estimated |
 | Stage 2 (OTA2, CMFB2, Cin2, two capbanks, two dcfb2, VTUNE converter) | 41,552 um2 | estimated |
 | Gain decoder (six kit cells) | 251 um2 | estimated |
