@@ -58,7 +58,10 @@ Every figure below is from run C: `bash .ci/run` on a clean clone of commit 26fc
 25 Dec 2026, 08:42 to 08:58 UTC (948 s of wall time on 8 cores). `signoff run signoff/pilnoa.toml`
 ended in SIGNOFF PASS (lock; spec, 43 of 43 rows; faults, 3 of 3) and `signoff run
 signoff/stage1.toml` in SIGNOFF PASS (lock, DRC with the kit's whole deck, LVS, extraction, its gain
-row, the layout fault). The short table is the main rows; the datasheet has every figure with its
+row, the layout fault). A second clean-clone run, run D of 98ac260 (the same circuits, benches and
+configurations; only docs, signoff/pending and two docs tools changed; 09:13 to 09:33 UTC, 1,181 s), ended
+in SIGNOFF PASS on both and gave every one of the 251 values of spec/values.csv equal to run C's.
+The short table is the main rows; the datasheet has every figure with its
 minimum, typical and maximum (tools/datasheet_tables.py, from the same run), and docs/review.md the
 design review's runs. Typical is tt (1.2 V, 27 C); worst is over the five corners (tt; ss_cold and
 fs_cold at 1.08 V, 0 C; ff_hot and sf_hot at 1.32 V, 70 C); CMRR and PSRR are the worst of 30

@@ -304,7 +304,8 @@ docs/model-sweep.md); the layout by layout/plot.py (`make layout-png`). Each PNG
   VG2 and LS2 that the power-on pulse leaves and PR2 then takes out over its own time constant (some
   16 ms at VTUNE_HIGH_FC, seconds at VTUNE_LOW_FC): the chain's corner at VTUNE_HIGH_FC at ss_cold is
   18.6 Hz after 0.3 ms, 15.2 Hz after 3 ms and 16.8 Hz after 30 ms (design notes, 'The model bench's
-  first runs'); its settled value is not measured.
+  first runs'); its settled value is not measured (a 150 ms run did not finish within signoff sim's
+  30 minutes).
 - The power-on pulse's Schmitt trigger regenerates within one 0.2 us step of the transient
   operating point at ff_hot; a different step could decide a run there (design review, R18, open).
 - Under full swing at VTUNE_HIGH_FC, VG2 drifts some +87 mV in 400 ms (fs_cold) and OTA2's tail
