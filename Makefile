@@ -1,7 +1,7 @@
 # Pilnoa: build the netlists from the schematics, print the typical results, run CI's test.
 #   make           netlists, then every bench at tt through signoff sim, then the results table
 #   make netlist   every block's netlist from its xschem schematic into build/netlists
-#   make test      CI: netlists, stage 1 layout, known-answer tests of meas/, signoff run on every configuration
+#   make test      CI: netlists, the model, stage 1 layout, the known-answer tests, signoff run on every configuration
 #   make model     the Verilog-A model: build/model/pilnoa.osdi from model/pilnoa.va (OpenVAF)
 #   make layout    stage 1's layout: build/layout/stage1.gds from layout/stage1.py (KLayout, IHP PCells)
 #   make layout-png  docs/stage1-layout.png from that GDS (KLayout's image export, layout/plot.py)
@@ -122,6 +122,7 @@ plots: netlist layout
 	  || { cat build/plots/sim.log >&2; echo "error: signoff sim of the plots' benches failed" >&2; exit 1; }
 	@grep -E "^row " build/plots/sim.log
 	$(PYTHON) tools/plots.py --sim build/plots/sim --corners $(PLOT_CORNERS) --out docs
+
 # the gain decoder through $(FLOW_HOME)'s stock ORFS flow (ihp-sg13g2), run in build/flow; the chain's
 # decoder netlists (its own and its copy in the chain's top) are compared with the flow's, so they are built first
 flow: $(NETLIST)/gain_decoder.spice $(NETLIST)/pilnoa.spice
