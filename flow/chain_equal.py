@@ -2,8 +2,9 @@
 
 The chain simulates the subcircuit gain_decoder of xschem's netlists of design/gain_decoder.sch:
 build/netlists/gain_decoder.spice, and its copy inside build/netlists/pilnoa.spice, which the
-benches include. This types each out as structural Verilog, pins by the kit's SPICE pin order, and
-runs them beside the flow's final netlist in Icarus with the kit's Verilog cell models, through all
+benches include. This types each out as structural Verilog, pins by the kit's SPICE pin order (the
+logic bench's chain_to_verilog, tools/logic_bench.py, which also checks each cell's supply pins and
+its Verilog model's ports), and runs them beside the flow's final netlist in Icarus with the kit's Verilog cell models, through all
 four codes of G1 G0. Every netlist must be combinational cells only (no flip-flop or latch in the
 kit's Liberty), so those four codes are every state there is and the run is a proof. An output of a
 chain netlist that differs from the flow's, or is X or Z in either, is one mismatch. Prints
@@ -17,39 +18,19 @@ import re
 import subprocess
 import sys
 
+# the chain's decoder typed out as Verilog by the logic bench's own function
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+from logic_bench import BenchError, chain_to_verilog  # noqa: E402
+
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 CELL_SPICE = os.path.join(KIT, "spice", "sg13g2_stdcell.spice")
 CELL_VERILOG = [os.path.join(KIT, "verilog", f) for f in ("sg13g2_udp.v", "sg13g2_stdcell.v")]
 LIBERTY = os.path.join(KIT, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
-SUPPLIES = {"VDD": "VDD", "VSS": "VSS"}  # cell supply pin: the decoder's net it must be on
 
 
 def die(msg):
     print(f"error: {msg}", file=sys.stderr)
     sys.exit(1)
-
-
-def spice_lines(path):
-    """Lines of a SPICE file with continuations joined and comments dropped."""
-    out = []
-    for raw in open(path):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:]
-        else:
-            out.append(line)
-    return out
-
-
-def kit_pin_orders():
-    pins = {}
-    for line in spice_lines(CELL_SPICE):
-        f = line.split()
-        if f[0].lower() == ".subckt":
-            pins[f[1]] = f[2:]
-    return pins
 
 
 def stateful_cells():
@@ -58,67 +39,6 @@ def stateful_cells():
     names = re.findall(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)", text)
     starts = [m.start() for m in re.finditer(r"\bcell\s*\(", text)] + [len(text)]
     return {n for n, a, b in zip(names, starts, starts[1:]) if re.search(r"\b(ff|latch)\s*\(", text[a:b])}
-
-
-def decoder_pininfo(spice):
-    """Port directions from xschem's *.PININFO line inside .subckt gain_decoder."""
-    body, info = False, {}
-    for raw in open(spice):
-        f = raw.split()
-        if f and f[0].lower() == ".subckt":
-            body = len(f) > 1 and f[1].lower() == "gain_decoder"
-        elif f and f[0].lower() == ".ends":
-            body = False
-        elif body and f and f[0].upper() == "*.PININFO":
-            info.update(p.split(":") for p in f[1:])
-    return info
-
-
-def chain_to_verilog(spice, module, pins, stateful):
-    ports, insts, body = None, [], False
-    pininfo = decoder_pininfo(spice)
-    for line in spice_lines(spice):
-        f = line.split()
-        if f[0].lower() == ".subckt" and f[1].lower() == "gain_decoder":
-            if ports:
-                die(f"{spice}: two .subckt gain_decoder")
-            ports, body = f[2:], True
-        elif f[0].lower() == ".subckt":
-            body = False
-        elif f[0].lower() == ".ends":
-            body = False
-        elif body and f[0].lower().startswith("x"):
-            insts.append(f)
-        elif body and not f[0].startswith("."):
-            die(f"{spice}: a device that is not a kit cell: {line}")
-    if not ports or not insts:
-        die(f"{spice}: no .subckt gain_decoder with cell instances")
-    sig = [p for p in ports if p not in SUPPLIES]
-    kind = {"I": "input", "O": "output"}
-    if any(pininfo.get(p) not in kind for p in sig):
-        die(f"{spice}: no input or output direction in *.PININFO for every signal port")
-    v = [f"module {module}({', '.join(p.lower() for p in sig)});"]
-    v += [f"  {kind[pininfo[p]]} {p.lower()};" for p in sig]
-    nets = sorted({n for f in insts for n in f[1:-1]} - set(ports) - set(SUPPLIES))
-    v += [f"  wire {n.lower()};" for n in nets]
-    for f in insts:
-        name, nodes, cell = f[0], f[1:-1], f[-1]
-        if cell not in pins:
-            die(f"{spice}: {name} is {cell}, not a kit cell")
-        if cell in stateful:
-            die(f"{spice}: {name} is {cell}, which holds state")
-        if len(nodes) != len(pins[cell]):
-            die(f"{spice}: {name} has {len(nodes)} nodes, {cell} has {len(pins[cell])} pins")
-        conn = []
-        for pin, net in zip(pins[cell], nodes):
-            if pin in SUPPLIES:
-                if net != SUPPLIES[pin]:
-                    die(f"{spice}: {name} has its {pin} pin on {net}")
-            else:
-                conn.append(f".{pin}({net.lower()})")
-        v.append(f"  {cell} {name} ({', '.join(conn)});")
-    v.append("endmodule")
-    return "\n".join(v) + "\n", {p.lower(): kind[pininfo[p]] for p in sig}
 
 
 def flow_ports(netlist, stateful):
@@ -148,11 +68,15 @@ def main():
     if sorted(ins) != ["g0", "g1"]:
         die(f"the flow's inputs are {ins}, not g1 g0")
     flow_sig = {**{p: "input" for p in ins}, **{p: "output" for p in outs}}
-    pins = kit_pin_orders()
     files, duts, checks = [], [], []
     for i, spice in enumerate(chains):
         module = f"chain{i}"
-        text, chain_sig = chain_to_verilog(spice, module, pins, stateful)
+        try:
+            text, cells, chain_sig = chain_to_verilog(spice, module=module)
+        except (BenchError, OSError) as e:
+            die(f"{spice}: {e}")
+        for cell in sorted(cells & stateful):
+            die(f"{spice}: {cell} holds state")
         if chain_sig != flow_sig:
             die(f"{spice}: ports differ: flow {flow_sig}, chain {chain_sig}")
         files.append(os.path.join(work, f"{module}.v"))

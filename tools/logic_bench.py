@@ -71,8 +71,26 @@ def verilog_ports(cell):
     raise BenchError(f"no Verilog model of {cell} in the kit")
 
 
-def chain_to_verilog(spice, top="gain_decoder"):
-    """A Verilog netlist of the kit cells in SPICE's subcircuit `top`, as text."""
+def pininfo(spice, top):
+    """Each port's direction (I, O, B) from xschem's *.PININFO line inside .subckt top."""
+    info, inside = {}, False
+    for raw in Path(spice).read_text().splitlines():
+        f = raw.split()
+        if f and f[0].lower() == ".subckt":
+            inside = len(f) > 1 and f[1] == top
+        elif f and f[0].lower() == ".ends":
+            inside = False
+        elif inside and f and f[0] == "*.PININFO":
+            for item in f[1:]:
+                net, _, d = item.partition(":")
+                info[net] = d
+    return info
+
+
+def chain_to_verilog(spice, top="gain_decoder", module=None):
+    """A Verilog netlist (module `module`, default `top`) of the kit cells in SPICE's subcircuit
+    `top`. Returns (text, the set of kit cells it uses, {port: "input" or "output"}); also used by
+    flow/chain_equal.py."""
     lines = spice_lines(spice)
     start = [i for i, l in enumerate(lines) if l.split()[0].lower() == ".subckt" and l.split()[1] == top]
     if len(start) != 1:
@@ -123,21 +141,18 @@ def chain_to_verilog(spice, top="gain_decoder"):
     wires = sorted(nets - {vname(n) for n in signals})
     head = [f"// Written by tools/logic_bench.py from {spice} (generated; never committed)",
             "`timescale 1ns / 1ps",
-            f"module {top} ("]
-    info = {}  # each port's direction, from xschem's *.PININFO line
-    for raw in Path(spice).read_text().splitlines():
-        if raw.startswith("*.PININFO"):
-            for item in raw.split()[1:]:
-                net, _, d = item.partition(":")
-                info[net] = d
+            f"module {module or top} ("]
+    info = pininfo(spice, top)
     out = head + ["  " + ", ".join(vname(n) for n in signals), ");"]
+    dirs = {}
     for n in signals:
         d = {"I": "input", "O": "output"}.get(info.get(n))
         if d is None:
             raise BenchError(f"{spice}: no input or output direction for port {n} (*.PININFO)")
         out.append(f"  {d} {vname(n)};")
+        dirs[vname(n)] = d
     out += [f"  wire {w};" for w in wires] + body + ["endmodule", ""]
-    return "\n".join(out)
+    return "\n".join(out), {cell for _, cell, _ in insts}, dirs
 
 
 def run(cmd, log, cwd):
@@ -163,7 +178,7 @@ def main():
     if not spice.is_file():
         raise BenchError(f"no {spice}: run `make netlist` first")
     cells_v = work / "gain_decoder_cells.v"
-    cells_v.write_text(chain_to_verilog(spice.relative_to(root)))
+    cells_v.write_text(chain_to_verilog(spice.relative_to(root))[0])
     duts = {"rtl": [root / "rtl" / "gain_decoder.sv"], "chain": [cells_v] + KIT_VERILOG}
 
     counts = {}
