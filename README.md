@@ -61,6 +61,8 @@ signoff/stage1.toml` in SIGNOFF PASS (lock, DRC with the kit's whole deck, LVS, 
 row, the layout fault). A second clean-clone run, run D of 98ac260 (the same circuits, benches and
 configurations; only docs, signoff/pending and two docs tools changed; 09:13 to 09:33 UTC, 1,181 s), ended
 in SIGNOFF PASS on both and gave every one of the 251 values of spec/values.csv equal to run C's.
+Run E, of f8ef60a (flow/chain_equal.py then typing the decoder out with the logic bench's function;
+09:41 to 10:00 UTC, 1,117 s), ended the same way, with the same 251 values.
 The short table is the main rows; the datasheet has every figure with its
 minimum, typical and maximum (tools/datasheet_tables.py, from the same run), and docs/review.md the
 design review's runs. Typical is tt (1.2 V, 27 C); worst is over the five corners (tt; ss_cold and

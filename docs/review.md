@@ -14,7 +14,8 @@ and its status. Figures are from run B unless the line says otherwise:
   the whole specification built (the model, logic and flow benches, four planted faults), SIGNOFF
   PASS on both configurations. Every figure of run B that this table quotes came out the same in run C
   (its spec/table.md and values.csv, compared row by row). Run D, a clean clone of 98ac260 (09:13 to
-  09:33 UTC, 1,181 s, SIGNOFF PASS on both), gave all 251 values equal to run C's.
+  09:33 UTC, 1,181 s, SIGNOFF PASS on both), gave all 251 values equal to run C's. So did run E, of f8ef60a
+  (1,117 s).
 - **run A**: `signoff run signoff/pilnoa.toml` of 25 Dec 2026, 00:17 UTC, on bd9c6ab (schematic chain, the
   first review's figures), quoted where a line compares.
 - **drift runs**: `make drift CORNER=... VTUNE=...` on 2ecf7ff (25 Dec, 05:56 UTC; the schematics, stage 1
