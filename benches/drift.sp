@@ -18,6 +18,7 @@ iref iref 0 500n
 vg1 g1 0 {g1sel*vdd}
 vg0 g0 0 {g0sel*vdd}
 vtune vtune 0 {vtune_low}
+vsettle settle 0 dc 0
 
 vsrc vd 0 dc 0 sin(0 1m 1k)
 esp ep 0 vd 0 0.5
@@ -25,7 +26,7 @@ esn en 0 vd 0 -0.5
 .include benches/electrode.inc
 .include benches/load.inc
 
-xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune settle pilnoa
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
 .include benches/electrode.inc
 
-xbias vdd 0 iref por porb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
+xbias vdd 0 iref settle por porb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
 xdut vdd 0 inp inn x1p x1n vcm1 por porb ibp1 ibn1 stage1
 * the chain's load on each output: Cin2 (8 Cu2) and the routes' 30 fF
 xlp 0 x1p cap_cmim w=8.1u l=8.1u m=8

@@ -23,7 +23,8 @@ iiref iref 0 dc 500n
 vg1 g1 0 0
 vg0 g0 0 0
 vvt vtune 0 {vtune_high}
-xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
+vsettle settle 0 dc 0
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune settle pilnoa
 
 .control
 set num_threads=1

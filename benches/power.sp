@@ -12,6 +12,7 @@ iref iref 0 pwl(0 0 10u 500n)
 vg1 g1 0 pwl(0 0 10u {g1sel*vdd})
 vg0 g0 0 pwl(0 0 10u {g0sel*vdd})
 vtune vtune 0 pwl(0 0 10u {vtune_low})
+vsettle settle 0 dc 0
 
 vsrc vd 0 dc 0 ac 1
 esp ep 0 vd 0 0.5
@@ -19,7 +20,7 @@ esn en 0 vd 0 -0.5
 .include benches/electrode.inc
 .include benches/load.inc
 
-xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune settle pilnoa
 
 .control
 set num_threads=1

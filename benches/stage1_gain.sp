@@ -15,7 +15,7 @@ esn en 0 vd 0 -0.5
 .include benches/electrode.inc
 .include benches/load.inc
 
-xbias vdd 0 iref por porb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
+xbias vdd 0 iref settle por porb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
 xdut vdd 0 inp inn outp outn vcm1 por porb ibp1 ibn1 stage1
 
 .control

@@ -19,3 +19,5 @@ biref iref 0 i = {500n} * v(ramp) * v(ramp) * v(ramp)
 evg1 g1 0 ramp 0 {g1sel*vdd}
 evg0 g0 0 ramp 0 {g0sel*vdd}
 evtune vtune 0 ramp 0 {vtune_low + vtsel*(vtune_high - vtune_low)}
+* SETTLE held low (fast settle off) unless a bench drives its own
+vsettle settle 0 dc 0

@@ -18,7 +18,7 @@ esn en 0 vd 0 -0.5
 .include benches/electrode.inc
 .include benches/load.inc
 
-xdut vdd 0 inp inn outp outn iref g1 g0 vtune pilnoa
+xdut vdd 0 inp inn outp outn iref g1 g0 vtune settle pilnoa
 
 .control
 set num_threads=1

@@ -10,8 +10,8 @@ Unit at 125 nA: lv PMOS 20u/4u, hv NMOS 40u/8u. Outputs: IBN1/2 push 250 nA, IBP
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -160 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=IREF}
-C {devices/opin.sym} -100 -80 0 0 {name=p4 lab=POR}
-C {devices/opin.sym} -100 -40 0 0 {name=p5 lab=PORB}
+C {devices/opin.sym} -100 -80 0 0 {name=p4 lab=SET}
+C {devices/opin.sym} -100 -40 0 0 {name=p5 lab=SETB}
 C {devices/opin.sym} -100 0 0 0 {name=p6 lab=VCM1}
 C {devices/opin.sym} -100 40 0 0 {name=p7 lab=VCM2}
 C {devices/opin.sym} -100 80 0 0 {name=p8 lab=VHOLD}
@@ -432,8 +432,8 @@ N 3600 -160 3560 -160 {lab=SO}
 C {devices/lab_pin.sym} 3560 -160 0 0 {name=l155 sig_type=std_logic lab=SO}
 N 3640 -190 3640 -220 {lab=VDD}
 C {devices/lab_pin.sym} 3640 -220 1 0 {name=l156 sig_type=std_logic lab=VDD}
-N 3640 -130 3640 -100 {lab=PORB}
-C {devices/lab_pin.sym} 3640 -100 3 0 {name=l157 sig_type=std_logic lab=PORB}
+N 3640 -130 3640 -100 {lab=NR}
+C {devices/lab_pin.sym} 3640 -100 3 0 {name=l157 sig_type=std_logic lab=NR}
 N 3640 -160 3680 -160 {lab=VDD}
 C {devices/lab_pin.sym} 3680 -160 0 1 {name=l158 sig_type=std_logic lab=VDD}
 T {buffer: hv, no standby leakage; W/L 0.3/20 on purpose: edges of about 1 us
@@ -442,28 +442,49 @@ sits beside femtoampere nodes (the transient stalled on it: design notes)} 3730 
 C {sg13g2_pr/sg13_hv_nmos.sym} 3620 40 0 0 {name=MI1N l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3600 40 3560 40 {lab=SO}
 C {devices/lab_pin.sym} 3560 40 0 0 {name=l159 sig_type=std_logic lab=SO}
-N 3640 10 3640 -20 {lab=PORB}
-C {devices/lab_pin.sym} 3640 -20 1 0 {name=l160 sig_type=std_logic lab=PORB}
+N 3640 10 3640 -20 {lab=SETB}
+C {devices/lab_pin.sym} 3640 -20 1 0 {name=l160 sig_type=std_logic lab=SETB}
 N 3640 70 3640 100 {lab=VSS}
 C {devices/lab_pin.sym} 3640 100 3 0 {name=l161 sig_type=std_logic lab=VSS}
 N 3640 40 3680 40 {lab=VSS}
 C {devices/lab_pin.sym} 3680 40 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {as MI1P} 3730 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4220 -160 0 0 {name=MI1Q l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4200 -160 4160 -160 {lab=SETTLE}
+C {devices/lab_pin.sym} 4160 -160 0 0 {name=l171 sig_type=std_logic lab=SETTLE}
+N 4240 -190 4240 -220 {lab=NR}
+C {devices/lab_pin.sym} 4240 -220 1 0 {name=l172 sig_type=std_logic lab=NR}
+N 4240 -130 4240 -100 {lab=SETB}
+C {devices/lab_pin.sym} 4240 -100 3 0 {name=l173 sig_type=std_logic lab=SETB}
+N 4240 -160 4280 -160 {lab=VDD}
+C {devices/lab_pin.sym} 4280 -160 0 1 {name=l174 sig_type=std_logic lab=VDD}
+T {nor with MI1P: SET = POR or SETTLE, same slow devices} 4330 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4220 40 0 0 {name=MI1M l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4200 40 4160 40 {lab=SETTLE}
+C {devices/lab_pin.sym} 4160 40 0 0 {name=l175 sig_type=std_logic lab=SETTLE}
+N 4240 10 4240 -20 {lab=SETB}
+C {devices/lab_pin.sym} 4240 -20 1 0 {name=l176 sig_type=std_logic lab=SETB}
+N 4240 70 4240 100 {lab=VSS}
+C {devices/lab_pin.sym} 4240 100 3 0 {name=l177 sig_type=std_logic lab=VSS}
+N 4240 40 4280 40 {lab=VSS}
+C {devices/lab_pin.sym} 4280 40 0 1 {name=l178 sig_type=std_logic lab=VSS}
+T {as MI1P} 4330 0 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -200 -240 0 0 {name=p13 lab=SETTLE}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3620 240 0 0 {name=MI2P l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 3600 240 3560 240 {lab=PORB}
-C {devices/lab_pin.sym} 3560 240 0 0 {name=l163 sig_type=std_logic lab=PORB}
+N 3600 240 3560 240 {lab=SETB}
+C {devices/lab_pin.sym} 3560 240 0 0 {name=l163 sig_type=std_logic lab=SETB}
 N 3640 210 3640 180 {lab=VDD}
 C {devices/lab_pin.sym} 3640 180 1 0 {name=l164 sig_type=std_logic lab=VDD}
-N 3640 270 3640 300 {lab=POR}
-C {devices/lab_pin.sym} 3640 300 3 0 {name=l165 sig_type=std_logic lab=POR}
+N 3640 270 3640 300 {lab=SET}
+C {devices/lab_pin.sym} 3640 300 3 0 {name=l165 sig_type=std_logic lab=SET}
 N 3640 240 3680 240 {lab=VDD}
 C {devices/lab_pin.sym} 3680 240 0 1 {name=l166 sig_type=std_logic lab=VDD}
 T {as MI1P} 3730 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3620 440 0 0 {name=MI2N l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 3600 440 3560 440 {lab=PORB}
-C {devices/lab_pin.sym} 3560 440 0 0 {name=l167 sig_type=std_logic lab=PORB}
-N 3640 410 3640 380 {lab=POR}
-C {devices/lab_pin.sym} 3640 380 1 0 {name=l168 sig_type=std_logic lab=POR}
+N 3600 440 3560 440 {lab=SETB}
+C {devices/lab_pin.sym} 3560 440 0 0 {name=l167 sig_type=std_logic lab=SETB}
+N 3640 410 3640 380 {lab=SET}
+C {devices/lab_pin.sym} 3640 380 1 0 {name=l168 sig_type=std_logic lab=SET}
 N 3640 470 3640 500 {lab=VSS}
 C {devices/lab_pin.sym} 3640 500 3 0 {name=l169 sig_type=std_logic lab=VSS}
 N 3640 440 3680 440 {lab=VSS}

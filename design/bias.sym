@@ -20,12 +20,15 @@ T {VSS} -115 -126 0 0 0.2 0.2 {}
 B 5 -142.5 -82.5 -137.5 -77.5 {name=IREF dir=in}
 L 4 -140 -80 -120 -80 {}
 T {IREF} -115 -86 0 0 0.2 0.2 {}
-B 5 137.5 -162.5 142.5 -157.5 {name=POR dir=out}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=SETTLE dir=in}
+L 4 -140 -40 -120 -40 {}
+T {SETTLE} -115 -46 0 0 0.2 0.2 {}
+B 5 137.5 -162.5 142.5 -157.5 {name=SET dir=out}
 L 4 120 -160 140 -160 {}
-T {POR} 115 -166 0 1 0.2 0.2 {}
-B 5 137.5 -122.5 142.5 -117.5 {name=PORB dir=out}
+T {SET} 115 -166 0 1 0.2 0.2 {}
+B 5 137.5 -122.5 142.5 -117.5 {name=SETB dir=out}
 L 4 120 -120 140 -120 {}
-T {PORB} 115 -126 0 1 0.2 0.2 {}
+T {SETB} 115 -126 0 1 0.2 0.2 {}
 B 5 137.5 -82.5 142.5 -77.5 {name=VCM1 dir=out}
 L 4 120 -80 140 -80 {}
 T {VCM1} 115 -86 0 1 0.2 0.2 {}

@@ -12,7 +12,7 @@ hv NMOS of the same 0.5 um finger with its source on LS, carrying the current in
 (design review, R20): at VDS = 0 each element conducts as a fixed fraction of the replica's current over UT, so R2 is set by a
 current from IREF and by UT, not by a threshold (R2 x I = 1.1 to 1.3 V between ss, 0 C and ff, 70 C, simulated). NMOS, not PMOS: a PMOS gate would need 0.5 V below LS at ss_cold
 for 130 GOhm, below VSS; the NMOS gate goes up, where 0.25 V of headroom is left at 1.08 V.
-Settle switch VG-LS (hv NMOS + hv PMOS) closed while POR is high; everything on VG and PRG is thick oxide (R1, R7).} 0 -120 0 0 0.2 0.2 {}
+Settle switch VG-LS (hv NMOS + hv PMOS) closed while SET is high; everything on VG and PRG is thick oxide (R1, R7).} 0 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MF l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 170 140 170 {lab=VDD}
 C {devices/lab_pin.sym} 140 170 0 1 {name=l1000 sig_type=std_logic lab=VDD}
@@ -86,8 +86,8 @@ T {MRR: PR gate replica, 400 fingers of 0.5u/1u (W/L 200): source on LS, body VS
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MSN l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1620 170 1640 170 {lab=VG}
 C {devices/lab_pin.sym} 1640 170 0 1 {name=l1028 sig_type=std_logic lab=VG}
-N 1580 200 1560 200 {lab=POR}
-C {devices/lab_pin.sym} 1560 200 0 0 {name=l1029 sig_type=std_logic lab=POR}
+N 1580 200 1560 200 {lab=SET}
+C {devices/lab_pin.sym} 1560 200 0 0 {name=l1029 sig_type=std_logic lab=SET}
 N 1620 230 1640 230 {lab=LS}
 C {devices/lab_pin.sym} 1640 230 0 1 {name=l1030 sig_type=std_logic lab=LS}
 N 1620 200 1640 200 {lab=VSS}
@@ -96,8 +96,8 @@ T {MSN: settle switch, minimum size: junction leak into VG < 1 fA} 1670 190 0 0 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=MSP l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1620 370 1640 370 {lab=LS}
 C {devices/lab_pin.sym} 1640 370 0 1 {name=l1032 sig_type=std_logic lab=LS}
-N 1580 400 1560 400 {lab=PORB}
-C {devices/lab_pin.sym} 1560 400 0 0 {name=l1033 sig_type=std_logic lab=PORB}
+N 1580 400 1560 400 {lab=SETB}
+C {devices/lab_pin.sym} 1560 400 0 0 {name=l1033 sig_type=std_logic lab=SETB}
 N 1620 430 1640 430 {lab=VG}
 C {devices/lab_pin.sym} 1640 430 0 1 {name=l1034 sig_type=std_logic lab=VG}
 N 1620 400 1640 400 {lab=LS}
@@ -133,18 +133,18 @@ C {devices/lab_pin.sym} 2120 600 0 1 {name=l1044 sig_type=std_logic lab=VBN}
 N 2100 660 2120 660 {lab=VSS}
 C {devices/lab_pin.sym} 2120 660 0 1 {name=l1045 sig_type=std_logic lab=VSS}
 T {CW_VBN: sink gate: ~10 um + 1 via stack} 2140 620 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2100 750 0 0 {name=CW_POR m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 2100 720 2120 720 {lab=POR}
-C {devices/lab_pin.sym} 2120 720 0 1 {name=l1046 sig_type=std_logic lab=POR}
+C {devices/capa.sym} 2100 750 0 0 {name=CW_SET m=1 value=2f footprint=1206 device="ceramic capacitor"}
+N 2100 720 2120 720 {lab=SET}
+C {devices/lab_pin.sym} 2120 720 0 1 {name=l1046 sig_type=std_logic lab=SET}
 N 2100 780 2120 780 {lab=VSS}
 C {devices/lab_pin.sym} 2120 780 0 1 {name=l1047 sig_type=std_logic lab=VSS}
-T {CW_POR: switch gate: ~10 um + 1 via stack} 2140 740 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2100 870 0 0 {name=CW_PORB m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 2100 840 2120 840 {lab=PORB}
-C {devices/lab_pin.sym} 2120 840 0 1 {name=l1048 sig_type=std_logic lab=PORB}
+T {CW_SET: switch gate: ~10 um + 1 via stack} 2140 740 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2100 870 0 0 {name=CW_SETB m=1 value=2f footprint=1206 device="ceramic capacitor"}
+N 2100 840 2120 840 {lab=SETB}
+C {devices/lab_pin.sym} 2120 840 0 1 {name=l1048 sig_type=std_logic lab=SETB}
 N 2100 900 2120 900 {lab=VSS}
 C {devices/lab_pin.sym} 2120 900 0 1 {name=l1049 sig_type=std_logic lab=VSS}
-T {CW_PORB: switch gate: ~10 um + 1 via stack} 2140 860 0 0 0.18 0.18 {}
+T {CW_SETB: switch gate: ~10 um + 1 via stack} 2140 860 0 0 0.18 0.18 {}
 T {The PR elements' inner nodes r1-r3 are shared diffusions of one strip: no route, no wire load} 2100 1040 0 0 0.18 0.18 {}
 C {devices/iopin.sym} -200 100 0 0 {name=p33 lab=VDD}
 C {devices/iopin.sym} -200 130 0 0 {name=p34 lab=VSS}
@@ -152,6 +152,6 @@ C {devices/ipin.sym} -200 160 0 0 {name=p35 lab=OUT}
 C {devices/opin.sym} -200 190 0 0 {name=p36 lab=LS}
 C {devices/iopin.sym} -200 220 0 0 {name=p37 lab=VG}
 C {devices/ipin.sym} -200 250 0 0 {name=p38 lab=PRG}
-C {devices/ipin.sym} -200 280 0 0 {name=p39 lab=POR}
-C {devices/ipin.sym} -200 310 0 0 {name=p40 lab=PORB}
+C {devices/ipin.sym} -200 280 0 0 {name=p39 lab=SET}
+C {devices/ipin.sym} -200 310 0 0 {name=p40 lab=SETB}
 C {devices/ipin.sym} -200 340 0 0 {name=p41 lab=VBN}

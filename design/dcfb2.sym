@@ -30,12 +30,12 @@ T {VG} -55 -6 0 0 0.15 0.15 {}
 B 5 77.5 -82.5 82.5 -77.5 {name=PRG dir=in}
 L 4 60 -80 80 -80 {}
 T {PRG} 55 -86 0 1 0.15 0.15 {}
-B 5 77.5 -62.5 82.5 -57.5 {name=POR dir=in}
+B 5 77.5 -62.5 82.5 -57.5 {name=SET dir=in}
 L 4 60 -60 80 -60 {}
-T {POR} 55 -66 0 1 0.15 0.15 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=PORB dir=in}
+T {SET} 55 -66 0 1 0.15 0.15 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=SETB dir=in}
 L 4 60 -40 80 -40 {}
-T {PORB} 55 -46 0 1 0.15 0.15 {}
+T {SETB} 55 -46 0 1 0.15 0.15 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=VBN dir=in}
 L 4 60 -20 80 -20 {}
 T {VBN} 55 -26 0 1 0.15 0.15 {}
@@ -48,6 +48,6 @@ OUT: output to be fed back (follower gate)
 LS: follower output, PR return (OUT - ~0.25 V)
 VG: OTA input node held by the PR
 PRG: PR gate node; the replica current (from VTUNE, in stage2) flows in here
-POR: settle switch, high = closed
-PORB: complement of POR
+SET: settle switch, high = closed
+SETB: complement of SET
 VBN: NMOS reference gate (25 nA sink)} 100 -100 0 0 0.12 0.12 {layer=8}

@@ -11,8 +11,8 @@ C {bias.sym} 0 0 0 0 {name=xbias}
 C {devices/lab_pin.sym} -140 -160 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -140 -120 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -140 -80 0 1 {name=l3 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 140 -160 0 0 {name=l4 sig_type=std_logic lab=POR}
-C {devices/lab_pin.sym} 140 -120 0 0 {name=l5 sig_type=std_logic lab=PORB}
+C {devices/lab_pin.sym} 140 -160 0 0 {name=l4 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 140 -120 0 0 {name=l5 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} 140 -80 0 0 {name=l6 sig_type=std_logic lab=VCM1}
 C {devices/lab_pin.sym} 140 -40 0 0 {name=l7 sig_type=std_logic lab=VCM2}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l8 sig_type=std_logic lab=VHOLD}
@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 610 -420 0 1 {name=l16 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 790 -480 0 0 {name=l17 sig_type=std_logic lab=X1P}
 C {devices/lab_pin.sym} 790 -460 0 0 {name=l18 sig_type=std_logic lab=X1N}
 C {devices/lab_pin.sym} 610 -400 0 1 {name=l19 sig_type=std_logic lab=VCM1}
-C {devices/lab_pin.sym} 610 -380 0 1 {name=l20 sig_type=std_logic lab=POR}
-C {devices/lab_pin.sym} 610 -360 0 1 {name=l21 sig_type=std_logic lab=PORB}
+C {devices/lab_pin.sym} 610 -380 0 1 {name=l20 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 610 -360 0 1 {name=l21 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} 610 -340 0 1 {name=l22 sig_type=std_logic lab=IBP1}
 C {devices/lab_pin.sym} 610 -320 0 1 {name=l23 sig_type=std_logic lab=IBN1}
 C {stage2.sym} 1300 100 0 0 {name=xstage2}
@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 1380 -60 0 0 {name=l35 sig_type=std_logic lab=EN2}
 C {devices/lab_pin.sym} 1380 -40 0 0 {name=l36 sig_type=std_logic lab=EN2B}
 C {devices/lab_pin.sym} 1380 -20 0 0 {name=l37 sig_type=std_logic lab=EN3}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l38 sig_type=std_logic lab=EN3B}
-C {devices/lab_pin.sym} 1380 20 0 0 {name=l39 sig_type=std_logic lab=POR}
-C {devices/lab_pin.sym} 1380 40 0 0 {name=l40 sig_type=std_logic lab=PORB}
+C {devices/lab_pin.sym} 1380 20 0 0 {name=l39 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 1380 40 0 0 {name=l40 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} 1380 60 0 0 {name=l41 sig_type=std_logic lab=IBP2}
 C {devices/lab_pin.sym} 1380 80 0 0 {name=l42 sig_type=std_logic lab=IBN2}
 C {gain_decoder.sym} 700 500 0 0 {name=xdec}
@@ -73,6 +73,8 @@ C {devices/ipin.sym} -500 -120 0 0 {name=p7 lab=IREF}
 C {devices/ipin.sym} -500 -90 0 0 {name=p8 lab=G1}
 C {devices/ipin.sym} -500 -60 0 0 {name=p9 lab=G0}
 C {devices/ipin.sym} -500 -30 0 0 {name=p10 lab=VTUNE}
+C {devices/ipin.sym} -500 0 0 0 {name=p11 lab=SETTLE}
+C {devices/lab_pin.sym} -140 -40 0 1 {name=l53 sig_type=std_logic lab=SETTLE}
 T {Estimated wire loads between blocks (design review, R11): 0.1 fF/um of route plus 1 fF a via stack, from the floorplan; each leaves the schematic when its route is drawn and extracted} 0 1000 0 0 0.3 0.3 {}
 C {devices/capa.sym} 100 1200 0 0 {name=CW_IBP1 m=1 value=17f footprint=1206 device="ceramic capacitor"}
 N 100 1170 100 1150 {lab=IBP1}
@@ -92,15 +94,15 @@ C {devices/lab_pin.sym} 900 1150 0 1 {name=l_e5 sig_type=std_logic lab=VCM1}
 N 900 1230 900 1250 {lab=VSS}
 C {devices/lab_pin.sym} 900 1250 0 1 {name=l_e6 sig_type=std_logic lab=VSS}
 T {as IBP1} 940 1180 0 0 0.22 0.22 {layer=4}
-C {devices/capa.sym} 1300 1200 0 0 {name=CW_POR m=1 value=43f footprint=1206 device="ceramic capacitor"}
-N 1300 1170 1300 1150 {lab=POR}
-C {devices/lab_pin.sym} 1300 1150 0 1 {name=l_e7 sig_type=std_logic lab=POR}
+C {devices/capa.sym} 1300 1200 0 0 {name=CW_SET m=1 value=43f footprint=1206 device="ceramic capacitor"}
+N 1300 1170 1300 1150 {lab=SET}
+C {devices/lab_pin.sym} 1300 1150 0 1 {name=l_e7 sig_type=std_logic lab=SET}
 N 1300 1230 1300 1250 {lab=VSS}
 C {devices/lab_pin.sym} 1300 1250 0 1 {name=l_e8 sig_type=std_logic lab=VSS}
 T {bias to stage 1 and stage 2, about 400 um plus three via stacks} 1340 1180 0 0 0.22 0.22 {layer=4}
-C {devices/capa.sym} 1700 1200 0 0 {name=CW_PORB m=1 value=27f footprint=1206 device="ceramic capacitor"}
-N 1700 1170 1700 1150 {lab=PORB}
-C {devices/lab_pin.sym} 1700 1150 0 1 {name=l_e9 sig_type=std_logic lab=PORB}
+C {devices/capa.sym} 1700 1200 0 0 {name=CW_SETB m=1 value=27f footprint=1206 device="ceramic capacitor"}
+N 1700 1170 1700 1150 {lab=SETB}
+C {devices/lab_pin.sym} 1700 1150 0 1 {name=l_e9 sig_type=std_logic lab=SETB}
 N 1700 1230 1700 1250 {lab=VSS}
 C {devices/lab_pin.sym} 1700 1250 0 1 {name=l_e10 sig_type=std_logic lab=VSS}
 T {bias to stage 2, about 250 um plus two via stacks} 1740 1180 0 0 0.22 0.22 {layer=4}
@@ -109,25 +111,25 @@ N 2100 1170 2100 1150 {lab=IBP2}
 C {devices/lab_pin.sym} 2100 1150 0 1 {name=l_e11 sig_type=std_logic lab=IBP2}
 N 2100 1230 2100 1250 {lab=VSS}
 C {devices/lab_pin.sym} 2100 1250 0 1 {name=l_e12 sig_type=std_logic lab=VSS}
-T {as PORB} 2140 1180 0 0 0.22 0.22 {layer=4}
+T {as SETB} 2140 1180 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 2500 1200 0 0 {name=CW_IBN2 m=1 value=27f footprint=1206 device="ceramic capacitor"}
 N 2500 1170 2500 1150 {lab=IBN2}
 C {devices/lab_pin.sym} 2500 1150 0 1 {name=l_e13 sig_type=std_logic lab=IBN2}
 N 2500 1230 2500 1250 {lab=VSS}
 C {devices/lab_pin.sym} 2500 1250 0 1 {name=l_e14 sig_type=std_logic lab=VSS}
-T {as PORB} 2540 1180 0 0 0.22 0.22 {layer=4}
+T {as SETB} 2540 1180 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 2900 1200 0 0 {name=CW_VCM2 m=1 value=27f footprint=1206 device="ceramic capacitor"}
 N 2900 1170 2900 1150 {lab=VCM2}
 C {devices/lab_pin.sym} 2900 1150 0 1 {name=l_e15 sig_type=std_logic lab=VCM2}
 N 2900 1230 2900 1250 {lab=VSS}
 C {devices/lab_pin.sym} 2900 1250 0 1 {name=l_e16 sig_type=std_logic lab=VSS}
-T {as PORB} 2940 1180 0 0 0.22 0.22 {layer=4}
+T {as SETB} 2940 1180 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 3300 1200 0 0 {name=CW_VHOLD m=1 value=27f footprint=1206 device="ceramic capacitor"}
 N 3300 1170 3300 1150 {lab=VHOLD}
 C {devices/lab_pin.sym} 3300 1150 0 1 {name=l_e17 sig_type=std_logic lab=VHOLD}
 N 3300 1230 3300 1250 {lab=VSS}
 C {devices/lab_pin.sym} 3300 1250 0 1 {name=l_e18 sig_type=std_logic lab=VSS}
-T {as PORB, on the decoupled hold node} 3340 1180 0 0 0.22 0.22 {layer=4}
+T {as SETB, on the decoupled hold node} 3340 1180 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 100 1500 0 0 {name=CW_X1P m=1 value=17f footprint=1206 device="ceramic capacitor"}
 N 100 1470 100 1450 {lab=X1P}
 C {devices/lab_pin.sym} 100 1450 0 1 {name=l_e19 sig_type=std_logic lab=X1P}

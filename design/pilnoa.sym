@@ -40,3 +40,6 @@ T {G0} -75 62 0 0 0.15 0.15 {}
 B 5 -102.5 93.5 -97.5 98.5 {name=VTUNE dir=in}
 L 4 -100 96 -80 96 {}
 T {VTUNE} -75 90 0 0 0.15 0.15 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=SETTLE dir=in}
+L 4 -100 110 -80 110 {}
+T {SETTLE} -75 104 0 0 0.15 0.15 {}

@@ -192,10 +192,10 @@ N 2420 200 2400 200 {lab=VG2P}
 C {devices/lab_pin.sym} 2400 200 0 0 {name=l76 sig_type=std_logic lab=VG2P}
 N 2580 120 2600 120 {lab=PRGP}
 C {devices/lab_pin.sym} 2600 120 0 1 {name=l77 sig_type=std_logic lab=PRGP}
-N 2580 140 2600 140 {lab=POR}
-C {devices/lab_pin.sym} 2600 140 0 1 {name=l78 sig_type=std_logic lab=POR}
-N 2580 160 2600 160 {lab=PORB}
-C {devices/lab_pin.sym} 2600 160 0 1 {name=l79 sig_type=std_logic lab=PORB}
+N 2580 140 2600 140 {lab=SET}
+C {devices/lab_pin.sym} 2600 140 0 1 {name=l78 sig_type=std_logic lab=SET}
+N 2580 160 2600 160 {lab=SETB}
+C {devices/lab_pin.sym} 2600 160 0 1 {name=l79 sig_type=std_logic lab=SETB}
 N 2580 180 2600 180 {lab=IBN2}
 C {devices/lab_pin.sym} 2600 180 0 1 {name=l80 sig_type=std_logic lab=IBN2}
 T {xdcp: PR2 from LS2N to VG2P, gates on PRGP} 2440 100 0 0 0.18 0.18 {}
@@ -212,10 +212,10 @@ N 2420 500 2400 500 {lab=VG2N}
 C {devices/lab_pin.sym} 2400 500 0 0 {name=l85 sig_type=std_logic lab=VG2N}
 N 2580 420 2600 420 {lab=PRGN}
 C {devices/lab_pin.sym} 2600 420 0 1 {name=l86 sig_type=std_logic lab=PRGN}
-N 2580 440 2600 440 {lab=POR}
-C {devices/lab_pin.sym} 2600 440 0 1 {name=l87 sig_type=std_logic lab=POR}
-N 2580 460 2600 460 {lab=PORB}
-C {devices/lab_pin.sym} 2600 460 0 1 {name=l88 sig_type=std_logic lab=PORB}
+N 2580 440 2600 440 {lab=SET}
+C {devices/lab_pin.sym} 2600 440 0 1 {name=l87 sig_type=std_logic lab=SET}
+N 2580 460 2600 460 {lab=SETB}
+C {devices/lab_pin.sym} 2600 460 0 1 {name=l88 sig_type=std_logic lab=SETB}
 N 2580 480 2600 480 {lab=IBN2}
 C {devices/lab_pin.sym} 2600 480 0 1 {name=l89 sig_type=std_logic lab=IBN2}
 T {xdcn: PR2 from LS2P to VG2N, gates on PRGN} 2440 400 0 0 0.18 0.18 {}
@@ -234,15 +234,15 @@ C {devices/ipin.sym} -200 430 0 0 {name=p101 lab=EN2}
 C {devices/ipin.sym} -200 460 0 0 {name=p102 lab=EN2B}
 C {devices/ipin.sym} -200 490 0 0 {name=p103 lab=EN3}
 C {devices/ipin.sym} -200 520 0 0 {name=p104 lab=EN3B}
-C {devices/ipin.sym} -200 550 0 0 {name=p105 lab=POR}
-C {devices/ipin.sym} -200 580 0 0 {name=p106 lab=PORB}
+C {devices/ipin.sym} -200 550 0 0 {name=p105 lab=SET}
+C {devices/ipin.sym} -200 580 0 0 {name=p106 lab=SETB}
 C {devices/iopin.sym} -200 610 0 0 {name=p107 lab=IBP2}
 C {devices/iopin.sym} -200 640 0 0 {name=p108 lab=IBN2}
 T {VTUNE sets the current of the PR2 replicas in dcfb2 (design review, R20). A 25 nA tail from IBP2 is steered by VTUNE against VHOLD (VDD/2):
 at VTUNE_HIGH_FC = VDD/2 - 0.2 V it all goes into MND, copied 1:1 to each replica (25 nA); at VTUNE_LOW_FC = VDD/2 + 0.3 V it all goes into
 MNE (128 units), of which one unit's copy reaches each replica (0.2 nA). The window's ratio of 128 is a count of identical devices, and both
 ends are currents from IREF at every corner and supply (R10), not thresholds. MPD mirrors the sum into both replicas; MSC* take the
-same sum back out of LS2N and LS2P, so that the followers' current, and LS2, do not move with VTUNE. During POR, MTP sends the whole tail
+same sum back out of LS2N and LS2P, so that the followers' current, and LS2, do not move with VTUNE. While SET is high, MTP sends the whole tail
 into MND whatever VTUNE is: the replicas start at their high current and settle from above (the least current, 0.2 nA, would take ms
 to charge PRG from below).} 0 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=MTT l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -278,13 +278,13 @@ T {MTB: VHOLD side, as MTA; 0.3 V between the gates at VTUNE_LOW_FC leaves MTA 7
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MTP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 1170 1340 1170 {lab=TT}
 C {devices/lab_pin.sym} 1340 1170 0 1 {name=l1012 sig_type=std_logic lab=TT}
-N 1280 1200 1260 1200 {lab=PORB}
-C {devices/lab_pin.sym} 1260 1200 0 0 {name=l1013 sig_type=std_logic lab=PORB}
+N 1280 1200 1260 1200 {lab=SETB}
+C {devices/lab_pin.sym} 1260 1200 0 0 {name=l1013 sig_type=std_logic lab=SETB}
 N 1320 1230 1340 1230 {lab=ND}
 C {devices/lab_pin.sym} 1340 1230 0 1 {name=l1014 sig_type=std_logic lab=ND}
 N 1320 1200 1340 1200 {lab=TT}
 C {devices/lab_pin.sym} 1340 1200 0 1 {name=l1015 sig_type=std_logic lab=TT}
-T {MTP: during POR (PORB low) takes the whole tail into MND: the replicas preset high; off after release} 1370 1190 0 0 0.18 0.18 {}
+T {MTP: while SET is high (SETB low) takes the whole tail into MND: the replicas preset high; off after release} 1370 1190 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1500 0 0 {name=MND l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 120 1470 140 1470 {lab=ND}
 C {devices/lab_pin.sym} 140 1470 0 1 {name=l1016 sig_type=std_logic lab=ND}
@@ -513,18 +513,18 @@ C {devices/lab_pin.sym} 2620 1470 0 1 {name=l1096 sig_type=std_logic lab=IBN2}
 N 2600 1530 2620 1530 {lab=VSS}
 C {devices/lab_pin.sym} 2620 1530 0 1 {name=l1097 sig_type=std_logic lab=VSS}
 T {CW_IBN2: MBN to OTA2 and both dcfb2 sinks: 200 um + 2 via stacks} 2640 1490 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2600 1600 0 0 {name=CW_POR m=1 value=22f footprint=1206 device="ceramic capacitor"}
-N 2600 1570 2620 1570 {lab=POR}
-C {devices/lab_pin.sym} 2620 1570 0 1 {name=l1098 sig_type=std_logic lab=POR}
+C {devices/capa.sym} 2600 1600 0 0 {name=CW_SET m=1 value=22f footprint=1206 device="ceramic capacitor"}
+N 2600 1570 2620 1570 {lab=SET}
+C {devices/lab_pin.sym} 2620 1570 0 1 {name=l1098 sig_type=std_logic lab=SET}
 N 2600 1630 2620 1630 {lab=VSS}
 C {devices/lab_pin.sym} 2620 1630 0 1 {name=l1099 sig_type=std_logic lab=VSS}
-T {CW_POR: to both dcfb2: 200 um + 2 via stacks} 2640 1590 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2600 1700 0 0 {name=CW_PORB m=1 value=22f footprint=1206 device="ceramic capacitor"}
-N 2600 1670 2620 1670 {lab=PORB}
-C {devices/lab_pin.sym} 2620 1670 0 1 {name=l1100 sig_type=std_logic lab=PORB}
+T {CW_SET: to both dcfb2: 200 um + 2 via stacks} 2640 1590 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2600 1700 0 0 {name=CW_SETB m=1 value=22f footprint=1206 device="ceramic capacitor"}
+N 2600 1670 2620 1670 {lab=SETB}
+C {devices/lab_pin.sym} 2620 1670 0 1 {name=l1100 sig_type=std_logic lab=SETB}
 N 2600 1730 2620 1730 {lab=VSS}
 C {devices/lab_pin.sym} 2620 1730 0 1 {name=l1101 sig_type=std_logic lab=VSS}
-T {CW_PORB: to both dcfb2 and MTP: 200 um + 2 via stacks} 2640 1690 0 0 0.18 0.18 {}
+T {CW_SETB: to both dcfb2 and MTP: 200 um + 2 via stacks} 2640 1690 0 0 0.18 0.18 {}
 C {devices/capa.sym} 2600 1800 0 0 {name=CW_EN1 m=1 value=12f footprint=1206 device="ceramic capacitor"}
 N 2600 1770 2620 1770 {lab=EN1}
 C {devices/lab_pin.sym} 2620 1770 0 1 {name=l1102 sig_type=std_logic lab=EN1}

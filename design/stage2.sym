@@ -57,12 +57,12 @@ T {EN3} 55 -126 0 1 0.15 0.15 {}
 B 5 77.5 -102.5 82.5 -97.5 {name=EN3B dir=in}
 L 4 60 -100 80 -100 {}
 T {EN3B} 55 -106 0 1 0.15 0.15 {}
-B 5 77.5 -82.5 82.5 -77.5 {name=POR dir=in}
+B 5 77.5 -82.5 82.5 -77.5 {name=SET dir=in}
 L 4 60 -80 80 -80 {}
-T {POR} 55 -86 0 1 0.15 0.15 {}
-B 5 77.5 -62.5 82.5 -57.5 {name=PORB dir=in}
+T {SET} 55 -86 0 1 0.15 0.15 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=SETB dir=in}
 L 4 60 -60 80 -60 {}
-T {PORB} 55 -66 0 1 0.15 0.15 {}
+T {SETB} 55 -66 0 1 0.15 0.15 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=IBP2 dir=inout}
 L 4 60 -40 80 -40 {}
 T {IBP2} 55 -46 0 1 0.15 0.15 {}
@@ -87,7 +87,7 @@ EN2:
 EN2B: 
 EN3: 
 EN3B: 
-POR: settle pulse, high 50-100 us
-PORB: complement
+SET: power-on pulse or SETTLE, high = settle
+SETB: complement
 IBP2: 250 nA sunk by the bias block (PMOS diode here)
 IBN2: 250 nA sourced by the bias block (NMOS diode here)} 100 -200 0 0 0.12 0.12 {layer=8}

@@ -25,7 +25,7 @@ import sys
 ROOT = os.getcwd()
 KIT_MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-TOP_PORTS = "vdd 0 inp inn outp outn iref g1 g0 vtune"   # the xdut line of every bench
+TOP_PORTS = "vdd 0 inp inn outp outn iref g1 g0 vtune settle"   # the xdut line of every bench
 
 
 def fail(msg):

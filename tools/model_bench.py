@@ -43,6 +43,8 @@ from model.fit import noise_err_pct, noise_moments, poles, tune_law  # noqa: E40
 OSDI = os.path.join(ROOT, "build/model/pilnoa.osdi")
 VA = os.path.join(ROOT, "model/pilnoa.va")
 PORTS = "VDD VSS INP INN OUTP OUTN IREF G1 G0 VTUNE"
+# the top cell's SETTLE is not modelled yet: the card takes it and leaves it open
+CELL_PORTS = PORTS + " SETTLE"
 CE = 1e-9                  # the electrode's series capacitor (benches/electrode.inc)
 N_VT = 10                  # VTUNE steps of benches/model_stage2.sp after VTUNE_LOW_FC
 
@@ -193,7 +195,7 @@ def card(p, path):
     lines = ["* Pilnoa behavioural model card: model/pilnoa.va fitted by tools/model_bench.py at",
              f"* {os.environ.get('SIGNOFF_CORNER', '?')} ({os.environ.get('SIGNOFF_VDD', '?')} V,"
              f" {os.environ.get('SIGNOFF_TEMP', '?')} C); generated, not committed. Load build/model/pilnoa.osdi first.",
-             f".subckt pilnoa {PORTS}", f"npilnoa {PORTS} pilnoa_fit", ".ends",
+             f".subckt pilnoa {CELL_PORTS}", f"npilnoa {PORTS} pilnoa_fit", ".ends",
              f".model pilnoa_fit pilnoa_va {vals}"]
     open(path, "w").write("\n".join(lines) + "\n")
 
