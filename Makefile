@@ -4,7 +4,7 @@
 #   make test      CI: netlists, the model, stage 1 layout, the known-answer tests, signoff run on every configuration
 #   make model     the Verilog-A model: build/model/pilnoa.osdi from model/pilnoa.va (OpenVAF)
 #   make layout    stage 1's layout: build/layout/stage1.gds from layout/stage1.py (KLayout, IHP PCells)
-#   make layout-png  docs/stage1-layout.png from that GDS (KLayout's image export, layout/plot.py)
+#   make layout-png  doc/stage1-layout.png from that GDS (KLayout's image export, layout/plot.py)
 #   make logic     the gain decoder's Icarus benches (self-check and reset test) on the RTL and on the
 #                  chain's kit cells, as signoff's logic bench runs them (tools/logic_bench.py; build/logic)
 #   make drift     VG2 over a 100 ms full-swing run (design review, R3, R21); CORNER=tt|ss_cold|ff_hot|fs_cold|sf_hot
@@ -13,8 +13,8 @@
 #   make crossings each block's shortest benches at the crossings of supply, temperature and passives
 #                  that the five corners do not hold (crossings/crossings.toml; outside CI)
 #   make sweep     the Verilog-A model over the VTUNE window at each code at tt, fitted there by the model
-#                  bench: docs/model-sweep.md and docs/fl-vs-vtune.png (tools/model_sweep.py; outside CI)
-#   make plots     the datasheet's plots (docs/gain-vs-frequency.png, noise-density.png,
+#                  bench: doc/model-sweep.md and doc/fl-vs-vtune.png (tools/model_sweep.py; outside CI)
+#   make plots     the datasheet's plots (doc/gain-vs-frequency.png, noise-density.png,
 #                  thd-vs-amplitude.png) from the ac, noise and thd benches at tt, ss_cold and ff_hot
 #                  (tools/plots.py; PLOTS_J= cores, default 6; outside CI)
 #   make flow      the gain decoder through the kit's stock OpenROAD flow, its slack at the slow and
@@ -103,7 +103,7 @@ DRIFT_MS ?= 100
 drift: netlist
 	CORNER=$(CORNER) VTUNE=$(VTUNE) DRIFT_MS=$(DRIFT_MS) $(PYTHON) tools/drift.py
 
-# the crossings (design review, R18 and the corners issue): recorded in docs/review.md, failures too
+# the crossings (design review, R18 and the corners issue): recorded in doc/review.md, failures too
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs
 crossings: netlist
 	@signoff sim crossings/crossings.toml startup ac tune leak loop --corner $(CROSSINGS) -j 6 \
@@ -121,14 +121,14 @@ plots: netlist layout
 	  --out build/plots/sim >build/plots/sim.log 2>&1 \
 	  || { cat build/plots/sim.log >&2; echo "error: signoff sim of the plots' benches failed" >&2; exit 1; }
 	@grep -E "^row " build/plots/sim.log
-	$(PYTHON) tools/plots.py --sim build/plots/sim --corners $(PLOT_CORNERS) --out docs
+	$(PYTHON) tools/plots.py --sim build/plots/sim --corners $(PLOT_CORNERS) --out doc
 
 # the gain decoder through $(FLOW_HOME)'s stock ORFS flow (ihp-sg13g2), run in build/flow; the chain's
 # decoder netlists (its own and its copy in the chain's top) are compared with the flow's, so they are built first
 flow: $(NETLIST)/gain_decoder.spice $(NETLIST)/pilnoa.spice
 	bash flow/run.sh build/flow
 
-# the model over VTUNE and code at tt (the specification's make target; results recorded in docs)
+# the model over VTUNE and code at tt (the specification's make target; results recorded in doc/)
 sweep: netlist layout model
 	$(PYTHON) tools/model_sweep.py
 

@@ -1,9 +1,4 @@
-Pilnoa ac bench: midband gain at 1 kHz and the upper -3 dB corner at each gain code
-* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
-* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
-* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
-* 2 pF on each output, 500 nA drawn out of IREF, VTUNE at VTUNE_LOW_FC, G1 G0 static.
-* Prints gain56_db ... gain38_db and fh_min_khz (post: benches/post_ac.py).
+Pilnoa ac bench: midband gain at 1 kHz and upper corner at each gain code
 .include build/netlists/pilnoa.spice
 .include benches/vtune.inc
 .include benches/supply.inc
@@ -18,11 +13,9 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune settle pilnoa
 
 .control
 set num_threads=1
-* Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
-* sources of benches/supply.inc ramping up inside it (the power-on pulse ends 100 to 160 us after power-up). The nodes
-* that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
-* power-on pulse must have run and released the settle switches (design review, R3, R18). reset
-* brings back ngspice's default optran (10 us), so optran is given before every analysis.
+* state 0.3 ms after power-up, from optran with the sources ramping inside it: the
+* pseudo-resistor nodes have no dc solution newton finds. reset restores optran's default, so
+* optran is given again before every analysis.
 save outp outn
 foreach code 0 1 2 3
   if $code = 0

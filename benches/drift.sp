@@ -1,17 +1,7 @@
-Pilnoa drift run (make drift; not a signoff bench): VG2 over a long full-swing run (design review, R3)
-* 2 mVpp differential at 1 kHz from t = 0 at code 1 (50 dB): +-160 mV a side at the output, the
-* swing of the thd row. At full swing PR2 rectifies, and VG2's common mode drifts; this run records
-* VG2 and its DC-feedback source over 100 ms, and tools/drift.py fits the drift rate over the last
-* 50 ms. A make target with a recorded result, failures too: it is too long for CI.
-* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
-* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
-* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
-* 2 pF on each output, 500 nA drawn out of IREF, G1 G0 static.
+Pilnoa drift run: VG2 over a long full-swing run at code 1
 .include build/netlists/pilnoa.spice
 .include benches/vtune.inc
-* VTUNE at VTUNE_LOW_FC; tools/drift.py moves it to VTUNE_HIGH_FC for `make drift VTUNE=high`. The run
-* records VG2's and LS2's common modes, V(OUTP,OUTN) and OTA2's tail node; tools/drift.py prints VG2 - LS2
-* over time and the tail's source-drain voltage after the drift (design review, R21).
+* tools/drift.py sets VTUNE's end
 .param g1sel=0 g0sel=1
 vdd vdd 0 {vdd}
 iref iref 0 500n

@@ -1,3 +1,3 @@
-* The load of the specification's reading of 'every bench': 2 pF from each output to ground.
+* output loads
 cop outp 0 2p
 con outn 0 2p

@@ -1,21 +1,5 @@
-Pilnoa loop bench: phase margin of each OTA's differential and common-mode loop at each gain code
-* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
-* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
-* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
-* 2 pF on each output, 500 nA drawn out of IREF, VTUNE at VTUNE_LOW_FC, G1 G0 static.
-* Loop gain by Middlebrook's double injection, with every load kept: at a break, a series voltage
-* source gives Tv = -v(driver side)/v(load side), a shunt current source on the load side gives
-* Ti = -i(driver)/i(load), and T = (Tv Ti - 1)/(Tv + Ti + 2). A command bench: tools/flat_bench.py loop
-* flattens the chain (the extraction of a drawn cell in place of its schematic) and inserts the breaks
-* by net and terminal (design review, R19): the differential loop at each OTA's two outputs (driver:
-* the OTA's output devices' drains, net NET_o; load: every other terminal), injected in antiphase
-* (vbrkK_p, vbrkK_n, ibrkK_p, ibrkK_n); the common-mode loop at the CMFB amplifier's output (ota1:
-* VCMFB, ota2: CMC; load: the gates that it drives, net NET_c; vbrkK_cm, ibrkK_cm). With the
-* injections at 0 the chain is the product's circuit. The circuit is
-* symmetric, so one run injects the differential and the common-mode source together: the
-* differential figures come from P - N, the common-mode ones from the single CMFB line.
-* Prints pm1_dm_deg, pm1_cm_deg, pm2_dm_deg, pm2_cm_deg, the worst of the four codes, and each
-* code's figures (post: benches/post_loop.py).
+Pilnoa loop bench: phase margins of each OTA's dm and cm loops at each code
+* breaks by double injection (vbrk*, ibrk*) put in by tools/flat_bench.py loop
 .include build/netlists/pilnoa.spice
 .include benches/vtune.inc
 .include benches/supply.inc
@@ -30,11 +14,9 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune settle pilnoa
 
 .control
 set num_threads=1
-* Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
-* sources of benches/supply.inc ramping up inside it (the power-on pulse ends 100 to 160 us after power-up). The nodes
-* that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
-* power-on pulse must have run and released the settle switches (design review, R3, R18). reset
-* brings back ngspice's default optran (10 us), so optran is given before every analysis.
+* state 0.3 ms after power-up, from optran with the sources ramping inside it: the
+* pseudo-resistor nodes have no dc solution newton finds. reset restores optran's default, so
+* optran is given again before every analysis.
 save xdut_x1p_o xdut_x1n_o xdut_x1p xdut_x1n xdut_xstage1_xota1_vcmfb xdut_xstage1_xota1_vcmfb_c
 + vbrk1_p#branch vbrk1_n#branch vbrk1_cm#branch outp_o outn_o outp outn
 + xdut_xstage2_xota2_cmc xdut_xstage2_xota2_cmc_c vbrk2_p#branch vbrk2_n#branch vbrk2_cm#branch

@@ -1,11 +1,7 @@
-Pilnoa power bench: VDD ramps 0 to vdd in 10 us, mean VDD current from 1 ms to 2 ms, IREF included
-* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
-* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
-* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
-* 2 pF on each output, 500 nA drawn out of IREF, G1 G0 static.
+Pilnoa power bench: mean supply current 1 ms to 2 ms after a 10 us ramp
 .include build/netlists/pilnoa.spice
 .include benches/vtune.inc
-* IREF ramps with VDD. Code 0, VTUNE at VTUNE_LOW_FC, inputs at rest. Prints power_uw = vdd * mean I(VDD).
+* code 0, VTUNE_LOW_FC, inputs at rest
 .param g1sel=0 g0sel=0
 vdd vdd 0 pwl(0 0 10u {vdd})
 iref iref 0 pwl(0 0 10u 500n)

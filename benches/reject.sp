@@ -1,14 +1,6 @@
-Pilnoa reject bench: CMRR at 50 Hz and PSRR at 1 kHz, code 0, input-referred
-* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
-* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
-* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
-* 2 pF on each output, 500 nA drawn out of IREF, G1 G0 static.
+Pilnoa reject bench: CMRR at 50 Hz and PSRR at 1 kHz, code 0
 .include build/netlists/pilnoa.spice
 .include benches/vtune.inc
-* Three .ac runs: the differential source (Add), a common-mode source under both electrode models
-* (Acd), and an ac source on VDD (Avdd), each 1 V; differential output per input volt. The fixed-seed
-* mismatch samples come from signoff's samples setting. Post: benches/post_reject.py prints
-* cmrr_db = 20 log(Add/Acd) at 50 Hz and psrr_db = 20 log(Add/Avdd) at 1 kHz.
 .include benches/supply.inc
 .param dmac=1 cmac=0
 
@@ -23,11 +15,9 @@ xdut vdd 0 inp inn outp outn iref g1 g0 vtune settle pilnoa
 
 .control
 set num_threads=1
-* Operating point: the state 0.3 ms after power-up, from ngspice's transient operating point with the
-* sources of benches/supply.inc ramping up inside it (the power-on pulse ends 100 to 160 us after power-up). The nodes
-* that femtoampere pseudo-resistors hold have no DC solution that Newton's method finds, and the
-* power-on pulse must have run and released the settle switches (design review, R3, R18). reset
-* brings back ngspice's default optran (10 us), so optran is given before every analysis.
+* state 0.3 ms after power-up, from optran with the sources ramping inside it: the
+* pseudo-resistor nodes have no dc solution newton finds. reset restores optran's default, so
+* optran is given again before every analysis.
 save outp outn
 * run 0: differential source; run 1: common-mode source on both electrodes; run 2: VDD
 foreach run 0 1 2

@@ -1,19 +1,7 @@
-Pilnoa startup bench: VDD ramps 0 to vdd in 10 us from t = 0; run to 2 ms
-* Conditions as the specification's reading of 'every bench': ideal VDD at the corner's vdd,
-* 10 kOhm (noiseless) + 1 nF electrode model on each input, driven in antiphase by one
-* differential source around the bench ground, 1 TOhm (noiseless) from each pin to ground,
-* 2 pF on each output, 500 nA drawn out of IREF, G1 G0 static.
+Pilnoa startup bench: 10 us supply ramp, run to 2 ms
 .include build/netlists/pilnoa.spice
 .include benches/vtune.inc
-* IREF ramps with VDD. Code 0, VTUNE at VTUNE_LOW_FC, inputs at rest. A command bench:
-* tools/flat_bench.py startup flattens the chain (the extraction of a drawn cell in place of its
-* schematic; a net of xdut/xstage1/xota1 is xdut_xstage1_xota1_NET in both) and puts a 0 V ammeter
-* vam_NET in each current that the bias block delivers (IBP1, IBN1, IBP2, IBN2), found by net and
-* terminal. Writes the waveforms; benches/post_startup.py prints, from 210 us to 400 us:
-* ibias_err_pct (each bias current against its value at 2 ms), vcm1_err_mv (first-stage output
-* common mode against its datasheet target 0.4 vdd), vcm2_err_mv (output common mode against vdd/2),
-* vg1_err_mv and vg2_err_mv (each OTA input against its DC-feedback source, design review R3); and
-* at 2 ms the headroom figures of design review R2: tail1_vsd_v, sink1_vds_v, tail2_vsd_v.
+* code 0, VTUNE_LOW_FC, inputs at rest; tools/flat_bench.py adds the ammeters vam_*
 .param g1sel=0 g0sel=0
 vdd vdd 0 pwl(0 0 10u {vdd})
 iref iref 0 pwl(0 0 10u 500n)

@@ -1,4 +1,4 @@
-# Writes docs/stage1-layout.png from build/layout/stage1.gds with KLayout's own image export
+# Writes doc/stage1-layout.png from build/layout/stage1.gds with KLayout's own image export
 # (`make layout-png`): klayout -zz -r layout/plot.py, with the kit's layer properties.
 import os
 import pya
@@ -10,4 +10,4 @@ lv.max_hier()
 lv.set_config("background-color", "#ffffff")
 lv.set_config("grid-visible", "false")
 lv.zoom_fit()
-lv.save_image(os.environ.get("STAGE1_PNG", "docs/stage1-layout.png"), 1200, 1200)
+lv.save_image(os.environ.get("STAGE1_PNG", "doc/stage1-layout.png"), 1200, 1200)

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""The datasheet's electrical tables, from one `signoff run` (docs/datasheet.md).
+"""The datasheet's electrical tables, from one `signoff run` (doc/datasheet.md).
 
 Reads the run folders that `signoff run signoff/pilnoa.toml` leaves, SPEC/BENCH/CORNER/ with
 SPEC = build/signoff/pilnoa/spec (each folder's post.log, run.log and command.log hold the bench's
 'name = number' lines), and signoff/stage1.toml's SPEC1 = build/signoff/stage1/spec. Writes the part of
-docs/datasheet.md between the lines '<!-- tables: begin -->' and '<!-- tables: end -->': for each
+doc/datasheet.md between the lines '<!-- tables: begin -->' and '<!-- tables: end -->': for each
 figure its least, typical (tt) and greatest value over the five corners (tt, ss_cold, ff_hot,
 fs_cold, sf_hot) at their own supplies, or over both supply ends, or over the mismatch samples, as
 the row says, and its source: extracted (the transistor chain with stage 1 as its layout's
@@ -22,7 +22,7 @@ import sys
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
 ENDS = [f"{c}_vdd_{v}" for c in CORNERS for v in ("1.08", "1.32")]
 SAMPLES = [f"tt_sample_{k}" for k in range(1, 31)]
-DS = "docs/datasheet.md"
+DS = "doc/datasheet.md"
 BEGIN, END = "<!-- tables: begin -->", "<!-- tables: end -->"
 
 # (section, label, bench, figure, unit, digits, over, source, limit)

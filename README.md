@@ -13,7 +13,7 @@ wire loads, the decoder kit cells. Every locked row and every own row is met at 
 at both supply ends where a row says so) and over the 30 mismatch samples; the Verilog-A model, the
 decoder's logic bench and its stock OpenROAD flow, and the four planted faults are in, and
 `signoff run` ends in SIGNOFF PASS on both configurations (run C below). The reference manual is
-[docs/datasheet.md](docs/datasheet.md). signoff/pending holds two rows: the LU.b script, skipped
+[doc/datasheet.md](doc/datasheet.md). signoff/pending holds two rows: the LU.b script, skipped
 with its reason, and the missed NEF stretch (5.04 against 5 at tt; no row gates it).
 
 ## Block diagram
@@ -64,7 +64,7 @@ in SIGNOFF PASS on both and gave every one of the 251 values of spec/values.csv 
 Run E, of f8ef60a (flow/chain_equal.py then typing the decoder out with the logic bench's function;
 09:41 to 10:00 UTC, 1,117 s), ended the same way, with the same 251 values.
 The short table is the main rows; the datasheet has every figure with its
-minimum, typical and maximum (tools/datasheet_tables.py, from the same run), and docs/review.md the
+minimum, typical and maximum (tools/datasheet_tables.py, from the same run), and doc/review.md the
 design review's runs. Typical is tt (1.2 V, 27 C); worst is over the five corners (tt; ss_cold and
 fs_cold at 1.08 V, 0 C; ff_hot and sf_hot at 1.32 V, 70 C); CMRR and PSRR are the worst of 30
 fixed-seed mismatch samples at tt. Chain figures are with stage 1 as Magic's capacitance extraction of
@@ -102,25 +102,25 @@ folders' file times): ac 279 s (5 runs), noise 448 s (15), tune 973 s (15), thd 
 543 s (5), flow 41 s (1), logic under 1 s (1); the spec step took 782 s of wall time and the three
 faults' reruns 139 s.
 
-![Stage 1 layout](docs/stage1-layout.png)
+![Stage 1 layout](doc/stage1-layout.png)
 
 ## Use
 
     make            netlists from the schematics, then every bench at tt, then the typical results
     make netlist    every block's netlist from its xschem schematic into build/netlists
     make layout     stage 1's layout, build/layout/stage1.gds, from layout/stage1.py (KLayout, IHP PCells)
-    make layout-png docs/stage1-layout.png from that layout (KLayout's image export, layout/plot.py)
+    make layout-png doc/stage1-layout.png from that layout (KLayout's image export, layout/plot.py)
     make model      the Verilog-A model, build/model/pilnoa.osdi, from model/pilnoa.va (OpenVAF)
     make logic      the gain decoder's Icarus benches on the RTL and the chain's cells (tools/logic_bench.py)
     make flow       the gain decoder through the kit's stock OpenROAD flow (flow/run.sh)
     make test       CI: netlists, the layout, the model, the known-answer tests, and `signoff run` on every
                     configuration in signoff/ (pilnoa.toml: the chain; stage1.toml: the drawn stage 1)
-    make sweep      the model over the VTUNE window at each code at tt: docs/model-sweep.md and
-                    docs/fl-vs-vtune.png (outside CI)
+    make sweep      the model over the VTUNE window at each code at tt: doc/model-sweep.md and
+                    doc/fl-vs-vtune.png (outside CI)
     make plots      the datasheet's gain, noise and THD plots from the benches at tt, ss_cold and
                     ff_hot (tools/plots.py; outside CI)
     make drift      VG2 over a long full-swing run (design review, R3, R21); CORNER=, VTUNE=low|high,
-                    DRIFT_MS= (outside CI; results in docs/review.md)
+                    DRIFT_MS= (outside CI; results in doc/review.md)
     make crossings  each block's shortest benches at the supply, temperature and passive crossings
                     that the five corners do not hold (crossings/crossings.toml; outside CI)
 
@@ -167,5 +167,5 @@ makes; signoff/pending lists it (lu_spacing_script).
   the logic bench's; `tests/faults/`: the planted faults' patches.
 - `signoff/`: the configurations, the locked limits' copy and the pending list; `crossings/`: the
   crossings' corners (outside CI).
-- `docs/`: the datasheet (datasheet.md), the design review table (review.md), the design notes
+- `doc/`: the datasheet (datasheet.md), the design review table (review.md), the design notes
   (design-notes.md), the model sweep (model-sweep.md) and the plots.

@@ -253,10 +253,10 @@ rejection, the power-on pulse, the supply current beyond IREF (parameter idd, de
 
 The model's lower corner comes from the stage-2 block 0.3 ms after power-up, whose VG2 - LS2 offset
 differs from the chain's; the chain's and the model's lower corners stand side by side in section 4
-and in docs/model-sweep.md (design notes, 'The model bench's first runs').
+and in doc/model-sweep.md (design notes, 'The model bench's first runs').
 
 `make sweep` (tools/model_sweep.py) fits the model at tt and sweeps it over 26 VTUNE points of the
-window at each code: docs/model-sweep.md (the table, and the model against the chain's tune bench)
+window at each code: doc/model-sweep.md (the table, and the model against the chain's tune bench)
 and the plot below.
 
 ## 9. Gain decoder
@@ -296,7 +296,7 @@ Stage 1 layout (layout/stage1.py):
 Generators: gain, noise and THD by tools/plots.py (`make plots`: signoff sim of the ac, noise and thd
 benches at tt, ss_cold and ff_hot, commit e2d850b, 25 Dec 2026 09:10 UTC; the circuits and benches of
 run C); the lower corner by tools/model_sweep.py (`make sweep`, commit a181728, named in
-docs/model-sweep.md); the layout by layout/plot.py (`make layout-png`). Each PNG's footer names its run.
+doc/model-sweep.md); the layout by layout/plot.py (`make layout-png`). Each PNG's footer names its run.
 
 ## 11. Known limits and open items
 

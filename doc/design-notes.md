@@ -554,7 +554,7 @@ extracted, commits 726272a to the model bench's ac and tune step.
   10.84 Hz after 30 ms (both at ss_cold): neither has settled (PR2's time constant at that end is some
   16 ms, and the offset decays non-linearly). Status: the model takes its lower pole from the block,
   as the specification asks (parameters from block simulations); its lower corner is stated beside
-  the chain's in the datasheet and in docs/model-sweep.md, and no row judges it. The chain's settled
+  the chain's in the datasheet and in doc/model-sweep.md, and no row judges it. The chain's settled
   lower corner (after many of PR2's time constants) is not measured: a tune deck with a 150 ms
   transient operating point at ss_cold (signoff sim, by hand) had not finished after signoff sim's
   30 minutes and was stopped by it.
