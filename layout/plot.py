@@ -1,5 +1,4 @@
-# Writes doc/stage1-layout.png from build/layout/stage1.gds with KLayout's own image export
-# (`make layout-png`): klayout -zz -r layout/plot.py, with the kit's layer properties.
+# doc/stage1-layout.png from build/layout/stage1.gds (make layout-png)
 import os
 import pya
 
