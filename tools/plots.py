@@ -148,7 +148,7 @@ def thd_plot(sim, corners, stamp, out):
 
 
 def main():
-    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p = argparse.ArgumentParser(description="the datasheet's plots from the benches' run folders")
     p.add_argument("--sim", default="build/plots/sim")
     p.add_argument("--corners", default="tt,ss_cold,ff_hot")
     p.add_argument("--out", default="doc")
