@@ -12,6 +12,8 @@
 #                  (default 100); results in the review table
 #   make crossings each block's shortest benches at the crossings of supply, temperature and passives
 #                  that the five corners do not hold (crossings/crossings.toml; outside CI)
+#   make follower  the LS2 followers' current at codes 0 to 3 at VTUNE_HIGH_FC, SETTLE high and after its fall,
+#                  at the five corners (design review, R24; benches/follower.toml; outside CI)
 #   make sweep     the Verilog-A model over the VTUNE window at each code at tt, fitted there by the model
 #                  bench: docs/model-sweep.md and docs/fl-vs-vtune.png (tools/model_sweep.py; outside CI)
 #   make plots     the datasheet's plots (docs/gain-vs-frequency.png, noise-density.png,
@@ -34,7 +36,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png model plots flow sweep logic
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings follower layout layout-png model plots flow sweep logic
 .DELETE_ON_ERROR:
 
 all: table
@@ -109,6 +111,13 @@ crossings: netlist
 	@signoff sim crossings/crossings.toml startup ac tune leak loop --corner $(CROSSINGS) -j 6 \
 	  --out build/signoff/crossings >build/crossings.log 2>&1; rc=$$?; \
 	  grep -E "^row |^[a-z0-9_]+ [a-z_]+( vdd=[0-9.]+)?: " build/crossings.log; exit $$rc
+
+# design review R24: the follower bench at every corner (recorded in the review table)
+FOLLOWER_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_hot
+follower: netlist layout
+	@signoff sim benches/follower.toml follower --corner $(FOLLOWER_CORNERS) -j 2 \
+	  --out build/signoff/follower >build/follower.log 2>&1; rc=$$?; \
+	  grep -E "^follower [a-z_]+: " build/follower.log; exit $$rc
 
 # the datasheet's plots: the ac, noise and thd benches at typical and the two extreme corners, stage 1
 # extracted, then tools/plots.py reads their run folders (build/plots/sim/spec/BENCH/CORNER)

@@ -1,6 +1,7 @@
-"""Post script of the tune bench: lower -3 dB corners against the 1 kHz gain, and the 56 dB code's
-1 kHz gain with VTUNE at VTUNE_HIGH_FC (design review, R20: the passband kept at the highest corner).
-Reads tune_high_c0.txt and tune_low_c0..3.txt (f, Re, Im of V(OUTP,OUTN) per volt of the source)."""
+"""Post script of the tune bench: lower -3 dB corners against the 1 kHz gain, and the 1 kHz gain of
+codes 0 and 3 with VTUNE at VTUNE_HIGH_FC (design review, R20 and R24: the passband kept at the
+highest corner). Reads tune_high_c0..3.txt and tune_low_c0..3.txt (f, Re, Im of V(OUTP,OUTN) per
+volt of the source)."""
 import os
 import sys
 
@@ -29,6 +30,10 @@ try:
     print(f"gain56_high_db = {g_high:.4f}")
     for code in (1, 2, 3):
         print(f"fl_low_c{code}_hz = {f_low(f'tune_low_c{code}.txt'):.5g}")
+    for code in (1, 2, 3):
+        g_high, fl_high = gain_and_f_low(f"tune_high_c{code}.txt")
+        print(f"fl_high_c{code}_hz = {fl_high:.5g}")
+    print(f"gain38_high_db = {g_high:.4f}")
 except MeasError as e:
     print(f"error: {e}", file=sys.stderr)
     sys.exit(1)

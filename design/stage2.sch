@@ -238,7 +238,7 @@ C {devices/ipin.sym} -200 550 0 0 {name=p105 lab=SET}
 C {devices/ipin.sym} -200 580 0 0 {name=p106 lab=SETB}
 C {devices/iopin.sym} -200 610 0 0 {name=p107 lab=IBP2}
 C {devices/iopin.sym} -200 640 0 0 {name=p108 lab=IBN2}
-T {VTUNE sets the current of the PR2 replicas in dcfb2 (design review, R20). A 25 nA tail from IBP2 is steered by VTUNE against VHOLD (VDD/2):
+T {VTUNE sets the current of the PR2 replicas in dcfb2 (design review, R20). A tail of w 25 nA units from IBP2 (w = 1 + en1 + 2 en2 + 4 en3, R24) is steered by VTUNE against VHOLD (VDD/2):
 at VTUNE_HIGH_FC = VDD/2 - 0.2 V it all goes into MND, copied 1:1 to each replica (25 nA); at VTUNE_LOW_FC = VDD/2 + 0.3 V it all goes into
 MNE (128 units), of which one unit's copy reaches each replica (0.2 nA). The window's ratio of 128 is a count of identical devices, and both
 ends are currents from IREF at every corner and supply (R10), not thresholds. MPD mirrors the sum into both replicas; MSC* take the
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 140 1230 0 1 {name=l1002 sig_type=std_logic lab=TT}
 N 120 1200 140 1200 {lab=VDD}
 C {devices/lab_pin.sym} 140 1200 0 1 {name=l1003 sig_type=std_logic lab=VDD}
 T {MTT: tail 25 nA from MBP (2u/4u, 250 nA) by length (simulated 25.0 nA at tt, ss 0 C and ff 70 C); it sets both ends alike; sized with the window's ratio for a margin of 2 against the VG2-LS offsets of up to 17 mV that the bench reads 0.3 ms after release} 170 1190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=MTA l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=MTA l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 520 1170 540 1170 {lab=TT}
 C {devices/lab_pin.sym} 540 1170 0 1 {name=l1004 sig_type=std_logic lab=TT}
 N 480 1200 460 1200 {lab=VTUNE}
@@ -264,8 +264,8 @@ N 520 1230 540 1230 {lab=ND}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l1006 sig_type=std_logic lab=ND}
 N 520 1200 540 1200 {lab=TT}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l1007 sig_type=std_logic lab=TT}
-T {MTA: VTUNE side, small (W/L 0.5) so that TT sits a VSG of 0.4 V above VTUNE_HIGH_FC: MTA keeps 0.15 V over MND at ss_cold, 1.08 V} 570 1190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MTB l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTA: vtune side, w/l 4: at code 3's 200 nA as a w/l 0.5 unit at 25 nA, so TT stays low enough for MTT at VTUNE_LOW_FC; 123 mV over MND at ss_cold, 1.08 V, code 3 (vdsat 98 mV)} 570 1190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MTB l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 920 1170 940 1170 {lab=TT}
 C {devices/lab_pin.sym} 940 1170 0 1 {name=l1008 sig_type=std_logic lab=TT}
 N 880 1200 860 1200 {lab=VHOLD}
@@ -274,7 +274,7 @@ N 920 1230 940 1230 {lab=NE}
 C {devices/lab_pin.sym} 940 1230 0 1 {name=l1010 sig_type=std_logic lab=NE}
 N 920 1200 940 1200 {lab=TT}
 C {devices/lab_pin.sym} 940 1200 0 1 {name=l1011 sig_type=std_logic lab=TT}
-T {MTB: VHOLD side, as MTA; 0.3 V between the gates at VTUNE_LOW_FC leaves MTA 7% of the least current at 70 C} 970 1190 0 0 0.18 0.18 {}
+T {MTB: vhold side, as MTA; leaves MTT 153 mV at VTUNE_LOW_FC, ss_cold, 1.08 V, code 3 (vdsat 133 mV)} 970 1190 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MTP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 1170 1340 1170 {lab=TT}
 C {devices/lab_pin.sym} 1340 1170 0 1 {name=l1012 sig_type=std_logic lab=TT}
@@ -285,7 +285,7 @@ C {devices/lab_pin.sym} 1340 1230 0 1 {name=l1014 sig_type=std_logic lab=ND}
 N 1320 1200 1340 1200 {lab=TT}
 C {devices/lab_pin.sym} 1340 1200 0 1 {name=l1015 sig_type=std_logic lab=TT}
 T {MTP: while SET is high (SETB low) takes the whole tail into MND: the replicas preset high; off after release} 1370 1190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1500 0 0 {name=MND l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1500 0 0 {name=MND l=1u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 120 1470 140 1470 {lab=ND}
 C {devices/lab_pin.sym} 140 1470 0 1 {name=l1016 sig_type=std_logic lab=ND}
 N 80 1500 60 1500 {lab=ND}
@@ -294,8 +294,8 @@ N 120 1530 140 1530 {lab=VSS}
 C {devices/lab_pin.sym} 140 1530 0 1 {name=l1018 sig_type=std_logic lab=VSS}
 N 120 1500 140 1500 {lab=VSS}
 C {devices/lab_pin.sym} 140 1500 0 1 {name=l1019 sig_type=std_logic lab=VSS}
-T {MND: diode, unit 2u/2u in two 1u fingers (hv: saturated at its least current at 70 C, where an lv diode sat at 28 mV)} 170 1490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1500 0 0 {name=MNO l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MND: hv diode, w/l 8 in 1u/1u fingers: 0.61 V at 200 nA at ss_cold, under MTA; gate area kept small, as its discharge after SET adds to the least current} 170 1490 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1500 0 0 {name=MNO l=1u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 520 1470 540 1470 {lab=PD}
 C {devices/lab_pin.sym} 540 1470 0 1 {name=l1020 sig_type=std_logic lab=PD}
 N 480 1500 460 1500 {lab=ND}
@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 540 1530 0 1 {name=l1022 sig_type=std_logic lab=VSS}
 N 520 1500 540 1500 {lab=VSS}
 C {devices/lab_pin.sym} 540 1500 0 1 {name=l1023 sig_type=std_logic lab=VSS}
 T {MNO: 1:1 copy of MND into MPD} 570 1490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1500 0 0 {name=MSCDP l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1500 0 0 {name=MSCDP l=1u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 920 1470 940 1470 {lab=LS2N}
 C {devices/lab_pin.sym} 940 1470 0 1 {name=l1024 sig_type=std_logic lab=LS2N}
 N 880 1500 860 1500 {lab=ND}
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 940 1530 0 1 {name=l1026 sig_type=std_logic lab=VSS}
 N 920 1500 940 1500 {lab=VSS}
 C {devices/lab_pin.sym} 940 1500 0 1 {name=l1027 sig_type=std_logic lab=VSS}
 T {MSCDP: 1:1 copy of MND out of LS2N (xdcp's replica source)} 970 1490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1500 0 0 {name=MSCDN l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1500 0 0 {name=MSCDN l=1u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1320 1470 1340 1470 {lab=LS2P}
 C {devices/lab_pin.sym} 1340 1470 0 1 {name=l1028 sig_type=std_logic lab=LS2P}
 N 1280 1500 1260 1500 {lab=ND}
@@ -459,24 +459,24 @@ C {devices/lab_pin.sym} 1720 1970 0 1 {name=l1078 sig_type=std_logic lab=PRGN}
 N 1700 2030 1720 2030 {lab=VSS}
 C {devices/lab_pin.sym} 1720 2030 0 1 {name=l1079 sig_type=std_logic lab=VSS}
 T {CW_PRGN: as CW_PRGP} 1740 1990 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1700 2100 0 0 {name=CW_TT m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1700 2100 0 0 {name=CW_TT m=1 value=7f footprint=1206 device="ceramic capacitor"}
 N 1700 2070 1720 2070 {lab=TT}
 C {devices/lab_pin.sym} 1720 2070 0 1 {name=l1080 sig_type=std_logic lab=TT}
 N 1700 2130 1720 2130 {lab=VSS}
 C {devices/lab_pin.sym} 1720 2130 0 1 {name=l1081 sig_type=std_logic lab=VSS}
-T {CW_TT: pair sources: 20 um + 1 via stack} 1740 2090 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1700 2200 0 0 {name=CW_ND m=1 value=4f footprint=1206 device="ceramic capacitor"}
+T {CW_TT: pair sources and the eight tail legs: 50 um + 2 via stacks} 1740 2090 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 2200 0 0 {name=CW_ND m=1 value=5f footprint=1206 device="ceramic capacitor"}
 N 1700 2170 1720 2170 {lab=ND}
 C {devices/lab_pin.sym} 1720 2170 0 1 {name=l1082 sig_type=std_logic lab=ND}
 N 1700 2230 1720 2230 {lab=VSS}
 C {devices/lab_pin.sym} 1720 2230 0 1 {name=l1083 sig_type=std_logic lab=VSS}
-T {CW_ND: MND to its three copies: 30 um + 1 via stack} 1740 2190 0 0 0.18 0.18 {}
+T {CW_ND: MND to its three copies: 40 um + 1 via stack} 1740 2190 0 0 0.18 0.18 {}
 C {devices/capa.sym} 1700 2300 0 0 {name=CW_NE m=1 value=4f footprint=1206 device="ceramic capacitor"}
 N 1700 2270 1720 2270 {lab=NE}
 C {devices/lab_pin.sym} 1720 2270 0 1 {name=l1084 sig_type=std_logic lab=NE}
 N 1700 2330 1720 2330 {lab=VSS}
 C {devices/lab_pin.sym} 1720 2330 0 1 {name=l1085 sig_type=std_logic lab=VSS}
-T {CW_NE: as CW_ND} 1740 2290 0 0 0.18 0.18 {}
+T {CW_NE: MNE to its three copies: 30 um + 1 via stack} 1740 2290 0 0 0.18 0.18 {}
 C {devices/capa.sym} 1700 2400 0 0 {name=CW_PD m=1 value=4f footprint=1206 device="ceramic capacitor"}
 N 1700 2370 1720 2370 {lab=PD}
 C {devices/lab_pin.sym} 1720 2370 0 1 {name=l1086 sig_type=std_logic lab=PD}
@@ -501,12 +501,12 @@ C {devices/lab_pin.sym} 2620 1270 0 1 {name=l1092 sig_type=std_logic lab=VCM2}
 N 2600 1330 2620 1330 {lab=VSS}
 C {devices/lab_pin.sym} 2620 1330 0 1 {name=l1093 sig_type=std_logic lab=VSS}
 T {CW_VCM2: to OTA2's CMFB: 50 um + 1 via stack (its own unloaded branch, R9: a route only)} 2640 1290 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2600 1400 0 0 {name=CW_IBP2 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2600 1400 0 0 {name=CW_IBP2 m=1 value=15f footprint=1206 device="ceramic capacitor"}
 N 2600 1370 2620 1370 {lab=IBP2}
 C {devices/lab_pin.sym} 2620 1370 0 1 {name=l1094 sig_type=std_logic lab=IBP2}
 N 2600 1430 2620 1430 {lab=VSS}
 C {devices/lab_pin.sym} 2620 1430 0 1 {name=l1095 sig_type=std_logic lab=VSS}
-T {CW_IBP2: MBP to the OTA2 mirrors and MTT: 100 um + 2 via stacks} 2640 1390 0 0 0.18 0.18 {}
+T {CW_IBP2: MBP to the OTA2 mirrors, MTT and its legs: 130 um + 2 via stacks} 2640 1390 0 0 0.18 0.18 {}
 C {devices/capa.sym} 2600 1500 0 0 {name=CW_IBN2 m=1 value=22f footprint=1206 device="ceramic capacitor"}
 N 2600 1470 2620 1470 {lab=IBN2}
 C {devices/lab_pin.sym} 2620 1470 0 1 {name=l1096 sig_type=std_logic lab=IBN2}
@@ -531,33 +531,197 @@ C {devices/lab_pin.sym} 2620 1770 0 1 {name=l1102 sig_type=std_logic lab=EN1}
 N 2600 1830 2620 1830 {lab=VSS}
 C {devices/lab_pin.sym} 2620 1830 0 1 {name=l1103 sig_type=std_logic lab=VSS}
 T {CW_EN1: to both capbanks: 100 um + 2 via stacks} 2640 1790 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2600 1900 0 0 {name=CW_EN1B m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2600 1900 0 0 {name=CW_EN1B m=1 value=17f footprint=1206 device="ceramic capacitor"}
 N 2600 1870 2620 1870 {lab=EN1B}
 C {devices/lab_pin.sym} 2620 1870 0 1 {name=l1104 sig_type=std_logic lab=EN1B}
 N 2600 1930 2620 1930 {lab=VSS}
 C {devices/lab_pin.sym} 2620 1930 0 1 {name=l1105 sig_type=std_logic lab=VSS}
-T {CW_EN1B: as CW_EN1} 2640 1890 0 0 0.18 0.18 {}
+T {CW_EN1B: to both capbanks and the tail switches: 150 um + 2 via stacks} 2640 1890 0 0 0.18 0.18 {}
 C {devices/capa.sym} 2600 2000 0 0 {name=CW_EN2 m=1 value=12f footprint=1206 device="ceramic capacitor"}
 N 2600 1970 2620 1970 {lab=EN2}
 C {devices/lab_pin.sym} 2620 1970 0 1 {name=l1106 sig_type=std_logic lab=EN2}
 N 2600 2030 2620 2030 {lab=VSS}
 C {devices/lab_pin.sym} 2620 2030 0 1 {name=l1107 sig_type=std_logic lab=VSS}
 T {CW_EN2: as CW_EN1} 2640 1990 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2600 2100 0 0 {name=CW_EN2B m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2600 2100 0 0 {name=CW_EN2B m=1 value=17f footprint=1206 device="ceramic capacitor"}
 N 2600 2070 2620 2070 {lab=EN2B}
 C {devices/lab_pin.sym} 2620 2070 0 1 {name=l1108 sig_type=std_logic lab=EN2B}
 N 2600 2130 2620 2130 {lab=VSS}
 C {devices/lab_pin.sym} 2620 2130 0 1 {name=l1109 sig_type=std_logic lab=VSS}
-T {CW_EN2B: as CW_EN1} 2640 2090 0 0 0.18 0.18 {}
+T {CW_EN2B: to both capbanks and the tail switches: 150 um + 2 via stacks} 2640 2090 0 0 0.18 0.18 {}
 C {devices/capa.sym} 2600 2200 0 0 {name=CW_EN3 m=1 value=12f footprint=1206 device="ceramic capacitor"}
 N 2600 2170 2620 2170 {lab=EN3}
 C {devices/lab_pin.sym} 2620 2170 0 1 {name=l1110 sig_type=std_logic lab=EN3}
 N 2600 2230 2620 2230 {lab=VSS}
 C {devices/lab_pin.sym} 2620 2230 0 1 {name=l1111 sig_type=std_logic lab=VSS}
 T {CW_EN3: as CW_EN1} 2640 2190 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2600 2300 0 0 {name=CW_EN3B m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2600 2300 0 0 {name=CW_EN3B m=1 value=17f footprint=1206 device="ceramic capacitor"}
 N 2600 2270 2620 2270 {lab=EN3B}
 C {devices/lab_pin.sym} 2620 2270 0 1 {name=l1112 sig_type=std_logic lab=EN3B}
 N 2600 2330 2620 2330 {lab=VSS}
 C {devices/lab_pin.sym} 2620 2330 0 1 {name=l1113 sig_type=std_logic lab=VSS}
-T {CW_EN3B: as CW_EN1} 2640 2290 0 0 0.18 0.18 {}
+T {CW_EN3B: to both capbanks and the tail switches: 150 um + 2 via stacks} 2640 2290 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2600 0 0 {name=MTS1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 120 2570 140 2570 {lab=VDD}
+C {devices/lab_pin.sym} 140 2570 0 1 {name=l1114 sig_type=std_logic lab=VDD}
+N 80 2600 60 2600 {lab=EN1B}
+C {devices/lab_pin.sym} 60 2600 0 0 {name=l1115 sig_type=std_logic lab=EN1B}
+N 120 2630 140 2630 {lab=T1}
+C {devices/lab_pin.sym} 140 2630 0 1 {name=l1116 sig_type=std_logic lab=T1}
+N 120 2600 140 2600 {lab=VDD}
+C {devices/lab_pin.sym} 140 2600 0 1 {name=l1117 sig_type=std_logic lab=VDD}
+T {MTS1..MTS3D: leg switches on the supply side, hv for a low off leak; under 1 mV on at 25 nA} 170 2590 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2900 0 0 {name=MTT1 l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 120 2870 140 2870 {lab=T1}
+C {devices/lab_pin.sym} 140 2870 0 1 {name=l1118 sig_type=std_logic lab=T1}
+N 80 2900 60 2900 {lab=IBP2}
+C {devices/lab_pin.sym} 60 2900 0 0 {name=l1119 sig_type=std_logic lab=IBP2}
+N 120 2930 140 2930 {lab=TT}
+C {devices/lab_pin.sym} 140 2930 0 1 {name=l1120 sig_type=std_logic lab=TT}
+N 120 2900 140 2900 {lab=VDD}
+C {devices/lab_pin.sym} 140 2900 0 1 {name=l1121 sig_type=std_logic lab=VDD}
+T {MTT1..MTT3D: unit legs as MTT, one instance each for separate mismatch draws; 1, 2 and 4 legs on en1, en2, en3} 170 2890 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2600 0 0 {name=MTS2A l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 520 2570 540 2570 {lab=VDD}
+C {devices/lab_pin.sym} 540 2570 0 1 {name=l1122 sig_type=std_logic lab=VDD}
+N 480 2600 460 2600 {lab=EN2B}
+C {devices/lab_pin.sym} 460 2600 0 0 {name=l1123 sig_type=std_logic lab=EN2B}
+N 520 2630 540 2630 {lab=T2A}
+C {devices/lab_pin.sym} 540 2630 0 1 {name=l1124 sig_type=std_logic lab=T2A}
+N 520 2600 540 2600 {lab=VDD}
+C {devices/lab_pin.sym} 540 2600 0 1 {name=l1125 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2900 0 0 {name=MTT2A l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 520 2870 540 2870 {lab=T2A}
+C {devices/lab_pin.sym} 540 2870 0 1 {name=l1126 sig_type=std_logic lab=T2A}
+N 480 2900 460 2900 {lab=IBP2}
+C {devices/lab_pin.sym} 460 2900 0 0 {name=l1127 sig_type=std_logic lab=IBP2}
+N 520 2930 540 2930 {lab=TT}
+C {devices/lab_pin.sym} 540 2930 0 1 {name=l1128 sig_type=std_logic lab=TT}
+N 520 2900 540 2900 {lab=VDD}
+C {devices/lab_pin.sym} 540 2900 0 1 {name=l1129 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2600 0 0 {name=MTS2B l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 920 2570 940 2570 {lab=VDD}
+C {devices/lab_pin.sym} 940 2570 0 1 {name=l1130 sig_type=std_logic lab=VDD}
+N 880 2600 860 2600 {lab=EN2B}
+C {devices/lab_pin.sym} 860 2600 0 0 {name=l1131 sig_type=std_logic lab=EN2B}
+N 920 2630 940 2630 {lab=T2B}
+C {devices/lab_pin.sym} 940 2630 0 1 {name=l1132 sig_type=std_logic lab=T2B}
+N 920 2600 940 2600 {lab=VDD}
+C {devices/lab_pin.sym} 940 2600 0 1 {name=l1133 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2900 0 0 {name=MTT2B l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 2870 940 2870 {lab=T2B}
+C {devices/lab_pin.sym} 940 2870 0 1 {name=l1134 sig_type=std_logic lab=T2B}
+N 880 2900 860 2900 {lab=IBP2}
+C {devices/lab_pin.sym} 860 2900 0 0 {name=l1135 sig_type=std_logic lab=IBP2}
+N 920 2930 940 2930 {lab=TT}
+C {devices/lab_pin.sym} 940 2930 0 1 {name=l1136 sig_type=std_logic lab=TT}
+N 920 2900 940 2900 {lab=VDD}
+C {devices/lab_pin.sym} 940 2900 0 1 {name=l1137 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 2600 0 0 {name=MTS3A l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1320 2570 1340 2570 {lab=VDD}
+C {devices/lab_pin.sym} 1340 2570 0 1 {name=l1138 sig_type=std_logic lab=VDD}
+N 1280 2600 1260 2600 {lab=EN3B}
+C {devices/lab_pin.sym} 1260 2600 0 0 {name=l1139 sig_type=std_logic lab=EN3B}
+N 1320 2630 1340 2630 {lab=T3A}
+C {devices/lab_pin.sym} 1340 2630 0 1 {name=l1140 sig_type=std_logic lab=T3A}
+N 1320 2600 1340 2600 {lab=VDD}
+C {devices/lab_pin.sym} 1340 2600 0 1 {name=l1141 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2900 0 0 {name=MTT3A l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1320 2870 1340 2870 {lab=T3A}
+C {devices/lab_pin.sym} 1340 2870 0 1 {name=l1142 sig_type=std_logic lab=T3A}
+N 1280 2900 1260 2900 {lab=IBP2}
+C {devices/lab_pin.sym} 1260 2900 0 0 {name=l1143 sig_type=std_logic lab=IBP2}
+N 1320 2930 1340 2930 {lab=TT}
+C {devices/lab_pin.sym} 1340 2930 0 1 {name=l1144 sig_type=std_logic lab=TT}
+N 1320 2900 1340 2900 {lab=VDD}
+C {devices/lab_pin.sym} 1340 2900 0 1 {name=l1145 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3200 0 0 {name=MTS3B l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 120 3170 140 3170 {lab=VDD}
+C {devices/lab_pin.sym} 140 3170 0 1 {name=l1146 sig_type=std_logic lab=VDD}
+N 80 3200 60 3200 {lab=EN3B}
+C {devices/lab_pin.sym} 60 3200 0 0 {name=l1147 sig_type=std_logic lab=EN3B}
+N 120 3230 140 3230 {lab=T3B}
+C {devices/lab_pin.sym} 140 3230 0 1 {name=l1148 sig_type=std_logic lab=T3B}
+N 120 3200 140 3200 {lab=VDD}
+C {devices/lab_pin.sym} 140 3200 0 1 {name=l1149 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3500 0 0 {name=MTT3B l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 120 3470 140 3470 {lab=T3B}
+C {devices/lab_pin.sym} 140 3470 0 1 {name=l1150 sig_type=std_logic lab=T3B}
+N 80 3500 60 3500 {lab=IBP2}
+C {devices/lab_pin.sym} 60 3500 0 0 {name=l1151 sig_type=std_logic lab=IBP2}
+N 120 3530 140 3530 {lab=TT}
+C {devices/lab_pin.sym} 140 3530 0 1 {name=l1152 sig_type=std_logic lab=TT}
+N 120 3500 140 3500 {lab=VDD}
+C {devices/lab_pin.sym} 140 3500 0 1 {name=l1153 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 3200 0 0 {name=MTS3C l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 520 3170 540 3170 {lab=VDD}
+C {devices/lab_pin.sym} 540 3170 0 1 {name=l1154 sig_type=std_logic lab=VDD}
+N 480 3200 460 3200 {lab=EN3B}
+C {devices/lab_pin.sym} 460 3200 0 0 {name=l1155 sig_type=std_logic lab=EN3B}
+N 520 3230 540 3230 {lab=T3C}
+C {devices/lab_pin.sym} 540 3230 0 1 {name=l1156 sig_type=std_logic lab=T3C}
+N 520 3200 540 3200 {lab=VDD}
+C {devices/lab_pin.sym} 540 3200 0 1 {name=l1157 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3500 0 0 {name=MTT3C l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 520 3470 540 3470 {lab=T3C}
+C {devices/lab_pin.sym} 540 3470 0 1 {name=l1158 sig_type=std_logic lab=T3C}
+N 480 3500 460 3500 {lab=IBP2}
+C {devices/lab_pin.sym} 460 3500 0 0 {name=l1159 sig_type=std_logic lab=IBP2}
+N 520 3530 540 3530 {lab=TT}
+C {devices/lab_pin.sym} 540 3530 0 1 {name=l1160 sig_type=std_logic lab=TT}
+N 520 3500 540 3500 {lab=VDD}
+C {devices/lab_pin.sym} 540 3500 0 1 {name=l1161 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 3200 0 0 {name=MTS3D l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 920 3170 940 3170 {lab=VDD}
+C {devices/lab_pin.sym} 940 3170 0 1 {name=l1162 sig_type=std_logic lab=VDD}
+N 880 3200 860 3200 {lab=EN3B}
+C {devices/lab_pin.sym} 860 3200 0 0 {name=l1163 sig_type=std_logic lab=EN3B}
+N 920 3230 940 3230 {lab=T3D}
+C {devices/lab_pin.sym} 940 3230 0 1 {name=l1164 sig_type=std_logic lab=T3D}
+N 920 3200 940 3200 {lab=VDD}
+C {devices/lab_pin.sym} 940 3200 0 1 {name=l1165 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3500 0 0 {name=MTT3D l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 3470 940 3470 {lab=T3D}
+C {devices/lab_pin.sym} 940 3470 0 1 {name=l1166 sig_type=std_logic lab=T3D}
+N 880 3500 860 3500 {lab=IBP2}
+C {devices/lab_pin.sym} 860 3500 0 0 {name=l1167 sig_type=std_logic lab=IBP2}
+N 920 3530 940 3530 {lab=TT}
+C {devices/lab_pin.sym} 940 3530 0 1 {name=l1168 sig_type=std_logic lab=TT}
+N 920 3500 940 3500 {lab=VDD}
+C {devices/lab_pin.sym} 940 3500 0 1 {name=l1169 sig_type=std_logic lab=VDD}
+C {devices/capa.sym} 1700 2500 0 0 {name=CW_T1 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+N 1700 2470 1720 2470 {lab=T1}
+C {devices/lab_pin.sym} 1720 2470 0 1 {name=l1170 sig_type=std_logic lab=T1}
+N 1700 2530 1720 2530 {lab=VSS}
+C {devices/lab_pin.sym} 1720 2530 0 1 {name=l1171 sig_type=std_logic lab=VSS}
+T {CW_T1..CW_T3D: switch to its leg: 5 um + 1 via stack} 1740 2490 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1700 2600 0 0 {name=CW_T2A m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+N 1700 2570 1720 2570 {lab=T2A}
+C {devices/lab_pin.sym} 1720 2570 0 1 {name=l1172 sig_type=std_logic lab=T2A}
+N 1700 2630 1720 2630 {lab=VSS}
+C {devices/lab_pin.sym} 1720 2630 0 1 {name=l1173 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1700 2700 0 0 {name=CW_T2B m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+N 1700 2670 1720 2670 {lab=T2B}
+C {devices/lab_pin.sym} 1720 2670 0 1 {name=l1174 sig_type=std_logic lab=T2B}
+N 1700 2730 1720 2730 {lab=VSS}
+C {devices/lab_pin.sym} 1720 2730 0 1 {name=l1175 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1700 2800 0 0 {name=CW_T3A m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+N 1700 2770 1720 2770 {lab=T3A}
+C {devices/lab_pin.sym} 1720 2770 0 1 {name=l1176 sig_type=std_logic lab=T3A}
+N 1700 2830 1720 2830 {lab=VSS}
+C {devices/lab_pin.sym} 1720 2830 0 1 {name=l1177 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1700 2900 0 0 {name=CW_T3B m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+N 1700 2870 1720 2870 {lab=T3B}
+C {devices/lab_pin.sym} 1720 2870 0 1 {name=l1178 sig_type=std_logic lab=T3B}
+N 1700 2930 1720 2930 {lab=VSS}
+C {devices/lab_pin.sym} 1720 2930 0 1 {name=l1179 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1700 3000 0 0 {name=CW_T3C m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+N 1700 2970 1720 2970 {lab=T3C}
+C {devices/lab_pin.sym} 1720 2970 0 1 {name=l1180 sig_type=std_logic lab=T3C}
+N 1700 3030 1720 3030 {lab=VSS}
+C {devices/lab_pin.sym} 1720 3030 0 1 {name=l1181 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1700 3100 0 0 {name=CW_T3D m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+N 1700 3070 1720 3070 {lab=T3D}
+C {devices/lab_pin.sym} 1720 3070 0 1 {name=l1182 sig_type=std_logic lab=T3D}
+N 1700 3130 1720 3130 {lab=VSS}
+C {devices/lab_pin.sym} 1720 3130 0 1 {name=l1183 sig_type=std_logic lab=VSS}
