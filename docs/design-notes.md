@@ -558,3 +558,69 @@ extracted, commits 726272a to the model bench's ac and tune step.
   lower corner (after many of PR2's time constants) is not measured: a tune deck with a 150 ms
   transient operating point at ss_cold (signoff sim, by hand) had not finished after signoff sim's
   30 minutes and was stopped by it.
+
+## Tune converter at eight times its current (design review, R24)
+
+The tail is now XMTT plus 1, 2 and 4 unit legs (MTT1 to MTT3D), so ND, NE, PD, the PMOS legs and the
+sinks all carry up to 200 nA at code 3. Operating points after the tune bench's transient operating
+point (the bench's deck with node and device prints, by hand through signoff sim, ss_cold and ff_hot at
+1.08 V).
+- Seen, with the old pair (1u/2u) and ND mirror (2u/2u): at VTUNE_LOW_FC, code 3, ss_cold, TT sat at
+  1.005 V, so MTT and the legs had 75 mV against a vdsat of 133 mV and gave 21.3 nA a unit; at
+  VTUNE_HIGH_FC MTA kept 18 mV over its vdsat above MND (0.674 V).
+- Cause: TT is one VSG above VHOLD at one end and one above VTUNE at the other, and MTA's drain is one
+  VGS of MND above VSS: at 1.08 V the two ends share VDD - 0.2 V - VGS(MND), and at eight times the
+  current every VGS grows by about 70 mV.
+- Fix: MTA and MTB w/l 4, MND, MNO and the ND sinks w/l 8, so that code 3 sits where code 0 sat.
+  ss_cold, code 3: MTT 153 mV over a vdsat of 133 mV at VTUNE_LOW_FC, MTA 123 mV over 98 mV at
+  VTUNE_HIGH_FC; ff_hot at 1.08 V: MTT 304 mV, MTA 139 mV over 122 mV.
+- First try: the ND mirror as 16u/2u. Its gate area (four times 32 um2) discharges through MND after
+  SET falls at a rate of some C nUT / t: at VTUNE_LOW_FC, code 0, ss_cold, ND still carried 43 pA at
+  0.3 ms (7 pA with 2u/2u), which adds to the least current of 200 pA. 8u/1u halves that area: 14 pA.
+- Left as it is: at VTUNE_LOW_FC, code 0, ff_hot, 1.08 V, MND carries only MTA's leak and that
+  discharge (36 pA) and sits at 91 mV, under its vdsat of 116 mV, so its copies carry 1.2 times its
+  current: 7 pA more in PD and in the sinks, 3 % of the least current.
+
+## Tail leg switches: lv PMOS leaked into the tail
+
+- Seen (same prints, ff_hot at 1.08 V, code 0): each off lv switch (0.5u/0.5u) let 103 pA through its
+  leg, 0.72 nA for the seven, 2.9 % of the unit tail.
+- Fix: hv PMOS switches of the same size: 3 pA a leg at ff_hot, 1.32 V; under 1 mV across one that is
+  on.
+
+## Follower bench: a device's current saved before reset
+
+- Seen (follower at tt): the followers' currents read a constant 27.6 nA from t = 0, with VDD at 0 V.
+- Cause: `save @device[ids]` binds to the circuit that `reset` replaces; node voltages are not affected.
+- Fix: the deck saves after each reset.
+
+## Release at VTUNE_LOW_FC: VG2 kept above LS2 at the higher codes (open)
+
+- Seen (the tune bench's deck as a 0.3 ms transient with node and device prints, by hand through
+  signoff sim at tt, ss_cold and ff_hot, 9e68d0e): 0.3 ms after power-up at VTUNE_LOW_FC, VG2P - LS2N
+  is +18.0 mV at code 3 against -1.1 mV at code 0 (tt), +13.9 against +9.7 mV (ss_cold), +21.6 against
+  -1.9 mV (ff_hot). Around the release the follower's current falls to 14 nA at code 3 (22 nA at code
+  0, tt) and LS2N rises 22 mV above its settled level.
+- Cause: SETB rises 1.1 to 2.7 us before SET falls (SET is the bias block's second inverter), so MTP
+  ends the preset while the settle switches are still closed. ND and the sinks collapse in about a
+  microsecond, while PRG (preset at code 3's 200 nA level) discharges through the replica into LS2.
+  That charge lifts LS2, VG2 follows it through the closed switches, and it keeps the level when they
+  open. At code 0 the preset current and the discharge rate are eight times smaller.
+- Effect: a weak-inversion PR's conductance goes as exp(-(VG2 - LS2)/UT), so at VTUNE_LOW_FC the
+  corner of codes 1 to 3 reads below code 0's (tune at tt, fl_low 0.268, 0.189, 0.149, 0.117 Hz). Every
+  row is met. At VTUNE_HIGH_FC the converter's current does not change at the release and
+  the offset stays small. PRG at code 3 settles within 0.8 mV between 0.2 and 0.3 ms at all three
+  corners, faster than at code 0.
+- Fix, not made here: end the preset after the settle switches open (SET falling before SETB rises in
+  the bias core's slow stage, or MTP driven from a later copy of the release), so that the discharge
+  reaches LS2 while VG2 is isolated.
+
+## Leak bench: settle switches not found after the SET rename
+
+- Seen (leak at the five corners, 9e68d0e and its parent eb48185): 'no settle switch on
+  xdut_xstage1_vg1p (a MOS on it gated by POR or PORB)'. leak_vg1 and leak_vg2 not measured.
+- Cause: tools/flat_bench.py finds the settle switches by their gate nets xdut_por and xdut_porb, and
+  the top cell now names them SET and SETB.
+- Fix, in tools/flat_bench.py (outside this change): look for xdut_set and xdut_setb. With that edit
+  alone (not committed), leak at the five corners gave leak_vg1 0.229 fA (ss_cold) and leak_vg2
+  1.61 fA (ff_hot) at worst.
