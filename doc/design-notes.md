@@ -621,6 +621,6 @@ point (the bench's deck with node and device prints, by hand through signoff sim
   xdut_xstage1_vg1p (a MOS on it gated by POR or PORB)'. leak_vg1 and leak_vg2 not measured.
 - Cause: tools/flat_bench.py finds the settle switches by their gate nets xdut_por and xdut_porb, and
   the top cell now names them SET and SETB.
-- Fix, in tools/flat_bench.py (outside this change): look for xdut_set and xdut_setb. With that edit
-  alone (not committed), leak at the five corners gave leak_vg1 0.229 fA (ss_cold) and leak_vg2
-  1.61 fA (ff_hot) at worst.
+- Fix (821845d): tools/flat_bench.py looks for xdut_set and xdut_setb. Leak at the five corners then
+  gave leak_vg1 0.229 fA (ss_cold) and leak_vg2 1.61 fA (ff_hot) at worst (on 9e68d0e with the same
+  edit).
