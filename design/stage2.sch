@@ -278,13 +278,13 @@ T {MTB: vhold side, as MTA; leaves MTT 153 mV at VTUNE_LOW_FC, ss_cold, 1.08 V, 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MTP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 1170 1340 1170 {lab=TT}
 C {devices/lab_pin.sym} 1340 1170 0 1 {name=l1012 sig_type=std_logic lab=TT}
-N 1280 1200 1260 1200 {lab=SETB}
-C {devices/lab_pin.sym} 1260 1200 0 0 {name=l1013 sig_type=std_logic lab=SETB}
+N 1280 1200 1260 1200 {lab=SETL}
+C {devices/lab_pin.sym} 1260 1200 0 0 {name=l1013 sig_type=std_logic lab=SETL}
 N 1320 1230 1340 1230 {lab=ND}
 C {devices/lab_pin.sym} 1340 1230 0 1 {name=l1014 sig_type=std_logic lab=ND}
 N 1320 1200 1340 1200 {lab=TT}
 C {devices/lab_pin.sym} 1340 1200 0 1 {name=l1015 sig_type=std_logic lab=TT}
-T {MTP: while SET is high (SETB low) takes the whole tail into MND: the replicas preset high; off after release} 1370 1190 0 0 0.18 0.18 {}
+T {MTP: while SET is high takes the whole tail into MND: the replicas preset high; its gate SETL rises after SET falls, so the preset ends once the settle switches are open} 1370 1190 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1500 0 0 {name=MND l=1u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 120 1470 140 1470 {lab=ND}
 C {devices/lab_pin.sym} 140 1470 0 1 {name=l1016 sig_type=std_logic lab=ND}
@@ -725,3 +725,29 @@ N 1700 3070 1720 3070 {lab=T3D}
 C {devices/lab_pin.sym} 1720 3070 0 1 {name=l1182 sig_type=std_logic lab=T3D}
 N 1700 3130 1720 3130 {lab=VSS}
 C {devices/lab_pin.sym} 1720 3130 0 1 {name=l1183 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3620 1200 0 0 {name=MLP l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3600 1200 3560 1200 {lab=SET}
+C {devices/lab_pin.sym} 3560 1200 0 0 {name=l2001 sig_type=std_logic lab=SET}
+N 3640 1170 3640 1140 {lab=VDD}
+C {devices/lab_pin.sym} 3640 1140 1 0 {name=l2002 sig_type=std_logic lab=VDD}
+N 3640 1230 3640 1260 {lab=SETL}
+C {devices/lab_pin.sym} 3640 1260 3 0 {name=l2003 sig_type=std_logic lab=SETL}
+N 3640 1200 3680 1200 {lab=VDD}
+C {devices/lab_pin.sym} 3680 1200 0 1 {name=l2004 sig_type=std_logic lab=VDD}
+T {late setb: the bias block's slow inverter size, one edge after SET} 3730 1160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 1400 0 0 {name=MLN l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3600 1400 3560 1400 {lab=SET}
+C {devices/lab_pin.sym} 3560 1400 0 0 {name=l2005 sig_type=std_logic lab=SET}
+N 3640 1370 3640 1340 {lab=SETL}
+C {devices/lab_pin.sym} 3640 1340 1 0 {name=l2006 sig_type=std_logic lab=SETL}
+N 3640 1430 3640 1460 {lab=VSS}
+C {devices/lab_pin.sym} 3640 1460 3 0 {name=l2007 sig_type=std_logic lab=VSS}
+N 3640 1400 3680 1400 {lab=VSS}
+C {devices/lab_pin.sym} 3680 1400 0 1 {name=l2008 sig_type=std_logic lab=VSS}
+T {as MLP} 3730 1390 0 0 0.18 0.18 {}
+C {devices/capa.sym} 3620 1600 0 0 {name=CW_SETL m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 3620 1570 3640 1570 {lab=SETL}
+C {devices/lab_pin.sym} 3640 1570 0 1 {name=l2009 sig_type=std_logic lab=SETL}
+N 3620 1630 3640 1630 {lab=VSS}
+C {devices/lab_pin.sym} 3640 1630 0 1 {name=l2010 sig_type=std_logic lab=VSS}
+T {CW_SETL: inverter to MTP, ~20 um + 1 via stack} 3660 1590 0 0 0.18 0.18 {}

@@ -624,3 +624,13 @@ point (the bench's deck with node and device prints, by hand through signoff sim
 - Fix (821845d): tools/flat_bench.py looks for xdut_set and xdut_setb. Leak at the five corners then
   gave leak_vg1 0.229 fA (ss_cold) and leak_vg2 1.61 fA (ff_hot) at worst (on 9e68d0e with the same
   edit).
+
+## Release at VTUNE_LOW_FC: the preset now ends after the switches open
+
+- Fix for 'Release at VTUNE_LOW_FC: VG2 kept above LS2 at the higher codes': MTP's gate is SETL, a
+  third 0.3/20 um hv inverter in stage 2 driven by SET, so the converter's preset ends one slow edge
+  after SET falls, with VG2 already isolated.
+- Result (tune and startup at tt, this commit): startup_vg2 8.3 mV (13.7 before); fl_low 0.326,
+  0.246, 0.212, 0.189 Hz at codes 0 to 3 (0.268, 0.189, 0.149, 0.117 before); fl_high 27.5, 26.0,
+  24.7, 22.8 Hz. Code 0's corner rises because VG2 now starts at or under LS2, where the PR conducts
+  more; every row is met at tt.
