@@ -228,3 +228,82 @@ def read_complex(path, minrows=2):
     """Read an ngspice wrdata file of one complex vector (f, Re, Im) into (f, h), h complex."""
     a = read_columns(path, 3, minrows)
     return a[:, 0], a[:, 1] + 1j * a[:, 2]
+
+
+def falling_edge(t, v, level):
+    """Time at which v first falls through level after having been above it (linear between samples)."""
+    t, v = _check("falling_edge", t, v)
+    _increasing("falling_edge", t)
+    above = v > level
+    if not above.any():
+        raise MeasError(f"falling_edge: the record never rises above {level:g}")
+    i = int(np.argmax(above))
+    down = np.nonzero(~above[i:])[0]
+    if down.size == 0:
+        raise MeasError(f"falling_edge: the record never falls through {level:g}")
+    j = i + int(down[0])
+    return float(t[j - 1] + (v[j - 1] - level) / (v[j - 1] - v[j]) * (t[j] - t[j - 1]))
+
+
+def windows(t, vd, vc, f0, t_from, step, nharm=10):
+    """One-period windows of a differential output vd and a common-mode deviation vc (both against
+    time t), starting every step from t_from until the record ends.
+
+    Returns (starts, thd_pct, cm_mean, cm_peak, mean): each window's THD (harmonics 2..nharm of vd
+    against its fundamental), the mean of vc and its largest |vc|, and the mean of vd.
+    """
+    t, vd, vc = _check("windows", t, vd, vc, minlen=16)
+    _increasing("windows", t)
+    if f0 <= 0 or step <= 0:
+        raise MeasError("windows: fundamental and step must be > 0")
+    period = 1.0 / f0
+    if t_from < t[0]:
+        raise MeasError(f"windows: start {t_from:g} s is before the record's {t[0]:g} s")
+    count = int(np.floor((t[-1] - period - t_from) / step + 1e-9)) + 1
+    if count < 1:
+        raise MeasError(f"windows: the record holds no whole period after {t_from:g} s")
+    starts = t_from + step * np.arange(count)
+    out = np.empty((4, count))
+    npts = max(64 * nharm, 4096)
+    phase = np.arange(npts) / npts
+    for k, s in enumerate(starts):
+        tu = s + phase * period
+        vu = np.interp(tu, t, vd)
+        amps = [2.0 * abs(np.dot(vu, np.exp(-2j * np.pi * h * phase))) / npts for h in range(1, nharm + 1)]
+        if amps[0] <= 0:
+            raise MeasError(f"windows: no fundamental in the window at {s:g} s")
+        inside = (t >= s) & (t <= s + period)
+        cm = np.concatenate((np.interp([s, s + period], t, vc), vc[inside]))
+        out[0, k] = 100.0 * np.sqrt(np.sum(np.square(amps[1:]))) / amps[0]
+        out[1, k] = np.mean(np.interp(tu, t, vc))
+        out[2, k] = np.max(np.abs(cm))
+        out[3, k] = np.mean(vu)
+    return starts, out[0], out[1], out[2], out[3]
+
+
+def recovery(starts, ok, t_from, t_end):
+    """Time from t_from to the first window start after which every window is ok; where the last
+    window is not ok, the record's length after t_from (t_end - t_from). Returns (time, index of
+    the first recovered window or None)."""
+    starts, = _check("recovery", starts, minlen=1)
+    ok = np.asarray(ok, dtype=bool)
+    if ok.shape != starts.shape:
+        raise MeasError("recovery: windows and verdicts differ in length")
+    if not ok[-1]:
+        return float(t_end - t_from), None
+    bad = np.nonzero(~ok)[0]
+    i = int(bad[-1]) + 1 if bad.size else 0
+    return float(starts[i] - t_from), i
+
+
+def decay_time(t, m):
+    """Time constant tau of m(t) = a exp(-(t - t[0]) / tau), a straight line fitted to log |m| by
+    least squares. Every point must have the sign of the first and the magnitude must fall."""
+    t, m = _check("decay_time", t, m, minlen=3)
+    _increasing("decay_time", t)
+    if np.any(m == 0) or np.any(np.sign(m) != np.sign(m[0])):
+        raise MeasError("decay_time: the record crosses zero, so it is no single decay")
+    slope, _ = np.polyfit(t - t[0], np.log(np.abs(m)), 1)
+    if slope >= 0:
+        raise MeasError("decay_time: the magnitude does not fall")
+    return float(-1.0 / slope)

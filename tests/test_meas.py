@@ -9,8 +9,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from meas import (MeasError, corners, integrated_noise, phase_margin, read_columns, read_complex,  # noqa: E402
-                  read_table, rejection_db, thd)
+from meas import (MeasError, corners, decay_time, falling_edge, integrated_noise, phase_margin,  # noqa: E402
+                  read_columns, read_complex, read_table, recovery, rejection_db, thd, windows)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -146,3 +146,97 @@ def test_read_table(tmp_path):
         p.write_text(text)
         with pytest.raises(MeasError):
             read_table(str(p), ["a", "b"])
+
+
+SETTLE_NAMES = ["vop", "von", "vset", "vmark", "vsup"]
+
+
+def settle_case():
+    return read_table(os.path.join(CASES, "settle_record.txt"), SETTLE_NAMES)
+
+
+def post_settle(folder):
+    return subprocess.run([sys.executable, "benches/post_settle.py"], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+
+
+def figures_of(stdout):
+    return {k.strip(): float(v) for k, v in (ln.split("=") for ln in stdout.splitlines() if "=" in ln)}
+
+
+def test_falling_edge_takes_the_fall_not_the_rise():
+    t, col = settle_case()
+    assert falling_edge(t, col["vset"], 0.6) == pytest.approx(2.25e-3 + 5e-9, abs=1e-10)
+    with pytest.raises(MeasError):
+        falling_edge(t, np.zeros_like(t), 0.6)
+    with pytest.raises(MeasError):
+        falling_edge(t, np.where(t > 1e-3, 1.2, 0.0), 0.6)
+
+
+def test_settle_post_known_answer(tmp_path):
+    (tmp_path / "settle_out.txt").write_text(open(os.path.join(CASES, "settle_record.txt")).read())
+    done = post_settle(tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures_of(done.stdout)
+    assert got["settle_recovery_ms"] == pytest.approx(0.600, abs=0.011)
+    assert got["held_offset_mv"] == pytest.approx(-300.0, abs=0.5)
+    assert got["cm_last_mv"] == pytest.approx(-10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "header", "short", "nan"])
+def test_settle_post_refuses_bad_records(tmp_path, damage):
+    lines = open(os.path.join(CASES, "settle_record.txt")).read().splitlines()
+    if damage == "garbled":
+        lines[500] = lines[500].replace("e", "x", 1)
+    elif damage == "header":
+        lines[0] = "time vop von vmark vset vsup"
+    elif damage == "short":
+        lines = [ln for ln in lines[:1] + lines[1:] if ln.startswith("time") or float(ln.split()[0]) < 11e-3]
+    elif damage == "nan":
+        words = lines[900].split()
+        lines[900] = " ".join(words[:1] + ["nan"] + words[2:])
+    if damage != "missing":
+        (tmp_path / "settle_out.txt").write_text("\n".join(lines) + "\n")
+    done = post_settle(tmp_path)
+    assert done.returncode != 0
+    assert "error" in done.stderr.lower()
+    assert "settle_recovery_ms" not in done.stdout
+
+
+def test_windows_common_mode_of_either_sign():
+    t = np.linspace(0.0, 6e-3, 60001)
+    vd = 0.3 * np.sin(2 * np.pi * 1e3 * t)
+    for sign in (-1, 1):
+        vc = sign * 0.05 * (t < 0.735e-3)
+        starts, pct, cm_mean, cm_peak, mean = windows(t, vd, vc, 1e3, 0.0, 10e-6)
+        rec, first = recovery(starts, np.abs(cm_mean) <= 0.03, 0.0, 6e-3)
+        # a window's mean is 50 mV times its share before 0.735 ms: at most 30 mV from 0.135 ms,
+        # so from the window at 0.14 ms on the 10 us grid
+        assert rec == pytest.approx(0.14e-3, abs=1e-9)
+        assert cm_peak[0] == pytest.approx(0.05) and cm_peak[first] == pytest.approx(0.05)
+        assert np.all(pct < 1e-3) and np.all(np.abs(mean) < 1e-6)
+
+
+def test_a_record_that_never_recovers_gives_its_length():
+    t = np.linspace(0.0, 5e-3, 20001)
+    vd = np.sin(2 * np.pi * 1e3 * t) + 0.1 * np.sin(2 * np.pi * 3e3 * t)
+    starts, pct, *_ = windows(t, vd, np.zeros_like(t), 1e3, 0.5e-3, 10e-6)
+    assert pct == pytest.approx(10.0, rel=1e-3)
+    assert recovery(starts, pct <= 0.5, 0.5e-3, 5e-3) == (pytest.approx(4.5e-3), None)
+
+
+def test_recovery_needs_every_later_window():
+    starts = np.arange(6) * 1e-4
+    assert recovery(starts, [False, True, False, True, True, True], 0.0, 1e-3) == (pytest.approx(3e-4), 3)
+    assert recovery(starts, [True] * 6, 0.0, 1e-3) == (0.0, 0)
+    with pytest.raises(MeasError):
+        recovery(starts, [True] * 5, 0.0, 1e-3)
+
+
+def test_decay_time_known_answer():
+    t = np.linspace(2e-3, 12e-3, 11)
+    assert decay_time(t, -0.3 * np.exp(-(t - 2e-3) / 5.7e-3)) == pytest.approx(5.7e-3, rel=1e-9)
+    with pytest.raises(MeasError):
+        decay_time(t, 0.1 - 0.3 * np.exp(-(t - 2e-3) / 5.7e-3))
+    with pytest.raises(MeasError):
+        decay_time(t, -0.3 * np.exp((t - 2e-3) / 5.7e-3))
