@@ -9,6 +9,7 @@ Pilnoa model bench, stage-1 block: its gain, poles, input capacitance and input-
 * Writes, 0.3 ms after power-up (the transient operating point of every bench):
 *   s1_ac.txt     f, V(X1P,X1N), V(INP,INN), V(EP1,INP) + V(INN,EN1) per volt of the source, 1 uHz to 1 MHz
 *   s1_noise.txt  f, output noise density of V(X1P,X1N) (V/sqrt(Hz)), 1 Hz to 10 kHz, 25 points a decade
+*   s1_set.txt    f, V(X1P,X1N), V(INP,INN) with SETTLE at VDD (SET high, the settle switches closed)
 .include build/netlists/bias.spice
 .include build/netlists/stage1.spice
 .include benches/vtune.inc
@@ -19,8 +20,8 @@ esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
 .include benches/electrode.inc
 
-xbias vdd 0 iref settle por porb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
-xdut vdd 0 inp inn x1p x1n vcm1 por porb ibp1 ibn1 stage1
+xbias vdd 0 iref settle set setb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
+xdut vdd 0 inp inn x1p x1n vcm1 set setb ibp1 ibn1 stage1
 * the chain's load on each output: Cin2 (8 Cu2) and the routes' 30 fF
 xlp 0 x1p cap_cmim w=8.1u l=8.1u m=8
 xln 0 x1n cap_cmim w=8.1u l=8.1u m=8
@@ -41,5 +42,14 @@ let hx = v(x1p) - v(x1n)
 let hpin = v(inp) - v(inn)
 let hel = v(ep1) - v(inp) + v(inn) - v(en1)
 wrdata s1_ac.txt hx hpin hel
+* settle switches closed
+reset
+let vs = @evdd[gain]
+alter vsettle dc = $&vs
+optran 0 0 0 0.2u 0.3m 0
+ac dec 25 1u 1meg
+let hx = v(x1p) - v(x1n)
+let hpin = v(inp) - v(inn)
+wrdata s1_set.txt hx hpin
 .endc
 .end

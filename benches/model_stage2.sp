@@ -9,6 +9,7 @@ Pilnoa model bench, stage-2 block: its gain and poles at each code and against V
 *   s2_vt{k}.txt       the same at code 0 and VTUNE = VTUNE_LOW_FC - k * 0.05 V, k = 0..10
 *                      (k = 10: VTUNE_HIGH_FC), 1 mHz to 10 kHz
 *   s2_noise.txt       f, input-referred noise density at X1P-X1N (V/sqrt(Hz)), code 0, VTUNE_LOW_FC
+*   s2_set.txt         as s2_ac_c0.txt with SETTLE at VDD (SET high, the settle switches closed)
 .include build/netlists/bias.spice
 .include build/netlists/stage2.spice
 .include build/netlists/gain_decoder.spice
@@ -20,9 +21,9 @@ ex1p x1p vcm1 vd 0 0.5
 ex1n x1n vcm1 vd 0 -0.5
 .include benches/load.inc
 
-xbias vdd 0 iref settle por porb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
+xbias vdd 0 iref settle set setb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
 xdec vdd 0 g1 g0 en1 en1b en2 en2b en3 en3b gain_decoder
-xdut vdd 0 x1p x1n outp outn vtune vcm2 vhold en1 en1b en2 en2b en3 en3b por porb ibp2 ibn2 stage2
+xdut vdd 0 x1p x1n outp outn vtune vcm2 vhold en1 en1b en2 en2b en3 en3b set setb ibp2 ibn2 stage2
 
 .control
 set num_threads=1
@@ -66,5 +67,14 @@ foreach k 1 2 3 4 5 6 7 8 9 10
   let h = v(outp) - v(outn)
   wrdata s2_vt{$k}.txt h
 end
+* settle switches closed, code 0, VTUNE_LOW_FC
+alterparam vtsel = 0
+reset
+let vs = @evdd[gain]
+alter vsettle dc = $&vs
+optran 0 0 0 0.2u 0.3m 0
+ac dec 25 1m 1meg
+let h = v(outp) - v(outn)
+wrdata s2_set.txt h
 .endc
 .end

@@ -6,6 +6,7 @@ Each function takes plain numbers or arrays and raises MeasError on input that g
 
   poles(g_db, f_lo, f_hi, f_ref)   one stage's first-order high-pass and low-pass poles and its gain
   tune_law(dv, fl)                 stage 2's lower pole against VTUNE (the replica current's steering)
+  settle_pole(f, h, a, fh)         a stage's high-pass pole with its settle switches closed
   noise_moments(f, psd, f1, f2)    white and flicker input noise, sw + kf / f
   noise_err_pct(model, chain)      the model bench's figure
 """
@@ -54,6 +55,20 @@ def poles(g_db, f_lo, f_hi, f_ref=1e3):
         raise MeasError("poles: the iteration did not settle")
     a = np.sqrt(g2 / first_order_mag2(f_ref, 1.0, fl, fh))
     return float(a), float(fl), float(fh)
+
+
+def settle_pole(f, h, a, fh):
+    """The high-pass pole fl of a stage whose gain a and low-pass pole fh are known, from its
+    response h at one frequency f: |h| = a HP(f, fl) LP(f, fh), solved for fl. With the settle
+    switches closed the pole lies far above the passband's lower corner, and f is taken below it."""
+    _finite_positive("settle_pole", f, a, fh)
+    mag = abs(h)
+    if not np.isfinite(mag) or mag <= 0:
+        raise MeasError(f"settle_pole: no response at {f:g} Hz")
+    r = mag / (a * np.sqrt(1 / (1 + (f / fh) ** 2)))
+    if not 0 < r < 0.5:
+        raise MeasError(f"settle_pole: the response at {f:g} Hz is {r:.3g} of the gain, not under the pole")
+    return float(f * np.sqrt(1 - r * r) / r)
 
 
 def steer(dv, vt_off, vt_slope):

@@ -2,7 +2,7 @@
 // implant's system simulations. Compiled with OpenVAF into an OSDI device for ngspice (make model).
 // Continuous time only (no cross, timer, transition, idtmod or absdelay).
 //
-// Ports as the transistor top cell `pilnoa`: VDD VSS INP INN OUTP OUTN IREF G1 G0 VTUNE. The
+// Ports as the transistor top cell `pilnoa`: VDD VSS INP INN OUTP OUTN IREF G1 G0 VTUNE SETTLE. The
 // parameters come from block simulations at one corner (tools/model_bench.py fits them; the model
 // bench writes them as a .model card); the defaults below are placeholders of the right order only.
 //
@@ -15,16 +15,19 @@
 //         tail that VTUNE steers, against VHOLD = VDD/2, into the pseudo-resistor replicas at full
 //         weight; the rest reaches them at 1 / fl2_ratio (design/stage2.sch).
 //   code = 2 G1 + G0, each pin read against VDD/2.
+//   SETTLE high (read against VDD/2): fl1 -> fl1_set and fl2 -> k2(code) fl2_set, the poles with the
+//       settle switches closed; on its fall each high-pass state keeps what it held, as the VG nodes do.
 //   V(OUTP) = vcm VDD + Vout / 2, V(OUTN) = vcm VDD - Vout / 2 (ideal: the OTA outputs in closed loop).
 //   IREF: the bias block's input diode as a resistor from VDD (rref); VDD draws idd besides.
-// Not modelled: distortion, output swing, offset, mismatch, the power-on pulse, supply rejection.
+// Not modelled: distortion, output swing, offset, mismatch, the power-on pulse, supply rejection,
+// the replicas' relaxation after SETTLE falls.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module pilnoa_va(vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune);
-  inout vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune;
-  electrical vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune;
+module pilnoa_va(vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune, settle);
+  inout vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune, settle;
+  electrical vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune, settle;
   electrical vn, l1, y1, l2, y2;   // noise source, the two stages' high-pass states and outputs
 
   parameter real cin = 24e-12 from (0:inf);       // input capacitance of each pin (F)
@@ -46,6 +49,8 @@ module pilnoa_va(vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune);
   parameter real k2_1 = 0.5 from (0:inf);         // stage 2 high-pass pole at codes 1..3 against code 0
   parameter real k2_2 = 0.25 from (0:inf);
   parameter real k2_3 = 0.125 from (0:inf);
+  parameter real fl1_set = 1e5 from (0:inf);      // stage 1 high-pass pole while SETTLE is high (Hz)
+  parameter real fl2_set = 1e4 from (0:inf);      // stage 2's at code 0 while SETTLE is high (Hz)
   parameter real sw = 1e-16 from [0:inf);         // white input noise (V^2/Hz)
   parameter real kf = 1e-14 from [0:inf);         // flicker input noise (V^2, at 1 Hz)
   parameter real vcm = 0.5 from (0:1);            // output common mode against VDD
@@ -53,7 +58,7 @@ module pilnoa_va(vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune);
   parameter real idd = 0 from [0:inf);            // supply current besides IREF (A)
   parameter real vlogic = 0.02 from (0:inf);      // gain pins' smoothing width (V)
 
-  real vsup, b1, b0, w0, w1, w2, w3, a2, fh2, k2, x, fl2, u;
+  real vsup, b1, b0, bs, w0, w1, w2, w3, a2, fh2, k2, x, fl1e, fl2, u;
 
   analog begin
     vsup = V(vdd, vss);
@@ -72,6 +77,11 @@ module pilnoa_va(vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune);
     x = 1 / (1 + exp((V(vtune, vss) - vsup / 2 - vt_off) / vt_slope));
     fl2 = k2 * fl2_max * (x + (1 - x) / fl2_ratio);
 
+    // fast settle: both lower poles to their settle values
+    bs = 0.5 * (1 + tanh((V(settle, vss) - vsup / 2) / vlogic));
+    fl1e = (1 - bs) * fl1 + bs * fl1_set;
+    fl2 = (1 - bs) * fl2 + bs * k2 * fl2_set;
+
     // the input pins: each loads its source with the input capacitance
     I(inp, vss) <+ cin * ddt(V(inp, vss));
     I(inn, vss) <+ cin * ddt(V(inn, vss));
@@ -83,7 +93,7 @@ module pilnoa_va(vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune);
     u = V(inp, inn) + V(vn);
 
     // stage 1: l1 low-passes u at fl1, so u - l1 is the high-pass; y1 = a1 (u - l1) low-passed at fh1
-    I(l1) <+ V(l1) - u + ddt(V(l1)) / (2 * `M_PI * fl1);
+    I(l1) <+ V(l1) - u + ddt(V(l1)) / (2 * `M_PI * fl1e);
     I(y1) <+ V(y1) - a1 * (u - V(l1)) + ddt(V(y1)) / (2 * `M_PI * fh1);
     // stage 2, likewise with the code's gain and poles
     I(l2) <+ V(l2) - V(y1) + ddt(V(l2)) / (2 * `M_PI * fl2);

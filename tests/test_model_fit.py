@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 from meas import MeasError, corners  # noqa: E402
-from model.fit import noise_err_pct, noise_moments, poles, steer, tune_law  # noqa: E402
+from model.fit import noise_err_pct, noise_moments, poles, settle_pole, steer, tune_law  # noqa: E402
 import model_bench  # noqa: E402
 
 F_AC = np.geomspace(1e-6, 1e6, 12 * 25 + 1)     # the block decks' ac grid, 25 points a decade
@@ -39,6 +39,32 @@ def test_poles_refuses_corners_that_do_not_bracket():
         poles(20.0, None, 5e4)
     with pytest.raises(MeasError):
         poles(float("nan"), 1.0, 5e4)
+
+
+def test_settle_pole_known_answer():
+    a, fl, fh = 7.8, 1.7e3, 5.2e4
+    for f in (1.0, 10.0, 100.0):
+        assert settle_pole(f, stage(f, a, fl, fh), a, fh) == pytest.approx(fl, rel=1e-9)
+    with pytest.raises(MeasError):
+        settle_pole(1e4, stage(1e4, a, fl, fh), a, fh)         # above the pole
+    with pytest.raises(MeasError):
+        settle_pole(10.0, float("nan"), a, fh)
+
+
+def test_fit_fails_on_a_missing_settle_run(tmp_path):
+    synthetic_blocks(str(tmp_path), KNOWN)
+    os.remove(tmp_path / "s2_set.txt")
+    with pytest.raises(MeasError):
+        model_bench.fit(str(tmp_path))
+
+
+def test_card_has_the_cell_ports(tmp_path):
+    path = str(tmp_path / "card.spice")
+    model_bench.card(dict(KNOWN), path)
+    lines = open(path).read().splitlines()
+    ports = "VDD VSS INP INN OUTP OUTN IREF G1 G0 VTUNE SETTLE"
+    assert f".subckt pilnoa {ports}" in lines
+    assert any(ln.startswith(f"npilnoa {ports} ") for ln in lines)
 
 
 def test_tune_law_known_answer():
@@ -115,6 +141,9 @@ def synthetic_blocks(d, p):
         x = steer(low + k / model_bench.N_VT * (high - low), p["vt_off"], p["vt_slope"])
         fl2 = fl_max * (x + (1 - x) / p["fl2_ratio"])
         write_complex(os.path.join(d, f"s2_vt{k}.txt"), f10, stage(f10, p["a2_0"], fl2, p["fh2_0"]))
+    # the settle runs: stage 1 from the pins and stage 2 at code 0 with their settle poles
+    write_complex(os.path.join(d, "s1_set.txt"), F_AC, stage(F_AC, p["a1"], p["fl1_set"], p["fh1"]) * hpin, hpin)
+    write_complex(os.path.join(d, "s2_set.txt"), F_AC, stage(F_AC, p["a2_0"], p["fl2_set"], p["fh2_0"]))
     # noise: stage 1's output noise and stage 2's input noise, split 9 to 1, at the pins sw + kf / f
     a1 = np.abs(stage(F_NOISE, p["a1"], p["fl1"], p["fh1"]))
     s = p["sw"] + p["kf"] / F_NOISE
@@ -128,6 +157,7 @@ KNOWN = {"cin": 24.7e-12, "a1": 79.0, "fl1": 3e-3, "fh1": 7.4e4,
          "fh2_0": 5.2e4, "fh2_1": 1.0e5, "fh2_2": 1.9e5, "fh2_3": 4.0e5,
          "k2_1": 0.505, "k2_2": 0.253, "k2_3": 0.127,
          "fl2_0": 0.28, "fl2_ratio": 95.0, "vt_off": 0.002, "vt_slope": 0.032,
+         "fl1_set": 2.3e4, "fl2_set": 1.7e3,
          "sw": 6.2e-16, "kf": 7.8e-13}
 
 
@@ -135,7 +165,7 @@ def test_fit_gives_back_a_synthetic_chain(tmp_path):
     fl_max = synthetic_blocks(str(tmp_path), KNOWN)
     p, rep = model_bench.fit(str(tmp_path))
     for k in ("cin", "a1", "fl1", "fh1", "a2_0", "a2_1", "a2_2", "a2_3", "fh2_0", "fh2_1", "fh2_2", "fh2_3",
-              "k2_1", "k2_2", "k2_3", "sw", "kf"):
+              "k2_1", "k2_2", "k2_3", "sw", "kf", "fl1_set", "fl2_set"):
         assert p[k] == pytest.approx(KNOWN[k], rel=2e-3), k
     assert p["fl2_max"] == pytest.approx(fl_max, rel=5e-3)
     assert p["fl2_ratio"] == pytest.approx(KNOWN["fl2_ratio"], rel=2e-2)

@@ -8,7 +8,8 @@ is written. Nothing is shared with another bench or kept between runs. Steps:
 
   1. benches/model_stage1.sp: stage 1 with the bias block (gain, poles and input capacitance from
      the pins, output noise); benches/model_stage2.sp: stage 2 with the bias block and the decoder
-     (gain and poles at each code, the lower pole at 11 VTUNE points, input-referred noise).
+     (gain and poles at each code, the lower pole at 11 VTUNE points, input-referred noise); each
+     also with SETTLE high, for the settle poles.
   2. The fit (model/fit.py): each stage's gain and first-order poles from its 1 kHz gain and -3 dB
      points; stage 2's lower pole against VTUNE as the replica current's steering law; the input
      capacitance from the electrode's current; the input-referred noise at the pins,
@@ -38,15 +39,14 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 from flat_bench import STDCELLS, env, fail, figures, ngspice  # noqa: E402
 from meas import MeasError, corners, integrated_noise, read_columns, read_complex  # noqa: E402
-from model.fit import noise_err_pct, noise_moments, poles, tune_law  # noqa: E402
+from model.fit import noise_err_pct, noise_moments, poles, settle_pole, tune_law  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build/model/pilnoa.osdi")
 VA = os.path.join(ROOT, "model/pilnoa.va")
-PORTS = "VDD VSS INP INN OUTP OUTN IREF G1 G0 VTUNE"
-# the top cell's SETTLE is not modelled yet: the card takes it and leaves it open
-CELL_PORTS = PORTS + " SETTLE"
+PORTS = "VDD VSS INP INN OUTP OUTN IREF G1 G0 VTUNE SETTLE"
 CE = 1e-9                  # the electrode's series capacitor (benches/electrode.inc)
 N_VT = 10                  # VTUNE steps of benches/model_stage2.sp after VTUNE_LOW_FC
+F_SET = 10.0               # where the settle poles are read, under both
 
 
 def blocks(text):
@@ -171,6 +171,15 @@ def fit(d):
         dv.append(low_off + k / N_VT * (high_off - low_off))
         fl.append(poles(g, lo, hi2_c0)[1])
     law = tune_law(dv, fl)
+
+    # the settle poles, at F_SET with the settle switches closed
+    a = read_columns(os.path.join(d, "s1_set.txt"), 6)
+    h = np.interp(np.log(F_SET), np.log(a[:, 0]), a[:, 1]) + 1j * np.interp(np.log(F_SET), np.log(a[:, 0]), a[:, 2])
+    hp = np.interp(np.log(F_SET), np.log(a[:, 0]), a[:, 4]) + 1j * np.interp(np.log(F_SET), np.log(a[:, 0]), a[:, 5])
+    p["fl1_set"] = settle_pole(F_SET, h / hp, a1, fh1)
+    f, h = read_complex(os.path.join(d, "s2_set.txt"))
+    h = np.interp(np.log(F_SET), np.log(f), h.real) + 1j * np.interp(np.log(F_SET), np.log(f), h.imag)
+    p["fl2_set"] = settle_pole(F_SET, h, p["a2_0"], p["fh2_0"])
     p.update(fl2_max=law["fl_max"], fl2_ratio=law["ratio"], vt_off=law["vt_off"], vt_slope=law["vt_slope"])
 
     # input-referred noise at the pins: stage 1's output noise and stage 2's input noise over |A1|
@@ -195,7 +204,7 @@ def card(p, path):
     lines = ["* Pilnoa behavioural model card: model/pilnoa.va fitted by tools/model_bench.py at",
              f"* {os.environ.get('SIGNOFF_CORNER', '?')} ({os.environ.get('SIGNOFF_VDD', '?')} V,"
              f" {os.environ.get('SIGNOFF_TEMP', '?')} C); generated, not committed. Load build/model/pilnoa.osdi first.",
-             f".subckt pilnoa {CELL_PORTS}", f"npilnoa {PORTS} pilnoa_fit", ".ends",
+             f".subckt pilnoa {PORTS}", f"npilnoa {PORTS} pilnoa_fit", ".ends",
              f".model pilnoa_fit pilnoa_va {vals}"]
     open(path, "w").write("\n".join(lines) + "\n")
 
@@ -266,6 +275,8 @@ def main():
     print(f"fit_fl2_max_hz = {p['fl2_max']:.4f}")
     print(f"fit_fl2_ratio = {p['fl2_ratio']:.4f}")
     print(f"fit_vt_off_mv = {p['vt_off'] * 1e3:.4f}")
+    print(f"fit_fl1_set_khz = {p['fl1_set'] * 1e-3:.4f}")
+    print(f"fit_fl2_set_khz = {p['fl2_set'] * 1e-3:.4f}")
     print(f"fit_vt_slope_mv = {p['vt_slope'] * 1e3:.4f}")
     print(f"fit_sw_nv_rthz = {np.sqrt(p['sw']) * 1e9:.4f}")
     print(f"fit_kf_nv_rthz_1hz = {np.sqrt(p['kf']) * 1e9:.4f}")
