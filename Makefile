@@ -17,6 +17,8 @@
 #   make plots     the datasheet's plots (docs/gain-vs-frequency.png, noise-density.png,
 #                  thd-vs-amplitude.png) from the ac, noise and thd benches at tt, ss_cold and ff_hot
 #                  (tools/plots.py; PLOTS_J= cores, default 6; outside CI)
+#   make settle    the settle bench outside its row: the release at a zero crossing (2.0 ms), at
+#                  VTUNE_HIGH_FC, and with SETTLE held low (SETTLE_CORNERS=, default all five; outside CI)
 #   make flow      the gain decoder through the kit's stock OpenROAD flow, its slack at the slow and
 #                  fast corners, route violations and the chain's decoder against it (flow/run.sh;
 #                  results in build/flow; CI runs the same script as signoff's flow bench)
@@ -34,7 +36,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png model plots flow sweep logic
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings layout layout-png model plots flow sweep logic settle
 .DELETE_ON_ERROR:
 
 all: table
@@ -122,6 +124,17 @@ plots: netlist layout
 	  || { cat build/plots/sim.log >&2; echo "error: signoff sim of the plots' benches failed" >&2; exit 1; }
 	@grep -E "^row " build/plots/sim.log
 	$(PYTHON) tools/plots.py --sim build/plots/sim --corners $(PLOT_CORNERS) --out docs
+
+# the settle bench's runs outside its row, each at every corner of SETTLE_CORNERS, two at a time
+SETTLE_CORNERS ?= tt,ss_cold,ff_hot,fs_cold,sf_hot
+SETTLE_RUNS := zero:trel=2.0e-3 high:vtsel=1 off:settle_on=0
+settle: netlist layout
+	@mkdir -p build/settle
+	@for r in $(SETTLE_RUNS); do name=$${r%%:*}; at=$${r#*:}; \
+	  signoff sim signoff/pilnoa.toml settle --corner $(SETTLE_CORNERS) -j 2 --at $$at \
+	    --out build/settle/$$name >build/settle/$$name.log 2>&1 \
+	    || { cat build/settle/$$name.log >&2; echo "error: the settle run $$name failed" >&2; exit 1; }; \
+	  echo "== $$name ($$at)"; grep -E "^settle " build/settle/$$name.log; done
 
 # the gain decoder through $(FLOW_HOME)'s stock ORFS flow (ihp-sg13g2), run in build/flow; the chain's
 # decoder netlists (its own and its copy in the chain's top) are compared with the flow's, so they are built first

@@ -558,3 +558,48 @@ extracted, commits 726272a to the model bench's ac and tune step.
   lower corner (after many of PR2's time constants) is not measured: a tune deck with a 150 ms
   transient operating point at ss_cold (signoff sim, by hand) had not finished after signoff sim's
   30 minutes and was stopped by it.
+
+## Fast settle: the held sample at ss_cold (design review, R25)
+
+- Seen (settle at ss_cold, be3d7a6): settle_recovery_ms 10, no window recovers. The held offset is
+  -307 mV, the output's THD 0.94 % in the first window and 0.75 % in the last, and the window's mean
+  common mode 30 to 33 mV under VDD/2 (the peaks 95 to 99 mV under). At tt, fs_cold and sf_hot the
+  first window already passes (0.31 %, 0.42 % and 0.10 % THD).
+- Cause: a copy of the deck with X1P and X1N saved (ss_cold) gives stage 1's output alone 0.60 % in
+  every window. The release leaves X1P - X1N at -78 mV with the 160 mVpp tone on it, so X1P goes
+  down to 0.336 V, and stage 1 distorts more than the whole 0.5 % budget. Stage 1 is drawn.
+- Neither fix that R25 offers reaches ss_cold. A wider OTA2 swing cannot take away stage 1's 0.60 %.
+  A bleed in stage 2 (PR2 or a second switch kept conductive after SET falls) centres the output but
+  leaves X1 where it is. A linear time-varying model of that bleed (a first-order high pass whose
+  pole decays from 1 kHz with 0.3 ms, tone released at its peak) recovers in 0.95 ms at best and
+  leaves 40 mV of offset, with no margin for the corners.
+- Status: OTA2 and dcfb2 are unchanged. settle_recovery at ss_cold is listed in signoff/pending.
+  A release that also bleeds stage 1's sample, or more output swing in stage 1, needs stage 1's next
+  drawing.
+
+## Fast settle: stage 1's settle loop oscillates at ff_hot
+
+- Seen (settle at ff_hot, be3d7a6): settle_recovery_ms 10 with a held offset of +575 mV and 4 % THD.
+  A copy of the deck with stage 1's nodes saved shows X1P swinging 0.14 to 0.94 V at 254 kHz for as
+  long as SET is high, with VG1P 0.1 to 0.26 V off LS1N. The release then samples the oscillation.
+  tt, fs_cold and sf_hot hold the output within 0.25 uV of zero during SETTLE.
+- Cause: SET closes a loop inside stage 1 (OTA1, the follower XMFB onto LSB, the switch XMSW onto VG1
+  with its 24 pF), and at ff_hot that loop has no phase margin. The same loop runs for the 100 to
+  160 us of the power-on pulse in every bench, where no figure is read.
+- Status: open, because stage 1 is drawn. settle_recovery at ff_hot is listed in signoff/pending.
+  The loop needs its own stability run before stage 1 is drawn again.
+
+## Fast settle: the settle row's common mode and its fault
+
+- The row reads a window's common mode as its mean over the period, and the held offset as the mean
+  of the differential output. With the held sample the output's common mode sags at the tone's peaks
+  (61 mV at tt, 64 mV at fs_cold, 95 mV at ss_cold, 29 mV at sf_hot in the last window, be3d7a6), as
+  'OTA2: the output common mode sagged at the peaks of a large swing' found. The bench prints that
+  peak as cm_peak_last_mv. No row judges it.
+- Seen (the fault settle_stage2_on_por at tt, on a copy of e30f788): settle_recovery_ms 0 and a
+  held offset of -312.26 mV, against 0 and -311.88 mV without the fault. Stage 1 is held while SETTLE
+  is high, so X1 carries neither the tone nor the artefact, and stage 2 has nothing to hold. Its
+  output sits 3 mV off zero during SETTLE instead of within 0.2 uV, and the artefact's edges move VG2
+  by under 30 mV, too little for PR2 or a junction to move its charge.
+- Status: the fault is not caught by settle_recovery. It stays planted and is listed in
+  signoff/pending.
