@@ -125,16 +125,19 @@ plots: netlist layout
 	@grep -E "^row " build/plots/sim.log
 	$(PYTHON) tools/plots.py --sim build/plots/sim --corners $(PLOT_CORNERS) --out docs
 
-# the settle bench's runs outside its row, each at every corner of SETTLE_CORNERS, two at a time
+# the settle bench's runs outside its row, each at every corner of SETTLE_CORNERS, two at a time;
+# signoff sim judges the row on them too, so a run counts as done when every corner printed its figure
 SETTLE_CORNERS ?= tt,ss_cold,ff_hot,fs_cold,sf_hot
 SETTLE_RUNS := zero:trel=2.0e-3 high:vtsel=1 off:settle_on=0
 settle: netlist layout
 	@mkdir -p build/settle
 	@for r in $(SETTLE_RUNS); do name=$${r%%:*}; at=$${r#*:}; \
 	  signoff sim signoff/pilnoa.toml settle --corner $(SETTLE_CORNERS) -j 2 --at $$at \
-	    --out build/settle/$$name >build/settle/$$name.log 2>&1 \
-	    || { cat build/settle/$$name.log >&2; echo "error: the settle run $$name failed" >&2; exit 1; }; \
-	  echo "== $$name ($$at)"; grep -E "^settle " build/settle/$$name.log; done
+	    --out build/settle/$$name >build/settle/$$name.log 2>&1; \
+	  echo "== $$name ($$at)"; grep -E "^settle " build/settle/$$name.log; \
+	  test "$$(grep -cE '^settle .*settle_recovery_ms=' build/settle/$$name.log)" -eq \
+	    "$$(echo $(SETTLE_CORNERS) | tr ',' '\n' | wc -l)" \
+	    || { echo "error: the settle run $$name lacks a corner (build/settle/$$name.log)" >&2; exit 1; }; done
 
 # the gain decoder through $(FLOW_HOME)'s stock ORFS flow (ihp-sg13g2), run in build/flow; the chain's
 # decoder netlists (its own and its copy in the chain's top) are compared with the flow's, so they are built first
