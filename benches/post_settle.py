@@ -52,8 +52,7 @@ def main(path):
     print(f"cm_last_mv = {cm_mean[-1] * 1e3:.3f}")
     print(f"cm_peak_last_mv = {cm_peak[-1] * 1e3:.3f}")
     try:
-        per = slice(None, None, int(round(1 / F0 / STEP)))
-        print(f"held_decay_ms = {decay_time(starts[per], mean[per]) * 1e3:.4g}")
+        print(f"held_decay_ms = {decay_time(starts, mean) * 1e3:.4g}")
     except MeasError as e:
         print(f"note: no decay time: {e}", file=sys.stderr)
     with open(os.path.join(os.path.dirname(path), "settle_windows.txt"), "w") as f:

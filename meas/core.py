@@ -297,13 +297,18 @@ def recovery(starts, ok, t_from, t_end):
 
 
 def decay_time(t, m):
-    """Time constant tau of m(t) = a exp(-(t - t[0]) / tau), a straight line fitted to log |m| by
-    least squares. Every point must have the sign of the first and the magnitude must fall."""
-    t, m = _check("decay_time", t, m, minlen=3)
+    """Time from t[0] until |m| first falls to |m[0]| / e (linear between points); m must keep the
+    sign of m[0] until then."""
+    t, m = _check("decay_time", t, m, minlen=2)
     _increasing("decay_time", t)
-    if np.any(m == 0) or np.any(np.sign(m) != np.sign(m[0])):
-        raise MeasError("decay_time: the record crosses zero, so it is no single decay")
-    slope, _ = np.polyfit(t - t[0], np.log(np.abs(m)), 1)
-    if slope >= 0:
-        raise MeasError("decay_time: the magnitude does not fall")
-    return float(-1.0 / slope)
+    if m[0] == 0:
+        raise MeasError("decay_time: nothing to decay")
+    level = abs(m[0]) / np.e
+    below = np.nonzero((np.abs(m) <= level) | (np.sign(m) != np.sign(m[0])))[0]
+    if below.size == 0:
+        raise MeasError(f"decay_time: the record never falls to 1/e of {m[0]:g}")
+    j = int(below[0])
+    if np.sign(m[j]) != np.sign(m[0]):
+        raise MeasError("decay_time: the record crosses zero before it falls to 1/e")
+    a, b = abs(m[j - 1]), abs(m[j])
+    return float(t[j - 1] - t[0] + (a - level) / (a - b) * (t[j] - t[j - 1]))

@@ -234,9 +234,10 @@ def test_recovery_needs_every_later_window():
 
 
 def test_decay_time_known_answer():
-    t = np.linspace(2e-3, 12e-3, 11)
-    assert decay_time(t, -0.3 * np.exp(-(t - 2e-3) / 5.7e-3)) == pytest.approx(5.7e-3, rel=1e-9)
+    t = np.linspace(2e-3, 12e-3, 10001)
+    assert decay_time(t, -0.3 * np.exp(-(t - 2e-3) / 5.7e-3)) == pytest.approx(5.7e-3, rel=1e-6)
+    assert decay_time(t, 0.3 * np.exp(-(t - 2e-3) / 1.2e-3)) == pytest.approx(1.2e-3, rel=1e-6)
     with pytest.raises(MeasError):
-        decay_time(t, 0.1 - 0.3 * np.exp(-(t - 2e-3) / 5.7e-3))
+        decay_time(np.arange(4) * 1e-3, [-0.3, -0.2, 0.25, 0.1])      # jumps over zero first
     with pytest.raises(MeasError):
-        decay_time(t, -0.3 * np.exp((t - 2e-3) / 5.7e-3))
+        decay_time(t, -0.3 * np.exp(-(t - 2e-3) / 50e-3))          # too slow for the record
