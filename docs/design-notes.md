@@ -603,3 +603,16 @@ extracted, commits 726272a to the model bench's ac and tune step.
   by under 30 mV, too little for PR2 or a junction to move its charge.
 - Status: the fault is not caught by settle_recovery. It stays planted and is listed in
   signoff/pending.
+
+## Fast settle: the runs outside the row
+
+`make settle` at ed68eb8, figures from its run folders read again by benches/post_settle.py at 10278eb.
+- Release at a zero crossing (2.0 ms): recovered at once (0 ms) at tt, ss_cold, fs_cold and sf_hot,
+  with a held offset of -13 to -17 mV and 0.03 to 0.06 % THD in the last window. ff_hot misses
+  (10 ms), for the oscillation above.
+- VTUNE_HIGH_FC: no corner recovers. The first window's mean is -154 to -186 mV (not ff_hot) and falls
+  to 1/e of it in 0.65 to 1.17 ms, far faster than the 5.7 ms that R25 estimated. The THD of the last
+  window, with the offset under 2 mV, is still 0.54 % (sf_hot) to 1.06 % (ss_cold). That distortion is
+  not explained yet, and no row reads THD at VTUNE_HIGH_FC.
+- SETTLE held low: no corner recovers within 10 ms of the release time. The first window's mean is
+  -0.59 to -1.27 V, and at tt the last window still has 1.29 % THD and a common mode 37 mV low.
