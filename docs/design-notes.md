@@ -601,6 +601,7 @@ extracted, commits 726272a to the model bench's ac and tune step.
   is high, so X1 carries neither the tone nor the artefact, and stage 2 has nothing to hold. Its
   output sits 3 mV off zero during SETTLE instead of within 0.2 uV, and the artefact's edges move VG2
   by under 30 mV, too little for PR2 or a junction to move its charge.
+  At fs_cold and sf_hot (copy of 7781985) it reads 0.23 ms and 0 ms, against 0 and 0 ms.
 - Status: the fault is not caught by settle_recovery. It stays planted and is listed in
   signoff/pending.
 
@@ -616,3 +617,12 @@ extracted, commits 726272a to the model bench's ac and tune step.
   not explained yet, and no row reads THD at VTUNE_HIGH_FC.
 - SETTLE held low: no corner recovers within 10 ms of the release time. The first window's mean is
   -0.59 to -1.27 V, and at tt the last window still has 1.29 % THD and a common mode 37 mV low.
+
+## The model's SETTLE port
+
+The card fitted at tt (model, e91091f: fl1_set 3.24 MHz, fl2_set 1.07 MHz) in benches/settle.sp, run
+by hand with ngspice: while SETTLE is high the output stays within 26 uV of zero but for the artefact's
+edges (up to 60 mV for some 20 us, against 1.1 V on the transistors), and the held offset
+after the release at the peak is -305.3 mV, against -311.9 mV on the transistors (settle at tt,
+be3d7a6). The settle poles lie above the passband, so the block decks read them on the high-pass
+asymptote at 10 Hz.
