@@ -19,6 +19,8 @@
 #   make plots     the datasheet's plots (doc/gain-vs-frequency.png, noise-density.png,
 #                  thd-vs-amplitude.png) from the ac, noise and thd benches at tt, ss_cold and ff_hot
 #                  (tools/plots.py; PLOTS_J= cores, default 6; outside CI)
+#   make settle    the settle bench outside its row: the release at a zero crossing (2.0 ms), at
+#                  VTUNE_HIGH_FC, and with SETTLE held low (SETTLE_CORNERS=, default all five; outside CI)
 #   make flow      the gain decoder through the kit's stock OpenROAD flow, its slack at the slow and
 #                  fast corners, route violations and the chain's decoder against it (flow/run.sh;
 #                  results in build/flow; CI runs the same script as signoff's flow bench)
@@ -36,7 +38,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build works with any HOME, an empty one too.
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift crossings follower layout layout-png model plots flow sweep logic
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings follower layout layout-png model plots flow sweep logic settle
 .DELETE_ON_ERROR:
 
 all: table
@@ -131,6 +133,20 @@ plots: netlist layout
 	  || { cat build/plots/sim.log >&2; echo "error: signoff sim of the plots' benches failed" >&2; exit 1; }
 	@grep -E "^row " build/plots/sim.log
 	$(PYTHON) tools/plots.py --sim build/plots/sim --corners $(PLOT_CORNERS) --out doc
+
+# the settle bench's runs outside its row, each at every corner of SETTLE_CORNERS, two at a time;
+# signoff sim judges the row on them too, so a run counts as done when every corner printed its figure
+SETTLE_CORNERS ?= tt,ss_cold,ff_hot,fs_cold,sf_hot
+SETTLE_RUNS := zero:trel=2.0e-3 high:vtsel=1 off:settle_on=0
+settle: netlist layout
+	@mkdir -p build/settle
+	@for r in $(SETTLE_RUNS); do name=$${r%%:*}; at=$${r#*:}; \
+	  signoff sim signoff/pilnoa.toml settle --corner $(SETTLE_CORNERS) -j 2 --at $$at \
+	    --out build/settle/$$name >build/settle/$$name.log 2>&1; \
+	  echo "== $$name ($$at)"; grep -E "^settle " build/settle/$$name.log; \
+	  test "$$(grep -cE '^settle .*settle_recovery_ms=' build/settle/$$name.log)" -eq \
+	    "$$(echo $(SETTLE_CORNERS) | tr ',' '\n' | wc -l)" \
+	    || { echo "error: the settle run $$name lacks a corner (build/settle/$$name.log)" >&2; exit 1; }; done
 
 # the gain decoder through $(FLOW_HOME)'s stock ORFS flow (ihp-sg13g2), run in build/flow; the chain's
 # decoder netlists (its own and its copy in the chain's top) are compared with the flow's, so they are built first
