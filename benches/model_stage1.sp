@@ -1,6 +1,6 @@
 Pilnoa model bench, stage-1 block: its gain, poles, input capacitance and input-referred noise
 * One of the block simulations that tools/model_bench.py fits the Verilog-A model to (the model
-* bench, signoff/pilnoa.toml). Stage 1 with the bias block, on the supply, IREF and electrode of
+* bench, signoff/pilnoa.toml). Stage 1 with the bias core and one leg, on the supply, IREF and electrode of
 * every bench (benches/supply.inc, benches/electrode.inc); signoff's netlist puts stage 1's
 * extraction in place of its schematic. Each stage-1 output carries the load that the chain gives
 * it: stage 2's input capacitor Cin2 (8 units of Cu2, design/stage2.sch) to its virtual ground,
@@ -9,7 +9,8 @@ Pilnoa model bench, stage-1 block: its gain, poles, input capacitance and input-
 * Writes, 0.3 ms after power-up (the transient operating point of every bench):
 *   s1_ac.txt     f, V(X1P,X1N), V(INP,INN), V(EP1,INP) + V(INN,EN1) per volt of the source, 1 uHz to 1 MHz
 *   s1_noise.txt  f, output noise density of V(X1P,X1N) (V/sqrt(Hz)), 1 Hz to 10 kHz, 25 points a decade
-.include build/netlists/bias.spice
+.include build/netlists/bias_core.spice
+.include build/netlists/bias_leg.spice
 .include build/netlists/stage1.spice
 .include benches/vtune.inc
 .include benches/supply.inc
@@ -19,7 +20,8 @@ esp ep 0 vd 0 0.5
 esn en 0 vd 0 -0.5
 .include benches/electrode.inc
 
-xbias vdd 0 iref settle por porb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
+xcore vdd 0 iref settle por porb vcm1 vcm2 pc ng nc bias_core
+xleg vdd 0 iref pc ng nc vhold ibp1 ibn1 ibp2 ibn2 bias_leg
 xdut vdd 0 inp inn x1p x1n vcm1 por porb ibp1 ibn1 stage1
 * the chain's load on each output: Cin2 (8 Cu2) and the routes' 30 fF
 xlp 0 x1p cap_cmim w=8.1u l=8.1u m=8

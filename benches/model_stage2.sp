@@ -1,6 +1,6 @@
 Pilnoa model bench, stage-2 block: its gain and poles at each code and against VTUNE, and its noise
 * One of the block simulations that tools/model_bench.py fits the Verilog-A model to (the model
-* bench, signoff/pilnoa.toml). Stage 2 with the bias block and the gain decoder, on the supply,
+* bench, signoff/pilnoa.toml). Stage 2 with the bias core, one leg and the gain decoder, on the supply,
 * IREF, gain code and VTUNE of every bench (benches/supply.inc), loaded by the 2 pF of every bench
 * (benches/load.inc). Stage 1's outputs are an ideal differential source around VCM1: stage 1
 * drives them in closed loop, and the model's stage 1 carries its own poles.
@@ -9,7 +9,8 @@ Pilnoa model bench, stage-2 block: its gain and poles at each code and against V
 *   s2_vt{k}.txt       the same at code 0 and VTUNE = VTUNE_LOW_FC - k * 0.05 V, k = 0..10
 *                      (k = 10: VTUNE_HIGH_FC), 1 mHz to 10 kHz
 *   s2_noise.txt       f, input-referred noise density at X1P-X1N (V/sqrt(Hz)), code 0, VTUNE_LOW_FC
-.include build/netlists/bias.spice
+.include build/netlists/bias_core.spice
+.include build/netlists/bias_leg.spice
 .include build/netlists/stage2.spice
 .include build/netlists/gain_decoder.spice
 .include benches/vtune.inc
@@ -20,7 +21,8 @@ ex1p x1p vcm1 vd 0 0.5
 ex1n x1n vcm1 vd 0 -0.5
 .include benches/load.inc
 
-xbias vdd 0 iref settle por porb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
+xcore vdd 0 iref settle por porb vcm1 vcm2 pc ng nc bias_core
+xleg vdd 0 iref pc ng nc vhold ibp1 ibn1 ibp2 ibn2 bias_leg
 xdec vdd 0 g1 g0 en1 en1b en2 en2b en3 en3b gain_decoder
 xdut vdd 0 x1p x1n outp outn vtune vcm2 vhold en1 en1b en2 en2b en3 en3b por porb ibp2 ibn2 stage2
 

@@ -1,10 +1,11 @@
 Pilnoa stage-1 bench: midband gain of stage 1 alone at 1 kHz (signoff/stage1.toml)
-* Stage 1 with the bias block; the supply and IREF of benches/supply.inc (switched on inside the
+* Stage 1 with the bias core and one leg; the supply and IREF of benches/supply.inc (switched on inside the
 * transient operating point, design review R18), the electrode model of benches/electrode.inc and
 * the 2 pF loads of benches/load.inc (outp, outn are X1P, X1N here). signoff replaces stage1 by its extraction.
 * Prints gain1_db = 20 log10 |X1P - X1N| / |vin| at 1 kHz: Cin1/Cf1 = 80 gives 38.06 dB, less the
 * electrode's 0.21 dB.
-.include build/netlists/bias.spice
+.include build/netlists/bias_core.spice
+.include build/netlists/bias_leg.spice
 .include build/netlists/stage1.spice
 .include benches/vtune.inc
 .include benches/supply.inc
@@ -15,7 +16,8 @@ esn en 0 vd 0 -0.5
 .include benches/electrode.inc
 .include benches/load.inc
 
-xbias vdd 0 iref settle por porb vcm1 vcm2 vhold ibp1 ibn1 ibp2 ibn2 bias
+xcore vdd 0 iref settle por porb vcm1 vcm2 pc ng nc bias_core
+xleg vdd 0 iref pc ng nc vhold ibp1 ibn1 ibp2 ibn2 bias_leg
 xdut vdd 0 inp inn outp outn vcm1 por porb ibp1 ibn1 stage1
 
 .control

@@ -8,7 +8,7 @@ Pilnoa startup bench: VDD ramps 0 to vdd in 10 us from t = 0; run to 2 ms
 * IREF ramps with VDD. Code 0, VTUNE at VTUNE_LOW_FC, inputs at rest. A command bench:
 * tools/flat_bench.py startup flattens the chain (the extraction of a drawn cell in place of its
 * schematic; a net of xdut/xstage1/xota1 is xdut_xstage1_xota1_NET in both) and puts a 0 V ammeter
-* vam_NET in each current that the bias block delivers (IBP1, IBN1, IBP2, IBN2), found by net and
+* vam_NET in each current that the bias leg delivers (IBP1, IBN1, IBP2, IBN2), found by net and
 * terminal. Writes the waveforms; benches/post_startup.py prints, from 210 us to 400 us:
 * ibias_err_pct (each bias current against its value at 2 ms), vcm1_err_mv (first-stage output
 * common mode against its datasheet target 0.4 vdd), vcm2_err_mv (output common mode against vdd/2),

@@ -4,22 +4,32 @@ K {}
 V {}
 S {}
 E {}
-T {pilnoa: the top cell. bias (IREF mirrors, VCM1, VCM2, VHOLD, power-on pulse) feeds stage 1 (x80, drawn core)
-and stage 2 (x8/4/2/1 by the capbank); the gain decoder (kit cells) turns G1 G0 into the capbank enables.
-Each block keeps its own current references (IBP/IBN pairs) so that stage 1 sees no stage-2 return current.} -200 -800 0 0 0.3 0.3 {}
-C {bias.sym} 0 0 0 0 {name=xbias}
-C {devices/lab_pin.sym} -140 -160 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -140 -120 0 1 {name=l2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -140 -80 0 1 {name=l3 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 140 -160 0 0 {name=l4 sig_type=std_logic lab=SET}
-C {devices/lab_pin.sym} 140 -120 0 0 {name=l5 sig_type=std_logic lab=SETB}
-C {devices/lab_pin.sym} 140 -80 0 0 {name=l6 sig_type=std_logic lab=VCM1}
-C {devices/lab_pin.sym} 140 -40 0 0 {name=l7 sig_type=std_logic lab=VCM2}
-C {devices/lab_pin.sym} 140 0 0 0 {name=l8 sig_type=std_logic lab=VHOLD}
-C {devices/lab_pin.sym} 140 40 0 0 {name=l9 sig_type=std_logic lab=IBP1}
-C {devices/lab_pin.sym} 140 80 0 0 {name=l10 sig_type=std_logic lab=IBN1}
-C {devices/lab_pin.sym} 140 120 0 0 {name=l11 sig_type=std_logic lab=IBP2}
-C {devices/lab_pin.sym} 140 160 0 0 {name=l12 sig_type=std_logic lab=IBN2}
+T {pilnoa: one channel: bias core and one leg, stage 1 (x80, drawn), stage 2 (x8/4/2/1), gain decoder (kit cells)
+each stage has its own current pair from the leg, so stage 1 sees no stage-2 return current} -200 -800 0 0 0.3 0.3 {}
+C {bias_core.sym} 0 -300 0 0 {name=xcore}
+C {devices/lab_pin.sym} -140 -440 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -140 -400 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -140 -360 0 1 {name=l3 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -140 -320 0 1 {name=l53 sig_type=std_logic lab=SETTLE}
+C {devices/lab_pin.sym} 140 -440 0 0 {name=l4 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 140 -400 0 0 {name=l5 sig_type=std_logic lab=SETB}
+C {devices/lab_pin.sym} 140 -360 0 0 {name=l6 sig_type=std_logic lab=VCM1}
+C {devices/lab_pin.sym} 140 -320 0 0 {name=l7 sig_type=std_logic lab=VCM2}
+C {devices/lab_pin.sym} 140 -280 0 0 {name=l54 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 140 -240 0 0 {name=l55 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 140 -200 0 0 {name=l56 sig_type=std_logic lab=NC}
+C {bias_leg.sym} 0 200 0 0 {name=xleg}
+C {devices/lab_pin.sym} -140 80 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -140 120 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -140 160 0 1 {name=l59 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -140 200 0 1 {name=l60 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} -140 240 0 1 {name=l61 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} -140 280 0 1 {name=l62 sig_type=std_logic lab=NC}
+C {devices/lab_pin.sym} 140 80 0 0 {name=l8 sig_type=std_logic lab=VHOLD}
+C {devices/lab_pin.sym} 140 120 0 0 {name=l9 sig_type=std_logic lab=IBP1}
+C {devices/lab_pin.sym} 140 160 0 0 {name=l10 sig_type=std_logic lab=IBN1}
+C {devices/lab_pin.sym} 140 200 0 0 {name=l11 sig_type=std_logic lab=IBP2}
+C {devices/lab_pin.sym} 140 240 0 0 {name=l12 sig_type=std_logic lab=IBN2}
 C {stage1.sym} 700 -500 0 0 {name=xstage1}
 C {devices/lab_pin.sym} 610 -480 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 610 -460 0 1 {name=l14 sig_type=std_logic lab=VSS}
@@ -74,7 +84,6 @@ C {devices/ipin.sym} -500 -90 0 0 {name=p8 lab=G1}
 C {devices/ipin.sym} -500 -60 0 0 {name=p9 lab=G0}
 C {devices/ipin.sym} -500 -30 0 0 {name=p10 lab=VTUNE}
 C {devices/ipin.sym} -500 0 0 0 {name=p11 lab=SETTLE}
-C {devices/lab_pin.sym} -140 -40 0 1 {name=l53 sig_type=std_logic lab=SETTLE}
 T {Estimated wire loads between blocks (design review, R11): 0.1 fF/um of route plus 1 fF a via stack, from the floorplan; each leaves the schematic when its route is drawn and extracted} 0 1000 0 0 0.3 0.3 {}
 C {devices/capa.sym} 100 1200 0 0 {name=CW_IBP1 m=1 value=17f footprint=1206 device="ceramic capacitor"}
 N 100 1170 100 1150 {lab=IBP1}
@@ -202,12 +211,12 @@ C {devices/lab_pin.sym} 900 1750 0 1 {name=l_e41 sig_type=std_logic lab=INN}
 N 900 1830 900 1850 {lab=VSS}
 C {devices/lab_pin.sym} 900 1850 0 1 {name=l_e42 sig_type=std_logic lab=VSS}
 T {as INP} 940 1780 0 0 0.22 0.22 {layer=4}
-C {devices/capa.sym} 1300 1800 0 0 {name=CW_IREF m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1300 1800 0 0 {name=CW_IREF m=1 value=15f footprint=1206 device="ceramic capacitor"}
 N 1300 1770 1300 1750 {lab=IREF}
 C {devices/lab_pin.sym} 1300 1750 0 1 {name=l_e43 sig_type=std_logic lab=IREF}
 N 1300 1830 1300 1850 {lab=VSS}
 C {devices/lab_pin.sym} 1300 1850 0 1 {name=l_e44 sig_type=std_logic lab=VSS}
-T {pin to the bias block, about 100 um plus two via stacks} 1340 1780 0 0 0.22 0.22 {layer=4}
+T {pin to the core, about 100 um plus two via stacks, and 30 um on to the leg} 1340 1780 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 1700 1800 0 0 {name=CW_VTUNE m=1 value=12f footprint=1206 device="ceramic capacitor"}
 N 1700 1770 1700 1750 {lab=VTUNE}
 C {devices/lab_pin.sym} 1700 1750 0 1 {name=l_e45 sig_type=std_logic lab=VTUNE}
@@ -226,3 +235,21 @@ C {devices/lab_pin.sym} 2500 1750 0 1 {name=l_e49 sig_type=std_logic lab=G0}
 N 2500 1830 2500 1850 {lab=VSS}
 C {devices/lab_pin.sym} 2500 1850 0 1 {name=l_e50 sig_type=std_logic lab=VSS}
 T {as G1} 2540 1780 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 2900 1800 0 0 {name=CW_PC m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 2900 1770 2900 1750 {lab=PC}
+C {devices/lab_pin.sym} 2900 1750 0 1 {name=l_e51 sig_type=std_logic lab=PC}
+N 2900 1830 2900 1850 {lab=VSS}
+C {devices/lab_pin.sym} 2900 1850 0 1 {name=l_e52 sig_type=std_logic lab=VSS}
+T {core to the leg beside it, about 30 um plus one via stack} 2940 1780 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 3300 1800 0 0 {name=CW_NG m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 3300 1770 3300 1750 {lab=NG}
+C {devices/lab_pin.sym} 3300 1750 0 1 {name=l_e53 sig_type=std_logic lab=NG}
+N 3300 1830 3300 1850 {lab=VSS}
+C {devices/lab_pin.sym} 3300 1850 0 1 {name=l_e54 sig_type=std_logic lab=VSS}
+T {as PC} 3340 1780 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 100 2100 0 0 {name=CW_NC m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 100 2070 100 2050 {lab=NC}
+C {devices/lab_pin.sym} 100 2050 0 1 {name=l_e55 sig_type=std_logic lab=NC}
+N 100 2130 100 2150 {lab=VSS}
+C {devices/lab_pin.sym} 100 2150 0 1 {name=l_e56 sig_type=std_logic lab=VSS}
+T {as PC} 140 2180 0 0 0.22 0.22 {layer=4}

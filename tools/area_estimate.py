@@ -81,13 +81,13 @@ def main():
         fail("no build/netlists/pilnoa.spice: run `make netlist` first")
     cells = {k: [ln.split() for ln in body] for k, (_, body) in subckts(open(path).read()).items()}
     sizes = cell_sizes()
-    own = {b: area(cells, b, sizes) for b in ("stage1", "bias", "stage2", "gain_decoder")}
+    own = {b: area(cells, b, sizes) for b in ("stage1", "bias_core", "bias_leg", "stage2", "gain_decoder")}
     ratio = drawn / own["stage1"]
     print(f"devices_stage1_um2 = {own['stage1']:.0f}")
     print(f"layout_ratio = {ratio:.3f}")
     print(f"stage1_um2 = {drawn:.0f}   (drawn)")
     est = 0.0
-    for b in ("bias", "stage2", "gain_decoder"):
+    for b in ("bias_core", "bias_leg", "stage2", "gain_decoder"):
         print(f"devices_{b}_um2 = {own[b]:.0f}")
         print(f"{b}_um2 = {own[b] * ratio:.0f}   (estimated)")
         est += own[b] * ratio

@@ -2,7 +2,7 @@
 """Run a bench that inserts its probes into the chain by net and terminal (design review, R19).
 
   flat_bench.py loop     the loop bench: breaks for Middlebrook's double injection (benches/loop.sp)
-  flat_bench.py startup  the start-up bench: ammeters in the bias block's output currents (benches/startup.sp)
+  flat_bench.py startup  the start-up bench: ammeters in the bias leg's output currents (benches/startup.sp)
   flat_bench.py leak     the leak bench: each DC leakage path into VG1 and VG2 (benches/leak.sp),
                          then each path's device alone at DC (design review, R14)
 
@@ -184,13 +184,13 @@ def loop_probes(devs):
 
 
 def startup_probes(devs):
-    """A 0 V ammeter vam_NET in each current that the bias block delivers (IBP1, IBN1, IBP2, IBN2),
-    between the bias block's own terminals on the net and every other terminal on it."""
+    """A 0 V ammeter vam_NET in each current that the bias leg delivers (IBP1, IBN1, IBP2, IBN2),
+    between the leg's own terminals on the net and every other terminal on it."""
     out = []
     for net in ("ibp1", "ibn1", "ibp2", "ibn2"):
-        hits = [(d, t) for d in devs if d.name.startswith("xdut_xbias_") for t in range(len(d.nets))
+        hits = [(d, t) for d in devs if d.name.startswith("xdut_xleg_") for t in range(len(d.nets))
                 if d.nets[t] == "xdut_" + net]
-        for d, t in need(hits, f"bias block terminal on {net}"):
+        for d, t in need(hits, f"bias leg terminal on {net}"):
             d.nets[t] = f"xdut_{net}_b"
         out.append(f"vam_{net} xdut_{net}_b xdut_{net} 0")
     return out
@@ -199,17 +199,17 @@ def startup_probes(devs):
 def leak_hits(devs):
     """The DC paths into each OTA input other than the pseudo-resistor's channel: the gate of each
     MOS whose gate is on VG (the input pair), and the drain or source of each MOS on VG whose gate is
-    POR or PORB (the settle switches), and the junction of the PR element's diffusion on VG (a MOS
-    with a drain or source on VG and its gate on neither VG nor POR/PORB): its channel current is
+    SET or SETB (the settle switches), and the junction of the PR element's diffusion on VG (a MOS
+    with a drain or source on VG and its gate on neither VG nor SET/SETB): its channel current is
     the pseudo-resistor's, its junction leakage is not. The capacitors (no DC path in the kit's
     model) are left out. Returns {VG net: [(device, terminal, kind)]}."""
     hits = {}
     for vg in ("xdut_xstage1_vg1p", "xdut_xstage1_vg1n", "xdut_xstage2_vg2p", "xdut_xstage2_vg2n"):
         h = [(d, t, "gate") for d, t in need(on(devs, vg, (1,)), f"OTA input gate on {vg}")]
         diff = on(devs, vg, (0, 2))
-        sw = [(d, t, "channel") for d, t in diff if d.nets[1] in ("xdut_por", "xdut_porb")]
-        pr = [(d, t, "junction") for d, t in diff if d.nets[1] not in ("xdut_por", "xdut_porb", vg)]
-        hits[vg] = h + need(sw, f"settle switch on {vg} (a MOS on it gated by POR or PORB)") + \
+        sw = [(d, t, "channel") for d, t in diff if d.nets[1] in ("xdut_set", "xdut_setb")]
+        pr = [(d, t, "junction") for d, t in diff if d.nets[1] not in ("xdut_set", "xdut_setb", vg)]
+        hits[vg] = h + need(sw, f"settle switch on {vg} (a MOS on it gated by SET or SETB)") + \
             need(pr, f"pseudo-resistor element on {vg}")
     return hits
 

@@ -6,8 +6,8 @@ A signoff command bench (signoff/pilnoa.toml): signoff sets SIGNOFF_HEADER (mode
 SIGNOFF_NETLIST (the leaf cells, stage 1's extraction among them) and SIGNOFF_DIR, where everything
 is written. Nothing is shared with another bench or kept between runs. Steps:
 
-  1. benches/model_stage1.sp: stage 1 with the bias block (gain, poles and input capacitance from
-     the pins, output noise); benches/model_stage2.sp: stage 2 with the bias block and the decoder
+  1. benches/model_stage1.sp: stage 1 with the bias core and one leg (gain, poles and input capacitance from
+     the pins, output noise); benches/model_stage2.sp: stage 2 with the bias core, one leg and the decoder
      (gain and poles at each code, the lower pole at 11 VTUNE points, input-referred noise).
   2. The fit (model/fit.py): each stage's gain and first-order poles from its 1 kHz gain and -3 dB
      points; stage 2's lower pole against VTUNE as the replica current's steering law; the input
@@ -213,7 +213,7 @@ def main():
     if not os.path.exists(OSDI) or os.path.getmtime(OSDI) < os.path.getmtime(VA):
         fail("build/model/pilnoa.osdi is missing or older than model/pilnoa.va: run `make model` first")
     spiceinit(run_dir)
-    cells = chain_netlist(["bias", "stage1", "stage2", "gain_decoder"])
+    cells = chain_netlist(["bias_core", "bias_leg", "stage1", "stage2", "gain_decoder"])
     deck("s1", run_dir, [f".include {header}"] + cells, "benches/model_stage1.sp")
     deck("s2", run_dir, [f".include {header}"] + cells, "benches/model_stage2.sp")
     try:
