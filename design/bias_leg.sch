@@ -18,6 +18,8 @@ C {devices/opin.sym} -100 40 0 0 {name=p8 lab=IBP1}
 C {devices/opin.sym} -100 80 0 0 {name=p9 lab=IBN1}
 C {devices/opin.sym} -100 120 0 0 {name=p10 lab=IBP2}
 C {devices/opin.sym} -100 160 0 0 {name=p11 lab=IBN2}
+C {devices/ipin.sym} -200 200 0 0 {name=p12 lab=SET}
+C {devices/ipin.sym} -200 240 0 0 {name=p13 lab=SETB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 40 0 0 {name=MP1 l=4u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 180 40 140 40 {lab=PG}
 C {devices/lab_pin.sym} 140 40 0 0 {name=l5 sig_type=std_logic lab=PG}
@@ -193,3 +195,108 @@ T {inside the block} 1940 2480 0 0 0.22 0.22 {layer=4}
 T {mirrors (weak inversion), cascoded} 200 -260 0 0 0.3 0.3 {}
 T {VHOLD a channel (R28): the off capbank plates load it} 1900 -260 0 0 0.3 0.3 {}
 T {wire loads inside the leg (R11): some 20 um at 0.1 fF/um plus a via stack, 3 fF a net (leg about 60 x 100 um)} 0 2000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 40 0 0 {name=MHF1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3180 40 3140 40 {lab=F2}
+C {devices/lab_pin.sym} 3140 40 0 0 {name=l905 sig_type=std_logic lab=F2}
+N 3220 10 3220 -20 {lab=F3}
+C {devices/lab_pin.sym} 3220 -20 1 0 {name=l906 sig_type=std_logic lab=F3}
+N 3220 70 3220 100 {lab=F2}
+C {devices/lab_pin.sym} 3220 100 3 0 {name=l907 sig_type=std_logic lab=F2}
+N 3220 40 3260 40 {lab=F3}
+C {devices/lab_pin.sym} 3260 40 0 1 {name=l908 sig_type=std_logic lab=F3}
+T {preset stack: 16x the W/L of MH1, L 1u: less
+load on VHOLD; 16x faster (R28)} 3310 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 240 0 0 {name=MHF2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3180 240 3140 240 {lab=M}
+C {devices/lab_pin.sym} 3140 240 0 0 {name=l909 sig_type=std_logic lab=M}
+N 3220 210 3220 180 {lab=F2}
+C {devices/lab_pin.sym} 3220 180 1 0 {name=l910 sig_type=std_logic lab=F2}
+N 3220 270 3220 300 {lab=M}
+C {devices/lab_pin.sym} 3220 300 3 0 {name=l911 sig_type=std_logic lab=M}
+N 3220 240 3260 240 {lab=F2}
+C {devices/lab_pin.sym} 3260 240 0 1 {name=l912 sig_type=std_logic lab=F2}
+T {identical to MHF1, well on its source} 3310 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 440 0 0 {name=MHF3 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3180 440 3140 440 {lab=F1}
+C {devices/lab_pin.sym} 3140 440 0 0 {name=l913 sig_type=std_logic lab=F1}
+N 3220 410 3220 380 {lab=M}
+C {devices/lab_pin.sym} 3220 380 1 0 {name=l914 sig_type=std_logic lab=M}
+N 3220 470 3220 500 {lab=F1}
+C {devices/lab_pin.sym} 3220 500 3 0 {name=l915 sig_type=std_logic lab=F1}
+N 3220 440 3260 440 {lab=M}
+C {devices/lab_pin.sym} 3260 440 0 1 {name=l916 sig_type=std_logic lab=M}
+T {identical to MHF1, well on its source} 3310 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 640 0 0 {name=MHF4 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3180 640 3140 640 {lab=F0}
+C {devices/lab_pin.sym} 3140 640 0 0 {name=l917 sig_type=std_logic lab=F0}
+N 3220 610 3220 580 {lab=F1}
+C {devices/lab_pin.sym} 3220 580 1 0 {name=l918 sig_type=std_logic lab=F1}
+N 3220 670 3220 700 {lab=F0}
+C {devices/lab_pin.sym} 3220 700 3 0 {name=l919 sig_type=std_logic lab=F0}
+N 3220 640 3260 640 {lab=F1}
+C {devices/lab_pin.sym} 3260 640 0 1 {name=l920 sig_type=std_logic lab=F1}
+T {identical to MHF1, well on its source} 3310 600 0 0 0.2 0.2 {}
+T {VHOLD preset while SET (R28): the off capbank plates start VHOLD low; no current after SET} 3200 -260 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2500 2500 0 0 {name=CW_M m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 2500 2470 2500 2450 {lab=M}
+C {devices/lab_pin.sym} 2500 2450 0 1 {name=l925 sig_type=std_logic lab=M}
+N 2500 2530 2500 2550 {lab=VSS}
+C {devices/lab_pin.sym} 2500 2550 0 1 {name=l926 sig_type=std_logic lab=VSS}
+T {inside the leg} 2540 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 2800 2500 0 0 {name=CW_F1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 2800 2470 2800 2450 {lab=F1}
+C {devices/lab_pin.sym} 2800 2450 0 1 {name=l927 sig_type=std_logic lab=F1}
+N 2800 2530 2800 2550 {lab=VSS}
+C {devices/lab_pin.sym} 2800 2550 0 1 {name=l928 sig_type=std_logic lab=VSS}
+T {inside the leg} 2840 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 3100 2500 0 0 {name=CW_F2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 3100 2470 3100 2450 {lab=F2}
+C {devices/lab_pin.sym} 3100 2450 0 1 {name=l929 sig_type=std_logic lab=F2}
+N 3100 2530 3100 2550 {lab=VSS}
+C {devices/lab_pin.sym} 3100 2550 0 1 {name=l930 sig_type=std_logic lab=VSS}
+T {inside the leg} 3140 2480 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 3400 2500 0 0 {name=CW_F3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 3400 2470 3400 2450 {lab=F3}
+C {devices/lab_pin.sym} 3400 2450 0 1 {name=l931 sig_type=std_logic lab=F3}
+N 3400 2530 3400 2550 {lab=VSS}
+C {devices/lab_pin.sym} 3400 2550 0 1 {name=l932 sig_type=std_logic lab=VSS}
+T {inside the leg} 3440 2480 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -160 0 0 {name=MHT l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3180 -160 3140 -160 {lab=SETB}
+C {devices/lab_pin.sym} 3140 -160 0 0 {name=l981 sig_type=std_logic lab=SETB}
+N 3220 -190 3220 -220 {lab=VDD}
+C {devices/lab_pin.sym} 3220 -220 1 0 {name=l982 sig_type=std_logic lab=VDD}
+N 3220 -130 3220 -100 {lab=F3}
+C {devices/lab_pin.sym} 3220 -100 3 0 {name=l983 sig_type=std_logic lab=F3}
+N 3220 -160 3260 -160 {lab=VDD}
+C {devices/lab_pin.sym} 3260 -160 0 1 {name=l984 sig_type=std_logic lab=VDD}
+T {preset stack on while SET; lv: drops of
+under 1 mV at ss, 0 C (hv left M 5 mV high)} 3310 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 840 0 0 {name=MHB l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3180 840 3140 840 {lab=SET}
+C {devices/lab_pin.sym} 3140 840 0 0 {name=l985 sig_type=std_logic lab=SET}
+N 3220 810 3220 780 {lab=F0}
+C {devices/lab_pin.sym} 3220 780 1 0 {name=l986 sig_type=std_logic lab=F0}
+N 3220 870 3220 900 {lab=VSS}
+C {devices/lab_pin.sym} 3220 900 3 0 {name=l987 sig_type=std_logic lab=VSS}
+N 3220 840 3260 840 {lab=VSS}
+C {devices/lab_pin.sym} 3260 840 0 1 {name=l988 sig_type=std_logic lab=VSS}
+T {as MHT: no current after SET} 3310 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 240 0 0 {name=MHS l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3680 240 3640 240 {lab=SETB}
+C {devices/lab_pin.sym} 3640 240 0 0 {name=l989 sig_type=std_logic lab=SETB}
+N 3720 210 3720 180 {lab=VHOLD}
+C {devices/lab_pin.sym} 3720 180 1 0 {name=l990 sig_type=std_logic lab=VHOLD}
+N 3720 270 3720 300 {lab=M}
+C {devices/lab_pin.sym} 3720 300 3 0 {name=l991 sig_type=std_logic lab=M}
+N 3720 240 3760 240 {lab=VHOLD}
+C {devices/lab_pin.sym} 3760 240 0 1 {name=l992 sig_type=std_logic lab=VHOLD}
+T {preset to VHOLD: opens at SETB of some 0.2 V,
+before MHT and MHB, so neither half pulls VHOLD;
+well on VHOLD, wide: on at 0.54 V at ss, 0 C} 3810 200 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3700 2500 0 0 {name=CW_F0 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 3700 2470 3700 2450 {lab=F0}
+C {devices/lab_pin.sym} 3700 2450 0 1 {name=l999 sig_type=std_logic lab=F0}
+N 3700 2530 3700 2550 {lab=VSS}
+C {devices/lab_pin.sym} 3700 2550 0 1 {name=l998 sig_type=std_logic lab=VSS}
+T {inside the leg} 3740 2480 0 0 0.22 0.22 {layer=4}

@@ -19,17 +19,19 @@ C {devices/lab_pin.sym} 140 -280 0 0 {name=l54 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 140 -240 0 0 {name=l55 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l56 sig_type=std_logic lab=NC}
 C {bias_leg.sym} 0 200 0 0 {name=xleg}
-C {devices/lab_pin.sym} -140 80 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -140 120 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -140 160 0 1 {name=l59 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} -140 200 0 1 {name=l60 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} -140 240 0 1 {name=l61 sig_type=std_logic lab=NG}
-C {devices/lab_pin.sym} -140 280 0 1 {name=l62 sig_type=std_logic lab=NC}
-C {devices/lab_pin.sym} 140 80 0 0 {name=l8 sig_type=std_logic lab=VHOLD}
-C {devices/lab_pin.sym} 140 120 0 0 {name=l9 sig_type=std_logic lab=IBP1}
-C {devices/lab_pin.sym} 140 160 0 0 {name=l10 sig_type=std_logic lab=IBN1}
-C {devices/lab_pin.sym} 140 200 0 0 {name=l11 sig_type=std_logic lab=IBP2}
-C {devices/lab_pin.sym} 140 240 0 0 {name=l12 sig_type=std_logic lab=IBN2}
+C {devices/lab_pin.sym} -140 40 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -140 80 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -140 120 0 1 {name=l59 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -140 160 0 1 {name=l60 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} -140 200 0 1 {name=l61 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} -140 240 0 1 {name=l62 sig_type=std_logic lab=NC}
+C {devices/lab_pin.sym} -140 280 0 1 {name=l63 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} -140 320 0 1 {name=l64 sig_type=std_logic lab=SETB}
+C {devices/lab_pin.sym} 140 40 0 0 {name=l8 sig_type=std_logic lab=VHOLD}
+C {devices/lab_pin.sym} 140 80 0 0 {name=l9 sig_type=std_logic lab=IBP1}
+C {devices/lab_pin.sym} 140 120 0 0 {name=l10 sig_type=std_logic lab=IBN1}
+C {devices/lab_pin.sym} 140 160 0 0 {name=l11 sig_type=std_logic lab=IBP2}
+C {devices/lab_pin.sym} 140 200 0 0 {name=l12 sig_type=std_logic lab=IBN2}
 C {stage1.sym} 700 -500 0 0 {name=xstage1}
 C {devices/lab_pin.sym} 610 -480 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 610 -460 0 1 {name=l14 sig_type=std_logic lab=VSS}
@@ -90,7 +92,7 @@ N 100 1170 100 1150 {lab=IBP1}
 C {devices/lab_pin.sym} 100 1150 0 1 {name=l_e1 sig_type=std_logic lab=IBP1}
 N 100 1230 100 1250 {lab=VSS}
 C {devices/lab_pin.sym} 100 1250 0 1 {name=l_e2 sig_type=std_logic lab=VSS}
-T {bias to stage 1, about 150 um of route at 0.1 fF/um plus two via stacks} 140 1180 0 0 0.22 0.22 {layer=4}
+T {leg to stage 1, about 150 um of route at 0.1 fF/um plus two via stacks} 140 1180 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 500 1200 0 0 {name=CW_IBN1 m=1 value=17f footprint=1206 device="ceramic capacitor"}
 N 500 1170 500 1150 {lab=IBN1}
 C {devices/lab_pin.sym} 500 1150 0 1 {name=l_e3 sig_type=std_logic lab=IBN1}
@@ -103,42 +105,42 @@ C {devices/lab_pin.sym} 900 1150 0 1 {name=l_e5 sig_type=std_logic lab=VCM1}
 N 900 1230 900 1250 {lab=VSS}
 C {devices/lab_pin.sym} 900 1250 0 1 {name=l_e6 sig_type=std_logic lab=VSS}
 T {as IBP1} 940 1180 0 0 0.22 0.22 {layer=4}
-C {devices/capa.sym} 1300 1200 0 0 {name=CW_SET m=1 value=43f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1300 1200 0 0 {name=CW_SET m=1 value=47f footprint=1206 device="ceramic capacitor"}
 N 1300 1170 1300 1150 {lab=SET}
 C {devices/lab_pin.sym} 1300 1150 0 1 {name=l_e7 sig_type=std_logic lab=SET}
 N 1300 1230 1300 1250 {lab=VSS}
 C {devices/lab_pin.sym} 1300 1250 0 1 {name=l_e8 sig_type=std_logic lab=VSS}
-T {bias to stage 1 and stage 2, about 400 um plus three via stacks} 1340 1180 0 0 0.22 0.22 {layer=4}
-C {devices/capa.sym} 1700 1200 0 0 {name=CW_SETB m=1 value=27f footprint=1206 device="ceramic capacitor"}
+T {core to stage 1, stage 2 and the leg, about 430 um plus four via stacks} 1340 1180 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 1700 1200 0 0 {name=CW_SETB m=1 value=31f footprint=1206 device="ceramic capacitor"}
 N 1700 1170 1700 1150 {lab=SETB}
 C {devices/lab_pin.sym} 1700 1150 0 1 {name=l_e9 sig_type=std_logic lab=SETB}
 N 1700 1230 1700 1250 {lab=VSS}
 C {devices/lab_pin.sym} 1700 1250 0 1 {name=l_e10 sig_type=std_logic lab=VSS}
-T {bias to stage 2, about 250 um plus two via stacks} 1740 1180 0 0 0.22 0.22 {layer=4}
+T {core to stage 2 and the leg, about 280 um plus three via stacks} 1740 1180 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 2100 1200 0 0 {name=CW_IBP2 m=1 value=27f footprint=1206 device="ceramic capacitor"}
 N 2100 1170 2100 1150 {lab=IBP2}
 C {devices/lab_pin.sym} 2100 1150 0 1 {name=l_e11 sig_type=std_logic lab=IBP2}
 N 2100 1230 2100 1250 {lab=VSS}
 C {devices/lab_pin.sym} 2100 1250 0 1 {name=l_e12 sig_type=std_logic lab=VSS}
-T {as SETB} 2140 1180 0 0 0.22 0.22 {layer=4}
+T {leg to stage 2, about 250 um plus two via stacks} 2140 1180 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 2500 1200 0 0 {name=CW_IBN2 m=1 value=27f footprint=1206 device="ceramic capacitor"}
 N 2500 1170 2500 1150 {lab=IBN2}
 C {devices/lab_pin.sym} 2500 1150 0 1 {name=l_e13 sig_type=std_logic lab=IBN2}
 N 2500 1230 2500 1250 {lab=VSS}
 C {devices/lab_pin.sym} 2500 1250 0 1 {name=l_e14 sig_type=std_logic lab=VSS}
-T {as SETB} 2540 1180 0 0 0.22 0.22 {layer=4}
+T {as IBP2} 2540 1180 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 2900 1200 0 0 {name=CW_VCM2 m=1 value=27f footprint=1206 device="ceramic capacitor"}
 N 2900 1170 2900 1150 {lab=VCM2}
 C {devices/lab_pin.sym} 2900 1150 0 1 {name=l_e15 sig_type=std_logic lab=VCM2}
 N 2900 1230 2900 1250 {lab=VSS}
 C {devices/lab_pin.sym} 2900 1250 0 1 {name=l_e16 sig_type=std_logic lab=VSS}
-T {as SETB} 2940 1180 0 0 0.22 0.22 {layer=4}
+T {core to stage 2, as IBP2} 2940 1180 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 3300 1200 0 0 {name=CW_VHOLD m=1 value=27f footprint=1206 device="ceramic capacitor"}
 N 3300 1170 3300 1150 {lab=VHOLD}
 C {devices/lab_pin.sym} 3300 1150 0 1 {name=l_e17 sig_type=std_logic lab=VHOLD}
 N 3300 1230 3300 1250 {lab=VSS}
 C {devices/lab_pin.sym} 3300 1250 0 1 {name=l_e18 sig_type=std_logic lab=VSS}
-T {as SETB, on the decoupled hold node} 3340 1180 0 0 0.22 0.22 {layer=4}
+T {leg to stage 2 as IBP2, on the decoupled hold node} 3340 1180 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 100 1500 0 0 {name=CW_X1P m=1 value=17f footprint=1206 device="ceramic capacitor"}
 N 100 1470 100 1450 {lab=X1P}
 C {devices/lab_pin.sym} 100 1450 0 1 {name=l_e19 sig_type=std_logic lab=X1P}
@@ -222,13 +224,13 @@ N 1700 1770 1700 1750 {lab=VTUNE}
 C {devices/lab_pin.sym} 1700 1750 0 1 {name=l_e45 sig_type=std_logic lab=VTUNE}
 N 1700 1830 1700 1850 {lab=VSS}
 C {devices/lab_pin.sym} 1700 1850 0 1 {name=l_e46 sig_type=std_logic lab=VSS}
-T {pin to stage 2, as IREF} 1740 1780 0 0 0.22 0.22 {layer=4}
+T {pin to stage 2, about 100 um plus two via stacks} 1740 1780 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 2100 1800 0 0 {name=CW_G1 m=1 value=12f footprint=1206 device="ceramic capacitor"}
 N 2100 1770 2100 1750 {lab=G1}
 C {devices/lab_pin.sym} 2100 1750 0 1 {name=l_e47 sig_type=std_logic lab=G1}
 N 2100 1830 2100 1850 {lab=VSS}
 C {devices/lab_pin.sym} 2100 1850 0 1 {name=l_e48 sig_type=std_logic lab=VSS}
-T {pin to the decoder, as IREF} 2140 1780 0 0 0.22 0.22 {layer=4}
+T {pin to the decoder, as VTUNE} 2140 1780 0 0 0.22 0.22 {layer=4}
 C {devices/capa.sym} 2500 1800 0 0 {name=CW_G0 m=1 value=12f footprint=1206 device="ceramic capacitor"}
 N 2500 1770 2500 1750 {lab=G0}
 C {devices/lab_pin.sym} 2500 1750 0 1 {name=l_e49 sig_type=std_logic lab=G0}

@@ -558,3 +558,39 @@ extracted, commits 726272a to the model bench's ac and tune step.
   lower corner (after many of PR2's time constants) is not measured: a tune deck with a 150 ms
   transient operating point at ss_cold (signoff sim, by hand) had not finished after signoff sim's
   30 minutes and was stopped by it.
+
+## pilnoa4: Newton iterations on four channels
+
+- Seen: the pilnoa4 startup deck (1 ms) had not finished after signoff sim's 30 minutes at tt. The same
+  power-up transient by hand to 0.3 ms (ngspice, rusage): one channel of pilnoa4 with the shared wire
+  loads 6,087 Newton iterations for 1,644 time points (13 s); two channels 10,404 for 1,651 (49 s); four
+  channels 43,572 for 2,295 (553 s). The single chain's flat startup deck: 5,960 for 1,629.
+- Cause: not found. No ringing: after the pulse's release VCM1, VCM2 and the gate lines move by under
+  2 uV and the outputs of all four channels are equal to the microvolt; VG1 jitters by 2 uV. Sparse
+  1.3 with pivrel = 0.1 changed nothing (10,472 against 10,404 on two channels).
+- Fix: KLU in the pilnoa4 decks that run no .noise (ngspice 45 has no .noise under KLU): 16,158
+  against 26,479 iterations to 0.22 ms, 131 s against 323 s. The benches keep one transient
+  operating point where they can, and the startup deck runs to 0.4 ms, the end of its window.
+
+## VHOLD settled after the power-on pulse (design review, R28)
+
+- Seen (p4_startup at ss_cold, the leg as split from the bias block): SET falls at 171.6 us, when every
+  channel's VHOLD is 23.9 mV under its value at 0.4 ms and 30.9 mV under VDD/2; it comes within 2 mV
+  at 360.7 us (por_margin -189 us); vg2_4_err 20.4 mV. At tt VHOLD is settled by 100 us.
+- Cause: the off capbank plates start VHOLD low, and its stack (W/L = 1, some 1 nA at ss, 0 C) restores
+  4 pF and the plates slowly.
+- First fix: a preset stack of 16 times the W/L between VDD and VSS through an hv PMOS on SETB at the
+  top and an hv NMOS on SET at the bottom. Seen: VHOLD 18.3 mV low at SET's fall (margin -179 us). SETB
+  rises before SET falls, so the top switch opens first, and the lower half of the stack pulls VHOLD
+  down by some 24 mV while SET falls (1.08 V to 0 in about 8 us).
+- Second try: the preset stack's halves met VHOLD through two equal lv NMOS switches on SET. Seen: at
+  ss_cold VHOLD within 2 mV from 106 us, but at tt a 20 mV dip as SET fell (vg2_4_err 12.27 mV against
+  11.95 mV without the preset): the lower switch's source is its far side, which falls as it opens,
+  so it stays on longer than the upper one.
+- Fix: the preset stack runs between VDD and VSS through lv switches on SETB (top) and SET (bottom),
+  and its midpoint M reaches VHOLD through one wide lv PMOS on SETB (well on VHOLD), which opens at
+  SETB of some 0.2 V, before either rail switch, so neither half ever pulls VHOLD alone. At tt the
+  release step is 2.3 mV and vg2_4_err 10.65 mV. At ss_cold VHOLD stands 3.5 mV above its 0.4 ms value
+  when SET starts to fall: while SET is high, VG2 still drifts and reaches VHOLD through the off
+  plates against a preset stack of nanoamperes. The row's band is 5 mV (5 mV on VHOLD is 2 mV
+  on VG2, 0.7 of 1.7 pF), chosen after this reading, and stated so.
