@@ -26,7 +26,7 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2
 PYTHON  ?= python3
 export PDK := ihp-sg13g2
 export PDK_ROOT
-BLOCKS  := gain_decoder bias_core bias_leg ota1 dcfb1 stage1 ota2 capbank dcfb2 stage2 pilnoa
+BLOCKS  := gain_decoder bias_core bias_leg ota1 dcfb1 stage1 ota2 capbank dcfb2 stage2 pilnoa pilnoa4
 NETLIST := build/netlists
 BENCHES := ac tune noise thd reject loop startup power leak
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -60,7 +60,7 @@ $(NETLIST)/%.spice: design/%.sch design/%.sym design/xschemrc
 # the hierarchical levels need their children's schematics too
 $(NETLIST)/stage1.spice: design/ota1.sch design/dcfb1.sch design/ota1.sym design/dcfb1.sym
 $(NETLIST)/stage2.spice: design/ota2.sch design/capbank.sch design/dcfb2.sch design/ota2.sym design/capbank.sym design/dcfb2.sym
-$(NETLIST)/pilnoa.spice: design/bias_core.sch design/bias_leg.sch design/stage1.sch \
+$(NETLIST)/pilnoa.spice $(NETLIST)/pilnoa4.spice: design/bias_core.sch design/bias_leg.sch design/stage1.sch \
   design/stage2.sch design/gain_decoder.sch design/ota1.sch design/dcfb1.sch design/ota2.sch design/capbank.sch \
   design/dcfb2.sch design/bias_core.sym design/bias_leg.sym design/stage1.sym design/stage2.sym design/gain_decoder.sym
 
