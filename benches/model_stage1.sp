@@ -21,7 +21,7 @@ esn en 0 vd 0 -0.5
 .include benches/electrode.inc
 
 xcore vdd 0 iref settle por porb vcm1 vcm2 pc ng nc bias_core
-xleg vdd 0 iref pc ng nc vhold ibp1 ibn1 ibp2 ibn2 bias_leg
+xleg vdd 0 iref pc ng nc por porb vhold ibp1 ibn1 ibp2 ibn2 bias_leg
 xdut vdd 0 inp inn x1p x1n vcm1 por porb ibp1 ibn1 stage1
 * the chain's load on each output: Cin2 (8 Cu2) and the routes' 30 fF
 xlp 0 x1p cap_cmim w=8.1u l=8.1u m=8

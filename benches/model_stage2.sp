@@ -22,7 +22,7 @@ ex1n x1n vcm1 vd 0 -0.5
 .include benches/load.inc
 
 xcore vdd 0 iref settle por porb vcm1 vcm2 pc ng nc bias_core
-xleg vdd 0 iref pc ng nc vhold ibp1 ibn1 ibp2 ibn2 bias_leg
+xleg vdd 0 iref pc ng nc por porb vhold ibp1 ibn1 ibp2 ibn2 bias_leg
 xdec vdd 0 g1 g0 en1 en1b en2 en2b en3 en3b gain_decoder
 xdut vdd 0 x1p x1n outp outn vtune vcm2 vhold en1 en1b en2 en2b en3 en3b por porb ibp2 ibn2 stage2
 

@@ -17,7 +17,7 @@ esn en 0 vd 0 -0.5
 .include benches/load.inc
 
 xcore vdd 0 iref settle por porb vcm1 vcm2 pc ng nc bias_core
-xleg vdd 0 iref pc ng nc vhold ibp1 ibn1 ibp2 ibn2 bias_leg
+xleg vdd 0 iref pc ng nc por porb vhold ibp1 ibn1 ibp2 ibn2 bias_leg
 xdut vdd 0 inp inn outp outn vcm1 por porb ibp1 ibn1 stage1
 
 .control
