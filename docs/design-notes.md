@@ -594,3 +594,7 @@ extracted, commits 726272a to the model bench's ac and tune step.
   when SET starts to fall: while SET is high, VG2 still drifts and reaches VHOLD through the off
   plates against a preset stack of nanoamperes. The row's band is 5 mV (5 mV on VHOLD is 2 mV
   on VG2, 0.7 of 1.7 pF), chosen after this reading, and stated so.
+- The single channel with the preset (startup and tune at the five corners, bc966d7): startup_vg2 at
+  most 13.8 mV (ff_hot; 20.0 mV at ss_cold in run C), lower_corner_high at least 26.97 Hz (sf_hot;
+  18.6 Hz at ss_cold in run C, 28.25 Hz there now), lower_corner_low at most 0.432 Hz (ff_hot); at tt
+  fl_low moved from 0.2669 to 0.2704 Hz, as VG2 now starts nearer LS2.
