@@ -598,3 +598,13 @@ extracted, commits 726272a to the model bench's ac and tune step.
   most 13.8 mV (ff_hot; 20.0 mV at ss_cold in run C), lower_corner_high at least 26.97 Hz (sf_hot;
   18.6 Hz at ss_cold in run C, 28.25 Hz there now), lower_corner_low at most 0.432 Hz (ff_hot); at tt
   fl_low moved from 0.2669 to 0.2704 Hz, as VG2 now starts nearer LS2.
+
+## pilnoa4 crosstalk reads the numerical floor
+
+- Seen (p4_ac at tt, d5d9aa0): each other channel's output -179.7 dB against its own gain (55.621 dB).
+- Cause: the shared nets (VCM1, VCM2, SET, SETB, the gate lines, EN lines) reach the channels only at
+  common-mode points, and with matched halves and ideal VDD and VSS a differential input puts nothing
+  on them. The paths that would carry crosstalk are not in the bench: mismatch, the resistance of the
+  shared supply routes and the substrate.
+- Status: the row is met but shows no margin; once the cell is drawn, the extraction's supply routes
+  (or mismatch samples on this bench) give it a figure.
