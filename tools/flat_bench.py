@@ -2,7 +2,7 @@
 """Run a bench that inserts its probes into the chain by net and terminal (design review, R19).
 
   flat_bench.py loop     the loop bench: breaks for Middlebrook's double injection (benches/loop.sp)
-  flat_bench.py startup  the start-up bench: ammeters in the bias block's output currents (benches/startup.sp)
+  flat_bench.py startup  the start-up bench: ammeters in the bias leg's output currents (benches/startup.sp)
   flat_bench.py leak     the leak bench: each DC leakage path into VG1 and VG2 (benches/leak.sp),
                          then each path's device alone at DC (design review, R14)
 
@@ -184,13 +184,13 @@ def loop_probes(devs):
 
 
 def startup_probes(devs):
-    """A 0 V ammeter vam_NET in each current that the bias block delivers (IBP1, IBN1, IBP2, IBN2),
-    between the bias block's own terminals on the net and every other terminal on it."""
+    """A 0 V ammeter vam_NET in each current that the bias leg delivers (IBP1, IBN1, IBP2, IBN2),
+    between the leg's own terminals on the net and every other terminal on it."""
     out = []
     for net in ("ibp1", "ibn1", "ibp2", "ibn2"):
-        hits = [(d, t) for d in devs if d.name.startswith("xdut_xbias_") for t in range(len(d.nets))
+        hits = [(d, t) for d in devs if d.name.startswith("xdut_xleg_") for t in range(len(d.nets))
                 if d.nets[t] == "xdut_" + net]
-        for d, t in need(hits, f"bias block terminal on {net}"):
+        for d, t in need(hits, f"bias leg terminal on {net}"):
             d.nets[t] = f"xdut_{net}_b"
         out.append(f"vam_{net} xdut_{net}_b xdut_{net} 0")
     return out
