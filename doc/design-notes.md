@@ -752,3 +752,16 @@ asymptote at 10 Hz.
   shared supply routes and the substrate.
 - Status: the row is met but shows no margin; once the cell is drawn, the extraction's supply routes
   (or mismatch samples on this bench) give it a figure.
+
+## Fast settle: the held offset decayed at code 1 once the least current followed the code
+
+- Seen (settle at tt, 268f2d1, the converter weighted as a whole): settle_recovery_ms 8.93, the held
+  offset falling from -300 mV to -197 mV over the record and the windows' THD over 0.5 % from the
+  ramp it makes (0 ms with the unweighted converter, the same deck).
+- Cause: the held offset puts some 150 mV of DC across each PR2 (LS2 follows the output, VG2 stays),
+  and the PR's large-signal current at VTUNE_LOW_FC scales with the replica's least current, which
+  the weighted tail doubled at code 1.
+- Fix: the code's extra legs feed a second steering pair (MTC, MTD, preset MTQ) whose VTUNE side
+  joins MND and whose VHOLD side goes to VSS, so VTUNE_HIGH_FC takes w units and VTUNE_LOW_FC one at
+  every code; what enters LS2 still leaves it. settle at tt: 0 ms, held offset -310.7 mV; tune at tt:
+  fl_high 28.5, 26.8, 25.2, 22.8 Hz and fl_low 0.342, 0.164, 0.078, 0.036 Hz at codes 0 to 3.
