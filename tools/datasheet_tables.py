@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # the datasheet's electrical tables from one signoff run
-# usage: datasheet_tables.py SPEC SPEC1 "RUN"
+# usage: datasheet_tables.py SPEC SPEC1 SPEC4 "RUN" (pilnoa, stage1 and pilnoa4 spec folders)
 import os
 import re
 import sys
@@ -37,7 +37,14 @@ ROWS = [
     ("Lower corner", "Lower -3 dB corner, code 1, VTUNE_LOW_FC", "tune", "fl_low_c1_hz", "Hz", 3, "corners", "extracted", "<= 1"),
     ("Lower corner", "Lower -3 dB corner, code 2, VTUNE_LOW_FC", "tune", "fl_low_c2_hz", "Hz", 3, "corners", "extracted", "<= 1"),
     ("Lower corner", "Lower -3 dB corner, code 3, VTUNE_LOW_FC", "tune", "fl_low_c3_hz", "Hz", 3, "corners", "extracted", "<= 1"),
+    ("Lower corner", "Lower -3 dB corner, code 1, VTUNE_HIGH_FC", "tune", "fl_high_c1_hz", "Hz", 1, "corners", "extracted", ">= 10 (own row)"),
+    ("Lower corner", "Lower -3 dB corner, code 2, VTUNE_HIGH_FC", "tune", "fl_high_c2_hz", "Hz", 1, "corners", "extracted", ">= 10 (own row)"),
+    ("Lower corner", "Lower -3 dB corner, code 3, VTUNE_HIGH_FC", "tune", "fl_high_c3_hz", "Hz", 1, "corners", "extracted", ">= 10 (own row)"),
     ("Lower corner", "Gain at 1 kHz, code 0, VTUNE_HIGH_FC", "tune", "gain56_high_db", "dB", 2, "corners", "extracted", "55 to 57"),
+    ("Lower corner", "Gain at 1 kHz, code 3, VTUNE_HIGH_FC", "tune", "gain38_high_db", "dB", 2, "corners", "extracted", "37 to 39 (own row)"),
+    ("Fast settle", "Recovery from SETTLE's fall, code 1, VTUNE_LOW_FC, release at the tone's peak", "settle", "settle_recovery_ms", "ms", 2, "corners", "extracted", "<= 1 (own row)"),
+    ("Fast settle", "Output offset in the first window after the release", "settle", "offset_at_release_mv", "mV diff.", 1, "corners", "extracted", ""),
+    ("Fast settle", "THD of the record's last window", "settle", "thd_last_pct", "%", 3, "corners", "extracted", ""),
     ("Noise", "Input-referred noise, 1 Hz to 10 kHz, code 0, VTUNE_LOW_FC", "noise", "vn_uvrms", "uVrms", 2, "corners", "extracted", "<= 6"),
     ("Noise", "", "noise", "vn_uvrms", "uVrms", 2, "ends", "extracted", "<= 6"),
     ("Noise", "", "model", "vn_model_uvrms", "uVrms", 2, "corners", "model", ""),
@@ -64,6 +71,13 @@ ROWS = [
     ("Inputs", "Input capacitance of each pin at 1 kHz (the model's cin)", "model", "fit_cin_pf", "pF", 1, "corners", "model", ""),
     ("Inputs", "DC current into VG1 besides PR1's channel", "leak", "vg1_leak_fa", "fA", 2, "corners", "extracted", "<= 5 (own row)"),
     ("Inputs", "DC current into VG2 besides PR2's channel", "leak", "vg2_leak_fa", "fA", 2, "corners", "extracted", "<= 15 (own row)"),
+    ("Four channels (pilnoa4)", "Crosstalk into each other channel, referred to its gain", "p4_ac", "crosstalk_db", "dB", 1, "p4", "extracted", "<= -60 (own row)"),
+    ("Four channels (pilnoa4)", "Each channel's stage-2 inputs against their source, 210 to 400 us", "p4_startup", "vg2_4_err_mv", "mV", 1, "p4", "extracted", "<= 30 (own row)"),
+    ("Four channels (pilnoa4)", "Power-on pulse's margin over VHOLD's settling", "p4_startup", "por_margin_us", "us", 1, "p4", "extracted", ">= 0 (own row)"),
+    ("Four channels (pilnoa4)", "Lower -3 dB corner of the last channel, VTUNE_HIGH_FC", "p4_tune", "fl_high_ch3_hz", "Hz", 1, "p4", "extracted", ">= 10 (own row)"),
+    ("Four channels (pilnoa4)", "Input-referred noise of channel 0, 1 Hz to 10 kHz", "p4_noise", "vn_ch0_uvrms", "uVrms", 2, "p4", "extracted", "<= 6 (own row)"),
+    ("Four channels (pilnoa4)", "Power a channel (a quarter of the cell's)", "p4_noise", "power_ch_uw", "uW", 2, "p4", "extracted", ""),
+    ("Four channels (pilnoa4)", "Noise efficiency factor a channel", "p4_noise", "nef_ch", "", 2, "p4", "extracted", ""),
     ("Gain code logic", "Self-checking bench failures (RTL and the chain's cells)", "logic", "failures", "", 0, "once", "logic", "0"),
     ("Gain code logic", "Unknown outputs after the inputs are driven", "logic", "unknown_outputs", "", 0, "once", "logic", "0"),
     ("Gain code logic", "Routing violations, stock OpenROAD flow", "flow", "route_violations", "", 0, "once", "logic", "0"),
@@ -71,7 +85,7 @@ ROWS = [
     ("Gain code logic", "Worst slack, fast corner, 5 % derate", "flow", "slack_fast_ns", "ns", 3, "once", "logic", ">= 0"),
     ("Gain code logic", "Chain's decoder against the flow's netlist, differing outputs", "flow", "chain_mismatches", "", 0, "once", "logic", "0"),
 ]
-OVER = {"corners": "5 corners", "ends": "both supply ends", "samples": "30 samples at tt", "tt": "tt only",
+OVER = {"p4": "5 corners", "corners": "5 corners", "ends": "both supply ends", "samples": "30 samples at tt", "tt": "tt only",
         "stage1": "tt, ss_cold, ff_hot", "once": "one run"}
 
 
@@ -92,8 +106,10 @@ def figures(folder):
     return out
 
 
-def values(spec, spec1, bench, fig, over):
-    if over == "stage1":
+def values(spec, spec1, bench, fig, over, spec4=None):
+    if over == "p4":
+        base, where = os.path.join(spec4, bench), CORNERS
+    elif over == "stage1":
         base, where = os.path.join(spec1, bench), ["tt", "ss_cold", "ff_hot"]
     else:
         base = os.path.join(spec, bench)
@@ -116,9 +132,9 @@ def fmt(v, digits):
 
 
 def main():
-    if len(sys.argv) != 4:
-        fail('usage: datasheet_tables.py SPEC SPEC1 "RUN"')
-    spec, spec1, run = sys.argv[1:]
+    if len(sys.argv) != 5:
+        fail('usage: datasheet_tables.py SPEC SPEC1 SPEC4 "RUN"')
+    spec, spec1, spec4, run = sys.argv[1:]
     out = [BEGIN, f"<!-- generated by tools/datasheet_tables.py from {run}; do not edit by hand -->", ""]
     section = None
     for sec, label, bench, fig, unit, digits, over, source, limit in ROWS:
@@ -127,7 +143,7 @@ def main():
                     "| Parameter | Over | Min | Typ (tt) | Max | Unit | Source | Limit |",
                     "|---|---|---|---|---|---|---|---|"]
             section = sec
-        v = values(spec, spec1, bench, fig, over)
+        v = values(spec, spec1, bench, fig, over, spec4)
         lo, hi = min(v.values()), max(v.values())
         if over == "samples":
             typ = sorted(v.values())[len(v) // 2]

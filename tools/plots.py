@@ -147,6 +147,30 @@ def thd_plot(sim, corners, stamp, out):
     plt.close(fig)
 
 
+def settle_plot(sim, corners, stamp, out):
+    fig, ax = new_figure()
+    for k, c in enumerate(corners):
+        d = run_dir(sim, "settle", c)
+        rec = figures(d, ["settle_recovery_ms"])["settle_recovery_ms"]
+        path = os.path.join(d, "settle_out.txt")
+        t, col = read_table(path, ["vop", "von", "vset", "vmark", "vsup"], minrows=1000)
+        spans(t, 0.0, 12e-3, path)
+        ax.plot(t * 1e3, (col["vop"] - col["von"]) * 1e3, STYLES[k], lw=WIDTHS[k] * 0.7,
+                color="tab:blue" if k == 0 else "0.3", label=f"{c} ({conditions(d)}): recovery {rec:.2f} ms")
+        if k == 0:
+            ax.fill_between(t * 1e3, -1000, 1000, where=col["vmark"] > 0.5, color="tab:orange", alpha=0.15,
+                            lw=0, label="SETTLE high")
+    ax.set_xlim(0, 12.25)
+    ax.set_ylim(-1000, 1000)
+    ax.set_xlabel("Time (ms)")
+    ax.set_ylabel("V(OUTP,OUTN) (mV)")
+    ax.legend(fontsize=7, loc="lower right", title="code 1, VTUNE_LOW_FC, 2 mVpp tone, 100 mV artefact 0.5 to 1.5 ms",
+              title_fontsize=7)
+    footer(fig, "settle", corners, stamp)
+    fig.savefig(out, format="png")
+    plt.close(fig)
+
+
 def main():
     p = argparse.ArgumentParser(description="the datasheet's plots from the benches' run folders")
     p.add_argument("--sim", default="build/plots/sim")
@@ -166,7 +190,8 @@ def main():
     try:
         for name, plot, bench in (("gain-vs-frequency.png", gain_plot, "ac"),
                                   ("noise-density.png", noise_plot, "noise"),
-                                  ("thd-vs-amplitude.png", thd_plot, "thd")):
+                                  ("thd-vs-amplitude.png", thd_plot, "thd"),
+                                  ("settle-artefact.png", settle_plot, "settle")):
             t = os.path.getmtime(os.path.join(run_dir(a.sim, bench, corners[0]), "post.log"))
             day = datetime.datetime.fromtimestamp(t, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
             out = os.path.join(a.out, name)
