@@ -69,6 +69,28 @@ foreach k 1 2 3 4 5 6 7 8 9 10
   let h = v(outp) - v(outn)
   wrdata s2_vt{$k}.txt h
 end
+* codes 1 to 3 at VTUNE_HIGH_FC
+foreach code 1 2 3
+  if $code = 1
+    alterparam g1sel=0
+    alterparam g0sel=1
+  end
+  if $code = 2
+    alterparam g1sel=1
+    alterparam g0sel=0
+  end
+  if $code = 3
+    alterparam g1sel=1
+    alterparam g0sel=1
+  end
+  reset
+  optran 0 0 0 0.2u 0.3m 0
+  ac dec 25 1m 1meg
+  let h = v(outp) - v(outn)
+  wrdata s2_hi_c{$code}.txt h
+end
+alterparam g1sel=0
+alterparam g0sel=0
 * settle switches closed, code 0, VTUNE_LOW_FC
 alterparam vtsel = 0
 reset

@@ -1,26 +1,7 @@
-// Pilnoa: behavioural model of the two-stage capacitively coupled biopotential amplifier, for the
-// implant's system simulations. Compiled with OpenVAF into an OSDI device for ngspice (make model).
-// Continuous time only (no cross, timer, transition, idtmod or absdelay).
-//
-// Ports as the transistor top cell `pilnoa`: VDD VSS INP INN OUTP OUTN IREF G1 G0 VTUNE SETTLE. The
-// parameters come from block simulations at one corner (tools/model_bench.py fits them; the model
-// bench writes them as a .model card); the defaults below are placeholders of the right order only.
-//
-//   Vout(s) = A2(code) HP(s, fl2) LP(s, fh2) * A1 HP(s, fl1) LP(s, fh1) * (Vin + vn)
-//     HP(s, f) = s / (s + 2 pi f),  LP(s, f) = 2 pi f / (s + 2 pi f)
-//     Vin = V(INP) - V(INN) at the pins (each pin loads its source with cin),
-//     vn: input-referred noise at the pins, S(f) = sw + kf / f (white and flicker, V^2/Hz),
-//     fl2 = k2(code) fl2_max (x + (1 - x) / fl2_ratio),
-//     x = 1 / (1 + exp((V(VTUNE) - VDD/2 - vt_off) / vt_slope)): the share of stage 2's 25 nA
-//         tail that VTUNE steers, against VHOLD = VDD/2, into the pseudo-resistor replicas at full
-//         weight; the rest reaches them at 1 / fl2_ratio (design/stage2.sch).
-//   code = 2 G1 + G0, each pin read against VDD/2.
-//   SETTLE high (read against VDD/2): fl1 -> fl1_set and fl2 -> k2(code) fl2_set, the poles with the
-//       settle switches closed; on its fall each high-pass state keeps what it held, as the VG nodes do.
-//   V(OUTP) = vcm VDD + Vout / 2, V(OUTN) = vcm VDD - Vout / 2 (ideal: the OTA outputs in closed loop).
-//   IREF: the bias block's input diode as a resistor from VDD (rref); VDD draws idd besides.
-// Not modelled: distortion, output swing, offset, mismatch, the power-on pulse, supply rejection,
-// the replicas' relaxation after SETTLE falls.
+// vout = a2(code) hp(fl2) lp(fh2) * a1 hp(fl1) lp(fh1) * (vin + vn), vn: sw + kf / f at the pins
+// fl2 = fl2_max (kh2(code) x + k2(code) (1 - x) / fl2_ratio), x: VTUNE's share steered to full weight
+// while SETTLE is high: fl1 -> fl1_set, fl2 -> k2(code) fl2_set; on its fall each state keeps its value
+// continuous time only: openvaf compiles cross, timer and transition, and gets them wrong
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -49,6 +30,9 @@ module pilnoa_va(vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune, settle);
   parameter real k2_1 = 0.5 from (0:inf);         // stage 2 high-pass pole at codes 1..3 against code 0
   parameter real k2_2 = 0.25 from (0:inf);
   parameter real k2_3 = 0.125 from (0:inf);
+  parameter real kh2_1 = 1 from (0:inf);          // the full-weight side's pole at codes 1..3 against code 0
+  parameter real kh2_2 = 1 from (0:inf);
+  parameter real kh2_3 = 1 from (0:inf);
   parameter real fl1_set = 1e5 from (0:inf);      // stage 1 high-pass pole while SETTLE is high (Hz)
   parameter real fl2_set = 1e4 from (0:inf);      // stage 2's at code 0 while SETTLE is high (Hz)
   parameter real sw = 1e-16 from [0:inf);         // white input noise (V^2/Hz)
@@ -58,7 +42,7 @@ module pilnoa_va(vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune, settle);
   parameter real idd = 0 from [0:inf);            // supply current besides IREF (A)
   parameter real vlogic = 0.02 from (0:inf);      // gain pins' smoothing width (V)
 
-  real vsup, b1, b0, bs, w0, w1, w2, w3, a2, fh2, k2, x, fl1e, fl2, u;
+  real vsup, b1, b0, bs, w0, w1, w2, w3, a2, fh2, k2, kh2, x, fl1e, fl2, u;
 
   analog begin
     vsup = V(vdd, vss);
@@ -72,10 +56,11 @@ module pilnoa_va(vdd, vss, inp, inn, outp, outn, iref, g1, g0, vtune, settle);
     a2 = w0 * a2_0 + w1 * a2_1 + w2 * a2_2 + w3 * a2_3;
     fh2 = w0 * fh2_0 + w1 * fh2_1 + w2 * fh2_2 + w3 * fh2_3;
     k2 = w0 + w1 * k2_1 + w2 * k2_2 + w3 * k2_3;
+    kh2 = w0 + w1 * kh2_1 + w2 * kh2_2 + w3 * kh2_3;
 
     // stage 2's lower pole against VTUNE
     x = 1 / (1 + exp((V(vtune, vss) - vsup / 2 - vt_off) / vt_slope));
-    fl2 = k2 * fl2_max * (x + (1 - x) / fl2_ratio);
+    fl2 = fl2_max * (kh2 * x + k2 * (1 - x) / fl2_ratio);
 
     // fast settle: both lower poles to their settle values
     bs = 0.5 * (1 + tanh((V(settle, vss) - vsup / 2) / vlogic));

@@ -131,11 +131,16 @@ def synthetic_blocks(d, p):
     hel = (1 - div) * np.ones_like(F_AC) + 0j
     write_complex(os.path.join(d, "s1_ac.txt"), F_AC, stage(F_AC, p["a1"], p["fl1"], p["fh1"]) * hpin, hpin, hel)
     low, high = model_bench.vtune_offsets()
-    for c in range(4):
-        fl2 = p["fl2_0"] * (1.0 if c == 0 else p[f"k2_{c}"])
-        write_complex(os.path.join(d, f"s2_ac_c{c}.txt"), F_AC, stage(F_AC, p[f"a2_{c}"], fl2, p[f"fh2_{c}"]))
     x0 = steer(low, p["vt_off"], p["vt_slope"])
+    xh = steer(high, p["vt_off"], p["vt_slope"])
     fl_max = p["fl2_0"] / (x0 + (1 - x0) / p["fl2_ratio"])
+    for c in range(4):
+        kh, kl = (1.0, 1.0) if c == 0 else (p[f"kh2_{c}"], p[f"k2_{c}"])
+        fl2 = fl_max * (kh * x0 + kl * (1 - x0) / p["fl2_ratio"])
+        write_complex(os.path.join(d, f"s2_ac_c{c}.txt"), F_AC, stage(F_AC, p[f"a2_{c}"], fl2, p[f"fh2_{c}"]))
+        if c:
+            fl2 = fl_max * (kh * xh + kl * (1 - xh) / p["fl2_ratio"])
+            write_complex(os.path.join(d, f"s2_hi_c{c}.txt"), F_AC, stage(F_AC, p[f"a2_{c}"], fl2, p[f"fh2_{c}"]))
     f10 = F_AC[F_AC <= 1e4 * (1 + 1e-9)]
     for k in range(1, model_bench.N_VT + 1):
         x = steer(low + k / model_bench.N_VT * (high - low), p["vt_off"], p["vt_slope"])
@@ -155,7 +160,7 @@ def synthetic_blocks(d, p):
 KNOWN = {"cin": 24.7e-12, "a1": 79.0, "fl1": 3e-3, "fh1": 7.4e4,
          "a2_0": 7.8, "a2_1": 3.95, "a2_2": 1.99, "a2_3": 0.997,
          "fh2_0": 5.2e4, "fh2_1": 1.0e5, "fh2_2": 1.9e5, "fh2_3": 4.0e5,
-         "k2_1": 0.505, "k2_2": 0.253, "k2_3": 0.127,
+         "k2_1": 0.505, "k2_2": 0.253, "k2_3": 0.127, "kh2_1": 1.02, "kh2_2": 0.97, "kh2_3": 0.88,
          "fl2_0": 0.28, "fl2_ratio": 95.0, "vt_off": 0.002, "vt_slope": 0.032,
          "fl1_set": 2.3e4, "fl2_set": 1.7e3,
          "sw": 6.2e-16, "kf": 7.8e-13}
@@ -165,7 +170,7 @@ def test_fit_gives_back_a_synthetic_chain(tmp_path):
     fl_max = synthetic_blocks(str(tmp_path), KNOWN)
     p, rep = model_bench.fit(str(tmp_path))
     for k in ("cin", "a1", "fl1", "fh1", "a2_0", "a2_1", "a2_2", "a2_3", "fh2_0", "fh2_1", "fh2_2", "fh2_3",
-              "k2_1", "k2_2", "k2_3", "sw", "kf", "fl1_set", "fl2_set"):
+              "k2_1", "k2_2", "k2_3", "kh2_1", "kh2_2", "kh2_3", "sw", "kf", "fl1_set", "fl2_set"):
         assert p[k] == pytest.approx(KNOWN[k], rel=2e-3), k
     assert p["fl2_max"] == pytest.approx(fl_max, rel=5e-3)
     assert p["fl2_ratio"] == pytest.approx(KNOWN["fl2_ratio"], rel=2e-2)

@@ -39,7 +39,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 from flat_bench import STDCELLS, env, fail, figures, ngspice  # noqa: E402
 from meas import MeasError, corners, integrated_noise, read_columns, read_complex  # noqa: E402
-from model.fit import noise_err_pct, noise_moments, poles, settle_pole, tune_law  # noqa: E402
+from model.fit import noise_err_pct, noise_moments, poles, settle_pole, steer, tune_law  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build/model/pilnoa.osdi")
 VA = os.path.join(ROOT, "model/pilnoa.va")
@@ -159,8 +159,6 @@ def fit(d):
         lo2.append(fl)
         if c == 0:
             hi2_c0 = hi
-    for c in (1, 2, 3):
-        p[f"k2_{c}"] = lo2[c] / lo2[0]
     low_off, high_off = vtune_offsets()
     dv, fl = [low_off], [lo2[0]]
     for k in range(1, N_VT + 1):
@@ -171,6 +169,18 @@ def fit(d):
         dv.append(low_off + k / N_VT * (high_off - low_off))
         fl.append(poles(g, lo, hi2_c0)[1])
     law = tune_law(dv, fl)
+    # codes 1 to 3: each side's weight against code 0's, from the pole at both ends of the window
+    x_lo, x_hi = steer([low_off, high_off], law["vt_off"], law["vt_slope"])
+    m = np.array([[x_lo, (1 - x_lo) / law["ratio"]], [x_hi, (1 - x_hi) / law["ratio"]]])
+    for c in (1, 2, 3):
+        f, h = read_complex(os.path.join(d, f"s2_hi_c{c}.txt"))
+        g, lo, hi = corners(f, h)
+        if lo is None or hi is None:
+            raise MeasError(f"stage 2 at code {c}, VTUNE_HIGH_FC, does not reach both -3 dB points")
+        kh, kl = np.linalg.solve(m, np.array([lo2[c], poles(g, lo, hi)[1]]) / law["fl_max"])
+        if kh <= 0 or kl <= 0:
+            raise MeasError(f"stage 2 at code {c}: no positive weights fit its two corners ({kh:g}, {kl:g})")
+        p[f"kh2_{c}"], p[f"k2_{c}"] = float(kh), float(kl)
 
     # the settle poles, at F_SET with the settle switches closed
     a = read_columns(os.path.join(d, "s1_set.txt"), 6)

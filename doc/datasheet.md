@@ -1,11 +1,12 @@
 # Pilnoa: two-stage capacitively coupled biopotential amplifier, IHP SG13G2
 
-Reference manual of the IP block `pilnoa` (design/pilnoa.sch), release candidate. Every figure names
-the run that made it; each is marked by its source:
+Reference manual of the IP block `pilnoa` (design/pilnoa.sch) and its four-channel version `pilnoa4`
+(design/pilnoa4.sch, section 11). Every figure names the run that made it; each is marked by its
+source:
 
 - **extracted**: the transistor chain in ngspice 45 with stage 1 as the capacitance extraction of its
-  layout (Magic, from layout/stage1.py), the bias block, stage 2 and the decoder as schematics with
-  estimated wire loads (design review, R11);
+  layout (Magic, from layout/stage1.py), the bias core and leg, stage 2 and the decoder as schematics
+  with estimated wire loads (design review, R11);
 - **schematic**: the transistor chain with every block as its schematic (no figure of this manual;
   the schematic chain's figures are in the design review table and the design notes);
 - **model**: the Verilog-A behavioural model (model/pilnoa.va) with the parameters fitted at that
@@ -20,8 +21,10 @@ stages set the gain by capacitor ratios in cap_cmim: stage 1 a folded-cascode OT
 PMOS input pair in weak inversion, Cin1/Cf1 = 80 (38 dB); stage 2 a mirror OTA with a switched
 feedback array, Cin2/Cf2 = 8, 4, 2, 1 (18, 12, 6, 0 dB). DC feedback runs through pseudo-resistors
 (PR1, PR2); the tuning pin sets stage 2's, and with it the lower corner, from under 1 Hz to over
-10 Hz. The bias block mirrors every current from the reference current IREF and issues a power-on
-pulse that settles the pseudo-resistor nodes. A two-bit static code selects 56, 50, 44 or 38 dB.
+10 Hz at every gain code. The bias core mirrors every current from the reference current IREF into
+one leg a channel, and issues SET, the power-on pulse or the SETTLE pin, which closes both stages'
+settle switches and presets the pseudo-resistors' gates. A two-bit static code selects 56, 50, 44 or
+38 dB.
 
 ```
         electrode model              STAGE 1 (drawn)                            STAGE 2
@@ -30,8 +33,9 @@ pulse that settles the pseudo-resistor nodes. A two-bit static code selects 56, 
                                     |--PR1--LS1N<-follower-+ X1N           |                |--PR2--LS2N<-follower---+ OUTN
                                     +->| OTA1 folded cascode |-> X1P/X1N --+                +->| OTA2 mirror |-> OUTP/OUTN
  vin- -10k-1n- INN -||Cin1 ---------+->| hv PMOS pair, CMFB1 |                                 | hv PMOS pair, CMFB2 |  2 pF
-                                         settle switches VG1-LS1 on POR          settle switches VG2-LS2 on POR
- IREF -> BIAS -> tail, sink, cascode, follower and PR1 biases; VCM1 = 0.4 VDD; VCM2, VHOLD = VDD/2; POR
+                                         settle switches VG1-LS1 on SET          settle switches VG2-LS2 on SET
+ IREF -> BIAS CORE -> gate lines -> LEG (IBP1, IBN1, IBP2, IBN2, VHOLD = VDD/2); VCM1 = 0.4 VDD, VCM2 = VDD/2
+ SETTLE -> BIAS CORE: SET = power-on pulse or SETTLE, edges of about 1 us
  G1 G0 -> DECODER (kit cells) -> en1..en3 and complements -> capbank output-side switches
 ```
 
@@ -48,6 +52,7 @@ Cu1 = 300 fF (Cin1 = 24 pF, Cf1 = Cu1), Cu2 = 100 fF (Cin2 = 800 fF, Cf2 = Cu2 (
 | IREF | input (current) | reference current, drawn out of the pin to VSS; the pin is a PMOS diode from VDD | 500 nA |
 | G1, G0 | input (static CMOS) | gain code, code = 2 G1 + G0: 0 = 56 dB, 1 = 50 dB, 2 = 44 dB, 3 = 38 dB | VSS or VDD; static during use |
 | VTUNE | input (analog) | lower-corner tuning, steering stage 2's pseudo-resistor replica current against VHOLD = VDD/2 | VTUNE_HIGH_FC to VTUNE_LOW_FC (section 3) |
+| SETTLE | input (CMOS) | fast settle, active high: closes both stages' settle switches as the power-on pulse does (section 10) | VSS or VDD |
 
 ## 3. Operating conditions
 
@@ -61,6 +66,7 @@ Cu1 = 300 fF (Cin1 = 24 pF, Cf1 = Cu1), Cu2 = 100 fF (Cin2 = 800 fF, Cf2 = Cu2 (
 | Load | 2 pF from each output to VSS |
 | VTUNE window | VTUNE_HIGH_FC = VDD/2 - 0.2 V (highest lower corner) to VTUNE_LOW_FC = VDD/2 + 0.3 V (lowest); both within VSS to VDD at every supply |
 | Gain code | G1, G0 static at VSS or VDD |
+| SETTLE | low, unless a row says otherwise |
 
 The five corners of every figure: tt (1.2 V, 27 C, typical passives); ss_cold (1.08 V, 0 C, wcs
 passives); fs_cold (1.08 V, 0 C, typical passives); ff_hot (1.32 V, 70 C, bcs passives); sf_hot
@@ -229,11 +235,12 @@ needed. The gain decoder through the stock flow: 13 cells, 96.2 um2 of standard 
 ## 8. Behavioural model
 
 `model/pilnoa.va` (OpenVAF; `make model` writes build/model/pilnoa.osdi; continuous time only) on the
-transistor cell's ports, VDD VSS INP INN OUTP OUTN IREF G1 G0 VTUNE:
+transistor cell's ports, VDD VSS INP INN OUTP OUTN IREF G1 G0 VTUNE SETTLE:
 
     Vout(s) = A2(code) HP(s, fl2) LP(s, fh2) * A1 HP(s, fl1) LP(s, fh1) * (Vin + vn)
     fl2 = k2(code) fl2_max (x + (1 - x) / fl2_ratio),  x = 1 / (1 + exp((VTUNE - VDD/2 - vt_off) / vt_slope))
     S_vn(f) = sw + kf / f at the pins;  each pin loads its source with cin;  OUTP/OUTN = VDD/2 +- Vout/2
+    while SETTLE is high: fl1 = fl1_set, fl2 = fl2_set
 
 Its parameters come from block simulations at the same corner: the model bench
 (tools/model_bench.py) runs stage 1 with the bias block (benches/model_stage1.sp: gain and poles from
@@ -247,9 +254,11 @@ integrated input noise, from the noise bench's own deck, with the transistor cha
 (the row model_noise, at most 10 %; section 4). Known-answer tests: tests/test_model_fit.py.
 
 Use: load build/model/pilnoa.osdi (`pre_osdi` or a .spiceinit `osdi` line), include a card, and
-instantiate `xamp VDD VSS INP INN OUTP OUTN IREF G1 G0 VTUNE pilnoa`. Not modelled: distortion and
-output swing (section 4 gives the largest outputs), offset and mismatch, supply and common-mode
-rejection, the power-on pulse, the supply current beyond IREF (parameter idd, default 0).
+instantiate `xamp VDD VSS INP INN OUTP OUTN IREF G1 G0 VTUNE SETTLE pilnoa`. The settle poles fl1_set
+and fl2_set come from the block decks run with SETTLE high. Not modelled: distortion and output swing
+(section 4 gives the largest outputs), offset and mismatch, supply and common-mode rejection, the
+power-on pulse, SETTLE's edges and the sample that its release leaves (section 10), the supply
+current beyond IREF (parameter idd, default 0).
 
 The model's lower corner comes from the stage-2 block 0.3 ms after power-up, whose VG2 - LS2 offset
 differs from the chain's; the chain's and the model's lower corners stand side by side in section 4
