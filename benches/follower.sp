@@ -1,7 +1,5 @@
 Pilnoa follower bench: the LS2 followers' current at codes 0 to 3, VTUNE_HIGH_FC, SETTLE high then low
-* Conditions of every bench (electrode model, 2 pF loads, 500 nA out of IREF, G1 G0 static). Each code
-* is a run from power-up: SETTLE high from 0.4 to 0.7 ms, the record to 1.05 ms. Post:
-* benches/post_follower.py (outside CI: make follower).
+* SETTLE high 0.4 to 0.7 ms at each code (make follower, outside CI)
 .include build/netlists/pilnoa.spice
 .include benches/vtune.inc
 .param g1sel=0 g0sel=0

@@ -1,10 +1,5 @@
 Pilnoa4 crosstalk bench: 1 kHz .ac, channel 0 driven, each other channel's output against its own gain
-* each channel on the electrode model and 2 pF loads; code 0, VTUNE_LOW_FC; supply, IREF and code of
-* benches/supply.inc. The chain is linear at 2 mVpp, so a .ac stands in for the 2 mVpp tone (R27).
-* run 0: channel 0's source alone (vd0, ac 1): its gain and what reaches channels 1 to 3.
-* run 1: channels 1 to 3 driven together (vd1, ac 1): each one's own gain, with the others' crosstalk
-* in it (at -60 dB each, under 0.03 dB).
-* post (benches/post_p4_ac.py): gain_ch{k}_db, xt_ch{k}_db, crosstalk_db (the worst).
+* 1 kHz .ac for crosstalk: the chain is linear at 2 mVpp (R27)
 .include build/netlists/pilnoa4.spice
 .include benches/vtune.inc
 .include benches/supply.inc

@@ -1,9 +1,5 @@
 Pilnoa4 noise bench: channel 0's input-referred noise, 1 Hz to 10 kHz, code 0, VTUNE_LOW_FC; power and NEF a channel
-* each channel on the electrode model and 2 pF loads; the other channels' inputs on their electrode
-* models with their sources at rest; supply, IREF and code of benches/supply.inc. .noise from
-* V(OUTP0,OUTN0) to channel 0's source, as benches/noise.sp; then a settled transient's mean VDD
-* current over 50 us (IREF included). post (benches/post_p4_noise.py): vn_ch0_uvrms, power_uw (the cell),
-* power_ch_uw (a quarter of it: the core is shared), nef_ch (channel 0's noise on a quarter of the current).
+* channel 0's noise, the others' inputs on their electrode models
 .include build/netlists/pilnoa4.spice
 .include benches/vtune.inc
 .include benches/supply.inc

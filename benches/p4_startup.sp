@@ -1,15 +1,5 @@
 Pilnoa4 startup bench: VDD ramps 0 to vdd in 10 us from t = 0; every channel's stage-2 inputs and VHOLD against SET
-* each channel on the electrode model and 2 pF loads, inputs at rest; code 0, VTUNE_LOW_FC; IREF ramps with VDD
-* post (benches/post_p4_startup.py), window 210 to 400 us as benches/startup.sp:
-*   vg2_4_err_mv      worst of the four channels' VG2P - LS2N and VG2N - LS2P
-*   set_fall_us       SET through VDD/2 (the power-on pulse's end, every channel at once)
-*   set_fall_start_us SET's last time above 0.9 VDD, when the switches start to open
-*   vhold_settled_us  last time before that when any channel's VHOLD is over 5 mV from its value at
-*                     the run's end (vhold{k}_end_mv: that value against VDD/2)
-*   por_margin_us     set_fall_start_us - vhold_settled_us: the pulse outlasts VHOLD's settling (R28)
-*   vhold_release_dip_mv, vhold_recovered_us  VHOLD's largest step as the switches open, and when it
-*                     is back within 5 mV
-*   power_uw, power_ch_uw  mean VDD current from 300 to 400 us (IREF included) times VDD, the cell and a quarter
+* code 0, VTUNE_LOW_FC, inputs at rest; IREF ramps with VDD
 .include build/netlists/pilnoa4.spice
 .include benches/vtune.inc
 vdd vdd 0 pwl(0 0 10u {vdd})

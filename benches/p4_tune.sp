@@ -1,8 +1,5 @@
 Pilnoa4 tune bench: the last channel's lower -3 dB corner with VTUNE at VTUNE_HIGH_FC, code 0
-* each channel on the electrode model and 2 pF loads, channel 3 driven, the others' sources at rest;
-* supply, IREF and code of benches/supply.inc; operating point as benches/tune.sp (0.3 ms after
-* power-up, the transient operating point). post (benches/post_p4_tune.py): fl_high_ch3_hz and
-* gain_high_ch3_db (its 1 kHz gain).
+* channel 3 at VTUNE_HIGH_FC
 .include build/netlists/pilnoa4.spice
 .include benches/vtune.inc
 .include benches/supply.inc

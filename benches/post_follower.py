@@ -1,7 +1,3 @@
-"""Post script of the follower bench. Reads follower_c0..3.txt and prints, for each code, the lower
-of the two LS2 followers' currents 10 us before SET falls (ifol_cN_set_na) and 0.3 ms after it falls
-(ifol_cN_rel_na), and for codes 1 to 3 the larger LS2 departure from code 0's level at the same
-moments (dls2_cN_set_mv, dls2_cN_rel_mv)."""
 import os
 import sys
 

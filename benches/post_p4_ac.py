@@ -1,7 +1,3 @@
-"""Post script of the pilnoa4 crosstalk bench (benches/p4_ac.sp). Reads p4_ac_run0.txt (channel 0
-driven) and p4_ac_run1.txt (channels 1 to 3 driven), each one 1 kHz row of f, then Re, Im of each
-channel's V(OUTP,OUTN) per volt of its source. Prints gain_ch{k}_db, xt_ch{k}_db (channel k's output
-in run 0 against its own gain, k = 1..3) and crosstalk_db, the worst."""
 import math
 import os
 import sys

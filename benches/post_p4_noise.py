@@ -1,7 +1,3 @@
-"""Post script of the pilnoa4 noise bench (benches/p4_noise.sp). vn_ch0_uvrms: channel 0's input-referred
-PSD (p4_noise_in.txt) integrated from 1 Hz to 10 kHz; itot_ua, power_uw: the cell's mean VDD current
-(p4_itot.txt, IREF included) and power; power_ch_uw and nef_ch a channel, on a quarter of the current
-(the core is shared), nef = vn sqrt(2 I / (pi UT 4kT BW)) as benches/post_noise.py."""
 import os
 import re
 import sys

@@ -1,6 +1,3 @@
-"""Post script of the pilnoa4 startup bench (benches/p4_startup.sp): reads p4_startup.txt and prints
-vg2_4_err_mv, set_fall_us, vhold_settled_us, por_margin_us, power_uw and power_ch_uw (their meaning in
-the deck, from p4_itot.txt too)."""
 import os
 import re
 import sys

@@ -1,5 +1,3 @@
-"""Post script of the pilnoa4 tune bench (benches/p4_tune.sp): reads p4_tune_high_ch3.txt (f, Re, Im
-of channel 3's V(OUTP,OUTN) per volt of its source) and prints fl_high_ch3_hz and gain_high_ch3_db."""
 import os
 import sys
 

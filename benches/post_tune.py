@@ -1,7 +1,4 @@
-"""Post script of the tune bench: lower -3 dB corners against the 1 kHz gain, and the 1 kHz gain of
-codes 0 and 3 with VTUNE at VTUNE_HIGH_FC (design review, R20 and R24: the passband kept at the
-highest corner). Reads tune_high_c0..3.txt and tune_low_c0..3.txt (f, Re, Im of V(OUTP,OUTN) per
-volt of the source)."""
+# tune bench: lower corners against the 1 kHz gain, and the gain at VTUNE_HIGH_FC
 import os
 import sys
 

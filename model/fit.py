@@ -1,15 +1,4 @@
-"""Fits of the Verilog-A model's parameters (model/pilnoa.va) to block simulations (numpy only).
-
-Each function takes plain numbers or arrays and raises MeasError on input that gives no parameter
-(missing, non-finite, out of order, or a fit that leaves the model's form); the model bench
-(tools/model_bench.py) turns that into a message and a non-zero exit, never a card.
-
-  poles(g_db, f_lo, f_hi, f_ref)   one stage's first-order high-pass and low-pass poles and its gain
-  tune_law(dv, fl)                 stage 2's lower pole against VTUNE (the replica current's steering)
-  settle_pole(f, h, a, fh)         a stage's high-pass pole with its settle switches closed
-  noise_moments(f, psd, f1, f2)    white and flicker input noise, sw + kf / f
-  noise_err_pct(model, chain)      the model bench's figure
-"""
+# fits of the model's parameters to block simulations (numpy only)
 import numpy as np
 
 from meas import MeasError, integrated_noise

@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Area estimate of the blocks that are not drawn (the datasheet's area table).
-
-Stage 1 is drawn (layout/stage1.py): its area is the layout's. For the others, each device's own
-footprint is summed from the schematic netlists (build/netlists/*.spice, after `make netlist`):
-  MOS        ng fingers of (W/ng + 0.6 um) x (L + 0.6 um): the channel with its diffusion and contacts;
-  cap_cmim   m units of (w + 0.6 um) x (l + 0.6 um): the plate with its spacing;
-  kit cells  the cell's LEF size (the decoder's standard cells);
-and scaled by the ratio of stage 1's drawn area to the same sum over stage 1's schematic, which holds
-the wiring, wells, guard rings, dummies and spacing that stage 1's layout needed. The ratio is one
-block's: the estimate is marked estimated in the datasheet.
-
-    python3 tools/area_estimate.py [STAGE1_AREA_UM2]     (default: 282090, run B's stage1.area_um2)
-Prints one line a block, 'name = number' in um^2, and the ratio.
-"""
+# area of the undrawn blocks: device footprints scaled by stage 1's drawn-to-device ratio
 import os
 import re
 import sys

@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Run a bench that inserts its probes into the chain by net and terminal (design review, R19).
-
-  flat_bench.py loop     the loop bench: breaks for Middlebrook's double injection (benches/loop.sp)
-  flat_bench.py startup  the start-up bench: ammeters in the bias leg's output currents (benches/startup.sp)
-  flat_bench.py leak     the leak bench: each DC leakage path into VG1 and VG2 (benches/leak.sp),
-                         then each path's device alone at DC (design review, R14)
-
-A signoff command bench (signoff/pilnoa.toml): signoff sets SIGNOFF_HEADER (models, corner, seed),
-SIGNOFF_NETLIST (the leaf cells, an extraction in place of a drawn cell) and SIGNOFF_DIR. The chain
-is those cells under the levels above them from build/netlists/pilnoa.spice (a level that
-SIGNOFF_NETLIST defines is taken from there), flattened from the top cell `pilnoa` down to the kit's
-devices: a net of instance xdut/xstage1/xota1 is named xdut_xstage1_xota1_NET, the name that an
-extraction gives the same net of stage 1 (x1/n becomes x1_n), so a probe finds its point in the
-schematic and in the extraction alike. Devices are found by the nets on their terminals, never by
-their names; a point that is not there stops the bench with an error. The bench's deck
-(benches/BENCH.sp, a plain ngspice deck less its netlist includes and its xdut line) runs on the
-flattened chain with the probes, in SIGNOFF_DIR; then its post script, where it has one.
-"""
+# benches whose probes go into the flat chain by net and terminal (R19)
 import os
 import re
 import subprocess

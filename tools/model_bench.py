@@ -1,32 +1,5 @@
 #!/usr/bin/env python3
-"""The model bench: fit the Verilog-A model (model/pilnoa.va) to block simulations at the corner,
-then compare its integrated input noise with the transistor chain's (the locked row model_noise).
-
-A signoff command bench (signoff/pilnoa.toml): signoff sets SIGNOFF_HEADER (models, corner, seed),
-SIGNOFF_NETLIST (the leaf cells, stage 1's extraction among them) and SIGNOFF_DIR, where everything
-is written. Nothing is shared with another bench or kept between runs. Steps:
-
-  1. benches/model_stage1.sp: stage 1 with the bias core and one leg (gain, poles and input capacitance from
-     the pins, output noise); benches/model_stage2.sp: stage 2 with the bias core, one leg and the decoder
-     (gain and poles at each code, the lower pole at 11 VTUNE points, input-referred noise); each
-     also with SETTLE high, for the settle poles.
-  2. The fit (model/fit.py): each stage's gain and first-order poles from its 1 kHz gain and -3 dB
-     points; stage 2's lower pole against VTUNE as the replica current's steering law; the input
-     capacitance from the electrode's current; the input-referred noise at the pins,
-     S(f) = |onoise1|^2 / |A1|^2 + S2(f) / |A1|^2, fitted as sw + kf / f. The card is written as
-     SIGNOFF_DIR/pilnoa_model.spice (a subcircuit pilnoa on the transistor cell's ports).
-  3. benches/noise.sp twice, unchanged but for its netlist: on the transistor chain (folder chain/)
-     and on the model (folder model/); each integrated from 1 Hz to 10 kHz as benches/post_noise.py
-     does (meas.integrated_noise).
-  4. benches/ac.sp and benches/tune.sp on the model, with their post scripts: the model's gains and
-     corners (printed as model_<figure>), for the datasheet's model column; judged by no row.
-
-Prints noise_err_pct = 100 |model - chain| / chain, the two integrated noises, the model's gains
-and corners and the fitted parameters. Exits non-zero where a simulation fails or a figure can't be read or fitted.
-
-  model_bench.py           the bench, as signoff runs it
-  model_bench.py --card    steps 1 and 2 only (make sweep uses the card)
-"""
+# model bench: fit model/pilnoa.va to block runs at the corner, then compare its noise with the chain's
 import os
 import re
 import subprocess

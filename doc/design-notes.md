@@ -594,7 +594,7 @@ point (the bench's deck with node and device prints, by hand through signoff sim
 - Cause: `save @device[ids]` binds to the circuit that `reset` replaces; node voltages are not affected.
 - Fix: the deck saves after each reset.
 
-## Release at VTUNE_LOW_FC: VG2 kept above LS2 at the higher codes (open)
+## Release at VTUNE_LOW_FC: VG2 kept above LS2 at the higher codes
 
 - Seen (the tune bench's deck as a 0.3 ms transient with node and device prints, by hand through
   signoff sim at tt, ss_cold and ff_hot, 9e68d0e): 0.3 ms after power-up at VTUNE_LOW_FC, VG2P - LS2N
@@ -611,9 +611,8 @@ point (the bench's deck with node and device prints, by hand through signoff sim
   row is met. At VTUNE_HIGH_FC the converter's current does not change at the release and
   the offset stays small. PRG at code 3 settles within 0.8 mV between 0.2 and 0.3 ms at all three
   corners, faster than at code 0.
-- Fix, not made here: end the preset after the settle switches open (SET falling before SETB rises in
-  the bias core's slow stage, or MTP driven from a later copy of the release), so that the discharge
-  reaches LS2 while VG2 is isolated.
+- Fix: MTP driven from a later copy of the release (next note), so that the discharge reaches LS2
+  while VG2 is isolated.
 
 ## Leak bench: settle switches not found after the SET rename
 
