@@ -201,11 +201,13 @@ current, IREF included, is 12.15 uA at tt and from 11.96 uA (ss_cold, 1.08 V) to
 
 | Block | Area | How |
 |---|---|---|
-| Stage 1 (OTA1, CMFB1, two dcfb1, Cin1 and Cf1 arrays, local bias) | 282,090 um2 | drawn: layout/stage1.py, stage1.area_um2 of `signoff run signoff/stage1.toml` (run C) |
-| Bias block | 43,209 um2 | estimated |
-| Stage 2 (OTA2, CMFB2, Cin2, two capbanks, two dcfb2, VTUNE converter) | 41,552 um2 | estimated |
+| Stage 1 (OTA1, CMFB1, two dcfb1, Cin1 and Cf1 arrays, local bias) | 282,090 um2 | drawn: layout/stage1.py, stage1.area_um2 of `signoff run signoff/stage1.toml` |
+| Bias core (IREF mirror, cascode biases, VCM1, VCM2, power-on pulse, SET) | 15,397 um2 | estimated |
+| Bias leg (one channel's currents, VHOLD with its preset and 4 pF of decoupling) | 28,808 um2 | estimated |
+| Stage 2 (OTA2, CMFB2, Cin2, two capbanks, two dcfb2, VTUNE converter) | 46,738 um2 | estimated |
 | Gain decoder (six kit cells) | 251 um2 | estimated |
-| Total | about 367,000 um2 (0.37 mm2) | stage 1 drawn, the rest estimated |
+| Total, one channel | about 373,000 um2 (0.37 mm2) | stage 1 drawn, the rest estimated |
+| pilnoa4, four channels on one core | about 1,446,000 um2 (0.36 mm2 a channel) | the same sums |
 
 The estimate (tools/area_estimate.py on the netlists of this release) sums each device's own
 footprint (a MOS finger's channel with 0.3 um of diffusion each way, a MIM unit with its spacing, a
