@@ -58,10 +58,16 @@ logic: $(NETLIST)/gain_decoder.spice
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# configurations side by side: each one's last long runs would leave most cores idle
 signoff: netlist layout model
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 1; }
 	@echo "== signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build/ci
+	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( start=$$(date +%s); signoff run $$c >build/ci/$$n.log 2>&1; rc=$$?; \
+	    echo "wall time: $$(( $$(date +%s) - start )) s" >>build/ci/$$n.log; exit $$rc ) & pids="$$pids $$!"; done; \
+	  rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	  for c in $(CONFIGS); do echo "== signoff run $$c"; cat build/ci/$$(basename $$c .toml).log; done; exit $$rc
 
 test: netlist model pytest signoff
 
@@ -89,8 +95,9 @@ crossings: netlist
 
 # follower current at every code (R24), outside CI
 FOLLOWER_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_hot
+FOLLOWER_J ?= 2
 follower: netlist layout
-	@signoff sim benches/follower.toml follower --corner $(FOLLOWER_CORNERS) -j 2 \
+	@signoff sim benches/follower.toml follower --corner $(FOLLOWER_CORNERS) -j $(FOLLOWER_J) \
 	  --out build/signoff/follower >build/follower.log 2>&1; rc=$$?; \
 	  grep -E "^follower [a-z_]+: " build/follower.log; exit $$rc
 
@@ -110,11 +117,13 @@ plots: netlist layout
 # signoff sim judges the row on these runs too, so a run counts as done when every corner printed its figure
 SETTLE_CORNERS ?= tt,ss_cold,ff_hot,fs_cold,sf_hot
 SETTLE_RUNS := zero:trel=2.0e-3 high:vtsel=1 off:settle_on=0
+SETTLE_J ?= 2
 settle: netlist layout
 	@mkdir -p build/settle
 	@for r in $(SETTLE_RUNS); do name=$${r%%:*}; at=$${r#*:}; \
-	  signoff sim signoff/pilnoa.toml settle --corner $(SETTLE_CORNERS) -j 2 --at $$at \
-	    --out build/settle/$$name >build/settle/$$name.log 2>&1; \
+	  signoff sim signoff/pilnoa.toml settle --corner $(SETTLE_CORNERS) -j $(SETTLE_J) --at $$at \
+	    --out build/settle/$$name >build/settle/$$name.log 2>&1 & done; wait
+	@for r in $(SETTLE_RUNS); do name=$${r%%:*}; at=$${r#*:}; \
 	  echo "== $$name ($$at)"; grep -E "^settle " build/settle/$$name.log; \
 	  test "$$(grep -cE '^settle .*settle_recovery_ms=' build/settle/$$name.log)" -eq \
 	    "$$(echo $(SETTLE_CORNERS) | tr ',' '\n' | wc -l)" \

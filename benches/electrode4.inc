@@ -1,6 +1,4 @@
-* benches/electrode.inc's elements on each of pilnoa4's four channels (k = 0..3): each input pin
-* through 10 kOhm (noiseless) in series with 1 nF from its source node (epk, enk), and a noiseless
-* 1 TOhm from each pin to the bench ground. A bench drives epk and enk in antiphase or holds them.
+* electrode model, each channel
 rep0 ep0 ep01 10k noisy=0
 cep0 ep01 inp0 1n
 ren0 en0 en01 10k noisy=0

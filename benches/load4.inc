@@ -1,4 +1,4 @@
-* benches/load.inc's 2 pF from each output to ground, on each of pilnoa4's four channels
+* output loads, each channel
 cop0 outp0 0 2p
 con0 outn0 0 2p
 cop1 outp1 0 2p

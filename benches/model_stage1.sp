@@ -1,15 +1,4 @@
 Pilnoa model bench, stage-1 block: its gain, poles, input capacitance and input-referred noise
-* One of the block simulations that tools/model_bench.py fits the Verilog-A model to (the model
-* bench, signoff/pilnoa.toml). Stage 1 with the bias core and one leg, on the supply, IREF and electrode of
-* every bench (benches/supply.inc, benches/electrode.inc); signoff's netlist puts stage 1's
-* extraction in place of its schematic. Each stage-1 output carries the load that the chain gives
-* it: stage 2's input capacitor Cin2 (8 units of Cu2, design/stage2.sch) to its virtual ground,
-* an AC ground here, and the routes' estimated 30 fF (CW_X1P in design/pilnoa.sch and
-* design/stage2.sch).
-* Writes, 0.3 ms after power-up (the transient operating point of every bench):
-*   s1_ac.txt     f, V(X1P,X1N), V(INP,INN), V(EP1,INP) + V(INN,EN1) per volt of the source, 1 uHz to 1 MHz
-*   s1_noise.txt  f, output noise density of V(X1P,X1N) (V/sqrt(Hz)), 1 Hz to 10 kHz, 25 points a decade
-*   s1_set.txt    f, V(X1P,X1N), V(INP,INN) with SETTLE at VDD (SET high, the settle switches closed)
 .include build/netlists/bias_core.spice
 .include build/netlists/bias_leg.spice
 .include build/netlists/stage1.spice

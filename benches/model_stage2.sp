@@ -1,15 +1,4 @@
 Pilnoa model bench, stage-2 block: its gain and poles at each code and against VTUNE, and its noise
-* One of the block simulations that tools/model_bench.py fits the Verilog-A model to (the model
-* bench, signoff/pilnoa.toml). Stage 2 with the bias core, one leg and the gain decoder, on the supply,
-* IREF, gain code and VTUNE of every bench (benches/supply.inc), loaded by the 2 pF of every bench
-* (benches/load.inc). Stage 1's outputs are an ideal differential source around VCM1: stage 1
-* drives them in closed loop, and the model's stage 1 carries its own poles.
-* Writes, each 0.3 ms after power-up (the transient operating point of every bench):
-*   s2_ac_c{0..3}.txt  f, V(OUTP,OUTN) per volt at X1P-X1N, 1 mHz to 1 MHz, VTUNE_LOW_FC, each code
-*   s2_vt{k}.txt       the same at code 0 and VTUNE = VTUNE_LOW_FC - k * 0.05 V, k = 0..10
-*                      (k = 10: VTUNE_HIGH_FC), 1 mHz to 10 kHz
-*   s2_noise.txt       f, input-referred noise density at X1P-X1N (V/sqrt(Hz)), code 0, VTUNE_LOW_FC
-*   s2_set.txt         as s2_ac_c0.txt with SETTLE at VDD (SET high, the settle switches closed)
 .include build/netlists/bias_core.spice
 .include build/netlists/bias_leg.spice
 .include build/netlists/stage2.spice
@@ -18,6 +7,7 @@ Pilnoa model bench, stage-2 block: its gain and poles at each code and against V
 .include benches/supply.inc
 
 vsrc vd 0 dc 0 ac 1
+* stage 1 as an ideal source, as the model carries its poles
 ex1p x1p vcm1 vd 0 0.5
 ex1n x1n vcm1 vd 0 -0.5
 .include benches/load.inc

@@ -1,15 +1,5 @@
 Pilnoa model sweep: the Verilog-A model's response at each gain code over the VTUNE window (make sweep)
-* Run by tools/model_sweep.py in build/sweep/run, beside pilnoa_model.spice, the card that the model
-* bench fitted at tt (tools/model_bench.py --card through signoff sim), and with build/model/pilnoa.osdi
-* loaded by that folder's .spiceinit. The conditions of every bench on the model: an ideal VDD, the
-* electrode model (benches/electrode.inc) driven in antiphase, the 2 pF loads (benches/load.inc),
-* 500 nA drawn out of IREF, G1 G0 static at VSS or VDD. VTUNE steps from VTUNE_HIGH_FC to
-* VTUNE_LOW_FC (benches/vtune.inc) in 25 steps of 20 mV, 26 points, at each code. The control
-* block's numbers are tt's (VDD = 1.2 V, so VTUNE_HIGH_FC = 0.4 V and G = VDD is 1.2 V): ngspice's
-* control language does not read .param values, so tools/model_sweep.py checks them against
-* benches/vtune.inc and the card's corner before it runs the deck.
-* Writes sweep_c{code}_{i}.txt: f, Re, Im of V(OUTP,OUTN) per volt of the source, 1 mHz to 1 MHz,
-* with VTUNE = VTUNE_HIGH_FC + i * 20 mV.
+* tt's numbers in the control block, which reads no .param: tools/model_sweep.py checks them
 .param vdd = 1.2
 .include pilnoa_model.spice
 .include benches/vtune.inc

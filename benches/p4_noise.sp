@@ -1,4 +1,4 @@
-Pilnoa4 noise bench: channel 0's input-referred noise, 1 Hz to 10 kHz, code 0, VTUNE_LOW_FC; power and NEF a channel
+Pilnoa4 noise bench: channel 0's input-referred noise, 1 Hz to 10 kHz, code 0, VTUNE_LOW_FC
 * channel 0's noise, the others' inputs on their electrode models
 .include build/netlists/pilnoa4.spice
 .include benches/vtune.inc
@@ -20,17 +20,10 @@ xdut vdd 0 inp0 inn0 outp0 outn0 inp1 inn1 outp1 outn1 inp2 inn2 outp2 outn2 inp
 
 .control
 set num_threads=1
-* noise first: a save list would keep .noise from storing its spectra
+* supply current and power a channel: p4_startup, the same state
 optran 0 0 0 0.2u 0.3m 0
 noise v(outp0,outn0) vsrc0 dec 25 1 10k 1
 setplot noise1
 wrdata p4_noise_in.txt inoise_spectrum
-* supply current: mean over a settled transient from the power-up state
-save i(vdd)
-optran 0 0 0 0.2u 0.3m 0
-tran 1u 0.05m
-meas tran ivdd avg i(vdd) from=0 to=0.05m
-let itot = -ivdd
-print itot > p4_itot.txt
 .endc
 .end

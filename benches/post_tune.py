@@ -21,10 +21,15 @@ def gain_and_f_low(name):
 
 
 try:
+    codes = int(float(os.environ.get("SIGNOFF_TUNE_CODES", "4")))
+    if codes not in (1, 4):
+        raise MeasError(f"tune_codes = {codes}: the deck runs code 0 alone or all four")
     print(f"fl_low_hz = {f_low('tune_low_c0.txt'):.5g}")
     g_high, fl_high = gain_and_f_low("tune_high_c0.txt")
     print(f"fl_high_hz = {fl_high:.5g}")
     print(f"gain56_high_db = {g_high:.4f}")
+    if codes == 1:
+        sys.exit(0)
     for code in (1, 2, 3):
         print(f"fl_low_c{code}_hz = {f_low(f'tune_low_c{code}.txt'):.5g}")
     for code in (1, 2, 3):

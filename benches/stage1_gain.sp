@@ -1,9 +1,5 @@
 Pilnoa stage-1 bench: midband gain of stage 1 alone at 1 kHz (signoff/stage1.toml)
-* Stage 1 with the bias core and one leg; the supply and IREF of benches/supply.inc (switched on inside the
-* transient operating point, design review R18), the electrode model of benches/electrode.inc and
-* the 2 pF loads of benches/load.inc (outp, outn are X1P, X1N here). signoff replaces stage1 by its extraction.
-* Prints gain1_db = 20 log10 |X1P - X1N| / |vin| at 1 kHz: Cin1/Cf1 = 80 gives 38.06 dB, less the
-* electrode's 0.21 dB.
+* 38.06 dB from Cin1/Cf1, less the electrode's 0.21 dB
 .include build/netlists/bias_core.spice
 .include build/netlists/bias_leg.spice
 .include build/netlists/stage1.spice
@@ -22,8 +18,7 @@ xdut vdd 0 inp inn outp outn vcm1 por porb ibp1 ibn1 stage1
 
 .control
 set num_threads=1
-* Operating point as in benches/ac.sp: ngspice's transient op with the supply ramped inside it, so
-* that the power-on pulse has run and released the settle switches (design review, R3).
+* operating point after the power-on pulse
 save outp outn
 optran 0 0 0 0.2u 0.3m 0
 ac lin 1 1k 1k

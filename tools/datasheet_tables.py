@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # the datasheet's electrical tables from one signoff run
 # usage: datasheet_tables.py SPEC SPEC1 SPEC4 "RUN" (pilnoa, stage1 and pilnoa4 spec folders)
+import math
 import os
 import re
 import sys
@@ -14,6 +15,7 @@ BEGIN, END = "<!-- tables: begin -->", "<!-- tables: end -->"
 # (section, label, bench, figure, unit, digits, over, source, limit)
 # over: "corners" (five corners), "ends" (both supply ends of the five corners), "samples" (30
 # mismatch samples at tt), "tt" (typical only), "once" (a run that no corner bears on)
+K, Q = 1.380649e-23, 1.602176634e-19
 ROWS = [
     ("Gain and bandwidth", "Midband gain at 1 kHz, code 0", "ac", "gain56_db", "dB", 2, "corners", "extracted", "55 to 57"),
     ("Gain and bandwidth", "", "model", "model_gain56_db", "dB", 2, "corners", "model", ""),
@@ -76,8 +78,8 @@ ROWS = [
     ("Four channels (pilnoa4)", "Power-on pulse's margin over VHOLD's settling", "p4_startup", "por_margin_us", "us", 1, "p4", "extracted", ">= 0 (own row)"),
     ("Four channels (pilnoa4)", "Lower -3 dB corner of the last channel, VTUNE_HIGH_FC", "p4_tune", "fl_high_ch3_hz", "Hz", 1, "p4", "extracted", ">= 10 (own row)"),
     ("Four channels (pilnoa4)", "Input-referred noise of channel 0, 1 Hz to 10 kHz", "p4_noise", "vn_ch0_uvrms", "uVrms", 2, "p4", "extracted", "<= 6 (own row)"),
-    ("Four channels (pilnoa4)", "Power a channel (a quarter of the cell's)", "p4_noise", "power_ch_uw", "uW", 2, "p4", "extracted", ""),
-    ("Four channels (pilnoa4)", "Noise efficiency factor a channel", "p4_noise", "nef_ch", "", 2, "p4", "extracted", ""),
+    ("Four channels (pilnoa4)", "Power a channel (a quarter of the cell's)", "p4_startup", "power_ch_uw", "uW", 2, "p4", "extracted", ""),
+    ("Four channels (pilnoa4)", "Noise efficiency factor a channel (channel 0's noise, a quarter of the current)", "p4_nef", "nef_ch", "", 2, "p4", "extracted", ""),
     ("Gain code logic", "Self-checking bench failures (RTL and the chain's cells)", "logic", "failures", "", 0, "once", "logic", "0"),
     ("Gain code logic", "Unknown outputs after the inputs are driven", "logic", "unknown_outputs", "", 0, "once", "logic", "0"),
     ("Gain code logic", "Routing violations, stock OpenROAD flow", "flow", "route_violations", "", 0, "once", "logic", "0"),
@@ -106,7 +108,30 @@ def figures(folder):
     return out
 
 
+def corner_of(folder):
+    text = open(os.path.join(folder, "run.sp"), errors="replace").read()
+    vdd = re.search(r"(?m)^\.param vdd=([0-9.eE+-]+)", text)
+    temp = re.search(r"(?m)^\.temp ([0-9.eE+-]+)", text)
+    if not (vdd and temp):
+        fail(f"{folder}/run.sp names no vdd or temperature")
+    return float(vdd.group(1)), float(temp.group(1))
+
+
+def nef_ch(spec4):
+    # p4_startup holds the state that p4_noise's transient operating point reaches, so its current serves
+    got = {}
+    for c in CORNERS:
+        vn = values(None, None, "p4_noise", "vn_ch0_uvrms", "p4", spec4)[c] * 1e-6
+        vdd, temp = corner_of(os.path.join(spec4, "p4_noise", c))
+        ich = values(None, None, "p4_startup", "power_ch_uw", "p4", spec4)[c] * 1e-6 / vdd
+        kt = K * (temp + 273.15)
+        got[c] = vn * math.sqrt(2 * ich / (math.pi * (kt / Q) * 4 * kt * (1e4 - 1.0)))
+    return got
+
+
 def values(spec, spec1, bench, fig, over, spec4=None):
+    if bench == "p4_nef":
+        return nef_ch(spec4)
     if over == "p4":
         base, where = os.path.join(spec4, bench), CORNERS
     elif over == "stage1":

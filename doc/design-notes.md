@@ -764,3 +764,30 @@ asymptote at 10 Hz.
   joins MND and whose VHOLD side goes to VSS, so VTUNE_HIGH_FC takes w units and VTUNE_LOW_FC one at
   every code; what enters LS2 still leaves it. settle at tt: 0 ms, held offset -310.7 mV; tune at tt:
   fl_high 28.5, 26.8, 25.2, 22.8 Hz and fl_low 0.342, 0.164, 0.078, 0.036 Hz at codes 0 to 3.
+
+## pilnoa4 noise bench: time-out at ff_hot
+
+- Seen (run G, `bash .ci/run` on a clean clone of b93ea45): noise_4 at ff_hot gave no value, as ngspice
+  had not finished after signoff's 30 minutes; SIGNOFF FAIL on signoff/pilnoa4.toml. The noise
+  spectrum was written after 15 minutes. The rest of the time went into a second transient
+  operating point on four channels and a 50 us transient, run only to read the supply current.
+- The same supply current comes out of p4_startup, which reaches the same state with KLU: power a
+  channel 12.418, 15.779, 12.358 and 13.910 uW from both benches at ss_cold, sf_hot, fs_cold and tt.
+- Fix: p4_noise runs the noise alone and p4_startup prints the power; tools/datasheet_tables.py
+  takes the NEF a channel from the two (4.93 at tt in run G, as p4_noise printed it).
+- `ngspice`'s `option klu` with `reset` inside the control block did not speed the second
+  operating point up (ss_cold: 258 s with it, 263 s without), so the solver stays as the deck's
+  .option sets it.
+
+## CI wall time (design review, R27)
+
+- Seen (run G): signoff/pilnoa.toml alone took 59 minutes. Its spec step (2,339 s) ends on the
+  settle run at ff_hot (928 s), which starts last, as signoff starts runs in the order of the rows
+  and the locked rows come first; its faults step (1,185 s) kept one core busy for most of its
+  time, on the settle fault's ff_hot run (1,038 s). pilnoa4's spec then took 2,381 s and stage 1's
+  configuration was still to come.
+- Fix: `make signoff` runs the three configurations side by side, so the other configurations fill
+  the cores that pilnoa's last runs leave idle; `patience = 2` in signoff/pilnoa.toml and
+  signoff/pilnoa4.toml, as a run may then take twice its time alone. The tune bench's supply-end
+  runs read code 0 alone (tune_codes = 1): no row reads codes 1 to 3 there, and each such run
+  takes 38 s instead of some 180 s (tt, 1.08 V: the same fl_low, fl_high and gain as the full run).
