@@ -65,7 +65,7 @@ def spans(x, lo, hi, path):
 
 
 def footer(fig, bench, corners, stamp):
-    fig.text(0.01, 0.01, f"signoff sim signoff/pilnoa.toml {bench} --corner {','.join(corners)}; "
+    fig.text(0.01, 0.01, f"{bench} bench of signoff/pilnoa.toml at {','.join(corners)}; "
              f"commit {stamp[0]}, run {stamp[1]}; stage 1 extracted", fontsize=6.5, color="0.35")
 
 
