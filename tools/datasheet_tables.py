@@ -145,9 +145,14 @@ def values(spec, spec1, bench, fig, over, spec4=None):
                 fail(f"{base}: expected one run folder of a bench that no corner bears on, found {where}")
     got = {}
     for w in where:
-        f = figures(os.path.join(base, w))
+        folder = os.path.join(base, w)
+        if over == "ends" and not os.path.isdir(folder):
+            # the tune bench's supply-end runs carry their tune_codes in the folder's name
+            c, v = w.split("_vdd_")
+            folder = os.path.join(base, f"{c}_tune_codes_1_vdd_{v}")
+        f = figures(folder)
         if fig not in f:
-            fail(f"no {fig} in {os.path.join(base, w)}")
+            fail(f"no {fig} in {folder}")
         got[w] = f[fig]
     return got
 

@@ -6,15 +6,17 @@ corner tuned from 1 Hz or less to 10 Hz or more by one analog pin, an upper corn
 at most 6 uVrms of input noise from 1 Hz to 10 kHz and at most 25 uW, driving the implant's ADC with a
 differential output around mid-supply (1.08 to 1.32 V, 0 to 70 C). It is one analog IP block.
 
-State: the whole specification is built. The chain is on transistors, with stage 1 drawn
-(layout/stage1.py), DRC-clean, matched by LVS and extracted (capacitance only) back into the chain for
-every bench; stage 2, the bias block and the routes between the blocks are schematics with estimated
-wire loads, the decoder kit cells. Every locked row and every own row is met at the five corners (and
-at both supply ends where a row says so) and over the 30 mismatch samples; the Verilog-A model, the
-decoder's logic bench and its stock OpenROAD flow, and the four planted faults are in, and
-`signoff run` ends in SIGNOFF PASS on both configurations (run C below). The reference manual is
-[doc/datasheet.md](doc/datasheet.md). signoff/pending holds two rows: the LU.b script, skipped
-with its reason, and the missed NEF stretch (5.04 against 5 at tt; no row gates it).
+State: the whole specification is built, and so are fast settle (the SETTLE port), a lower corner
+that holds at every gain code, and a bias core that four channels share (`pilnoa4`). The chain is on
+transistors, with stage 1 drawn (layout/stage1.py), DRC-clean, matched by LVS and extracted
+(capacitance only) back into the chain for every bench; the bias core and leg, stage 2 and the routes
+between the blocks are schematics with estimated wire loads, the decoder kit cells. Every locked row
+is met at the five corners (and at both supply ends where a row says so) and over the 30 mismatch
+samples. `signoff run` ends in SIGNOFF OPEN on signoff/pilnoa.toml and SIGNOFF PASS on
+signoff/pilnoa4.toml and signoff/stage1.toml (run H below). What is open stands in signoff/pending, which
+CI prints: the settle row at ss_cold and ff_hot, where stage 1's own distortion and its settle loop
+need stage 1's next drawing; its planted fault, which signoff cannot judge while the row misses;
+CI's wall time; and the NEF stretch. The reference manual is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -25,10 +27,11 @@ with its reason, and the missed NEF stretch (5.04 against 5 at tt; no row gates 
                                     |--PR1--LS1N<-follower-+ X1N           |                |--PR2--LS2N<-follower---+ OUTN
                                     +->| OTA1 folded cascode |-> X1P/X1N --+                +->| OTA2 mirror |-> OUTP/OUTN
  vin- -10k-1n- INN -||Cin1 ---------+->| hv PMOS pair, CMFB1 |                                 | hv PMOS pair, CMFB2 |  2 pF
-                                         settle switches VG1-LS1 on POR          settle switches VG2-LS2 on POR
+                                         settle switches VG1-LS1 on SET          settle switches VG2-LS2 on SET
                                          PR1 gates: replica on LS1 (pA),         PR2 gates: replica on LS2 whose
-                                         preset to a fast replica during POR     current VTUNE steers (25 nA / 128)
- IREF -> BIAS -> tail, sink, cascode, follower and PR1 biases; VCM1 = 0.4 VDD; VCM2, VHOLD = VDD/2; POR
+                                         preset to a fast replica during SET     current VTUNE steers (units of 25 nA)
+ IREF -> BIAS CORE -> gate lines -> LEG (IBP1, IBN1, IBP2, IBN2, VHOLD = VDD/2); VCM1 = 0.4 VDD, VCM2 = VDD/2
+ SETTLE -> BIAS CORE: SET = power-on pulse or SETTLE, edges of about 1 us
  G1 G0 -> DECODER (kit cells) -> en1..en3 and complements -> capbank output-side switches
 ```
 
@@ -42,65 +45,77 @@ Where the design departs from the request, and why (the datasheet, section 7, st
   into VG1 with an lv pair, leak bench at tt; design notes, 'lv pair, leak bench').
 - The stage-2 pseudo-resistor gates hang on the tuning pin through a replica, not on the pin itself:
   wired to the pin, one VTUNE gave 0.38 Hz at ss_cold and 707 Hz at ff_hot (design review, R20).
-  VTUNE steers the replica's current against VHOLD, so each end of the window sets a current ratio.
+  VTUNE steers the replica's current against VHOLD, so each end of the window sets a current ratio,
+  and the code weights the full-weight side, so that the highest corner holds at every code.
 - The stage-2 pseudo-resistor elements are sg13_hv_nmos, not sg13_hv_pmos: with a replica on LS2
   (0.25 to 0.5 V) a PMOS gate would have to sit below VSS for 130 GOhm at ss, 0 C, while an NMOS gate
   sits above LS2 with 0.25 V to spare at 1.08 V (design notes, stage 2's replica-biased PR).
 
 Ports of the top cell `pilnoa`: VDD, VSS; INP, INN (electrode pins); OUTP, OUTN; IREF (500 nA drawn
-out of the pin); G1, G0 (code 0 = 56 dB ... 3 = 38 dB); VTUNE. VTUNE's two ends, as offsets from VDD/2
+out of the pin); G1, G0 (code 0 = 56 dB ... 3 = 38 dB); VTUNE; SETTLE (CMOS, active high: closes both
+stages' settle switches, to blank an artefact). VTUNE's two ends, as offsets from VDD/2
 (benches/vtune.inc), each within VSS to VDD at every supply: VTUNE_LOW_FC = VDD/2 + 0.3 V (lowest
-lower corner), VTUNE_HIGH_FC = VDD/2 - 0.2 V (highest).
+lower corner), VTUNE_HIGH_FC = VDD/2 - 0.2 V (highest). `pilnoa4` is one bias core, one decoder and
+four channels (INP0 to INP3, INN0 to INN3, OUTP0 to OUTP3, OUTN0 to OUTN3), with VDD, VSS, IREF, G1,
+G0, VTUNE and SETTLE shared; one SETTLE blanks all four channels.
 
 ## Results
 
-Every figure below is from run C: `bash .ci/run` on a clean clone of commit 26fce08 with an empty HOME,
-25 Dec 2026, 08:42 to 08:58 UTC (948 s of wall time on 8 cores). `signoff run signoff/pilnoa.toml`
-ended in SIGNOFF PASS (lock; spec, 43 of 43 rows; faults, 3 of 3) and `signoff run
-signoff/stage1.toml` in SIGNOFF PASS (lock, DRC with the kit's whole deck, LVS, extraction, its gain
-row, the layout fault). A second clean-clone run, run D of 98ac260 (the same circuits, benches and
-configurations; only docs, signoff/pending and two docs tools changed; 09:13 to 09:33 UTC, 1,181 s), ended
-in SIGNOFF PASS on both and gave every one of the 251 values of spec/values.csv equal to run C's.
-Run E, of f8ef60a (flow/chain_equal.py then typing the decoder out with the logic bench's function;
-09:41 to 10:00 UTC, 1,117 s), ended the same way, with the same 251 values.
-The short table is the main rows; the datasheet has every figure with its
-minimum, typical and maximum (tools/datasheet_tables.py, from the same run), and doc/review.md the
-design review's runs. Typical is tt (1.2 V, 27 C); worst is over the five corners (tt; ss_cold and
-fs_cold at 1.08 V, 0 C; ff_hot and sf_hot at 1.32 V, 70 C); CMRR and PSRR are the worst of 30
-fixed-seed mismatch samples at tt. Chain figures are with stage 1 as Magic's capacitance extraction of
-its layout and the other blocks as schematics with estimated wire loads (signoff's status words call
-that "on the schematic", as not every block is drawn).
+Every figure below is from run H: `bash .ci/run` on a clean clone of commit 4173705 with an empty
+HOME, 25 Dec 2026, 18:03 to 19:20 UTC (4,592 s of wall time on 8 cores), exit 0. signoff/pilnoa.toml
+ended in SIGNOFF OPEN (spec 47 of 48 rows, faults 3 of 4: the settle row at ss_cold and ff_hot and
+its fault, both in signoff/pending), signoff/pilnoa4.toml and signoff/stage1.toml in SIGNOFF PASS.
+Run G, of b93ea45 before the last CI changes, gave the same 277 values on signoff/pilnoa.toml.
+The short table is the main rows; the datasheet has every figure with its minimum, typical and
+maximum (tools/datasheet_tables.py, from the same run), and doc/design_review.rst the design review's
+runs. Typical is tt (1.2 V, 27 C); worst is over the five corners (tt; ss_cold and fs_cold at 1.08 V,
+0 C; ff_hot and sf_hot at 1.32 V, 70 C); CMRR and PSRR are the worst of 30 fixed-seed mismatch
+samples at tt. Chain figures are with stage 1 as Magic's capacitance extraction of its layout and the
+other blocks as schematics with estimated wire loads (signoff's status words call that "on the
+schematic", as not every block is drawn).
 
 | Row | Limit | Typical (tt) | Worst, where |
 |---|---|---|---|
 | Input-referred noise, 1 Hz to 10 kHz, 56 dB code, lowest lower corner | at most 6 uVrms | 3.75 uVrms | 4.38 uVrms (ff_hot) |
 | Noise at typical, stretch | at most 4 uVrms | 3.75 uVrms | met |
 | Noise efficiency factor at typical, stretch | at most 5 | 5.04 | missed by 0.04 (design notes, 'The stretch rows at typical') |
-| Midband gain, codes 0 to 3 | 56, 50, 44, 38 dB within 1 dB | 55.62, 49.70, 43.72, 37.72 dB | 55.59, 49.66, 43.69, 37.69 dB (ss_cold) |
+| Midband gain, codes 0 to 3 | 56, 50, 44, 38 dB within 1 dB | 55.62, 49.70, 43.72, 37.72 dB | 55.59, 49.67, 43.69, 37.69 dB (ss_cold) |
 | Upper -3 dB corner, lowest code | at least 10 kHz | 36.3 kHz | 31.5 kHz (sf_hot) |
-| Lower corner, VTUNE_LOW_FC | at most 1 Hz | 0.275 Hz | 0.438 Hz (ff_hot, 1.32 V) |
-| Lower corner, VTUNE_HIGH_FC | at least 10 Hz | 27.7 Hz | 18.6 Hz (ss_cold, 1.08 V) |
-| THD, 2 mVpp at 1 kHz, 50 dB code | at most 0.5 % | 0.028 % | 0.060 % (ss_cold) |
-| CMRR at 50 Hz / PSRR at 1 kHz, input-referred | at least 55 dB | - | 80.5 / 89.6 dB (tt samples 14 / 4) |
-| Phase margins, OTA1 dm / cm, OTA2 dm / cm | at least 55 deg | 94.4 / 60.0 / 86.2 / 66.9 deg | 93.2 / 57.4 (ff_hot) / 85.2 (ss_cold) / 66.9 deg |
-| Start-up errors from 200 us: bias / VCM1 / VCM2 | 5 % / 30 mV / 30 mV | 0.0 % / 1.9 / 2.2 mV | 0.0003 % / 19.8 (ff_hot) / 3.6 mV (ss_cold) |
+| Lower corner, VTUNE_LOW_FC, code 0 | at most 1 Hz | 0.342 Hz | 0.507 Hz (ff_hot, 1.32 V) |
+| Lower corner, VTUNE_HIGH_FC, code 0 | at least 10 Hz | 28.5 Hz | 27.8 Hz (sf_hot, 1.32 V) |
+| Lower corner, VTUNE_HIGH_FC, codes 1 to 3 (own rows) | at least 10 Hz | 26.8, 25.2, 22.8 Hz | 26.1 (ss_cold), 24.5 (ss_cold), 22.2 Hz (fs_cold) |
+| Gain at VTUNE_HIGH_FC, codes 0 and 3 (own rows) | within the gain rows | 55.50, 37.64 dB | 55.47, 37.61 dB (ss_cold) |
+| THD, 2 mVpp at 1 kHz, 50 dB code | at most 0.5 % | 0.027 % | 0.060 % (ss_cold) |
+| CMRR at 50 Hz / PSRR at 1 kHz, input-referred | at least 55 dB | - | 77.8 / 88.6 dB (tt samples 1 / 22) |
+| Phase margins, OTA1 dm / cm, OTA2 dm / cm | at least 55 deg | 94.4 / 60.0 / 86.2 / 66.8 deg | 93.3 / 57.4 (ff_hot) / 85.2 (ss_cold) / 66.8 deg |
+| Start-up errors from 200 us: bias / VCM1 / VCM2 | 5 % / 30 mV / 30 mV | 0.0 % / 1.9 / 2.2 mV | 0.0003 % / 19.8 (ff_hot) / 3.7 mV (ss_cold) |
 | Power at 1.2 V, 27 C | at most 25 uW | 14.58 uW | - |
-| Model's integrated noise against the transistors | at most 10 % | 0.018 % | 0.075 % (ff_hot) |
+| Recovery after SETTLE, released at the tone's peak (own row) | at most 1 ms | 0 ms | 0.34 ms (fs_cold); missed at ss_cold and ff_hot (no recovery in 10 ms) |
+| Model's integrated noise against the transistors | at most 10 % | 0.035 % | 0.091 % (ss_cold) |
 | Logic: bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | - |
 | Flow: route violations / slack slow / slack fast | 0 / >= 0 / >= 0 ns | 0 / 0.384 / 0.157 ns | - |
 | Stage 1 alone, extracted, 1 kHz gain | 37 to 39 dB | 37.75 dB | 37.71 dB (ss_cold) |
+| pilnoa4: crosstalk, code 0, VTUNE_LOW_FC (own row) | at most -60 dB | -179.3 dB | -153.9 dB (ss_cold) |
+| pilnoa4: stage-2 inputs of every channel from 210 us (own row) | at most 30 mV | 6.6 mV | 11.1 mV (ff_hot) |
+| pilnoa4: lower corner of the last channel, VTUNE_HIGH_FC (own row) | at least 10 Hz | 28.4 Hz | 27.5 Hz (ss_cold) |
+| pilnoa4: noise of channel 0, the others on their electrodes (own row) | at most 6 uVrms | 3.76 uVrms | 4.39 uVrms (ff_hot) |
+| pilnoa4: power / NEF a channel (no row) | - | 13.91 uW / 4.93 | 16.00 uW (ff_hot) / 5.15 (ff_hot) |
 
-Planted faults, each caught in run C: bias_vcm1_tap (a diode of the VCM1 stack wired one node up;
-startup_cm1), capbank_c2b_on_p1 (a capacitor unit's label on the wrong switch node; gain_50, and the
-model's code-1 gain moves with it), logic_en3_or (en3 as OR in the RTL; logic_bench) and, in
-signoff/stage1.toml, layout_cf_sides_swapped (LVS). Stage 1: 282,090 um2 drawn; the whole block about
-0.37 mm2 with the rest estimated (datasheet, 'Area').
+Planted faults: bias_vcm1_tap (a diode of the VCM1 stack wired one node up; startup_cm1),
+capbank_c2b_on_p1 (a capacitor unit's label on the wrong switch node; gain_50, and the model's code-1
+gain moves with it), logic_en3_or (en3 as OR in the RTL; logic_bench), settle_stage2_on_por (stage 2's
+settle switches left on the power-on pulse; settle_recovery) and, in signoff/stage1.toml,
+layout_cf_sides_swapped (LVS). All but settle_stage2_on_por are caught; that one signoff cannot judge while the settle row misses without it, and where the row is met it stays met with the fault (0, 0.32 and 0.41 ms at tt, fs_cold and sf_hot in run H), because stage 1 is held during SETTLE and stage 2 has no sample to hold (signoff/pending). Stage 1: 282,090 um2 drawn; one channel about 0.37 mm2 and pilnoa4 about 1.45 mm2 with the rest estimated (datasheet, 'Area').
 
-Each bench's CPU time in run C, summed over its runs (each run one ngspice thread; from the run
-folders' file times): ac 279 s (5 runs), noise 448 s (15), tune 973 s (15), thd 421 s (5), reject
-1,437 s (30 samples), loop 1,388 s (5), startup 474 s (15), leak 72 s (5), power 67 s (1), model
-543 s (5), flow 41 s (1), logic under 1 s (1); the spec step took 782 s of wall time and the three
-faults' reruns 139 s.
+Each bench's CPU time, summed over its runs (each run one ngspice thread), from the run folders'
+file times in run G, where no more runs than cores went side by side: ac 433 s (5 runs), noise
+820 s (15), tune 807 s (5) and some 40 s for each of its ten supply-end runs (38 s at tt, 1.08 V,
+signoff sim), thd 544 s (5), reject 2,055 s (30 samples), loop 2,663 s (5), startup 757 s (15), leak
+128 s (5), power 57 s (1), settle 1,503 s (5, of which ff_hot 928 s), model 1,033 s (5), flow 52 s
+(1), logic under 1 s (1); the faults' reruns 2,380 s (the settle fault's ff_hot run 1,039 s);
+pilnoa4: p4_ac 2,366 s, p4_startup 1,779 s, p4_tune 1,118 s and p4_noise's noise 2,199 s (5 each;
+ff_hot 917 s); stage 1's gain 94 s (3, run H), its DRC, LVS and extraction 26 s. In all some
+22,800 CPU-s, 48 minutes on 8 cores if no core ever waited. Run H took 4,592 s, over the 45 minutes that the design review sets (R27): once pilnoa4 had ended, at 44 minutes, its last 32 minutes ran little more than pilnoa's settle run at ff_hot and then the faults step, whose settle fault at ff_hot took 17 minutes alone, because signoff starts a configuration's runs in the order of its rows, the locked rows first (signoff/pending, ci_wall_time).
 
 ![Stage 1 layout](doc/stage1-layout.png)
 
@@ -114,13 +129,18 @@ faults' reruns 139 s.
     make logic      the gain decoder's Icarus benches on the RTL and the chain's cells (tools/logic_bench.py)
     make flow       the gain decoder through the kit's stock OpenROAD flow (flow/run.sh)
     make test       CI: netlists, the layout, the model, the known-answer tests, and `signoff run` on every
-                    configuration in signoff/ (pilnoa.toml: the chain; stage1.toml: the drawn stage 1)
+                    configuration in signoff/ (pilnoa.toml: the chain; pilnoa4.toml: four channels;
+                    stage1.toml: the drawn stage 1)
     make sweep      the model over the VTUNE window at each code at tt: doc/model-sweep.md and
                     doc/fl-vs-vtune.png (outside CI)
-    make plots      the datasheet's gain, noise and THD plots from the benches at tt, ss_cold and
-                    ff_hot (tools/plots.py; outside CI)
+    make plots      the datasheet's gain, noise, THD and settle plots from the benches at tt,
+                    ss_cold and ff_hot (tools/plots.py; outside CI)
+    make settle     the settle bench at the five corners released at a zero crossing, at
+                    VTUNE_HIGH_FC and with SETTLE held low (design review, R25; outside CI)
+    make follower   the LS2 followers' current at codes 0 to 3, VTUNE_HIGH_FC, SETTLE high and
+                    after its fall, at the five corners (design review, R24; outside CI)
     make drift      VG2 over a long full-swing run (design review, R3, R21); CORNER=, VTUNE=low|high,
-                    DRIFT_MS= (outside CI; results in doc/review.md)
+                    DRIFT_MS= (outside CI; results in doc/design_review.rst)
     make crossings  each block's shortest benches at the supply, temperature and passive crossings
                     that the five corners do not hold (crossings/crossings.toml; outside CI)
 
@@ -131,7 +151,8 @@ under $PDK_ROOT, Magic and Netgen (signoff's extraction and LVS), OpenVAF (the m
 (the logic bench), OpenROAD-flow-scripts in $FLOW_HOME with Yosys, OpenROAD and OpenSTA (the flow),
 Python 3 with NumPy, pytest and matplotlib, and `signoff`, the project's sign-off command, which
 judges every row of the locked limits (signoff/pilnoa.limits.toml, included by signoff/pilnoa.toml)
-on the benches at every corner, the planted faults, and stage 1's DRC, LVS and extraction. Its last
+and the project's own rows on the benches at every corner, the planted faults, and stage 1's DRC,
+LVS and extraction. Its last
 line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which CI prints.
 
@@ -142,17 +163,18 @@ makes; signoff/pending lists it (lu_spacing_script).
 
 ## Layout of the repository
 
-- `design/`: one xschem schematic and symbol a block (bias, ota1, dcfb1, capbank, dcfb2, ota2,
-  stage1, stage2, gain_decoder, pilnoa), with the reason for each device's size beside it, and the
+- `design/`: one xschem schematic and symbol a block (bias_core, bias_leg, ota1, dcfb1, capbank,
+  dcfb2, ota2, stage1, stage2, gain_decoder, pilnoa, pilnoa4), with the reason for each device's size beside it, and the
   estimated wire loads CW_<net> (design review, R11) in every block that is not drawn.
 - `layout/stage1.py`: stage 1 drawn by coordinates from the kit's PCells (Cin1 and Cf1 in one
   common-centroid array with a dummy ring, the input pair ABBA over BAAB, the sinks and mirrors
   interdigitated with dummies); `layout/plot.py` makes its picture.
 - `benches/`: plain ngspice decks, one a bench of the specification's table (noise, ac, tune, thd,
-  reject, loop, startup, power), the design review's leak bench, stage 1's own gain bench and the
-  model's block benches (model_stage1, model_stage2) and sweep; `supply.inc` powers the chain up
-  inside ngspice's transient operating point, `electrode.inc` and `load.inc` are every bench's
-  electrode model and loads; `post_*.py` read what the decks write.
+  reject, loop, startup, power), the design review's leak, settle and follower benches, stage 1's
+  own gain bench, pilnoa4's benches (p4_*), and the model's block benches (model_stage1,
+  model_stage2) and sweep; `supply.inc` powers the chain up inside ngspice's transient operating
+  point, `electrode.inc` and `load.inc` (`electrode4.inc`, `load4.inc` for pilnoa4) are every
+  bench's electrode model and loads; `post_*.py` read what the decks write.
 - `model/`: the Verilog-A model (pilnoa.va) and its fit (fit.py); `tools/model_bench.py` is the model
   bench, `tools/model_sweep.py` make sweep.
 - `rtl/gain_decoder.sv`, `tb/` (the self-checking bench and the reset test), `tools/logic_bench.py`
@@ -167,5 +189,5 @@ makes; signoff/pending lists it (lu_spacing_script).
   the logic bench's; `tests/faults/`: the planted faults' patches.
 - `signoff/`: the configurations, the locked limits' copy and the pending list; `crossings/`: the
   crossings' corners (outside CI).
-- `doc/`: the datasheet (datasheet.md), the design review table (review.md), the design notes
+- `doc/`: the datasheet (datasheet.md), the design review table (design_review.rst), the design notes
   (design-notes.md), the model sweep (model-sweep.md) and the plots.

@@ -682,16 +682,16 @@ point (the bench's deck with node and device prints, by hand through signoff sim
 
 ## Fast settle: the runs outside the row
 
-`make settle` at ed68eb8, figures from its run folders read again by benches/post_settle.py at 10278eb.
-- Release at a zero crossing (2.0 ms): recovered at once (0 ms) at tt, ss_cold, fs_cold and sf_hot,
-  with a held offset of -13 to -17 mV and 0.03 to 0.06 % THD in the last window. ff_hot misses
-  (10 ms), for the oscillation above.
-- VTUNE_HIGH_FC: no corner recovers. The first window's mean is -154 to -186 mV (not ff_hot) and falls
-  to 1/e of it in 0.65 to 1.17 ms, far faster than the 5.7 ms that R25 estimated. The THD of the last
-  window, with the offset under 2 mV, is still 0.54 % (sf_hot) to 1.06 % (ss_cold). That distortion is
-  not explained yet, and no row reads THD at VTUNE_HIGH_FC.
-- SETTLE held low: no corner recovers within 10 ms of the release time. The first window's mean is
-  -0.59 to -1.27 V, and at tt the last window still has 1.29 % THD and a common mode 37 mV low.
+`make settle` on 4173705 (the figures are in the datasheet, 'Fast settle').
+- Release at a zero crossing (2.0 ms): recovered at once (0 to 0.01 ms) at tt, ss_cold, fs_cold and
+  sf_hot, with a held offset of -16 to -23 mV and 0.02 to 0.06 % THD in the last window. ff_hot
+  misses (10 ms), for the oscillation above.
+- VTUNE_HIGH_FC: no corner recovers. The offset at the release is -133 to -162 mV (+588 mV at
+  ff_hot) and falls to 1/e of it in 0.40 to 0.75 ms, far faster than the 5.7 ms that R25 estimated.
+  The THD of the last window, with the offset gone, is still 0.70 % (sf_hot) to 1.20 % (ss_cold).
+  That distortion is not explained yet, and no row reads THD at VTUNE_HIGH_FC.
+- SETTLE held low: no corner recovers within 10 ms of the release time. The offset at that time
+  is -0.70 to -1.27 V, and at tt the last window still has 1.36 % THD and a common mode 36 mV low.
 
 ## The model's SETTLE port
 
@@ -791,3 +791,12 @@ asymptote at 10 Hz.
   signoff/pilnoa4.toml, as a run may then take twice its time alone. The tune bench's supply-end
   runs read code 0 alone (tune_codes = 1): no row reads codes 1 to 3 there, and each such run
   takes 38 s instead of some 180 s (tt, 1.08 V: the same fl_low, fl_high and gain as the full run).
+- Result (run H, a clean clone of 4173705): 4,592 s, with every value of run G. pilnoa4 ended
+  after 2,667 s and stage 1 after 52 s; pilnoa's spec step took 3,395 s, as its runs shared the cores
+  with pilnoa4's, and its settle run at ff_hot again started last (at 42 minutes). Its faults step
+  then took 1,178 s, 17 minutes of it the settle fault's run at ff_hot, with the other cores idle.
+- Left, with three attempts recorded: the 45 minutes are missed (signoff/pending, ci_wall_time).
+  The critical path is the two settle runs at ff_hot, which stage 1's settle loop makes slow, and
+  the CPU-s are some 22,800 (48 minutes on 8 cores with no core waiting). A configuration of its own
+  for the settle row and its fault would start them at once; pilnoa4's Newton iterations and the
+  loop bench's sixteen transient operating points a corner are the largest shares left.
