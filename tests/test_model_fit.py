@@ -51,13 +51,6 @@ def test_settle_pole_known_answer():
         settle_pole(10.0, float("nan"), a, fh)
 
 
-def test_fit_fails_on_a_missing_settle_run(tmp_path):
-    synthetic_blocks(str(tmp_path), KNOWN)
-    os.remove(tmp_path / "s2_set.txt")
-    with pytest.raises(MeasError):
-        model_bench.fit(str(tmp_path))
-
-
 def test_card_has_the_cell_ports(tmp_path):
     path = str(tmp_path / "card.spice")
     model_bench.card(dict(KNOWN), path)
@@ -178,9 +171,10 @@ def test_fit_gives_back_a_synthetic_chain(tmp_path):
     assert rep["fit_stage2_noise_share_pct"] == pytest.approx(10.0, rel=1e-3)
 
 
-def test_fit_fails_on_a_missing_block_file(tmp_path):
+@pytest.mark.parametrize("name", ["s2_vt7.txt", "s2_set.txt"])
+def test_fit_fails_on_a_missing_block_file(tmp_path, name):
     synthetic_blocks(str(tmp_path), KNOWN)
-    os.remove(tmp_path / "s2_vt7.txt")
+    os.remove(tmp_path / name)
     with pytest.raises(MeasError):
         model_bench.fit(str(tmp_path))
 
