@@ -120,10 +120,12 @@ def corner_of(folder):
 def nef_ch(spec4):
     # p4_startup holds the state that p4_noise's transient operating point reaches, so its current serves
     got = {}
+    noise = values(None, None, "p4_noise", "vn_ch0_uvrms", "p4", spec4)
+    power = values(None, None, "p4_startup", "power_ch_uw", "p4", spec4)
     for c in CORNERS:
-        vn = values(None, None, "p4_noise", "vn_ch0_uvrms", "p4", spec4)[c] * 1e-6
+        vn = noise[c] * 1e-6
         vdd, temp = corner_of(os.path.join(spec4, "p4_noise", c))
-        ich = values(None, None, "p4_startup", "power_ch_uw", "p4", spec4)[c] * 1e-6 / vdd
+        ich = power[c] * 1e-6 / vdd
         kt = K * (temp + 273.15)
         got[c] = vn * math.sqrt(2 * ich / (math.pi * (kt / Q) * 4 * kt * (1e4 - 1.0)))
     return got
