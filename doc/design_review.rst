@@ -232,7 +232,7 @@ Findings
      - Crosstalk as a 1 kHz .ac; KLU in pilnoa4's transient decks (P12); the three configurations
        side by side; the tune bench's supply-end runs at code 0 alone; p4_noise without its second
        operating point. Stage 2 and the bias are not drawn yet, so no own extraction was written.
-     - CI wall time (run H): 4,592 s on 8 cores against 45 minutes, some 22,800 CPU-s of runs; the critical path is pilnoa's settle run at ff_hot (started last) and then the settle fault's.
+     - CI wall time (run H): 4,592 s (run I of dd46ec6: 4,285 s) on 8 cores against 45 minutes, some 22,800 CPU-s of runs; the critical path is pilnoa's settle run at ff_hot (started last) and then the settle fault's.
      - open
    * - R28
      - One VHOLD for four channels spoils its start-up.

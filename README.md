@@ -66,6 +66,8 @@ HOME, 25 Dec 2026, 18:03 to 19:20 UTC (4,592 s of wall time on 8 cores), exit 0.
 ended in SIGNOFF OPEN (spec 47 of 48 rows, faults 3 of 4: the settle row at ss_cold and ff_hot and
 its fault, both in signoff/pending), signoff/pilnoa4.toml and signoff/stage1.toml in SIGNOFF PASS.
 Run G, of b93ea45 before the last CI changes, gave the same 277 values on signoff/pilnoa.toml.
+Run I, a clean clone of dd46ec6 (the documents of run H), 19:23 to 20:34 UTC, 4,285 s, exit 0,
+ended with the same verdicts and every value of run H in all three configurations.
 The short table is the main rows; the datasheet has every figure with its minimum, typical and
 maximum (tools/datasheet_tables.py, from the same run), and doc/design_review.rst the design review's
 runs. Typical is tt (1.2 V, 27 C); worst is over the five corners (tt; ss_cold and fs_cold at 1.08 V,
