@@ -13,13 +13,11 @@ that sum against the square of the total, which must be 100 +- 1 %.
 import os
 import re
 import sys
-from math import pi, sqrt
 
 sys.path.insert(0, os.getcwd())
-from meas import MeasError, integrated_noise, read_columns  # noqa: E402
+from meas import MeasError, integrated_noise, nef, read_columns  # noqa: E402
 
 d = os.environ["SIGNOFF_DIR"]
-K, Q = 1.380649e-23, 1.602176634e-19
 
 
 def itot_amps():
@@ -66,13 +64,9 @@ def block_of(path, tree):
 try:
     a = read_columns(os.path.join(d, "noise_in.txt"), 2)
     vn = integrated_noise(a[:, 0], a[:, 1] ** 2, 1.0, 1e4)
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    kt = K * (temp + 273.15)
-    ut = kt / Q
     itot = itot_amps()
-    nef = vn * sqrt(2 * itot / (pi * ut * 4 * kt * (1e4 - 1.0)))
     print(f"vn_uvrms = {vn * 1e6:.4f}")
-    print(f"nef = {nef:.4f}")
+    print(f"nef = {nef(vn, itot, float(os.environ['SIGNOFF_TEMP'])):.4f}")
     print(f"itot_ua = {itot * 1e6:.4f}")
     # breakdown (design review, R15): ngspice's device-level totals inoise_total_<dev> are rms
     # values whose squares add up to the square of inoise_total; each device's power goes to the

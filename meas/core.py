@@ -62,6 +62,15 @@ def integrated_noise(f, psd, f1, f2):
     return float(np.sqrt(total))
 
 
+def nef(vn, itot, temp_c, f1=1.0, f2=1e4):
+    """Noise efficiency factor of an input noise vn (Vrms, f1 to f2) at a supply current itot (A)."""
+    if not (np.isfinite(vn) and np.isfinite(itot) and np.isfinite(temp_c)) or vn <= 0 or itot <= 0 or f2 <= f1:
+        raise MeasError(f"nef: needs vn > 0, itot > 0 and f2 > f1 (vn {vn}, itot {itot}, band {f1}..{f2})")
+    kt = 1.380649e-23 * (temp_c + 273.15)
+    ut = kt / 1.602176634e-19
+    return float(vn * np.sqrt(2 * itot / (np.pi * ut * 4 * kt * (f2 - f1))))
+
+
 def thd(t, v, f0, t_start, nharm=10, npts=None):
     """THD in percent of v(t): harmonics 2..nharm against the fundamental f0.
 

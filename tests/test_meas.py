@@ -9,7 +9,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from meas import (MeasError, corners, decay_time, falling_edge, integrated_noise, phase_margin,  # noqa: E402
+from meas import (MeasError, corners, decay_time, falling_edge, integrated_noise, nef, phase_margin,  # noqa: E402
                   read_columns, read_complex, read_table, recovery, rejection_db, thd, windows)
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -241,3 +241,16 @@ def test_decay_time_known_answer():
         decay_time(np.arange(4) * 1e-3, [-0.3, -0.2, 0.25, 0.1])      # jumps over zero first
     with pytest.raises(MeasError):
         decay_time(t, -0.3 * np.exp(-(t - 2e-3) / 50e-3))          # too slow for the record
+
+
+def test_nef_known_answer():
+    # 1 uA at 300 K, 1 Hz to 10 kHz: a lone bipolar transistor's noise, 2.5937 uVrms, is NEF 1
+    assert nef(2.5936870e-6, 1e-6, 26.85) == pytest.approx(1.0, rel=1e-6)
+    assert nef(2.5936870e-6, 4e-6, 26.85) == pytest.approx(2.0, rel=1e-6)
+    assert nef(2 * 2.5936870e-6, 1e-6, 26.85) == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("vn, itot", [(0.0, 1e-6), (1e-6, 0.0), (1e-6, -1e-6), (float("nan"), 1e-6)])
+def test_nef_refuses_input_without_a_figure(vn, itot):
+    with pytest.raises(MeasError):
+        nef(vn, itot, 27.0)

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # the datasheet's electrical tables from one signoff run
 # usage: datasheet_tables.py SPEC SPEC1 SPEC4 "RUN" (pilnoa, stage1 and pilnoa4 spec folders)
-import math
 import os
 import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import meas  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
 ENDS = [f"{c}_vdd_{v}" for c in CORNERS for v in ("1.08", "1.32")]
@@ -15,7 +17,6 @@ BEGIN, END = "<!-- tables: begin -->", "<!-- tables: end -->"
 # (section, label, bench, figure, unit, digits, over, source, limit)
 # over: "corners" (five corners), "ends" (both supply ends of the five corners), "samples" (30
 # mismatch samples at tt), "tt" (typical only), "once" (a run that no corner bears on)
-K, Q = 1.380649e-23, 1.602176634e-19
 ROWS = [
     ("Gain and bandwidth", "Midband gain at 1 kHz, code 0", "ac", "gain56_db", "dB", 2, "corners", "extracted", "55 to 57"),
     ("Gain and bandwidth", "", "model", "model_gain56_db", "dB", 2, "corners", "model", ""),
@@ -126,8 +127,7 @@ def nef_ch(spec4):
         vn = noise[c] * 1e-6
         vdd, temp = corner_of(os.path.join(spec4, "p4_noise", c))
         ich = power[c] * 1e-6 / vdd
-        kt = K * (temp + 273.15)
-        got[c] = vn * math.sqrt(2 * ich / (math.pi * (kt / Q) * 4 * kt * (1e4 - 1.0)))
+        got[c] = meas.nef(vn, ich, temp)
     return got
 
 
