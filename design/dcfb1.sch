@@ -134,7 +134,7 @@ N 1420 370 1420 350 {lab=VG}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=l_127 sig_type=std_logic lab=VG}
 N 1420 430 1420 450 {lab=LSB}
 C {devices/lab_pin.sym} 1420 450 0 1 {name=l_129 sig_type=std_logic lab=LSB}
-T {settle switch to the boost follower LSB, thick oxide, minimum size: least junction area on VG} 1510 380 0 0 0.22 0.22 {layer=4}
+T {settle switch to the boost follower LSB, thick oxide, minimum size: least junction area on VG; LSB is joined to the other side, so both VG1 take one level (design review, R34)} 1510 380 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=MPRS l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1380 600 1360 600 {lab=POR}
 C {devices/lab_pin.sym} 1360 600 0 0 {name=l_133 sig_type=std_logic lab=POR}
@@ -153,6 +153,7 @@ C {devices/opin.sym} -400 160 0 0 {name=p_LS lab=LS}
 C {devices/ipin.sym} -400 200 0 0 {name=p_VBW lab=VBW}
 C {devices/ipin.sym} -400 240 0 0 {name=p_VBQ lab=VBQ}
 C {devices/ipin.sym} -400 280 0 0 {name=p_POR lab=POR}
+C {devices/iopin.sym} -400 320 0 0 {name=p_LSB lab=LSB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MFB l=4u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 400 -40 400 {lab=X}
 C {devices/lab_pin.sym} -40 400 0 0 {name=l_MFB_0 sig_type=std_logic lab=X}

@@ -26,6 +26,9 @@ T {VG} 66 13 0 1 0.2 0.2 {}
 B 5 87.5 37.5 92.5 42.5 {name=LS dir=out}
 L 4 70 40 90 40 {}
 T {LS} 66 33 0 1 0.2 0.2 {}
+B 5 87.5 57.5 92.5 62.5 {name=LSB dir=inout}
+L 4 70 60 90 60 {}
+T {LSB} 66 53 0 1 0.2 0.2 {}
 B 5 -92.5 77.5 -87.5 82.5 {name=VBW dir=in}
 L 4 -90 80 -70 80 {}
 T {VBW} -66 73 0 0 0.2 0.2 {}
@@ -40,4 +43,4 @@ T {@name} -70 -40 0 0 0.25 0.25 {}
 T {dcfb1: stage-1 DC feedback, one side} -70 148 0 0 0.15 0.15 {layer=8}
 T {X: OTA output; LS = X - VGS follower; VG: OTA input (PR node)} -70 160 0 0 0.15 0.15 {layer=8}
 T {VBW: follower sink gate (25 nA); VBQ: replica sink gate (pA)} -70 172 0 0 0.15 0.15 {layer=8}
-T {POR high: settle switch VG-LS closed} -70 184 0 0 0.15 0.15 {layer=8}
+T {POR high: settle switch VG-LSB closed; LSB joins both sides} -70 184 0 0 0.15 0.15 {layer=8}

@@ -165,16 +165,16 @@ C {devices/lab_pin.sym} 2120 1350 0 1 {name=l_157 sig_type=std_logic lab=VBNC}
 N 2120 1430 2120 1450 {lab=nb1}
 C {devices/lab_pin.sym} 2120 1450 0 1 {name=l_159 sig_type=std_logic lab=nb1}
 T {VBNC diode: copy of the cascode at its current density (same VGS and body effect)} 2210 1380 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MBND l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1380 400 1360 400 {lab=nb1}
-C {devices/lab_pin.sym} 1360 400 0 0 {name=l_163 sig_type=std_logic lab=nb1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MBND l=100u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1380 400 1360 400 {lab=VBNC}
+C {devices/lab_pin.sym} 1360 400 0 0 {name=l_163 sig_type=std_logic lab=VBNC}
 N 1420 400 1440 400 {lab=VSS}
 C {devices/lab_pin.sym} 1440 400 0 1 {name=l_165 sig_type=std_logic lab=VSS}
 N 1420 370 1420 350 {lab=nb1}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=l_167 sig_type=std_logic lab=nb1}
 N 1420 430 1420 450 {lab=VSS}
 C {devices/lab_pin.sym} 1420 450 0 1 {name=l_169 sig_type=std_logic lab=VSS}
-T {sink-unit diode at 100 nA: fp = its VGS, above the sinks' VDS(sat) at every corner} 1510 380 0 0 0.22 0.22 {layer=4}
+T {self-cascode with MBNH, gate on VBNC, in triode: fp about 4 UT + 50 mV, rising with temperature as the sinks' VDS(sat) (design review, R30)} 1510 380 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MBPD l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1380 600 1360 600 {lab=VBPC}
 C {devices/lab_pin.sym} 1360 600 0 0 {name=l_173 sig_type=std_logic lab=VBPC}

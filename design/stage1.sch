@@ -156,3 +156,66 @@ C {devices/ipin.sym} -1100 280 0 0 {name=p_POR lab=POR}
 C {devices/ipin.sym} -1100 320 0 0 {name=p_PORB lab=PORB}
 C {devices/iopin.sym} -1100 360 0 0 {name=p_IBP1 lab=IBP1}
 C {devices/iopin.sym} -1100 400 0 0 {name=p_IBN1 lab=IBN1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MON l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2080 0 2060 0 {lab=S1}
+C {devices/lab_pin.sym} 2060 0 0 0 {name=l_1001 sig_type=std_logic lab=S1}
+N 2120 0 2140 0 {lab=VSS}
+C {devices/lab_pin.sym} 2140 0 0 1 {name=l_1002 sig_type=std_logic lab=VSS}
+N 2120 -30 2120 -50 {lab=X1P}
+C {devices/lab_pin.sym} 2120 -50 0 1 {name=l_1003 sig_type=std_logic lab=X1P}
+N 2120 30 2120 50 {lab=X1N}
+C {devices/lab_pin.sym} 2120 50 0 1 {name=l_1004 sig_type=std_logic lab=X1N}
+T {output switch, n half: 1.2 kOhm at ss_cold, gm1 Ron about 0.1; breaks the differential settle loop while SET is high (design review, R29)} 2210 -20 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MOP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2080 200 2060 200 {lab=S1B}
+C {devices/lab_pin.sym} 2060 200 0 0 {name=l_1005 sig_type=std_logic lab=S1B}
+N 2120 200 2140 200 {lab=VDD}
+C {devices/lab_pin.sym} 2140 200 0 1 {name=l_1006 sig_type=std_logic lab=VDD}
+N 2120 170 2120 150 {lab=X1N}
+C {devices/lab_pin.sym} 2120 150 0 1 {name=l_1007 sig_type=std_logic lab=X1N}
+N 2120 230 2120 250 {lab=X1P}
+C {devices/lab_pin.sym} 2120 250 0 1 {name=l_1008 sig_type=std_logic lab=X1P}
+T {p half, on S1B: the switch opens one slow edge after SET falls, after the input switches} 2210 180 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=MIAP l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2080 400 2060 400 {lab=PORB}
+C {devices/lab_pin.sym} 2060 400 0 0 {name=l_1009 sig_type=std_logic lab=PORB}
+N 2120 400 2140 400 {lab=VDD}
+C {devices/lab_pin.sym} 2140 400 0 1 {name=l_1010 sig_type=std_logic lab=VDD}
+N 2120 370 2120 350 {lab=VDD}
+C {devices/lab_pin.sym} 2120 350 0 1 {name=l_1011 sig_type=std_logic lab=VDD}
+N 2120 430 2120 450 {lab=S1}
+C {devices/lab_pin.sym} 2120 450 0 1 {name=l_1012 sig_type=std_logic lab=S1}
+T {S1 = SETB inverted, as the bias core's MI2P/N} 2210 380 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=MIAN l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2080 600 2060 600 {lab=PORB}
+C {devices/lab_pin.sym} 2060 600 0 0 {name=l_1013 sig_type=std_logic lab=PORB}
+N 2120 600 2140 600 {lab=VSS}
+C {devices/lab_pin.sym} 2140 600 0 1 {name=l_1014 sig_type=std_logic lab=VSS}
+N 2120 570 2120 550 {lab=S1}
+C {devices/lab_pin.sym} 2120 550 0 1 {name=l_1015 sig_type=std_logic lab=S1}
+N 2120 630 2120 650 {lab=VSS}
+C {devices/lab_pin.sym} 2120 650 0 1 {name=l_1016 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 800 0 0 {name=MIBP l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2080 800 2060 800 {lab=POR}
+C {devices/lab_pin.sym} 2060 800 0 0 {name=l_1017 sig_type=std_logic lab=POR}
+N 2120 800 2140 800 {lab=VDD}
+C {devices/lab_pin.sym} 2140 800 0 1 {name=l_1018 sig_type=std_logic lab=VDD}
+N 2120 770 2120 750 {lab=VDD}
+C {devices/lab_pin.sym} 2120 750 0 1 {name=l_1019 sig_type=std_logic lab=VDD}
+N 2120 830 2120 850 {lab=S1B}
+C {devices/lab_pin.sym} 2120 850 0 1 {name=l_1020 sig_type=std_logic lab=S1B}
+T {S1B = SET inverted: one slow edge after SET} 2210 780 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1000 0 0 {name=MIBN l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2080 1000 2060 1000 {lab=POR}
+C {devices/lab_pin.sym} 2060 1000 0 0 {name=l_1021 sig_type=std_logic lab=POR}
+N 2120 1000 2140 1000 {lab=VSS}
+C {devices/lab_pin.sym} 2140 1000 0 1 {name=l_1022 sig_type=std_logic lab=VSS}
+N 2120 970 2120 950 {lab=S1B}
+C {devices/lab_pin.sym} 2120 950 0 1 {name=l_1023 sig_type=std_logic lab=S1B}
+N 2120 1030 2120 1050 {lab=VSS}
+C {devices/lab_pin.sym} 2120 1050 0 1 {name=l_1024 sig_type=std_logic lab=VSS}
+N 690 60 710 60 {lab=LSB1}
+C {devices/lab_pin.sym} 710 60 0 1 {name=l_1025 sig_type=std_logic lab=LSB1}
+N 690 360 710 360 {lab=LSB1}
+C {devices/lab_pin.sym} 710 360 0 1 {name=l_1026 sig_type=std_logic lab=LSB1}
+T {LSB1 joins both boost followers: VG1P and VG1N settle to one level, not to the followers' VGS mismatch (design review, R34)} 500 530 0 0 0.22 0.22 {layer=4}
