@@ -156,7 +156,7 @@ C {devices/ipin.sym} -1100 280 0 0 {name=p_POR lab=POR}
 C {devices/ipin.sym} -1100 320 0 0 {name=p_PORB lab=PORB}
 C {devices/iopin.sym} -1100 360 0 0 {name=p_IBP1 lab=IBP1}
 C {devices/iopin.sym} -1100 400 0 0 {name=p_IBN1 lab=IBN1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MON l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MON l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2080 0 2060 0 {lab=S1}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l_1001 sig_type=std_logic lab=S1}
 N 2120 0 2140 0 {lab=VSS}
@@ -165,8 +165,8 @@ N 2120 -30 2120 -50 {lab=X1P}
 C {devices/lab_pin.sym} 2120 -50 0 1 {name=l_1003 sig_type=std_logic lab=X1P}
 N 2120 30 2120 50 {lab=X1N}
 C {devices/lab_pin.sym} 2120 50 0 1 {name=l_1004 sig_type=std_logic lab=X1N}
-T {output switch, n half: 1.2 kOhm at ss_cold, gm1 Ron about 0.1; breaks the differential settle loop while SET is high (design review, R29)} 2210 -20 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MOP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output switch, n half: 1.6 kOhm at ss_cold, gm1 Ron about 0.13; breaks the differential settle loop while SET is high (design review, R29)} 2210 -20 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MOP l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2080 200 2060 200 {lab=S1B}
 C {devices/lab_pin.sym} 2060 200 0 0 {name=l_1005 sig_type=std_logic lab=S1B}
 N 2120 200 2140 200 {lab=VDD}

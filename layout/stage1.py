@@ -41,7 +41,7 @@ SIZES = {
     "XMBTN": ("nmos",    1.6, 40.0, 1, 1),
     "XMBNP": ("pmos",    0.8,  8.0, 1, 1),
     "XMBNH": ("nmosHV",  5.4, 10.0, 1, 1),
-    "XMBND": ("nmos",    4.0, 40.0, 1, 1),
+    "XMBND": ("nmos",    0.3, 100.0, 1, 1),
     "XMBPD": ("pmos",   0.15, 20.0, 1, 1),
     "XMBPN": ("nmos",    1.6, 40.0, 1, 1),
     # ota1: common-mode feedback, PMOS pairs each in its own well (design review, R13); the rows
@@ -71,6 +71,14 @@ SIZES = {
     "XMFB":  ("nmos",    5.0,  4.0, 1, 10),
     "XMFBS": ("nmos",   42.0,  4.0, 1, 10),
     "XMFBE": ("nmosHV",  2.0,  0.5, 1, 1),
+    # output switch (two mirrored units each: one source and one drain strip, X1P and X1N alike) and
+    # the inverters that make its phases S1, S1B
+    "XMON":  ("nmos",    4.0,  0.5, 2, 1),
+    "XMOP":  ("pmos",    4.0,  0.5, 2, 1),
+    "XMIAP": ("pmosHV",  0.3, 20.0, 1, 1),
+    "XMIBP": ("pmosHV",  0.3, 20.0, 1, 1),
+    "XMIAN": ("nmosHV",  0.3, 20.0, 1, 1),
+    "XMIBN": ("nmosHV",  0.3, 20.0, 1, 1),
     # stage1's local bias devices
     "XMPREF": ("pmos",   2.0,  8.0, 1, 1),
     "XMNREF": ("nmos",   4.0, 40.0, 1, 1),
@@ -100,7 +108,7 @@ NETS = {
     "XMTN": (O+"topn", O+"VBT", "VDD", "VDD"), "XMTP": (O+"topp", O+"VBT", "VDD", "VDD"),
     "XMBTD": (O+"VBT", O+"VBT", "VDD", "VDD"), "XMBTN": (O+"VBT", "IBN1", "VSS", "VSS"),
     "XMBNP": (O+"VBNC", "IBP1", "VDD", "VDD"), "XMBNH": (O+"VBNC", O+"VBNC", O+"nb1", "VSS"),
-    "XMBND": (O+"nb1", O+"nb1", "VSS", "VSS"), "XMBPD": (O+"VBPC", O+"VBPC", "VDD", "VDD"),
+    "XMBND": (O+"nb1", O+"VBNC", "VSS", "VSS"), "XMBPD": (O+"VBPC", O+"VBPC", "VDD", "VDD"),
     "XMBPN": (O+"VBPC", "IBN1", "VSS", "VSS"),
     "XMCT1": (O+"cs1", "IBP1", "VDD", "VDD"), "XMCT2": (O+"cs2", "IBP1", "VDD", "VDD"),
     "XMD1": (O+"cma", "X1P", O+"cs1", O+"cs1"), "XMD2": (O+"cmb", "VCM1", O+"cs1", O+"cs1"),
@@ -111,15 +119,18 @@ NETS = {
     "XMPREF": ("IBP1", "IBP1", "VDD", "VDD"), "XMNREF": ("IBN1", "IBN1", "VSS", "VSS"),
     "XMWP1": ("VBW", "IBP1", "VDD", "VDD"), "XMWN1": ("VBW", "VBW", "VSS", "VSS"),
     "XMWP2": ("VBQ", "IBP1", "VDD", "VDD"), "XMQN": ("VBQ", "VBQ", "VSS", "VSS"),
+    "XMON": ("X1P", "S1", "X1N", "VSS"), "XMOP": ("X1P", "S1B", "X1N", "VDD"),
+    "XMIAP": ("S1", "PORB", "VDD", "VDD"), "XMIAN": ("S1", "PORB", "VSS", "VSS"),
+    "XMIBP": ("S1B", "POR", "VDD", "VDD"), "XMIBN": ("S1B", "POR", "VSS", "VSS"),
 }
 for side, x, vg, ls in (("p", "X1N", "VG1P", "LS1N"), ("n", "X1P", "VG1N", "LS1P")):
     D = "xdc%s_" % side
     NETS.update({side+k: v for k, v in {
         "XMF": ("VDD", x, ls, "VSS"), "XMFS": (ls, "VBW", "VSS", "VSS"),
         "XMRR": (D+"PRG", D+"PRG", ls, ls), "XMQS": (D+"PRG", "VBQ", "VSS", "VSS"),
-        "XMSW": (vg, "POR", D+"LSB", "VSS"), "XMPRS": (D+"PRG", "POR", D+"PRF", "VSS"),
+        "XMSW": (vg, "POR", "LSB1", "VSS"), "XMPRS": (D+"PRG", "POR", D+"PRF", "VSS"),
         "XMRF": (D+"PRF", D+"PRF", ls, ls), "XMQF": (D+"PRF", "VBQ", "VSS", "VSS"),
-        "XMFB": ("VDD", x, D+"LSB", "VSS"), "XMFBS": (D+"LSB", "VBW", D+"bsx", "VSS"),
+        "XMFB": ("VDD", x, "LSB1", "VSS"), "XMFBS": ("LSB1", "VBW", D+"bsx", "VSS"),
         "XMFBE": (D+"bsx", "POR", "VSS", "VSS")}.items()})
     chain = [ls] + [D+"m%d" % i for i in range(1, 8)] + [vg]
     for i in range(1, 9):
@@ -141,20 +152,26 @@ S = ("XMSN.%d", "XMSP.%d")
 CMFB_N = ["XCFF1", "D:DCN", "XMDB", "XMDA", "XMDM", "D:DCN", "XCFF2"]
 ROWS = [
     [("n", "VSS", False, common_centroid("ABABABA", (0, 0), S, "D:DSINK") + ["XMBTN"])],
-    [("n", "VSS", False, common_centroid("BABABAB", (4, 3), S, "D:DSINK") + ["XMBND"])],
+    # a dummy where XMBND was: the sink rows stay aligned
+    [("n", "VSS", False, common_centroid("BABABAB", (4, 3), S, "D:DSINK") + ["D:DSINK"])],
     [("n", "VSS", False, common_centroid("BABABAB", (7, 7), S, "D:DSINK") + ["XMBPN"])],
     [("n", "VSS", False, common_centroid("ABABABA", (10, 11), S, "D:DSINK") + ["XMNREF"])],
-    [("n", "VSS", False, ["pXMFBS", "pXMFB", "pXMFS", "pXMF"] + CMFB_N + ["XMWN1"] +
-                         ["nXMF", "nXMFS", "nXMFB", "nXMFBS"])],
+    # the output switch's inverters at both ends, in a channel with no VG1 track
+    [("n", "VSS", True, ["XMIAN"]),
+     ("n", "VSS", False, ["pXMFBS", "pXMFB", "pXMFS", "pXMF", "XMON.0"] + CMFB_N + ["XMWN1"] +
+                         ["XMON.1", "nXMF", "nXMFS", "nXMFB", "nXMFBS"]),
+     ("n", "VSS", True, ["XMIBN"])],
     # the fast replica's sink XMQF, ten XMQS units (0.3 x 30 um each), beside XMQS: some 340 um a
     # side, so each dcfb1 has a row of its own; XMQS on the side of its spines, so that PRG's track
     # does not run along PRF's over XMQF
     [("n", "VSS", True, ["pXMQS", "pXMQF"])],
     [("n", "VSS", True, ["nXMQF", "nXMQS"])],
     [("n", "VSS", True, ["pXMSW", "pXMPRS", "pXMFBE", "XMNCN", "XMNCP", "XMBNH",
-                         "XMQN", "nXMFBE", "nXMPRS", "nXMSW"])],
+                         "XMQN", "nXMFBE", "nXMPRS", "nXMSW"]),
+     ("n", "VSS", False, ["XMBND"])],                                 # XMBNH's self-cascode
     [("p", "VDD", False, ["XMPREF", "XMWP1", "XMWP2", "XMT", "D:DTOP", "XMTN", "XMTP", "D:DTOP",
-                          "XMBTD", "XMBPD", "XMBNP", "XMPCN", "XMPCP"])],
+                          "XMBTD", "XMBPD", "XMBNP", "XMOP.0", "XMPCN", "XMPCP", "XMOP.1"]),
+     ("p", "VDD", True, ["XMIAP", "XMIBP"])],
     [("p", O+"cs1", False, ["D:DCP", "XMD1", "XMD2", "D:DCP"]),       # CMFB pairs, one well each
      ("p", "VDD", False, ["D:DCT", "XMCT1", "XMCT2", "D:DCT", "XMTC", "XMDP"]),
      ("p", O+"cs2", False, ["D:DCP", "XMD4", "XMD3", "D:DCP"])],
@@ -562,9 +579,6 @@ via(4, vx, ring[1]+0.3)
 # X1N, X1P: the centre-column Metal3 escapes meet their spines
 for n in ("X1N", "X1P"):
     via(3, spine_x[n], uy(0)-6.3)
-# PORB is a port with no connection inside stage 1 today
-box("M4", xs, -6.0, xs+0.6, -3.0)
-label("M4", "PORB", xs, -6.0, xs+0.6, -5.0)
 
 out = os.environ.get("STAGE1_GDS", "build/layout/stage1.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
