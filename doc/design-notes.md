@@ -800,3 +800,24 @@ asymptote at 10 Hz.
   the CPU-s are some 22,800 (48 minutes on 8 cores with no core waiting). A configuration of its own
   for the settle row and its fault would start them at once; pilnoa4's Newton iterations and the
   loop bench's sixteen transient operating points a corner are the largest shares left.
+
+## Stage 1's held sample at ss_cold: the NMOS cascode's bias (design review, R30)
+
+- Seen (a hand deck of stage 1 alone, schematic, ss_cold, 2 mVpp at 1 kHz on a 1.03 mV input step
+  that holds -80 mV at X1): 0.77 % THD, X1P down to 0.336 V, as in the settle bench (R25's note).
+- Cause: the sinks' drains (fn, fp) sat at 0.255 V at ss_cold, 0.231 V at tt and 0.186 V at ff_hot
+  against the sinks' VDS(sat) of 0.143, 0.155 and 0.174 V (PSP's vdss): VBNC stacked MBNH on a diode,
+  MBND, whose VGS falls with temperature and process while VDS(sat) rises. The cascodes left triode
+  only above some 0.37 V at ss_cold, and X1P's held offset and tone took it below that.
+- Fix: MBND (0.3/100, lv) takes its gate from VBNC, in triode under MBNH, a self-cascode: its drain
+  sits some UT ln(1 + S_MBNH / S_MBND) up, which rises with temperature. fn then 0.154 V at ss_cold,
+  0.150 V at fs_cold, 0.177 V at tt, 0.217 V at ff_hot, 0.223 V at sf_hot (hand op decks on the
+  schematic): 4 UT + 50 mV is 0.144 V at 0 C and 0.168 V at 70 C. Tried 0.3/40, 0.3/60, 0.3/80 and
+  0.3/130: the first three leave fn under VDS(sat) at ss_cold (0.064 to 0.129 V); 0.3/130 raises fn
+  at ff_hot to 0.260 V with no gain at cold.
+- VCM1: the same deck with VCM1 forced to 0.38, 0.40, 0.42 and 0.44 VDD gives 0.1526, 0.1525,
+  0.1523 and 0.1523 % at -80 mV held, and with +-194 mV held 0.370 / 0.378 % at 0.40 VDD and
+  0.372 / 0.380 % at 0.42 VDD: 0.4 VDD is within the flat middle of X1's linear range at 1.08 V and
+  0 C once the cascodes have their headroom, so the bias core's VCM1 stack is unchanged.
+- Result: stage1_gain (signoff run signoff/stage1.toml, extracted) thd_held_pct 0.155 % at ss_cold,
+  0.160 % at tt, 0.154 % at ff_hot, X1P's least level 0.379 V at ss_cold.
