@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # xschem needs a HOME with .xschem: one of its own, so an empty HOME works
 XHOME   := $(CURDIR)/build/xhome
 
-.PHONY: all netlist table test pytest signoff check-tools clean drift crossings follower layout layout-png model plots flow sweep logic settle
+.PHONY: all netlist table test pytest signoff check-tools clean drift crossings follower layout layout-png model plots flow sweep logic settle thd-vtune
 .DELETE_ON_ERROR:
 
 all: table
@@ -106,12 +106,29 @@ PLOT_CORNERS := tt,ss_cold,ff_hot
 PLOTS_J ?= 6
 plots: netlist layout
 	@mkdir -p build/plots
-	@echo "signoff sim: ac noise thd settle at $(PLOT_CORNERS) (some 10 minutes on 6 cores)"
-	@signoff sim signoff/pilnoa.toml ac noise thd settle --corner $(PLOT_CORNERS) -j $(PLOTS_J) \
+	@echo "signoff sim: ac noise settle, and thd with its six larger levels, at $(PLOT_CORNERS) (some 10 minutes on 6 cores)"
+	@signoff sim signoff/pilnoa.toml ac noise settle --corner $(PLOT_CORNERS) -j $(PLOTS_J) \
 	  --out build/plots/sim >build/plots/sim.log 2>&1 \
 	  || { cat build/plots/sim.log >&2; echo "error: signoff sim of the plots' benches failed" >&2; exit 1; }
-	@grep -E "^row " build/plots/sim.log
+	@signoff sim signoff/pilnoa.toml thd --corner $(PLOT_CORNERS) -j $(PLOTS_J) --at levels=1 \
+	  --out build/plots/thd >build/plots/thd.log 2>&1 \
+	  || { cat build/plots/thd.log >&2; echo "error: signoff sim of the thd levels failed" >&2; exit 1; }
+	@grep -E "^row " build/plots/sim.log build/plots/thd.log
+	@mkdir -p build/plots/sim/spec/thd; for c in $$(echo $(PLOT_CORNERS) | tr ',' ' '); do \
+	  src=$$(ls -d build/plots/thd/spec/thd/$${c}_levels_1* | grep -v vtsel | head -1); \
+	  test -n "$$src" || { echo "error: no thd levels run at $$c" >&2; exit 1; }; \
+	  rm -rf build/plots/sim/spec/thd/$$c; cp -r $$src build/plots/sim/spec/thd/$$c; done
 	$(PYTHON) tools/plots.py --sim build/plots/sim --corners $(PLOT_CORNERS) --out doc
+
+# THD against VTUNE: both ends and the middle of the window (R31)
+THD_VTUNE_CORNERS ?= tt,fs_cold
+THD_VTUNE_J ?= 2
+thd-vtune: netlist layout
+	@mkdir -p build/thd_vtune
+	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches || echo ' with changes')"
+	@signoff sim signoff/pilnoa.toml thd --corner $(THD_VTUNE_CORNERS) -j $(THD_VTUNE_J) --at vtsel=0,0.5,1 \
+	  --out build/thd_vtune/sim >build/thd_vtune/sim.log 2>&1; rc=$$?; \
+	  grep -E "^thd [a-z_]+ " build/thd_vtune/sim.log; exit $$rc
 
 # settle bench outside its row (R25)
 # signoff sim judges the row on these runs too, so a run counts as done when every corner printed its figure

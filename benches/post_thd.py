@@ -1,7 +1,8 @@
-"""Post script of the thd bench (thd_out.txt: t, V(OUTP,OUTN), t, the source's peak amplitude).
+"""Post script of the thd bench (thd_out.txt: t, V(OUTP,OUTN), t, the source's peak amplitude, t, levels).
 
 thd_pct: harmonics 2 to 10 against the 1 kHz fundamental, over the eight whole periods from 2 ms to
-10 ms at 2 mVpp (the specification's row).
+10 ms at 2 mVpp (the specification's row, and thd_high_fc at VTUNE_HIGH_FC).
+The levels=1 run (make plots) also gives
 vout_thd05_vpp, vout_thd1_vpp (datasheet, design review R16): the six later levels (3 to 9 mVpp, one
 whole period each after 0.5 ms of settling) give THD against the output's fundamental (peak to peak,
 differential); each figure is the output at which THD first reaches 0.5 % or 1 %, interpolated linearly
@@ -19,6 +20,7 @@ from meas import MeasError, read_columns, thd  # noqa: E402
 F0 = 1e3
 # (start of the record read, input amplitude in Vpp) for each level after the 2 mVpp record
 LEVELS = [(10.5e-3 + 1.5e-3 * k, vpp) for k, vpp in enumerate((3e-3, 4e-3, 5e-3, 6e-3, 7.5e-3, 9e-3))]
+T_ROW = 10e-3
 T_END = 19e-3
 
 
@@ -51,19 +53,23 @@ def crossing(vout, pct, level):
 
 try:
     d = os.environ["SIGNOFF_DIR"]
-    a = read_columns(os.path.join(d, "thd_out.txt"), 4)
-    t, v, amp = a[:, 0], a[:, 1], a[:, 3]
-    if t[-1] < T_END * (1 - 1e-6):
-        raise MeasError(f"the transient stops at {t[-1]:g} s, before {T_END * 1e3:g} ms")
+    a = read_columns(os.path.join(d, "thd_out.txt"), 6)
+    t, v, amp, levels = a[:, 0], a[:, 1], a[:, 3], a[-1, 5] > 0.5
+    if t[-1] < T_ROW * (1 - 1e-6):
+        raise MeasError(f"the transient stops at {t[-1]:g} s, before {T_ROW * 1e3:g} ms")
     tw, vw = window(t, v, 2e-3, 8)
     rows = [(2e-3, fundamental_vpp(tw, vw, 2e-3, 8), thd(tw, vw, F0, 2e-3, nharm=10))]
+    print(f"thd_pct = {rows[0][2]:.5f}")
+    if not levels:
+        sys.exit(0)
+    if t[-1] < T_END * (1 - 1e-6):
+        raise MeasError(f"the levels run stops at {t[-1]:g} s, before {T_END * 1e3:g} ms")
     for t0, vpp in LEVELS:
         got = 2.0 * float(np.interp(t0 + 0.5e-3, t, amp))
         if abs(got - vpp) > 1e-6:
             raise MeasError(f"the source is {got * 1e3:g} mVpp at {t0:g} s, not {vpp * 1e3:g}")
         tw, vw = window(t, v, t0, 1)
         rows.append((vpp, fundamental_vpp(tw, vw, t0, 1), thd(tw, vw, F0, t0, nharm=10)))
-    print(f"thd_pct = {rows[0][2]:.5f}")
     with open(os.path.join(d, "thd_levels.txt"), "w") as f:
         f.write("vin_mvpp vout_vpp thd_pct\n")
         for vin, vo, p in rows:
