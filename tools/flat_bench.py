@@ -179,20 +179,24 @@ def startup_probes(devs):
     return out
 
 
+# settle switch gates: SET and SETB, and stage 2's release chain's copies of them
+SETTLE_GATES = ("xdut_set", "xdut_setb", "xdut_xstage2_set2", "xdut_xstage2_set2b")
+
+
 def leak_hits(devs):
     """The DC paths into each OTA input other than the pseudo-resistor's channel: the gate of each
     MOS whose gate is on VG (the input pair), and the drain or source of each MOS on VG whose gate is
-    SET or SETB (the settle switches), and the junction of the PR element's diffusion on VG (a MOS
-    with a drain or source on VG and its gate on neither VG nor SET/SETB): its channel current is
-    the pseudo-resistor's, its junction leakage is not. The capacitors (no DC path in the kit's
-    model) are left out. Returns {VG net: [(device, terminal, kind)]}."""
+    one of SETTLE_GATES (the settle switches), and the junction of the PR element's diffusion on VG (a
+    MOS with a drain or source on VG and its gate on neither VG nor a settle gate): its channel
+    current is the pseudo-resistor's, its junction leakage is not. The capacitors (no DC path in the
+    kit's model) are left out. Returns {VG net: [(device, terminal, kind)]}."""
     hits = {}
     for vg in ("xdut_xstage1_vg1p", "xdut_xstage1_vg1n", "xdut_xstage2_vg2p", "xdut_xstage2_vg2n"):
         h = [(d, t, "gate") for d, t in need(on(devs, vg, (1,)), f"OTA input gate on {vg}")]
         diff = on(devs, vg, (0, 2))
-        sw = [(d, t, "channel") for d, t in diff if d.nets[1] in ("xdut_set", "xdut_setb")]
-        pr = [(d, t, "junction") for d, t in diff if d.nets[1] not in ("xdut_set", "xdut_setb", vg)]
-        hits[vg] = h + need(sw, f"settle switch on {vg} (a MOS on it gated by SET or SETB)") + \
+        sw = [(d, t, "channel") for d, t in diff if d.nets[1] in SETTLE_GATES]
+        pr = [(d, t, "junction") for d, t in diff if d.nets[1] not in SETTLE_GATES + (vg,)]
+        hits[vg] = h + need(sw, f"settle switch on {vg} (a MOS on it gated by one of {', '.join(SETTLE_GATES)})") + \
             need(pr, f"pseudo-resistor element on {vg}")
     return hits
 
