@@ -88,6 +88,6 @@ EN2B:
 EN3: 
 EN3B: 
 SET: power-on pulse or SETTLE, high = settle
-SETB: complement
+SETB: complement (not used inside: the release chain takes SET)
 IBP2: 250 nA sunk by the bias block (PMOS diode here)
 IBN2: 250 nA sourced by the bias block (NMOS diode here)} 100 -200 0 0 0.12 0.12 {layer=8}

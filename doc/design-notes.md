@@ -634,6 +634,58 @@ point (the bench's deck with node and device prints, by hand through signoff sim
   24.7, 22.8 Hz. Code 0's corner rises because VG2 now starts at or under LS2, where the PR conducts
   more; every row is met at tt.
 
+## PR2's divided return: the gate followed LS2 (design review, R31 and R35)
+
+- Seen (thd at tt with vtsel=1, 09c5f57's parent with the string in): 1.21 % THD at VTUNE_HIGH_FC,
+  against 1.28 % before the divided return. The elements then ran from RT2 (LS2's difference divided by
+  4) to VG2, with their gates PRG still a replica's VGS above LS2.
+- Cause: PRG follows LS2 at 1 kHz (the replica's 1/gm, about 1.4 MOhm at 25 nA, into some 30 fF), so
+  the gate swung with the whole output while the channel saw a quarter of it: the conductance was
+  modulated as before.
+- Fix: the replica's source on RT2, and the converter's sinks (MSCD*, MSCE*) take its current back
+  out of RT2 instead of LS2, so that PRG follows the end that the elements return to. thd_high_fc at
+  tt then 0.059 % (09c5f57).
+
+## PR2's current against LS2 - VG2 (design review, R35)
+
+A DC sweep at tt, 27 C, with 25 nA in the replica (VTUNE_HIGH_FC): the old PR2 (4 x 0.5u/80u from LS2
+to VG2, replica source on LS2) and the new (4 x 0.5u/20u from RT2 = VG2 + (LS2 - VG2)/4, replica source
+on RT2); a deck by hand of the elements and the replica alone, ideal sources for the nodes.
+
+| LS2 - VG2 | old I | old I / (G0 V) | new I | new I / (G0 V) |
+|---|---|---|---|---|
+| -125 mV | -0.55 pA | 0.22 | -1.44 pA | 0.59 |
+| -62.5 mV | -0.49 pA | 0.39 | -0.92 pA | 0.76 |
+| +62.5 mV | +4.93 pA | 3.98 | +1.64 pA | 1.36 |
+| +125 mV | +48.2 pA | 19.4 | +4.59 pA | 1.90 |
+
+G0, the small-signal conductance at zero, is 19.9 pS old and 19.4 pS new (50 and 52 GOhm), so the
+lower corner stays where it was. The odd part of I / (G0 V) at 125 mV, what the differential output's
+third harmonic follows, falls from 9.8 to 1.24. The even part cancels between the two sides.
+thd_high_fc over the five corners: 0.058 to 0.064 % (thd at tt, ss_cold, ff_hot, fs_cold, sf_hot with
+vtsel=1, 09c5f57), against 1.01 to 1.50 % before.
+
+The string: eight rhigh units of 2 MOhm between LS2N and LS2P, with RT2P three units from LS2N, RT2N
+three from LS2P and VL2 at the centre. It passes the common mode whole, so its mismatch converts no
+common mode. The followers carry 50 nA (25 nA before), so that the string's current at 2 mVpp in
+stays some 0.4 of it. A gate bias for each element from its own source was not taken: each element
+would need its own replica current, and with one gate the ratio to the replica, which sets both ends
+of the tuning window, stays one count.
+
+## Stage 2's settle path: one level and an output switch (design review, R34 and R36)
+
+- While SET2 is high, VG2P and VG2N are switched to VL2, the string's centre: one level for both, so
+  neither the followers' VGS difference nor a loop sets the held state. The lv switch MOSN/MOSP holds
+  OUTP and OUTN together while SET3 is high, so OTA2 drives no differential loop. The tune converter's
+  preset (MTP, MTQ) ends on SET3B, after VG2's switches open.
+- SET2 and SET3 come from six slow hv inverters (0.3u/20u, as the bias core's) in stage 2, driven by
+  SET. The settle bench's deck by hand with stage 2's nodes saved (0.5 us steps), SET's fall to SET2's
+  fall, SET3B's rise and SET3's fall: 2.40, 3.16 and 3.51 us at tt; 4.13, 5.41 and 6.03 us at ss_cold.
+- The same runs: while SET is high, OUTP - OUTN is within 2 mV (1.9 mV peak to peak at ss_cold) and
+  VG2P - VG2N is 0 but for the artefact's edges. At SET3's fall VG2P - VG2N is -0.16 mV (ss_cold) and
+  -0.19 mV (tt). Between SET2's and SET3's falls VL2 and RT2 rise some 25 mV over VG2 (the preset's
+  end discharges PRG into RT2) and come back within 20 us, with VG2 already isolated.
+
 ## Fast settle: the held sample at ss_cold (design review, R25)
 
 - Seen (settle at ss_cold, be3d7a6): settle_recovery_ms 10, no window recovers. The held offset is
