@@ -191,6 +191,74 @@ def phase_margin(f, t):
     return float(180.0 + phu), fu
 
 
+def middlebrook_ports(y, series, shunt, w):
+    """Loop gain by Middlebrook's double injection, from the admittance matrix y[f, n, n] of the
+    ports of an sp analysis: each break is a series port (driver side to load side, v = V(driver) -
+    V(load)) and a shunt port (load side to ground). series, shunt: the two ports' indices of each
+    break; w: the loop's weight on each break (+1, -1 or 0). Breaks outside the loop stay closed
+    (series port shorted, shunt port open).
+    Voltage injection w on the series ports: Tv = -w.V(driver) / w.V(load).
+    Current injection w into the load sides: Ti = -w.I / (w.I + w.w), I the current through each
+    series port from driver to load. T = (Tv Ti - 1) / (Tv + Ti + 2). Returns (t, tv, ti)."""
+    y = np.asarray(y)
+    series, shunt = list(series), list(shunt)
+    w = np.asarray(w, dtype=complex)
+    if y.ndim != 3 or y.shape[1] != y.shape[2] or not np.all(np.isfinite(y)):
+        raise MeasError("middlebrook_ports: admittance matrix is not finite or not square")
+    if not (len(series) == len(shunt) == w.size) or not np.any(w):
+        raise MeasError("middlebrook_ports: one series port, one shunt port and one weight a break")
+    ss, sh = y[:, series][:, :, series], y[:, series][:, :, shunt]
+    hs, hh = y[:, shunt][:, :, series], y[:, shunt][:, :, shunt]
+
+    def solve(vs, ih):
+        # known: series port voltages vs, shunt port currents ih (into the load nodes)
+        vh = np.linalg.solve(hh, (ih - hs @ vs)[..., None])[..., 0]
+        i_s = ss @ vs + (sh @ vh[..., None])[..., 0]
+        return vh, i_s
+
+    zero = np.zeros_like(w)
+    vh, _ = solve(w, zero)
+    tv = -((w + vh) @ w) / (vh @ w)
+    _, i_s = solve(zero, w)
+    i_w = -i_s @ w          # current through the series ports, driver to load
+    ti = -i_w / (i_w + w @ w)
+    t = (tv * ti - 1.0) / (tv + ti + 2.0)
+    if not np.all(np.isfinite(t)):
+        raise MeasError("middlebrook_ports: the loop gain is not finite")
+    return t, tv, ti
+
+
+def read_ports(path, ports_path):
+    """Read an ngspice wrdata file of an sp analysis's Y_i_j (wr_singlescale, wr_vecnames) and the
+    ports map (number, break, kind a line) into (f, y[f, n, n], {break: (series, shunt)}) with
+    0-based port indices."""
+    brk = {}
+    for r in _rows(ports_path):
+        if len(r) != 3 or r[2] not in ("series", "shunt"):
+            raise MeasError(f"{ports_path}: a line is not 'number break series|shunt'")
+        brk.setdefault(r[1], {})[r[2]] = int(r[0]) - 1
+    if not brk or any(set(v) != {"series", "shunt"} for v in brk.values()):
+        raise MeasError(f"{ports_path}: each break needs one series and one shunt port")
+    n = 2 * len(brk)
+    rows = _rows(path)
+    if len(rows) < 4:
+        raise MeasError(f"{path}: {len(rows)} rows, need a header and three points")
+    head, data = rows[0], _numbers(path, rows[1:], 1 + 2 * n * n, 3)
+    col = {}
+    for k, name in enumerate(head):
+        col.setdefault(name, k)
+    y = np.zeros((data.shape[0], n, n), dtype=complex)
+    for i in range(n):
+        for j in range(n):
+            name = f"Y_{i + 1}_{j + 1}"
+            if name not in col:
+                raise MeasError(f"{path}: no column {name}")
+            y[:, i, j] = data[:, col[name]] + 1j * data[:, col[name] + 1]
+    f = data[:, 0]
+    _increasing("read_ports", f)
+    return f, y, {b: (v["series"], v["shunt"]) for b, v in brk.items()}
+
+
 def _rows(path):
     try:
         with open(path) as fh:

@@ -9,8 +9,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from meas import (MeasError, corners, decay_time, falling_edge, integrated_noise, nef, phase_margin,  # noqa: E402
-                  read_columns, read_complex, read_table, recovery, rejection_db, thd, windows)
+from meas import (MeasError, corners, decay_time, falling_edge, integrated_noise, middlebrook_ports, nef,  # noqa: E402
+                  phase_margin, read_columns, read_complex, read_table, recovery, rejection_db, thd, windows)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -73,6 +73,24 @@ def test_phase_margin_two_pole_loop():
     pm, fu = phase_margin(d[:, 0], d[:, 1] + 1j * d[:, 2])
     assert pm == pytest.approx(84.374869065, abs=0.05)
     assert fu == pytest.approx(9950.849942, rel=2e-3)
+
+
+def test_middlebrook_ports_known_loop():
+    # a driver of gain A behind Go into a load GL: T = A Go / (Go + GL) = 20 for any frequency.
+    # port 0 in series from driver a to load b, port 1 from b to ground: i0 = ia, i1 = i0 + ib
+    go, gl, a = 1e-3, 4e-3, 100.0
+    y = np.zeros((3, 2, 2), dtype=complex)
+    y[:, 0, 0], y[:, 0, 1] = go, go + a * go
+    y[:, 1, 0], y[:, 1, 1] = go, go + a * go + gl
+    t, tv, ti = middlebrook_ports(y, [0], [1], [1])
+    assert np.allclose(t, 20.0)
+    # two breaks, a loop on the first alone: the second stays closed and loads nothing
+    y2 = np.zeros((3, 4, 4), dtype=complex)
+    y2[:, :2, :2] = y
+    y2[:, 2:, 2:] = y
+    assert np.allclose(middlebrook_ports(y2, [0, 2], [1, 3], [1, 0])[0], 20.0)
+    with pytest.raises(MeasError):
+        middlebrook_ports(y, [0], [1], [0])
 
 
 @pytest.mark.parametrize("name", ["bad_empty.txt", "bad_short.txt", "bad_nan.txt"])

@@ -166,6 +166,51 @@ def loop_probes(devs):
     return out
 
 
+def settle_breaks(devs):
+    """Breaks on each stage's settle path, as (name, driver net, load net): the gates of the OTA's
+    input pair (every MOS gate on VGkP or VGkN, net NET_g, the load side) split from everything else
+    on the net (the settle switch, the pseudo-resistor, the capacitors and the wiring: the driver)."""
+    out = []
+    for k, stage in ((1, "xdut_xstage1"), (2, "xdut_xstage2")):
+        for side in ("p", "n"):
+            net = f"{stage}_vg{k}{side}"
+            for d, t in need(on(devs, net, (1,)), f"OTA{k} input gate on {net}"):
+                d.nets[t] = net + "_g"
+            out.append((f"set{k}_{side}", net, net + "_g"))
+    return out
+
+
+def ports(breaks, run_dir):
+    """Each break as two ports of an sp analysis: a series port from the driver to the load net (its
+    voltage is the voltage injection) and a shunt port from the load net to VSS (its current the
+    current injection). One operating point gives the admittance matrix of every port, from which
+    the post solves each injection; ports.txt maps the port numbers to the breaks."""
+    lines, rows = [], []
+    for i, (name, drv, load) in enumerate(breaks):
+        s, h = 2 * i + 1, 2 * i + 2
+        # 1 ohm in series drops nothing; 1 Tohm to VSS draws a picoampere a volt from a driven node
+        lines += [f"vport{s} {drv} {load} dc 0 ac 1 portnum {s} z0 1",
+                  f"vport{h} {load} 0 dc 0 ac 1 portnum {h} z0 1e12"]
+        rows += [f"{s} {name} series", f"{h} {name} shunt"]
+    open(os.path.join(run_dir, "ports.txt"), "w").write("\n".join(rows) + "\n")
+    return lines
+
+
+def wr_ports(body, n):
+    """The deck's '* @wr_ports FILE' lines, as wrdata of every port's admittance."""
+    ys = " ".join(f"Y_{i}_{j}" for i in range(1, n + 1) for j in range(1, n + 1))
+    out = []
+    for ln in body:
+        w = ln.split()
+        if len(w) == 3 and w[:2] == ["*", "@wr_ports"]:
+            out.append(ln[:len(ln) - len(ln.lstrip())] + f"wrdata {w[2]} {ys}")
+        else:
+            out.append(ln)
+    if out == body:
+        fail("the deck has no '* @wr_ports FILE' line")
+    return out
+
+
 def startup_probes(devs):
     """A 0 V ammeter vam_NET in each current that the bias leg delivers (IBP1, IBN1, IBP2, IBN2),
     between the leg's own terminals on the net and every other terminal on it."""
@@ -266,8 +311,8 @@ def figures(text):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "startup", "leak"):
-        fail("usage: flat_bench.py loop|startup|leak")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "loop_settle", "startup", "leak"):
+        fail("usage: flat_bench.py loop|loop_settle|startup|leak")
     bench = sys.argv[1]
     header, run_dir = env("SIGNOFF_HEADER"), env("SIGNOFF_DIR")
     devs = chain()
@@ -278,6 +323,9 @@ def main():
     probes, hits = [], {}
     if bench == "loop":
         probes = loop_probes(devs)
+    elif bench == "loop_settle":
+        probes = ports(settle_breaks(devs), run_dir)
+        body = wr_ports(body, len(probes))
     elif bench == "startup":
         probes = startup_probes(devs)
     else:
