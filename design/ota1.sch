@@ -165,16 +165,26 @@ C {devices/lab_pin.sym} 2120 1350 0 1 {name=l_157 sig_type=std_logic lab=VBNC}
 N 2120 1430 2120 1450 {lab=nb1}
 C {devices/lab_pin.sym} 2120 1450 0 1 {name=l_159 sig_type=std_logic lab=nb1}
 T {VBNC diode: copy of the cascode at its current density (same VGS and body effect)} 2210 1380 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MBND l=100u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1380 400 1360 400 {lab=VBNC}
-C {devices/lab_pin.sym} 1360 400 0 0 {name=l_163 sig_type=std_logic lab=VBNC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MBND l=40u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1380 400 1360 400 {lab=nb1}
+C {devices/lab_pin.sym} 1360 400 0 0 {name=l_163 sig_type=std_logic lab=nb1}
 N 1420 400 1440 400 {lab=VSS}
 C {devices/lab_pin.sym} 1440 400 0 1 {name=l_165 sig_type=std_logic lab=VSS}
 N 1420 370 1420 350 {lab=nb1}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=l_167 sig_type=std_logic lab=nb1}
 N 1420 430 1420 450 {lab=VSS}
 C {devices/lab_pin.sym} 1420 450 0 1 {name=l_169 sig_type=std_logic lab=VSS}
-T {self-cascode with MBNH, gate on VBNC, in triode: fp about 4 UT + 50 mV, rising with temperature as the sinks' VDS(sat) (design review, R30)} 1510 380 0 0 0.22 0.22 {layer=4}
+T {diode at half the sink unit's width, MBNE beside it: fp 0.19 to 0.23 V at every corner, within 0.02 to 0.09 V of the sinks' VDS(sat) (design review, R30)} 1510 380 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1600 0 0 {name=MBNE l=200u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2080 1600 2060 1600 {lab=VBNC}
+C {devices/lab_pin.sym} 2060 1600 0 0 {name=l_mbne1 sig_type=std_logic lab=VBNC}
+N 2120 1600 2140 1600 {lab=VSS}
+C {devices/lab_pin.sym} 2140 1600 0 1 {name=l_mbne2 sig_type=std_logic lab=VSS}
+N 2120 1570 2120 1550 {lab=nb1}
+C {devices/lab_pin.sym} 2120 1550 0 1 {name=l_mbne3 sig_type=std_logic lab=nb1}
+N 2120 1630 2120 1650 {lab=VSS}
+C {devices/lab_pin.sym} 2120 1650 0 1 {name=l_mbne4 sig_type=std_logic lab=VSS}
+T {triode path beside MBND, a self-cascode with MBNH: rises with temperature as the diode falls} 2210 1580 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MBPD l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1380 600 1360 600 {lab=VBPC}
 C {devices/lab_pin.sym} 1360 600 0 0 {name=l_173 sig_type=std_logic lab=VBPC}

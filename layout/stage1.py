@@ -41,7 +41,8 @@ SIZES = {
     "XMBTN": ("nmos",    1.6, 40.0, 1, 1),
     "XMBNP": ("pmos",    0.8,  8.0, 1, 1),
     "XMBNH": ("nmosHV",  5.4, 10.0, 1, 1),
-    "XMBND": ("nmos",    0.3, 100.0, 1, 1),
+    "XMBND": ("nmos",    2.0, 40.0, 1, 1),
+    "XMBNE": ("nmos",    0.3, 200.0, 1, 1),
     "XMBPD": ("pmos",   0.15, 20.0, 1, 1),
     "XMBPN": ("nmos",    1.6, 40.0, 1, 1),
     # ota1: common-mode feedback, PMOS pairs each in its own well (design review, R13); the rows
@@ -108,7 +109,7 @@ NETS = {
     "XMTN": (O+"topn", O+"VBT", "VDD", "VDD"), "XMTP": (O+"topp", O+"VBT", "VDD", "VDD"),
     "XMBTD": (O+"VBT", O+"VBT", "VDD", "VDD"), "XMBTN": (O+"VBT", "IBN1", "VSS", "VSS"),
     "XMBNP": (O+"VBNC", "IBP1", "VDD", "VDD"), "XMBNH": (O+"VBNC", O+"VBNC", O+"nb1", "VSS"),
-    "XMBND": (O+"nb1", O+"VBNC", "VSS", "VSS"), "XMBPD": (O+"VBPC", O+"VBPC", "VDD", "VDD"),
+    "XMBND": (O+"nb1", O+"nb1", "VSS", "VSS"), "XMBNE": (O+"nb1", O+"VBNC", "VSS", "VSS"), "XMBPD": (O+"VBPC", O+"VBPC", "VDD", "VDD"),
     "XMBPN": (O+"VBPC", "IBN1", "VSS", "VSS"),
     "XMCT1": (O+"cs1", "IBP1", "VDD", "VDD"), "XMCT2": (O+"cs2", "IBP1", "VDD", "VDD"),
     "XMD1": (O+"cma", "X1P", O+"cs1", O+"cs1"), "XMD2": (O+"cmb", "VCM1", O+"cs1", O+"cs1"),
@@ -152,8 +153,7 @@ S = ("XMSN.%d", "XMSP.%d")
 CMFB_N = ["XCFF1", "D:DCN", "XMDB", "XMDA", "XMDM", "D:DCN", "XCFF2"]
 ROWS = [
     [("n", "VSS", False, common_centroid("ABABABA", (0, 0), S, "D:DSINK") + ["XMBTN"])],
-    # a dummy where XMBND was: the sink rows stay aligned
-    [("n", "VSS", False, common_centroid("BABABAB", (4, 3), S, "D:DSINK") + ["D:DSINK"])],
+    [("n", "VSS", False, common_centroid("BABABAB", (4, 3), S, "D:DSINK") + ["XMBND"])],
     [("n", "VSS", False, common_centroid("BABABAB", (7, 7), S, "D:DSINK") + ["XMBPN"])],
     [("n", "VSS", False, common_centroid("ABABABA", (10, 11), S, "D:DSINK") + ["XMNREF"])],
     # the output switch's inverters at both ends, in a channel with no VG1 track
@@ -168,7 +168,7 @@ ROWS = [
     [("n", "VSS", True, ["nXMQF", "nXMQS"])],
     [("n", "VSS", True, ["pXMSW", "pXMPRS", "pXMFBE", "XMNCN", "XMNCP", "XMBNH",
                          "XMQN", "nXMFBE", "nXMPRS", "nXMSW"]),
-     ("n", "VSS", False, ["XMBND"])],                                 # XMBNH's self-cascode
+     ("n", "VSS", False, ["XMBNE"])],                                 # beside XMBNH
     [("p", "VDD", False, ["XMPREF", "XMWP1", "XMWP2", "XMT", "D:DTOP", "XMTN", "XMTP", "D:DTOP",
                           "XMBTD", "XMBPD", "XMBNP", "XMOP.0", "XMPCN", "XMPCP", "XMOP.1"]),
      ("p", "VDD", True, ["XMIAP", "XMIBP"])],
