@@ -31,8 +31,10 @@ echo "gain1_db = $&g"
 * held offset: four whole periods after 0.5 ms, harmonics 2 to 10 against the fundamental
 tran 1u 4.5m 0.5m
 linearize v(outp) v(outn)
-let vx = v(outp) - v(outn)
-let ph = 2 * pi * 1k * time
+* whole periods only: the record's last sample is the first of a fifth period
+let nl = length(time) - 2
+let vx = v(outp)[0,nl] - v(outn)[0,nl]
+let ph = 2 * pi * 1k * time[0,nl]
 let h1 = 0
 let hn = 0
 let k = 1

@@ -821,3 +821,35 @@ asymptote at 10 Hz.
   0 C once the cascodes have their headroom, so the bias core's VCM1 stack is unchanged.
 - Result: stage1_gain (signoff run signoff/stage1.toml, extracted) thd_held_pct 0.155 % at ss_cold,
   0.160 % at tt, 0.154 % at ff_hot, X1P's least level 0.379 V at ss_cold.
+
+## Stage 1's settle path: an output switch and one level for both VG1 (design review, R29, R34)
+
+- Seen: 'Fast settle: stage 1's settle loop oscillates at ff_hot' (X1P 0.14 to 0.94 V at 254 kHz
+  while SET is high); by R34, VG1P - VG1N settles to the two boost followers' VGS difference.
+- Fix: an output switch across X1P and X1N, MON/MOP, a transmission gate of lv devices 4u/0.5u
+  (1.6 kOhm at ss_cold with X1 at 0.42 VDD, 0.4 kOhm at ff_hot: gm1 Ron about 0.13 at worst), and the
+  two boost followers' outputs joined (LSB1), so both VG1 settle to one level from the common mode
+  of X1 and the differential loop through the followers is gone. The n half is gated by S1 (SETB
+  through one slow hv inverter, MIAP/MIAN), the p half by S1B (SET through one, MIBP/MIBN): the p
+  half opens one slow edge after SET falls, after the input switches. A transmission gate because
+  the lv NMOS alone from one inverter could only take SETB's phase, which falls with SET, and a
+  PMOS alone has some 0.43 V of VSG at ss_cold.
+- The minimum length, 0.13 um, was tried first: 3.1 kOhm at 4 um and ss_cold (shorter channels have
+  the higher threshold here) and, in the layout, the via pads of its source and drain strips 0.11 um
+  apart (M1.b, M2.b); 0.5 um has both fixed.
+- Phases in a copy of the settle deck with stage 1's nodes saved (build/hand/settle_body.sp,
+  schematic, first cut of this section): S1 falls 1.7 us and 1.1 us before SET's 50 % crossing, S1B
+  rises 0.6 us and 0.4 us after it, at tt and ff_hot. While SET is high X1P - X1N stays within
+  0.16 mV (tt) and 0.09 mV (ff_hot), with no oscillation; VG1P - VG1N within 0.01 mV but for the
+  artefact's edges (up to 48 mV for some microseconds). After the release X1 carries -78 mV of held
+  offset under its tone, with 0.009 % (tt) and 0.036 % (ff_hot) THD in the first window.
+- The first fix of R30, MBND alone as a self-cascode (0.3/100 on VBNC), held fn at 0.15 to 0.22 V
+  but broke startup_cm1_vdd_ends: startup at tt gave vcm1_err_mv 29.95 at 1.32 V, and hand op decks
+  46 mV at ss_cold, 1.32 V and -33 mV at ff_hot, 1.08 V (0.3/145). The first-stage common mode
+  follows the sinks' drain voltage (their output conductance moves their current, which CMFB1's tail
+  share corrects only in part): some -0.3 mV a millivolt of fn. The self-cascode alone rises some
+  75 mV from ss_cold to ff_hot, the diode alone falls some 70 mV; half-width diode and triode path
+  side by side (MBND 2u/40u, MBNE 0.3/200) hold fn at 0.19 to 0.23 V at every corner and supply end.
+- Result (startup at the five corners and both supply ends, stage 1 extracted): vcm1_err_mv at most
+  25.8 (fs_cold, 1.32 V; 19.5 before), sink1_vds_v at least 0.193 V (ff_hot), tail1_vsd_v at least
+  0.221 V (fs_cold), vg1_err_mv at most 3.5; stage1_gain's thd_held_pct 0.185 % at ss_cold.
