@@ -807,20 +807,28 @@ asymptote at 10 Hz.
   that holds -80 mV at X1): 0.77 % THD, X1P down to 0.336 V, as in the settle bench (R25's note).
 - Cause: the sinks' drains (fn, fp) sat at 0.255 V at ss_cold, 0.231 V at tt and 0.186 V at ff_hot
   against the sinks' VDS(sat) of 0.143, 0.155 and 0.174 V (PSP's vdss): VBNC stacked MBNH on a diode,
-  MBND, whose VGS falls with temperature and process while VDS(sat) rises. The cascodes left triode
-  only above some 0.37 V at ss_cold, and X1P's held offset and tone took it below that.
-- Fix: MBND (0.3/100, lv) takes its gate from VBNC, in triode under MBNH, a self-cascode: its drain
-  sits some UT ln(1 + S_MBNH / S_MBND) up, which rises with temperature. fn then 0.154 V at ss_cold,
-  0.150 V at fs_cold, 0.177 V at tt, 0.217 V at ff_hot, 0.223 V at sf_hot (hand op decks on the
-  schematic): 4 UT + 50 mV is 0.144 V at 0 C and 0.168 V at 70 C. Tried 0.3/40, 0.3/60, 0.3/80 and
-  0.3/130: the first three leave fn under VDS(sat) at ss_cold (0.064 to 0.129 V); 0.3/130 raises fn
-  at ff_hot to 0.260 V with no gain at cold.
+  MBND, whose VGS falls from cold to hot and from slow to fast while VDS(sat) rises. The cascodes
+  left triode only above some 0.37 V at ss_cold, and X1P's held offset and tone took it below that.
+- First try: MBND as a self-cascode under MBNH (0.3/100, gate on VBNC, in triode), whose drain rises
+  with temperature: fn 0.154 V at ss_cold, 0.177 V at tt, 0.217 V at ff_hot, THD 0.152 % (same deck).
+  It broke startup_cm1_vdd_ends: startup at tt gave vcm1_err_mv 29.95 at 1.32 V, and hand op decks
+  46 mV at ss_cold, 1.32 V, and, with 0.3/145, -33 mV at ff_hot, 1.08 V. The first-stage common mode
+  follows fn (the sinks' output conductance moves their current, which CMFB1's tail share corrects
+  only in part), some -0.3 mV a millivolt, so fn must stay near 0.2 V at every corner: the
+  self-cascode rises some 75 mV from ss_cold to ff_hot, the diode falls some 70 mV.
+- Fix: both side by side: MBND a diode at half the sink unit's width (2u/40u), MBNE (0.3/200, gate on
+  VBNC) in triode beside it. fn 0.19 to 0.23 V at every corner and supply end (hand op decks), 0.22 V
+  at ss_cold: the cascodes leave triode some 30 mV lower than before.
 - VCM1: the same deck with VCM1 forced to 0.38, 0.40, 0.42 and 0.44 VDD gives 0.1526, 0.1525,
-  0.1523 and 0.1523 % at -80 mV held, and with +-194 mV held 0.370 / 0.378 % at 0.40 VDD and
-  0.372 / 0.380 % at 0.42 VDD: 0.4 VDD is within the flat middle of X1's linear range at 1.08 V and
-  0 C once the cascodes have their headroom, so the bias core's VCM1 stack is unchanged.
-- Result: stage1_gain (signoff run signoff/stage1.toml, extracted) thd_held_pct 0.155 % at ss_cold,
-  0.160 % at tt, 0.154 % at ff_hot, X1P's least level 0.379 V at ss_cold.
+  0.1523 and 0.1523 % at -80 mV held (first try's bias), and with +-194 mV held 0.370 / 0.378 % at
+  0.40 VDD and 0.372 / 0.380 % at 0.42 VDD: 0.4 VDD lies in the flat middle of X1's range at 1.08 V
+  and 0 C, so the bias core's VCM1 stack is unchanged.
+- Result: stage1_gain (signoff run signoff/stage1.toml, extracted) thd_held_pct 0.185 % at ss_cold,
+  0.154 % at tt, 0.167 % at ff_hot, X1P's least level 0.346 V at ss_cold; startup at the five corners
+  and both supply ends (stage 1 extracted): vcm1_err_mv at most 25.8 (fs_cold, 1.32 V; 19.5 before),
+  sink1_vds_v at least 0.193 V (ff_hot), tail1_vsd_v at least 0.221 V (fs_cold), vg1_err_mv at most
+  3.5. With -116 mV held (80 mV and three sigmas of R34's step) the hand deck gives 0.36 % at
+  ss_cold.
 
 ## Stage 1's settle path: an output switch and one level for both VG1 (design review, R29, R34)
 
@@ -843,13 +851,3 @@ asymptote at 10 Hz.
   0.16 mV (tt) and 0.09 mV (ff_hot), with no oscillation; VG1P - VG1N within 0.01 mV but for the
   artefact's edges (up to 48 mV for some microseconds). After the release X1 carries -78 mV of held
   offset under its tone, with 0.009 % (tt) and 0.036 % (ff_hot) THD in the first window.
-- The first fix of R30, MBND alone as a self-cascode (0.3/100 on VBNC), held fn at 0.15 to 0.22 V
-  but broke startup_cm1_vdd_ends: startup at tt gave vcm1_err_mv 29.95 at 1.32 V, and hand op decks
-  46 mV at ss_cold, 1.32 V and -33 mV at ff_hot, 1.08 V (0.3/145). The first-stage common mode
-  follows the sinks' drain voltage (their output conductance moves their current, which CMFB1's tail
-  share corrects only in part): some -0.3 mV a millivolt of fn. The self-cascode alone rises some
-  75 mV from ss_cold to ff_hot, the diode alone falls some 70 mV; half-width diode and triode path
-  side by side (MBND 2u/40u, MBNE 0.3/200) hold fn at 0.19 to 0.23 V at every corner and supply end.
-- Result (startup at the five corners and both supply ends, stage 1 extracted): vcm1_err_mv at most
-  25.8 (fs_cold, 1.32 V; 19.5 before), sink1_vds_v at least 0.193 V (ff_hot), tail1_vsd_v at least
-  0.221 V (fs_cold), vg1_err_mv at most 3.5; stage1_gain's thd_held_pct 0.185 % at ss_cold.
