@@ -804,13 +804,14 @@ asymptote at 10 Hz.
 ## Stage 1's held sample at ss_cold: the NMOS cascode's bias (design review, R30)
 
 - Seen (a hand deck of stage 1 alone, schematic, ss_cold, 2 mVpp at 1 kHz on a 1.03 mV input step
-  that holds -80 mV at X1): 0.77 % THD, X1P down to 0.336 V, as in the settle bench (R25's note).
+  that holds -80 mV at X1, harmonics 2 to 10 over four whole periods): 0.72 % THD, X1P down to
+  0.336 V, as in the settle bench (R25's note).
 - Cause: the sinks' drains (fn, fp) sat at 0.255 V at ss_cold, 0.231 V at tt and 0.186 V at ff_hot
   against the sinks' VDS(sat) of 0.143, 0.155 and 0.174 V (PSP's vdss): VBNC stacked MBNH on a diode,
   MBND, whose VGS falls from cold to hot and from slow to fast while VDS(sat) rises. The cascodes
   left triode only above some 0.37 V at ss_cold, and X1P's held offset and tone took it below that.
 - First try: MBND as a self-cascode under MBNH (0.3/100, gate on VBNC, in triode), whose drain rises
-  with temperature: fn 0.154 V at ss_cold, 0.177 V at tt, 0.217 V at ff_hot, THD 0.152 % (same deck).
+  with temperature: fn 0.154 V at ss_cold, 0.177 V at tt, 0.217 V at ff_hot.
   It broke startup_cm1_vdd_ends: startup at tt gave vcm1_err_mv 29.95 at 1.32 V, and hand op decks
   46 mV at ss_cold, 1.32 V, and, with 0.3/145, -33 mV at ff_hot, 1.08 V. The first-stage common mode
   follows fn (the sinks' output conductance moves their current, which CMFB1's tail share corrects
@@ -819,16 +820,20 @@ asymptote at 10 Hz.
 - Fix: both side by side: MBND a diode at half the sink unit's width (2u/40u), MBNE (0.3/200, gate on
   VBNC) in triode beside it. fn 0.19 to 0.23 V at every corner and supply end (hand op decks), 0.22 V
   at ss_cold: the cascodes leave triode some 30 mV lower than before.
-- VCM1: the same deck with VCM1 forced to 0.38, 0.40, 0.42 and 0.44 VDD gives 0.1526, 0.1525,
-  0.1523 and 0.1523 % at -80 mV held (first try's bias), and with +-194 mV held 0.370 / 0.378 % at
-  0.40 VDD and 0.372 / 0.380 % at 0.42 VDD: 0.4 VDD lies in the flat middle of X1's range at 1.08 V
-  and 0 C, so the bias core's VCM1 stack is unchanged.
-- Result: stage1_gain (signoff run signoff/stage1.toml, extracted) thd_held_pct 0.185 % at ss_cold,
-  0.154 % at tt, 0.167 % at ff_hot, X1P's least level 0.346 V at ss_cold; startup at the five corners
-  and both supply ends (stage 1 extracted): vcm1_err_mv at most 25.8 (fs_cold, 1.32 V; 19.5 before),
-  sink1_vds_v at least 0.193 V (ff_hot), tail1_vsd_v at least 0.221 V (fs_cold), vg1_err_mv at most
-  3.5. With -116 mV held (80 mV and three sigmas of R34's step) the hand deck gives 0.36 % at
-  ss_cold.
+- VCM1, not moved: the same deck with VCM1 forced to 0.38, 0.40 and 0.44 VDD gives 0.22, 0.082 and
+  0.017 % at -80 mV held (ss_cold): the middle of X1's range at 1.08 V and 0 C lies above 0.4 VDD,
+  and 0.4 VDD already meets the aim. Moving it changes startup_cm1's reference (0.4 VDD in
+  benches/post_startup.py), the VCM1 stack that the planted fault bias_vcm1_tap patches, and the
+  headroom of CMFB1's PMOS tails at ss_cold; left for the bias core's drawing.
+- An earlier reading of 0.15 % at every offset and VCM1 was the harmonics' sum taken over four
+  periods and one sample: the DC of the held offset leaked into every bin. The bench and the hand
+  deck now leave the last sample out.
+- Result: stage1_gain (signoff sim signoff/stage1.toml, extracted) thd_held_pct 0.072 % at ss_cold,
+  0.012 % at tt, 0.072 % at ff_hot, X1P's least level 0.346 V at ss_cold (the hand deck: 0.082 % at
+  -80 mV and 0.23 % at -116 mV, 80 mV and three sigmas of R34's step, either sign); startup at the
+  five corners and both supply ends (stage 1 extracted): vcm1_err_mv at most 25.8 (fs_cold, 1.32 V;
+  19.5 before), sink1_vds_v at least 0.193 V (ff_hot), tail1_vsd_v at least 0.221 V (fs_cold),
+  vg1_err_mv at most 3.5.
 
 ## Stage 1's settle path: an output switch and one level for both VG1 (design review, R29, R34)
 
