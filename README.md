@@ -107,7 +107,7 @@ Planted faults: bias_vcm1_tap (a diode of the VCM1 stack wired one node up; star
 capbank_c2b_on_p1 (a capacitor unit's label on the wrong switch node; gain_50, and the model's code-1
 gain moves with it), logic_en3_or (en3 as OR in the RTL; logic_bench), settle_stage2_on_por (stage 2's
 settle switches left on the power-on pulse; settle_recovery) and, in signoff/stage1.toml,
-layout_cf_sides_swapped (LVS). All but settle_stage2_on_por are caught; that one signoff cannot judge while the settle row misses without it, and where the row is met it stays met with the fault (0, 0.32 and 0.41 ms at tt, fs_cold and sf_hot in run H), because stage 1 is held during SETTLE and stage 2 has no sample to hold (signoff/pending). Stage 1: 282,090 um2 drawn; one channel about 0.37 mm2 and pilnoa4 about 1.45 mm2 with the rest estimated (datasheet, 'Area').
+layout_cf_sides_swapped (LVS). All but settle_stage2_on_por are caught; that one signoff cannot judge while the settle row misses without it, and where the row is met it stays met with the fault (0, 0.32 and 0.41 ms at tt, fs_cold and sf_hot in run H), because stage 1 is held during SETTLE and stage 2 has no sample to hold (signoff/pending). Stage 1: 283,090 um2 drawn; one channel about 0.37 mm2 and pilnoa4 about 1.45 mm2 with the rest estimated (datasheet, 'Area').
 
 Each bench's CPU time, summed over its runs (each run one ngspice thread), from the run folders'
 file times in run G, where no more runs than cores went side by side: ac 433 s (5 runs), noise

@@ -226,18 +226,18 @@ of the cell's supply, p4_startup, run H).
 
 | Block | Area | How |
 |---|---|---|
-| Stage 1 (OTA1, CMFB1, two dcfb1, Cin1 and Cf1 arrays, local bias) | 282,090 um2 | drawn: layout/stage1.py, stage1.area_um2 of `signoff run signoff/stage1.toml` |
-| Bias core (IREF mirror, cascode biases, VCM1, VCM2, power-on pulse, SET) | 15,397 um2 | estimated |
-| Bias leg (one channel's currents, VHOLD with its preset and 4 pF of decoupling) | 28,808 um2 | estimated |
-| Stage 2 (OTA2, CMFB2, Cin2, two capbanks, two dcfb2, VTUNE converter) | 46,738 um2 | estimated |
+| Stage 1 (OTA1, CMFB1, two dcfb1, Cin1 and Cf1 arrays, local bias) | 283,090 um2 | drawn: layout/stage1.py, stage1.area_um2 of `signoff run signoff/stage1.toml` |
+| Bias core (IREF mirror, cascode biases, VCM1, VCM2, power-on pulse, SET) | 15,396 um2 | estimated |
+| Bias leg (one channel's currents, VHOLD with its preset and 4 pF of decoupling) | 28,805 um2 | estimated |
+| Stage 2 (OTA2, CMFB2, Cin2, two capbanks, two dcfb2, VTUNE converter) | 46,734 um2 | estimated |
 | Gain decoder (six kit cells) | 251 um2 | estimated |
-| Total, one channel | about 373,000 um2 (0.37 mm2) | stage 1 drawn, the rest estimated |
-| pilnoa4, four channels on one core | about 1,446,000 um2 (0.36 mm2 a channel) | the same sums |
+| Total, one channel | about 374,000 um2 (0.37 mm2) | stage 1 drawn, the rest estimated |
+| pilnoa4, four channels on one core | about 1,451,000 um2 (0.36 mm2 a channel) | the same sums |
 
 The estimate (tools/area_estimate.py on the netlists of this release) sums each device's own
 footprint (a MOS finger's channel with 0.3 um of diffusion each way, a MIM unit with its spacing, a
-kit cell's LEF size) and scales it by stage 1's ratio of drawn area to the same sum (282,090 um2 over
-50,969 um2: 5.53), which holds the wiring, wells, guard rings, dummies and spacing that stage 1
+kit cell's LEF size) and scales it by stage 1's ratio of drawn area to the same sum (283,090 um2 over
+51,154 um2: 5.53), which holds the wiring, wells, guard rings, dummies and spacing that stage 1
 needed. The gain decoder through the stock flow: 13 cells, 96.2 um2 of standard cells (flow bench).
 
 ## 7. Where the design departs from the request, and why
