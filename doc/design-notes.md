@@ -856,3 +856,17 @@ asymptote at 10 Hz.
   0.16 mV (tt) and 0.09 mV (ff_hot), with no oscillation; VG1P - VG1N within 0.01 mV but for the
   artefact's edges (up to 48 mV for some microseconds). After the release X1 carries -78 mV of held
   offset under its tone, with 0.009 % (tt) and 0.036 % (ff_hot) THD in the first window.
+- R34's run (the same copy of the deck at ss_cold, schematic, final bias, released at 2.25 ms): with
+  1 mV in series with xdcp's boost follower's gate, VG1P - VG1N just before the release is 0.0063 mV
+  with and without it (LSB1 moves 0.4 mV, both VG1 with it), and X1 after the release carries the
+  same -77.5 mV mean and 0.076 % THD in its first window; the output 0.60 % (stage 2's part, below).
+- Settle-path loop (loop_settle at tt, signoff sim signoff/settle.toml, stage 1 extracted): stage 1's
+  differential loop peaks at -39.3 dB and its common-mode loop at -27.0 dB at every code, so both
+  count as 90 deg (21.89 deg at code 0 before); stage 2's 26.49 deg at code 0 is the row's figure.
+- Settle row (settle, signoff sim at each corner, stage 1 extracted): tt 0 ms (held offset -308.5 mV,
+  last window 0.17 %); ff_hot 4.8 ms (the run took some 6 minutes, 15 before), every window's
+  mean common mode within 10 mV and the first windows' THD 0.59 to 0.69 %, falling under 0.5 % at
+  4.8 ms; ss_cold 6.45 ms, THD under 0.5 % from 0.5 ms on and the windows' mean common mode -33.0
+  to -29.95 mV (the output's, with peaks 100 mV low: 'OTA2: the output common mode sagged'). X1 in
+  the copy of the deck at ff_hot and ss_cold carries 0.036 % and 0.076 % THD in its first window:
+  both misses are now stage 2's, with the held -300 mV at its output.
