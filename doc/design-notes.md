@@ -870,3 +870,20 @@ asymptote at 10 Hz.
   to -29.95 mV (the output's, with peaks 100 mV low: 'OTA2: the output common mode sagged'). X1 in
   the copy of the deck at ff_hot and ss_cold carries 0.036 % and 0.076 % THD in its first window:
   both misses are now stage 2's, with the held -300 mV at its output.
+
+## The planted settle fault in stage 1 (design review, R38)
+
+- tests/faults/settle_stage1_out_on_por.patch: the output switch's inverters take the power-on pulse
+  (POR, PORB out of the bias core, as settle_stage2_on_por does) in place of SET and SETB, in the
+  schematic and the layout (LVS matched on the patched copy). Its build: `make
+  build/netlists/pilnoa.spice build/netlists/bias_core.spice build/netlists/stage1.spice
+  build/layout/stage1.gds` (pilnoa4 leaves the new ports open).
+- Seen on a patched copy at tt: loop_settle's stage-1 differential loop peaks at -5.64 dB at every
+  code against -39.3 dB without the fault, which pm_settle counts as 0 deg; the settle row stays
+  met (0 ms, held offset -313.1 mV against -308.5 mV), as stage 2 releases with stage 1 and holds X1
+  where the release leaves it. A copy of the settle deck with the fault (schematic) shows X1P - X1N
+  from -1.09 to +0.36 V while SET is high and -238 mV held at X1 after the release, against -77.5 mV.
+- Today's loop does not come back: with the followers joined on LSB1, VG1P and VG1N see one level,
+  so the follower path no longer closes a differential loop. What stays is OTA1's own feedback
+  through Cf1 with the input switches' resistance from both VG1 to LSB1, a band-pass loop gain that
+  reaches some -6 dB at tt.
