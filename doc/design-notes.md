@@ -856,20 +856,86 @@ asymptote at 10 Hz.
 ## Stage 1's held sample at ss_cold: the NMOS cascode's bias (design review, R30)
 
 - Seen (a hand deck of stage 1 alone, schematic, ss_cold, 2 mVpp at 1 kHz on a 1.03 mV input step
-  that holds -80 mV at X1): 0.77 % THD, X1P down to 0.336 V, as in the settle bench (R25's note).
+  that holds -80 mV at X1, harmonics 2 to 10 over four whole periods): 0.72 % THD, X1P down to
+  0.336 V, as in the settle bench (R25's note).
 - Cause: the sinks' drains (fn, fp) sat at 0.255 V at ss_cold, 0.231 V at tt and 0.186 V at ff_hot
   against the sinks' VDS(sat) of 0.143, 0.155 and 0.174 V (PSP's vdss): VBNC stacked MBNH on a diode,
-  MBND, whose VGS falls with temperature and process while VDS(sat) rises. The cascodes left triode
-  only above some 0.37 V at ss_cold, and X1P's held offset and tone took it below that.
-- Fix: MBND (0.3/100, lv) takes its gate from VBNC, in triode under MBNH, a self-cascode: its drain
-  sits some UT ln(1 + S_MBNH / S_MBND) up, which rises with temperature. fn then 0.154 V at ss_cold,
-  0.150 V at fs_cold, 0.177 V at tt, 0.217 V at ff_hot, 0.223 V at sf_hot (hand op decks on the
-  schematic): 4 UT + 50 mV is 0.144 V at 0 C and 0.168 V at 70 C. Tried 0.3/40, 0.3/60, 0.3/80 and
-  0.3/130: the first three leave fn under VDS(sat) at ss_cold (0.064 to 0.129 V); 0.3/130 raises fn
-  at ff_hot to 0.260 V with no gain at cold.
-- VCM1: the same deck with VCM1 forced to 0.38, 0.40, 0.42 and 0.44 VDD gives 0.1526, 0.1525,
-  0.1523 and 0.1523 % at -80 mV held, and with +-194 mV held 0.370 / 0.378 % at 0.40 VDD and
-  0.372 / 0.380 % at 0.42 VDD: 0.4 VDD is within the flat middle of X1's linear range at 1.08 V and
-  0 C once the cascodes have their headroom, so the bias core's VCM1 stack is unchanged.
-- Result: stage1_gain (signoff run signoff/stage1.toml, extracted) thd_held_pct 0.155 % at ss_cold,
-  0.160 % at tt, 0.154 % at ff_hot, X1P's least level 0.379 V at ss_cold.
+  MBND, whose VGS falls from cold to hot and from slow to fast while VDS(sat) rises. The cascodes
+  left triode only above some 0.37 V at ss_cold, and X1P's held offset and tone took it below that.
+- First try: MBND as a self-cascode under MBNH (0.3/100, gate on VBNC, in triode), whose drain rises
+  with temperature: fn 0.154 V at ss_cold, 0.177 V at tt, 0.217 V at ff_hot.
+  It broke startup_cm1_vdd_ends: startup at tt gave vcm1_err_mv 29.95 at 1.32 V, and hand op decks
+  46 mV at ss_cold, 1.32 V, and, with 0.3/145, -33 mV at ff_hot, 1.08 V. The first-stage common mode
+  follows fn (the sinks' output conductance moves their current, which CMFB1's tail share corrects
+  only in part), some -0.3 mV a millivolt, so fn must stay near 0.2 V at every corner: the
+  self-cascode rises some 75 mV from ss_cold to ff_hot, the diode falls some 70 mV.
+- Fix: both side by side: MBND a diode at half the sink unit's width (2u/40u), MBNE (0.3/200, gate on
+  VBNC) in triode beside it. fn 0.19 to 0.23 V at every corner and supply end (hand op decks), 0.22 V
+  at ss_cold: the cascodes leave triode some 30 mV lower than before.
+- VCM1, not moved: the same deck with VCM1 forced to 0.38, 0.40 and 0.44 VDD gives 0.22, 0.082 and
+  0.017 % at -80 mV held (ss_cold): the middle of X1's range at 1.08 V and 0 C lies above 0.4 VDD,
+  and 0.4 VDD already meets the aim. Moving it changes startup_cm1's reference (0.4 VDD in
+  benches/post_startup.py), the VCM1 stack that the planted fault bias_vcm1_tap patches, and the
+  headroom of CMFB1's PMOS tails at ss_cold; left for the bias core's drawing.
+- An earlier reading of 0.15 % at every offset and VCM1 was the harmonics' sum taken over four
+  periods and one sample: the DC of the held offset leaked into every bin. The bench and the hand
+  deck now leave the last sample out.
+- Result: stage1_gain (signoff sim signoff/stage1.toml, extracted) thd_held_pct 0.072 % at ss_cold,
+  0.012 % at tt, 0.072 % at ff_hot, X1P's least level 0.346 V at ss_cold (the hand deck: 0.082 % at
+  -80 mV and 0.23 % at -116 mV, 80 mV and three sigmas of R34's step, either sign); startup at the
+  five corners and both supply ends (stage 1 extracted): vcm1_err_mv at most 25.8 (fs_cold, 1.32 V;
+  19.5 before), sink1_vds_v at least 0.193 V (ff_hot), tail1_vsd_v at least 0.221 V (fs_cold),
+  vg1_err_mv at most 3.5.
+
+## Stage 1's settle path: an output switch and one level for both VG1 (design review, R29, R34)
+
+- Seen: 'Fast settle: stage 1's settle loop oscillates at ff_hot' (X1P 0.14 to 0.94 V at 254 kHz
+  while SET is high); by R34, VG1P - VG1N settles to the two boost followers' VGS difference.
+- Fix: an output switch across X1P and X1N, MON/MOP, a transmission gate of lv devices 4u/0.5u
+  (1.6 kOhm at ss_cold with X1 at 0.42 VDD, 0.4 kOhm at ff_hot: gm1 Ron about 0.13 at worst), and the
+  two boost followers' outputs joined (LSB1), so both VG1 settle to one level from the common mode
+  of X1 and the differential loop through the followers is gone. The n half is gated by S1 (SETB
+  through one slow hv inverter, MIAP/MIAN), the p half by S1B (SET through one, MIBP/MIBN): the p
+  half opens one slow edge after SET falls, after the input switches. A transmission gate because
+  the lv NMOS alone from one inverter could only take SETB's phase, which falls with SET, and a
+  PMOS alone has some 0.43 V of VSG at ss_cold.
+- The minimum length, 0.13 um, was tried first: 3.1 kOhm at 4 um and ss_cold (shorter channels have
+  the higher threshold here) and, in the layout, the via pads of its source and drain strips 0.11 um
+  apart (M1.b, M2.b); 0.5 um has both fixed.
+- Phases in a copy of the settle deck with stage 1's nodes saved (build/hand/settle_body.sp,
+  schematic, first cut of this section): S1 falls 1.7 us and 1.1 us before SET's 50 % crossing, S1B
+  rises 0.6 us and 0.4 us after it, at tt and ff_hot. While SET is high X1P - X1N stays within
+  0.16 mV (tt) and 0.09 mV (ff_hot), with no oscillation; VG1P - VG1N within 0.01 mV but for the
+  artefact's edges (up to 48 mV for some microseconds). After the release X1 carries -78 mV of held
+  offset under its tone, with 0.009 % (tt) and 0.036 % (ff_hot) THD in the first window.
+- R34's run (the same copy of the deck at ss_cold, schematic, final bias, released at 2.25 ms): with
+  1 mV in series with xdcp's boost follower's gate, VG1P - VG1N just before the release is 0.0063 mV
+  with and without it (LSB1 moves 0.4 mV, both VG1 with it), and X1 after the release carries the
+  same -77.5 mV mean and 0.076 % THD in its first window; the output 0.60 % (stage 2's part, below).
+- Settle-path loop (loop_settle at tt, signoff sim signoff/settle.toml, stage 1 extracted): stage 1's
+  differential loop peaks at -39.3 dB and its common-mode loop at -27.0 dB at every code, so both
+  count as 90 deg (21.89 deg at code 0 before); stage 2's 26.49 deg at code 0 is the row's figure.
+- Settle row (settle, signoff sim at each corner, stage 1 extracted): tt 0 ms (held offset -308.5 mV,
+  last window 0.17 %); ff_hot 4.8 ms (the run took some 6 minutes, 15 before), every window's
+  mean common mode within 10 mV and the first windows' THD 0.59 to 0.69 %, falling under 0.5 % at
+  4.8 ms; ss_cold 6.45 ms, THD under 0.5 % from 0.5 ms on and the windows' mean common mode -33.0
+  to -29.95 mV (the output's, with peaks 100 mV low: 'OTA2: the output common mode sagged'). X1 in
+  the copy of the deck at ff_hot and ss_cold carries 0.036 % and 0.076 % THD in its first window:
+  both misses are now stage 2's, with the held -300 mV at its output.
+
+## The planted settle fault in stage 1 (design review, R38)
+
+- tests/faults/settle_stage1_out_on_por.patch: the output switch's inverters take the power-on pulse
+  (POR, PORB out of the bias core, as settle_stage2_on_por does) in place of SET and SETB, in the
+  schematic and the layout (LVS matched on the patched copy). Its build: `make
+  build/netlists/pilnoa.spice build/netlists/bias_core.spice build/netlists/stage1.spice
+  build/layout/stage1.gds` (pilnoa4 leaves the new ports open).
+- Seen on a patched copy at tt: loop_settle's stage-1 differential loop peaks at -5.64 dB at every
+  code against -39.3 dB without the fault, which pm_settle counts as 0 deg; the settle row stays
+  met (0 ms, held offset -313.1 mV against -308.5 mV), as stage 2 releases with stage 1 and holds X1
+  where the release leaves it. A copy of the settle deck with the fault (schematic) shows X1P - X1N
+  from -1.09 to +0.36 V while SET is high and -238 mV held at X1 after the release, against -77.5 mV.
+- Today's loop does not come back: with the followers joined on LSB1, VG1P and VG1N see one level,
+  so the follower path no longer closes a differential loop. What stays is OTA1's own feedback
+  through Cf1 with the input switches' resistance from both VG1 to LSB1, a band-pass loop gain that
+  reaches some -6 dB at tt.
