@@ -636,7 +636,7 @@ point (the bench's deck with node and device prints, by hand through signoff sim
 
 ## PR2's divided return: the gate followed LS2 (design review, R31 and R35)
 
-- Seen (thd at tt with vtsel=1, 09c5f57's parent with the string in): 1.21 % THD at VTUNE_HIGH_FC,
+- Seen (thd at tt with vtsel=1, the string's first cut, not committed): 1.21 % THD at VTUNE_HIGH_FC,
   against 1.28 % before the divided return. The elements then ran from RT2 (LS2's difference divided by
   4) to VG2, with their gates PRG still a replica's VGS above LS2.
 - Cause: PRG follows LS2 at 1 kHz (the replica's 1/gm, about 1.4 MOhm at 25 nA, into some 30 fF), so
@@ -685,6 +685,9 @@ of the tuning window, stays one count.
   VG2P - VG2N is 0 but for the artefact's edges. At SET3's fall VG2P - VG2N is -0.16 mV (ss_cold) and
   -0.19 mV (tt). Between SET2's and SET3's falls VL2 and RT2 rise some 25 mV over VG2 (the preset's
   end discharges PRG into RT2) and come back within 20 us, with VG2 already isolated.
+- The output switch (lv 4u/0.5u, NMOS and PMOS) at VDD/2: 2.5 kOhm at ss, 0 C, 1.08 V, 1.3 kOhm at tt
+  and 1.0 kOhm at ff, 70 C, 1.32 V (one-device deck by hand), so gm2 Ron is some 0.04 with OTA2's
+  0.5 uA a side: the differential loop gain through the closed switches stays under -25 dB.
 
 ## Fast settle: the held sample at ss_cold (design review, R25)
 
