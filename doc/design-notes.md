@@ -688,6 +688,9 @@ of the tuning window, stays one count.
 - The output switch (lv 4u/0.5u, NMOS and PMOS) at VDD/2: 2.5 kOhm at ss, 0 C, 1.08 V, 1.3 kOhm at tt
   and 1.0 kOhm at ff, 70 C, 1.32 V (one-device deck by hand), so gm2 Ron is some 0.04 with OTA2's
   0.5 uA a side: the differential loop gain through the closed switches stays under -25 dB.
+- loop_settle at tt (signoff/settle.toml, merged from main): stage 2's loops through OTA2's input
+  gates never reach 0 dB; their peak loop gain is -66.7 to -48.2 dB (dm, codes 0 to 3) and -43.7 to
+  -39.9 dB (cm), so each counts as 90 deg (R36's estimate before: about 31 deg at code 0).
 
 ## Fast settle: the held sample at ss_cold (design review, R25)
 
