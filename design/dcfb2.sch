@@ -104,7 +104,7 @@ N 2100 120 2120 120 {lab=LS}
 C {devices/lab_pin.sym} 2120 120 0 1 {name=l1036 sig_type=std_logic lab=LS}
 N 2100 180 2120 180 {lab=VSS}
 C {devices/lab_pin.sym} 2120 180 0 1 {name=l1037 sig_type=std_logic lab=VSS}
-T {CW_LS: follower, sink, replica, string end: ~60 um + 6 via stacks} 2140 140 0 0 0.18 0.18 {}
+T {CW_LS: follower, sink and string end: ~60 um + 6 via stacks} 2140 140 0 0 0.18 0.18 {}
 C {devices/capa.sym} 2100 270 0 0 {name=CW_VG m=1 value=4f footprint=1206 device="ceramic capacitor"}
 N 2100 240 2120 240 {lab=VG}
 C {devices/lab_pin.sym} 2120 240 0 1 {name=l1038 sig_type=std_logic lab=VG}
@@ -116,7 +116,7 @@ N 2100 360 2120 360 {lab=PRG}
 C {devices/lab_pin.sym} 2120 360 0 1 {name=l1040 sig_type=std_logic lab=PRG}
 N 2100 420 2120 420 {lab=VSS}
 C {devices/lab_pin.sym} 2120 420 0 1 {name=l1041 sig_type=std_logic lab=VSS}
-T {CW_PRG: replica to the four PR gates, which run 4 x 80 um beside each other: ~60 um x 0.1 fF/um + 2 via stacks} 2140 380 0 0 0.18 0.18 {}
+T {CW_PRG: replica to the four PR gates, 4 x 20 um side by side: ~60 um x 0.1 fF/um + 2 via stacks} 2140 380 0 0 0.18 0.18 {}
 C {devices/capa.sym} 2100 510 0 0 {name=CW_OUT m=1 value=2f footprint=1206 device="ceramic capacitor"}
 N 2100 480 2120 480 {lab=OUT}
 C {devices/lab_pin.sym} 2120 480 0 1 {name=l1042 sig_type=std_logic lab=OUT}
