@@ -680,7 +680,8 @@ of the tuning window, stays one count.
   preset (MTP, MTQ) ends on SET3B, after VG2's switches open.
 - SET2 and SET3 come from six slow hv inverters (0.3u/20u, as the bias core's) in stage 2, driven by
   SET. The settle bench's deck by hand with stage 2's nodes saved (0.5 us steps), SET's fall to SET2's
-  fall, SET3B's rise and SET3's fall: 2.40, 3.16 and 3.51 us at tt; 4.13, 5.41 and 6.03 us at ss_cold.
+  fall, SET3B's rise and SET3's fall: 2.40, 3.16 and 3.51 us at tt; 4.13, 5.41 and 6.03 us at ss_cold;
+  1.72, 2.29 and 2.54 us at ff_hot.
 - The same runs: while SET is high, OUTP - OUTN is within 2 mV (1.9 mV peak to peak at ss_cold) and
   VG2P - VG2N is 0 but for the artefact's edges. At SET3's fall VG2P - VG2N is -0.16 mV (ss_cold) and
   -0.19 mV (tt). Between SET2's and SET3's falls VL2 and RT2 rise some 25 mV over VG2 (the preset's
@@ -690,7 +691,13 @@ of the tuning window, stays one count.
   0.5 uA a side: the differential loop gain through the closed switches stays under -25 dB.
 - loop_settle at tt (signoff/settle.toml, merged from main): stage 2's loops through OTA2's input
   gates never reach 0 dB; their peak loop gain is -66.7 to -48.2 dB (dm, codes 0 to 3) and -43.7 to
-  -39.9 dB (cm), so each counts as 90 deg (R36's estimate before: about 31 deg at code 0).
+  -39.9 dB (cm), so each counts as 90 deg (R36's estimate before: about 31 deg at code 0). At
+  ss_cold, ff_hot and fs_cold the worst peaks are -41.0, -54.1 and -46.3 dB (dm, code 3) and -39.5,
+  -39.9 and -38.3 dB (cm).
+- At ff_hot (the same deck) stage 1's own settle loop still oscillates on this branch (X1 swings
+  some 1 V while SET is high), which stage 2 cannot hold: VG2P - VG2N ripples 80 mV peak to peak
+  through Cin2 against the switches, and SET2's fall samples -16 mV of it. OUTP - OUTN stays within
+  0.42 mV while SET3 is high. That fault is stage 1's (R29), fixed there.
 
 ## Fast settle: the held sample at ss_cold (design review, R25)
 
