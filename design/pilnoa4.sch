@@ -239,7 +239,7 @@ T {floorplan for the wire loads (R11: 0.1 fF/um of route plus 1 fF a via stack):
 each stage 1 (drawn, 500 x 570 um) over its stage 2 and leg (500 x 250 um); a 30 um bus strip along the foot of the
 columns carries the shared nets, 1,500 um from channel 0 to channel 3, with the core and the decoder at its middle;
 a branch up to each stage 2 or leg is some 100 um, up to each stage 1 some 300 um; pins on the strip's ends, 100 um;
-a channel's own nets as in pilnoa} 0 1250 0 0 0.3 0.3 {}
+a channel's own nets as in pilnoa, its inputs along its column's left edge and its outputs along the right} 0 1250 0 0 0.3 0.3 {}
 C {devices/capa.sym} 100 1600 0 0 {name=CW_VCM1 m=1 value=275f footprint=1206 device="ceramic capacitor"}
 N 100 1570 100 1550 {lab=VCM1}
 C {devices/lab_pin.sym} 100 1550 0 1 {name=l194 sig_type=std_logic lab=VCM1}
@@ -612,3 +612,22 @@ C {devices/lab_pin.sym} 2900 3350 0 1 {name=l316 sig_type=std_logic lab=INN3}
 N 2900 3430 2900 3450 {lab=VSS}
 C {devices/lab_pin.sym} 2900 3450 0 1 {name=l317 sig_type=std_logic lab=VSS}
 T {as channel 0} 2940 3380 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 100 3700 0 0 {name=CX01 m=1 value=0.16f footprint=1206 device="ceramic capacitor"}
+N 100 3670 100 3650 {lab=OUTN0}
+C {devices/lab_pin.sym} 100 3650 0 1 {name=l318 sig_type=std_logic lab=OUTN0}
+N 100 3730 100 3750 {lab=INP1}
+C {devices/lab_pin.sym} 100 3750 0 1 {name=l319 sig_type=std_logic lab=INP1}
+T {channel 0 output to channel 1 input across the abutting columns: 100 um side by side at 20 um,
+3 um over the substrate (two 1 um wires: pi eps ln(1 + 4h^2/s^2) / ln(4h/w)^2 = 1.6 aF/um)} 140 3680 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 500 3700 0 0 {name=CX12 m=1 value=0.16f footprint=1206 device="ceramic capacitor"}
+N 500 3670 500 3650 {lab=OUTN1}
+C {devices/lab_pin.sym} 500 3650 0 1 {name=l320 sig_type=std_logic lab=OUTN1}
+N 500 3730 500 3750 {lab=INP2}
+C {devices/lab_pin.sym} 500 3750 0 1 {name=l321 sig_type=std_logic lab=INP2}
+T {as CX01} 540 3680 0 0 0.22 0.22 {layer=4}
+C {devices/capa.sym} 900 3700 0 0 {name=CX23 m=1 value=0.16f footprint=1206 device="ceramic capacitor"}
+N 900 3670 900 3650 {lab=OUTN2}
+C {devices/lab_pin.sym} 900 3650 0 1 {name=l322 sig_type=std_logic lab=OUTN2}
+N 900 3730 900 3750 {lab=INP3}
+C {devices/lab_pin.sym} 900 3750 0 1 {name=l323 sig_type=std_logic lab=INP3}
+T {as CX01} 940 3680 0 0 0.22 0.22 {layer=4}
