@@ -7,7 +7,8 @@ export PDK_ROOT
 BLOCKS  := gain_decoder bias_core bias_leg ota1 dcfb1 stage1 ota2 capbank dcfb2 stage2 pilnoa pilnoa4
 NETLIST := build/netlists
 BENCHES := ac tune noise thd reject loop startup power leak settle
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# settle.toml first: its settle runs are the longest (R37)
+CONFIGS := signoff/settle.toml $(filter-out %.limits.toml signoff/settle.toml,$(wildcard signoff/*.toml))
 # xschem needs a HOME with .xschem: one of its own, so an empty HOME works
 XHOME   := $(CURDIR)/build/xhome
 

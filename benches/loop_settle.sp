@@ -41,8 +41,8 @@ foreach code 0 1 2 3
   let vs = @evdd[gain]
   alter vsettle dc = $&vs
   optran 0 0 0 0.2u 0.3m 0
-  sp dec 20 10 100meg
-  * @wr_ports settle_y_c{$code}.txt
+  sp dec 10 10 100meg
+  * @wr_ports c{$code}
 end
 .endc
 .end

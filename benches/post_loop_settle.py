@@ -1,7 +1,7 @@
 """Post script of the settle-path loop bench: each stage's differential (dm) and common-mode (cm)
 loop through its OTA's input gates with SETTLE high, at each code, by Middlebrook's double injection
-solved from the ports' admittances (meas.middlebrook_ports). Reads ports.txt and
-settle_y_c{0..3}.txt. Prints, per loop and code, the margin as the row counts it and the peak loop
+solved from the ports' admittances (meas.middlebrook_ports). Reads ports_settle.txt
+and settle_y_c{0..3}.txt. Prints, per loop and code, the margin as the row counts it and the peak loop
 gain, then the worst margin (pm_settle_deg)."""
 import os
 import sys
@@ -20,7 +20,7 @@ PEAK_LIMIT_DB = -6.0
 try:
     worst = None
     for code in range(4):
-        f, y, brk = read_ports(os.path.join(d, f"settle_y_c{code}.txt"), os.path.join(d, "ports.txt"))
+        f, y, brk = read_ports(os.path.join(d, f"settle_y_c{code}.txt"), os.path.join(d, "ports_settle.txt"))
         names = sorted(brk)
         for stage in (1, 2):
             for loop, weights in LOOPS.items():

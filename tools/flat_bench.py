@@ -139,30 +139,26 @@ def inst_prefix(devs, *path):
     return p if any(d.name.startswith(p + "_") for d in devs) else "_".join(path[:-1])
 
 
-def loop_probes(devs):
-    """Breaks for double injection. Differential loop of each OTA: its outputs, split between the
-    OTA's output devices (drain and source terminals: the driver side, net NET_o) and every other
-    terminal on the net (the load side, with the Cf, Cin2, follower, CMFB and capacitor-bank loads).
-    Common-mode loop: the CMFB amplifier's output net, split between the diode that makes it (the
-    driver) and the gates that it drives (the load side, net NET_c)."""
+def loop_breaks(devs):
+    """Breaks for double injection, as (name, driver net, load net). Differential loop of each OTA:
+    its outputs, split between the OTA's output devices (drain and source terminals: the driver side,
+    net NET_o) and every other terminal on the net (the load side, with the Cf, Cin2, follower, CMFB
+    and capacitor-bank loads). Common-mode loop: the CMFB amplifier's output net, split between the
+    diode that makes it (the driver) and the gates that it drives (the load side, net NET_c)."""
     out = []
     for k, (stage, ota, outp, outn, cm) in enumerate((
             ("xdut_xstage1", "xota1", "xdut_x1p", "xdut_x1n", "vcmfb"),
             ("xdut_xstage2", "xota2", "outp", "outn", "cmc")), start=1):
         where = inst_prefix(devs, stage, ota)
-        for net, sign in ((outp, ""), (outn, "-")):
+        for net, side in ((outp, "p"), (outn, "n")):
             for d, t in need(on(devs, net, (0, 2), where), f"OTA{k} output device on {net}"):
                 d.nets[t] = net + "_o"
-            side = "p" if net == outp else "n"
-            out += [f"vbrk{k}_{side} {net}_o {net} dc 0 ac {{{sign}inj{k}_vdm}}",
-                    f"ibrk{k}_{side} 0 {net} dc 0 ac {{{sign}inj{k}_idm}}"]
+            out.append((f"ota{k}_{side}", net + "_o", net))
         cmnet = f"{stage}_{ota}_{cm}"
         for d, t in need([(d, t) for d, t in on(devs, cmnet, (1,)) if d.nets[0] != cmnet],
                          f"gate driven by {cmnet}"):
             d.nets[t] = cmnet + "_c"
-        out += [f"vbrk{k}_cm {cmnet} {cmnet}_c dc 0 ac {{inj{k}_vcm}}",
-                f"ibrk{k}_cm 0 {cmnet}_c dc 0 ac {{inj{k}_icm}}"]
-    out.insert(0, ".param inj1_vdm=0 inj1_idm=0 inj1_vcm=0 inj1_icm=0 inj2_vdm=0 inj2_idm=0 inj2_vcm=0 inj2_icm=0")
+        out.append((f"ota{k}_cm", cmnet, cmnet + "_c"))
     return out
 
 
@@ -180,11 +176,11 @@ def settle_breaks(devs):
     return out
 
 
-def ports(breaks, run_dir):
+def ports(breaks, run_dir, group):
     """Each break as two ports of an sp analysis: a series port from the driver to the load net (its
     voltage is the voltage injection) and a shunt port from the load net to VSS (its current the
     current injection). One operating point gives the admittance matrix of every port, from which
-    the post solves each injection; ports.txt maps the port numbers to the breaks."""
+    the post solves each injection; ports_GROUP.txt maps the port numbers to the breaks."""
     lines, rows = [], []
     for i, (name, drv, load) in enumerate(breaks):
         s, h = 2 * i + 1, 2 * i + 2
@@ -192,22 +188,38 @@ def ports(breaks, run_dir):
         lines += [f"vport{s} {drv} {load} dc 0 ac 1 portnum {s} z0 1",
                   f"vport{h} {load} 0 dc 0 ac 1 portnum {h} z0 1e12"]
         rows += [f"{s} {name} series", f"{h} {name} shunt"]
-    open(os.path.join(run_dir, "ports.txt"), "w").write("\n".join(rows) + "\n")
+    open(os.path.join(run_dir, f"ports_{group}.txt"), "w").write("\n".join(rows) + "\n")
     return lines
 
 
-def wr_ports(body, n):
-    """The deck's '* @wr_ports FILE' lines, as wrdata of every port's admittance."""
+def wr_ports(body, n, group):
+    """The deck's '* @wr_ports TAG' lines, as wrdata of every port's admittance into GROUP_y_TAG.txt."""
     ys = " ".join(f"Y_{i}_{j}" for i in range(1, n + 1) for j in range(1, n + 1))
     out = []
     for ln in body:
         w = ln.split()
         if len(w) == 3 and w[:2] == ["*", "@wr_ports"]:
-            out.append(ln[:len(ln) - len(ln.lstrip())] + f"wrdata {w[2]} {ys}")
+            out.append(ln[:len(ln) - len(ln.lstrip())] + f"wrdata {group}_y_{w[2]}.txt {ys}")
         else:
             out.append(ln)
     if out == body:
-        fail("the deck has no '* @wr_ports FILE' line")
+        fail("the deck has no '* @wr_ports TAG' line")
+    return out
+
+
+def port_groups(bench, devs, body, run_dir):
+    """(group, probes, body) of each deck. The loop bench runs its differential breaks and its
+    common-mode breaks as two decks, each with the other's breaks closed: with all twelve ports
+    ngspice's sp analysis had not ended a code after four minutes, against 45 s for eight and four."""
+    if bench == "loop_settle":
+        brk = settle_breaks(devs)
+        return [("settle", ports(brk, run_dir, "settle"), wr_ports(body, 2 * len(brk), "settle"))]
+    brk = loop_breaks(devs)
+    out = []
+    for group in ("dm", "cm"):
+        mine = [b for b in brk if b[0].endswith("_cm") == (group == "cm")]
+        shorts = [f"vshort_{n} {a} {b} dc 0" for n, a, b in brk if (n, a, b) not in mine]
+        out.append((group, ports(mine, run_dir, group) + shorts, wr_ports(body, 2 * len(mine), group)))
     return out
 
 
@@ -321,26 +333,24 @@ def main():
         open(kit_init).read() + f"\nset num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     body = deck_body(bench)
     probes, hits = [], {}
-    if bench == "loop":
-        probes = loop_probes(devs)
-    elif bench == "loop_settle":
-        probes = ports(settle_breaks(devs), run_dir)
-        body = wr_ports(body, len(probes))
-    elif bench == "startup":
+    if bench == "startup":
         probes = startup_probes(devs)
-    else:
+    elif bench == "leak":
         hits = leak_hits(devs)
         nets = sorted({n for hs in hits.values() for d, _, _ in hs for n in d.nets if n != "0"})
         i = next((k for k, ln in enumerate(body) if ln.strip() == "* @print_nets"), None)
         if i is None:
             fail("benches/leak.sp has no '* @print_nets' line")
         body[i:i + 1] = [f"let v_{n} = v({n})" for n in nets] + ["print " + " ".join(f"v_{n}" for n in nets)]
-    deck = [f"* {bench} bench on the flat chain (tools/flat_bench.py {bench}); generated, not committed",
-            f".include {header}", "* the chain, flattened, with the bench's probes"]
-    deck += [d.line() for d in devs] + probes + body
-    if not any(ln.strip().lower() == ".end" for ln in body):
-        deck.append(".end")
-    out = ngspice(run_dir, "run", deck)
+    groups = port_groups(bench, devs, body, run_dir) if bench in ("loop", "loop_settle") else [("", probes, body)]
+    out = ""
+    for group, probes, body in groups:
+        deck = [f"* {bench} bench on the flat chain (tools/flat_bench.py {bench}); generated, not committed",
+                f".include {header}", "* the chain, flattened, with the bench's probes"]
+        deck += [d.line() for d in devs] + probes + body
+        if not any(ln.strip().lower() == ".end" for ln in body):
+            deck.append(".end")
+        out += ngspice(run_dir, f"run_{group}" if group else "run", deck)
     if bench == "leak":
         volts = {"0": 0.0}
         for ln in figures(out):

@@ -800,3 +800,59 @@ asymptote at 10 Hz.
   the CPU-s are some 22,800 (48 minutes on 8 cores with no core waiting). A configuration of its own
   for the settle row and its fault would start them at once; pilnoa4's Newton iterations and the
   loop bench's sixteen transient operating points a corner are the largest shares left.
+
+## Loop bench: one operating point a code (design review, R37)
+
+- Seen (loop at tt, 9a083e3): 445 CPU-s, of which some 24 s for each of the sixteen transient
+  operating points and 4 s for each ac sweep. Every ngspice analysis sets the circuit up again
+  (CKTdoJob: unsetup, setup), so its operating point starts from zero:
+  - `alter` of the sources' ac magnitudes with no `reset`: the next `ac` runs the whole optran again.
+  - wrnodev's state as `.nodeset`: Newton leaves the nodesets and diverges to NaN (the
+    pseudo-resistor nodes), then gmin and source stepping fail and a 1 us optran gives nonsense
+    (Tv 0.8 against 366 at 10 Hz).
+  - the same state as `.ic` with `tran ... uic`: the transient stops at once; as `.ic` pinned in the
+    tran's operating point, the tran holds the state to the microvolt, but the `ac` after it starts
+    from zero again (VDD 0 in its operating point).
+- Fix: ngspice's sp analysis solves one operating point and then every port's excitation. Each
+  break is two ports: a series port from the driver to the load side (z0 1 Ohm) and a shunt port
+  from the load side to VSS (z0 1 TOhm). meas.middlebrook_ports solves the voltage and the current
+  injection from their admittance matrix, with every other break closed. Twelve ports in one sp
+  analysis had not ended a code after four minutes (eight ports: 31 s, four: 14 s), so the loop
+  bench runs its differential and its common-mode breaks as two decks, 10 points a decade.
+- Check (loop at tt, 325 CPU-s against 445): 14 of the 16 margins within 0.07 deg of the old
+  bench's; z0 of 1 mOhm and 1 POhm in place of 1 Ohm and 1 TOhm moved a margin by 3e-6 deg. OTA2's
+  differential loop at codes 2 and 3 reads 90.71 and 85.29 deg against 90.48 and 86.21: the old
+  voltage injection's Tv rippled from 279 to 352 and back between 0.2 and 0.5 MHz, near the
+  crossover. The old deck for code 3 with `.option pivrel=0.1` gives a smooth Tv equal to the sp
+  analysis's (260 against 260 at 0.4 MHz) and 85.31 deg: the ripple was the sparse solver's
+  pivoting, and pm_ota2_dm's old 86.21 deg was 0.9 deg high.
+
+## Settle-path loops with SETTLE high (design review, R29 and R36)
+
+- The loop_settle bench (signoff/settle.toml, row pm_settle) holds SETTLE at VDD from power-up, so
+  SET stays high after the power-on pulse, and breaks each OTA's input gates (every MOS gate on
+  VG1P, VG1N, VG2P, VG2N, found by net and terminal) from the rest of their nets: the switch, the
+  pseudo-resistor, the capacitors. Differential and common mode, each stage, codes 0 to 3, from the
+  state 0.3 ms after power-up.
+- Seen (loop_settle at tt, 8f256c2, 224 CPU-s): stage 1's differential loop 21.9 to 24.7 deg at
+  0.55 to 0.58 MHz over the codes; stage 2's 26.6, 33.4, 48.6 and 72.2 deg at codes 0 to 3
+  (0.19 to 0.24 MHz);
+  the common-mode loops never reach 0 dB (peaks -27 dB in stage 1, -43 dB in stage 2). These are
+  R29's and R36's loops in today's chain; pm_settle reads 21.89 deg and is listed in signoff/pending
+  until the stages' second cut. At 10 points a decade, as the bench now sweeps: every margin within
+  0.08 deg of these, 185 CPU-s.
+
+## pilnoa4 crosstalk with its coupling paths (design review, R32)
+
+- The crosstalk bench now has 1 Ohm and 1 nH between the ideal supply and the VDD pin and between
+  the VSS pin and ground, drives channel 0 alone in one ac analysis (the channels are copies, so
+  channel 0's gain is each channel's reference), and pilnoa4's wire loads gain the route coupling
+  of the floorplan: with the columns abutting at 500 um pitch, a channel's output route and its right
+  neighbour's input route can run 100 um side by side 20 um apart, 3 um over the substrate: two 1 um
+  wires, pi eps ln(1 + 4h^2/s^2) / ln(4h/w)^2 = 1.6 aF/um, 0.16 fF (CX01, CX12, CX23, OUTNk to
+  INPk+1). A row of its own, crosstalk_mismatch, reads 5 mismatch samples at tt.
+- Seen (p4_ac at tt, nominal and 5 samples, 1,186 CPU-s for the six runs): channel 1 -86.31 dB
+  (-86.40 to -86.17 with mismatch), channel 2 -175.2 dB (-172.7 to -161.1), channel 3 -181.1 dB
+  (-185.0 to -169.2). The route coupling carries channel 1's figure; the supply, ground and
+  mismatch paths stay some 75 dB under it. The coupling that would reach -60 dB, scaled from
+  CX01: 3.31 fF (3.26 to 3.34 fF with mismatch), the bound for the floorplan.
