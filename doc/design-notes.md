@@ -842,6 +842,22 @@ asymptote at 10 Hz.
   until the stages' second cut. At 10 points a decade, as the bench now sweeps: every margin within
   0.08 deg of these, 185 CPU-s.
 
+## Reject bench: the sample 0.3 ms after a release (design review, R34)
+
+- The reject bench's run 0 (the differential source) now holds SETTLE with VDD until 0.2 ms, after
+  the power-on pulse, and reads the state at 0.5 ms; its operating point gives X1P - X1N and
+  OUTP - OUTN 0.3 ms after the release, printed for every sample (x1_rel_mv, out_rel_mv), no row.
+  Runs 1 and 2 keep the power-up of before.
+- Seen (first try): SETTLE as a pulse source (`alter @vsettle[pulse]`) left the chain's gain at
+  5e-7 in every run: optran holds a time-dependent source at its start value, so SET never fell.
+  Fix: an RC clock (289 kOhm, 1 nF) and a B-source make the edge, as the supply's ramp does.
+- Second try: all three runs released at 0.2 ms and read at 0.5 ms: CMRR within 0.003 dB, PSRR
+  1.3 dB higher (sample 1), and 422 CPU-s for three samples against 260.
+- Check (reject at tt, samples 1 to 3, against the same samples with the old deck): CMRR 77.811,
+  84.758 and 80.785 dB against 77.813, 84.759 and 80.787; PSRR 96.964, 94.886 and 92.365 dB against
+  96.954, 94.874 and 92.353; 311 CPU-s for the three samples against 260 (some 17 s a sample).
+  X1P - X1N -2.31, -2.54 and 0.10 mV, OUTP - OUTN -22.4, -19.8 and -0.89 mV.
+
 ## pilnoa4 crosstalk with its coupling paths (design review, R32)
 
 - The crosstalk bench now has 1 Ohm and 1 nH between the ideal supply and the VDD pin and between
