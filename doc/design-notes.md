@@ -840,7 +840,9 @@ asymptote at 10 Hz.
   the common-mode loops never reach 0 dB (peaks -27 dB in stage 1, -43 dB in stage 2). These are
   R29's and R36's loops in today's chain; pm_settle reads 21.89 deg and is listed in signoff/pending
   until the stages' second cut. At 10 points a decade, as the bench now sweeps: every margin within
-  0.08 deg of these, 185 CPU-s.
+  0.08 deg of these, 185 CPU-s. The classic double injection (a voltage and a current injection,
+  each its own analysis and power-up, `.option pivrel=0.1`) on stage 1's differential loop at code 0
+  gives 21.8958 deg against the sp analysis's 21.8958 (T within 8e-6).
 
 ## Reject bench: the sample 0.3 ms after a release (design review, R34)
 
