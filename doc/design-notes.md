@@ -873,4 +873,5 @@ asymptote at 10 Hz.
   (-86.40 to -86.17 with mismatch), channel 2 -175.2 dB (-172.7 to -161.1), channel 3 -181.1 dB
   (-185.0 to -169.2). The route coupling carries channel 1's figure; the supply, ground and
   mismatch paths stay some 75 dB under it. The coupling that would reach -60 dB, scaled from
-  CX01: 3.31 fF (3.26 to 3.34 fF with mismatch), the bound for the floorplan.
+  CX01: 3.31 fF (3.26 to 3.34 fF with mismatch), the bound for the floorplan. At ff_hot (340 CPU-s):
+  -86.31 dB, bound 3.31 fF.
