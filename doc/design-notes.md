@@ -819,7 +819,7 @@ asymptote at 10 Hz.
   injection from their admittance matrix, with every other break closed. Twelve ports in one sp
   analysis had not ended a code after four minutes (eight ports: 31 s, four: 14 s), so the loop
   bench runs its differential and its common-mode breaks as two decks, 10 points a decade.
-- Check (loop at tt, 325 CPU-s against 445): 14 of the 16 margins within 0.07 deg of the old
+- Check (loop at tt, 325 CPU-s against 445; ss_cold 297 CPU-s, every row met): 14 of the 16 margins within 0.07 deg of the old
   bench's; z0 of 1 mOhm and 1 POhm in place of 1 Ohm and 1 TOhm moved a margin by 3e-6 deg. OTA2's
   differential loop at codes 2 and 3 reads 90.71 and 85.29 deg against 90.48 and 86.21: the old
   voltage injection's Tv rippled from 279 to 352 and back between 0.2 and 0.5 MHz, near the
@@ -843,6 +843,8 @@ asymptote at 10 Hz.
   0.08 deg of these, 185 CPU-s. The classic double injection (a voltage and a current injection,
   each its own analysis and power-up, `.option pivrel=0.1`) on stage 1's differential loop at code 0
   gives 21.8958 deg against the sp analysis's 21.8958 (T within 8e-6).
+- The other corners (signoff sim): pm_settle 14.54 deg at ff_hot (stage 1, code 0, 261 CPU-s), 20.31
+  at sf_hot, 22.74 at fs_cold, 25.09 at ss_cold (stage 2, code 0); the three runs 505 CPU-s.
 
 ## Reject bench: the sample 0.3 ms after a release (design review, R34)
 
