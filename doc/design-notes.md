@@ -879,7 +879,9 @@ asymptote at 10 Hz.
   build/netlists/pilnoa.spice build/netlists/bias_core.spice build/netlists/stage1.spice
   build/layout/stage1.gds` (pilnoa4 leaves the new ports open).
 - Seen on a patched copy at tt: loop_settle's stage-1 differential loop peaks at -5.64 dB at every
-  code against -39.3 dB without the fault, which pm_settle counts as 0 deg; the settle row stays
+  code against -39.3 dB without the fault, which pm_settle counts as 0 deg (ss_cold: -2.16 dB
+  against -38.15 dB, 0 deg; ff_hot: -8.44 dB against -41.24 dB, still counted as 90 deg, as the
+  switches' lower resistance there lowers the loop's plateau); the settle row stays
   met (0 ms, held offset -313.1 mV against -308.5 mV), as stage 2 releases with stage 1 and holds X1
   where the release leaves it. A copy of the settle deck with the fault (schematic) shows X1P - X1N
   from -1.09 to +0.36 V while SET is high and -238 mV held at X1 after the release, against -77.5 mV.
