@@ -852,7 +852,8 @@ asymptote at 10 Hz.
   apart (M1.b, M2.b); 0.5 um has both fixed.
 - Phases in a copy of the settle deck with stage 1's nodes saved (build/hand/settle_body.sp,
   schematic, first cut of this section): S1 falls 1.7 us and 1.1 us before SET's 50 % crossing, S1B
-  rises 0.6 us and 0.4 us after it, at tt and ff_hot. While SET is high X1P - X1N stays within
+  rises 0.6 us and 0.4 us after it, at tt and ff_hot; at ss_cold (final bias) 2.5 us before and
+  1.0 us after. While SET is high X1P - X1N stays within
   0.16 mV (tt) and 0.09 mV (ff_hot), with no oscillation; VG1P - VG1N within 0.01 mV but for the
   artefact's edges (up to 48 mV for some microseconds). After the release X1 carries -78 mV of held
   offset under its tone, with 0.009 % (tt) and 0.036 % (ff_hot) THD in the first window.
