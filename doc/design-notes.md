@@ -872,6 +872,11 @@ asymptote at 10 Hz.
   the copy of the deck at ff_hot and ss_cold carries 0.036 % and 0.076 % THD in its first window:
   both misses are now stage 2's, with the held -300 mV at its output.
 
+- Rows after both changes (signoff sim of signoff/pilnoa.toml, stage 1 extracted): ac at tt gain
+  rows met (55.67, 49.75, 43.77, 37.77 dB), upper corner 35.5 kHz; noise at tt 3.76 uVrms (NEF 5.05);
+  thd 0.031 % at tt and 0.017 % at ss_cold; leak at tt leak_vg1 0 fA (channel 0.20 fA); loop
+  pm1_dm 94.1, 94.7 and 93.2 deg and pm1_cm 61.0, 76.0 and 58.9 deg at tt, ss_cold and ff_hot.
+
 ## The planted settle fault in stage 1 (design review, R38)
 
 - tests/faults/settle_stage1_out_on_por.patch: the output switch's inverters take the power-on pulse
