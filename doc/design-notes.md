@@ -875,7 +875,8 @@ asymptote at 10 Hz.
 - Rows after both changes (signoff sim of signoff/pilnoa.toml, stage 1 extracted): ac at tt gain
   rows met (55.67, 49.75, 43.77, 37.77 dB), upper corner 35.5 kHz; noise at tt 3.76 uVrms (NEF 5.05);
   thd 0.031 % at tt and 0.017 % at ss_cold; leak at tt leak_vg1 0 fA (channel 0.20 fA); loop
-  pm1_dm 94.1, 94.7 and 93.2 deg and pm1_cm 61.0, 76.0 and 58.9 deg at tt, ss_cold and ff_hot.
+  pm1_dm 94.1, 94.7 and 93.2 deg and pm1_cm 61.0, 76.0 and 58.9 deg at tt, ss_cold and ff_hot.; reject at
+  tt with 10 of its 30 samples: cmrr at least 80.8 dB, psrr at least 90.4 dB.
 
 ## The planted settle fault in stage 1 (design review, R38)
 
