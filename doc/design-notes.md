@@ -917,7 +917,8 @@ asymptote at 10 Hz.
   apart (M1.b, M2.b); 0.5 um has both fixed.
 - Phases in a copy of the settle deck with stage 1's nodes saved (build/hand/settle_body.sp,
   schematic, first cut of this section): S1 falls 1.7 us and 1.1 us before SET's 50 % crossing, S1B
-  rises 0.6 us and 0.4 us after it, at tt and ff_hot. While SET is high X1P - X1N stays within
+  rises 0.6 us and 0.4 us after it, at tt and ff_hot; at ss_cold (final bias) 2.5 us before and
+  1.0 us after. While SET is high X1P - X1N stays within
   0.16 mV (tt) and 0.09 mV (ff_hot), with no oscillation; VG1P - VG1N within 0.01 mV but for the
   artefact's edges (up to 48 mV for some microseconds). After the release X1 carries -78 mV of held
   offset under its tone, with 0.009 % (tt) and 0.036 % (ff_hot) THD in the first window.
@@ -936,6 +937,12 @@ asymptote at 10 Hz.
   the copy of the deck at ff_hot and ss_cold carries 0.036 % and 0.076 % THD in its first window:
   both misses are now stage 2's, with the held -300 mV at its output.
 
+- Rows after both changes (signoff sim of signoff/pilnoa.toml, stage 1 extracted): ac at tt gain
+  rows met (55.67, 49.75, 43.77, 37.77 dB), upper corner 35.5 kHz; noise at tt 3.76 uVrms (NEF 5.05);
+  thd 0.031 % at tt and 0.017 % at ss_cold; leak at tt leak_vg1 0 fA (channel 0.20 fA); loop
+  pm1_dm 94.1, 94.7 and 93.2 deg and pm1_cm 61.0, 76.0 and 58.9 deg at tt, ss_cold and ff_hot.; reject at
+  tt with 10 of its 30 samples: cmrr at least 80.8 dB, psrr at least 90.4 dB.
+
 ## The planted settle fault in stage 1 (design review, R38)
 
 - tests/faults/settle_stage1_out_on_por.patch: the output switch's inverters take the power-on pulse
@@ -944,7 +951,9 @@ asymptote at 10 Hz.
   build/netlists/pilnoa.spice build/netlists/bias_core.spice build/netlists/stage1.spice
   build/layout/stage1.gds` (pilnoa4 leaves the new ports open).
 - Seen on a patched copy at tt: loop_settle's stage-1 differential loop peaks at -5.64 dB at every
-  code against -39.3 dB without the fault, which pm_settle counts as 0 deg; the settle row stays
+  code against -39.3 dB without the fault, which pm_settle counts as 0 deg (ss_cold: -2.16 dB
+  against -38.15 dB, 0 deg; ff_hot: -8.44 dB against -41.24 dB, still counted as 90 deg, as the
+  switches' lower resistance there lowers the loop's plateau); the settle row stays
   met (0 ms, held offset -313.1 mV against -308.5 mV), as stage 2 releases with stage 1 and holds X1
   where the release leaves it. A copy of the settle deck with the fault (schematic) shows X1P - X1N
   from -1.09 to +0.36 V while SET is high and -238 mV held at X1 after the release, against -77.5 mV.
