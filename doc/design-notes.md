@@ -692,8 +692,9 @@ of the tuning window, stays one count.
 - loop_settle at tt (signoff/settle.toml, merged from main): stage 2's loops through OTA2's input
   gates never reach 0 dB; their peak loop gain is -66.7 to -48.2 dB (dm, codes 0 to 3) and -43.7 to
   -39.9 dB (cm), so each counts as 90 deg (R36's estimate before: about 31 deg at code 0). At
-  ss_cold, ff_hot and fs_cold the worst peaks are -41.0, -54.1 and -46.3 dB (dm, code 3) and -39.5,
-  -39.9 and -38.3 dB (cm).
+  ss_cold, ff_hot, fs_cold and sf_hot the worst peaks are -41.0, -54.1, -46.3 and -50.3 dB (dm, code
+  3) and -39.5, -39.9, -38.3 and -39.9 dB (cm). pm_settle still misses on stage 1's loops (14.8 to
+  27.9 deg), which stage 1's settle path takes out.
 - At ff_hot (the same deck) stage 1's own settle loop still oscillates on this branch (X1 swings
   some 1 V while SET is high), which stage 2 cannot hold: VG2P - VG2N ripples 80 mV peak to peak
   through Cin2 against the switches, and SET2's fall samples -16 mV of it. OUTP - OUTN stays within
