@@ -28,7 +28,7 @@ N 120 430 140 430 {lab=VSS}
 C {devices/lab_pin.sym} 140 430 0 1 {name=l1006 sig_type=std_logic lab=VSS}
 N 120 400 140 400 {lab=VSS}
 C {devices/lab_pin.sym} 140 400 0 1 {name=l1007 sig_type=std_logic lab=VSS}
-T {MS: 50 nA sink, 0.2 x ref: string current 0.4 of it at 2 mVpp in} 170 390 0 0 0.18 0.18 {}
+T {MS: 50 nA sink, 0.2 x ref (about 60 nA simulated): the string takes 0.4 of it at 2 mVpp in} 170 390 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=MR1 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 620 120 640 120 {lab=RT}
 C {devices/lab_pin.sym} 640 120 0 1 {name=l1008 sig_type=std_logic lab=RT}
