@@ -700,6 +700,18 @@ of the tuning window, stays one count.
   through Cin2 against the switches, and SET2's fall samples -16 mV of it. OUTP - OUTN stays within
   0.42 mV while SET3 is high. That fault is stage 1's (R29), fixed there.
 
+## Follower bench at ss_cold: 'timestep too small' at the pulse's release
+
+- Seen (make follower on 8aa9cfe): ss_cold stops at 138.2 us with 'timestep too small', node iref,
+  at the power-on pulse's release; tt, ff_hot, fs_cold and sf_hot finish.
+- Cause: R18's start-up fragility ('Startup bench at ff_hot', above): stage 2's release chain adds
+  six slow edges near the release, and a few fF anywhere move the stop.
+- The run folder's deck by hand with the transient's step at 0.4 us instead of 0.5 us finishes:
+  the followers carry 61.5 to 62.2 nA over codes 0 to 3 (SET high and 0.3 ms after), LS2 within
+  1.8 mV of code 0's level. The bench is unchanged (make follower, outside CI); R18 stays open.
+- make follower at the other corners: 57.5 nA (fs_cold) to 66.4 nA (sf_hot), the least at every
+  code and both times at least 57.5 nA; LS2 at codes 1 to 3 within 7.5 mV of code 0's (ff_hot).
+
 ## Fast settle: the held sample at ss_cold (design review, R25)
 
 - Seen (settle at ss_cold, be3d7a6): settle_recovery_ms 10, no window recovers. The held offset is
