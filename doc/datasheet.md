@@ -212,6 +212,15 @@ before the electrode model. Source: see the top of this manual.
 
 <!-- tables: end -->
 
+**THD against VTUNE** (`make thd-vtune` on 8aa9cfe: the thd bench, 2 mVpp at 1 kHz, code 1, 2 to 10 ms,
+schematic with stage 1 extracted; fs_cold is the worst corner of thd_high_fc)
+
+| VTUNE | tt | fs_cold | Unit | Limit |
+|---|---|---|---|---|
+| VTUNE_LOW_FC (VDD/2 + 0.3 V) | 0.028 | 0.028 | % | <= 0.5 |
+| middle of the window (VDD/2 + 0.05 V) | 0.018 | 0.025 | % | <= 0.5 |
+| VTUNE_HIGH_FC (VDD/2 - 0.2 V) | 0.059 | 0.064 | % | <= 0.5 (own row, thd_high_fc) |
+
 ## 5. Power
 
 14.58 uW at 1.2 V, 27 C, tt (the power bench: VDD times the mean VDD current from 1 to 2 ms after a
@@ -408,8 +417,9 @@ doc/model-sweep.md); the layout by layout/plot.py (`make layout-png`). Each PNG'
 - The planted fault settle_stage2_on_por is not caught: with stage 1 held during SETTLE, stage 2 has
   no sample to hold, so the settle row reads the same with the fault.
 - After a release at VTUNE_HIGH_FC the held offset decays within a few milliseconds, but the
-  output's THD stays over 0.5 % at every corner (settle runs, section 10). No row reads THD at
-  VTUNE_HIGH_FC.
+  output's THD stayed over 0.5 % at every corner (settle runs, section 10, before PR2's divided
+  return, which takes THD at VTUNE_HIGH_FC from 1.01 to 1.50 % down to 0.058 to 0.064 %; those settle
+  runs are not repeated yet).
 - Crosstalk in pilnoa4 reads the numerical floor: mismatch, the resistance of the shared supply
   routes and the substrate are not in the bench, so the figure shows no margin.
 - The benches read the chain 0.3 ms after power-up. The lower corner depends on the offset between
