@@ -699,6 +699,8 @@ of the tuning window, stays one count.
   some 1 V while SET is high), which stage 2 cannot hold: VG2P - VG2N ripples 80 mV peak to peak
   through Cin2 against the switches, and SET2's fall samples -16 mV of it. OUTP - OUTN stays within
   0.42 mV while SET3 is high. That fault is stage 1's (R29), fixed there.
+- settle at tt (the row, 8aa9cfe's design): settle_recovery 0 ms, held offset -308.66 mV (-311.88 mV
+  before), the last window's THD 0.050 %.
 
 ## Follower bench at ss_cold: 'timestep too small' at the pulse's release
 
