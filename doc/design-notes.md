@@ -701,6 +701,10 @@ of the tuning window, stays one count.
   0.42 mV while SET3 is high. That fault is stage 1's (R29), fixed there.
 - settle at tt (the row, 8aa9cfe's design): settle_recovery 0 ms, held offset -308.66 mV (-311.88 mV
   before), the last window's THD 0.050 %.
+- R34's run for stage 2 (the same deck by hand at ss_cold, 1 mV in series with xdcp's follower gate):
+  VG2P - VG2N at SET3's fall moves by 0.01 uV and OUTP - OUTN by at most 4 uV over the 1.2 ms after
+  the release (VTUNE_LOW_FC, where PR2 brings in the follower's offset over seconds): the held state
+  does not see the followers' mismatch.
 
 ## Follower bench at ss_cold: 'timestep too small' at the pulse's release
 
