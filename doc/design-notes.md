@@ -692,12 +692,31 @@ of the tuning window, stays one count.
 - loop_settle at tt (signoff/settle.toml, merged from main): stage 2's loops through OTA2's input
   gates never reach 0 dB; their peak loop gain is -66.7 to -48.2 dB (dm, codes 0 to 3) and -43.7 to
   -39.9 dB (cm), so each counts as 90 deg (R36's estimate before: about 31 deg at code 0). At
-  ss_cold, ff_hot and fs_cold the worst peaks are -41.0, -54.1 and -46.3 dB (dm, code 3) and -39.5,
-  -39.9 and -38.3 dB (cm).
+  ss_cold, ff_hot, fs_cold and sf_hot the worst peaks are -41.0, -54.1, -46.3 and -50.3 dB (dm, code
+  3) and -39.5, -39.9, -38.3 and -39.9 dB (cm). pm_settle still misses on stage 1's loops (14.8 to
+  27.9 deg), which stage 1's settle path takes out.
 - At ff_hot (the same deck) stage 1's own settle loop still oscillates on this branch (X1 swings
   some 1 V while SET is high), which stage 2 cannot hold: VG2P - VG2N ripples 80 mV peak to peak
   through Cin2 against the switches, and SET2's fall samples -16 mV of it. OUTP - OUTN stays within
   0.42 mV while SET3 is high. That fault is stage 1's (R29), fixed there.
+- settle at tt (the row, 8aa9cfe's design): settle_recovery 0 ms, held offset -308.66 mV (-311.88 mV
+  before), the last window's THD 0.050 %.
+- R34's run for stage 2 (the same deck by hand at ss_cold, 1 mV in series with xdcp's follower gate):
+  VG2P - VG2N at SET3's fall moves by 0.01 uV and OUTP - OUTN by at most 4 uV over the 1.2 ms after
+  the release (VTUNE_LOW_FC, where PR2 brings in the follower's offset over seconds): the held state
+  does not see the followers' mismatch.
+
+## Follower bench at ss_cold: 'timestep too small' at the pulse's release
+
+- Seen (make follower on 8aa9cfe): ss_cold stops at 138.2 us with 'timestep too small', node iref,
+  at the power-on pulse's release; tt, ff_hot, fs_cold and sf_hot finish.
+- Cause: R18's start-up fragility ('Startup bench at ff_hot', above): stage 2's release chain adds
+  six slow edges near the release, and a few fF anywhere move the stop.
+- The run folder's deck by hand with the transient's step at 0.4 us instead of 0.5 us finishes:
+  the followers carry 61.5 to 62.2 nA over codes 0 to 3 (SET high and 0.3 ms after), LS2 within
+  1.8 mV of code 0's level. The bench is unchanged (make follower, outside CI); R18 stays open.
+- make follower at the other corners: 57.5 nA (fs_cold) to 66.4 nA (sf_hot), the least at every
+  code and both times at least 57.5 nA; LS2 at codes 1 to 3 within 7.5 mV of code 0's (ff_hot).
 
 ## Fast settle: the held sample at ss_cold (design review, R25)
 
