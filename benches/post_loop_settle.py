@@ -2,7 +2,7 @@
 loop through its OTA's input gates with SETTLE high, at each code, by Middlebrook's double injection
 solved from the ports' admittances (meas.middlebrook_ports). Reads ports_settle.txt
 and settle_y_c{0..3}.txt. Prints, per loop and code, the margin as the row counts it and the peak loop
-gain, then the worst margin (pm_settle_deg)."""
+gain, then each stage's highest peak and the worst margin (pm_settle_deg)."""
 import os
 import sys
 
@@ -19,6 +19,7 @@ PEAK_LIMIT_DB = -6.0
 
 try:
     worst = None
+    peak = {1: None, 2: None}
     for code in range(4):
         f, y, brk = read_ports(os.path.join(d, f"settle_y_c{code}.txt"), os.path.join(d, "ports_settle.txt"))
         names = sorted(brk)
@@ -38,6 +39,9 @@ try:
                 print(f"set{stage}_{loop}_c{code}_pm_deg = {margin:.2f}")
                 print(f"set{stage}_{loop}_c{code}_peak_db = {peak_db:.2f}")
                 worst = margin if worst is None else min(worst, margin)
+                peak[stage] = peak_db if peak[stage] is None else max(peak[stage], peak_db)
+    for stage in (1, 2):
+        print(f"set{stage}_peak_db = {peak[stage]:.2f}")
     print(f"pm_settle_deg = {worst:.2f}")
 except MeasError as e:
     print(f"error: {e}", file=sys.stderr)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # the datasheet's electrical tables from one signoff run
-# usage: datasheet_tables.py SPEC SPEC1 SPEC4 "RUN" (pilnoa, stage1 and pilnoa4 spec folders)
+# usage: datasheet_tables.py SPEC SPEC1 SPEC4 SPECS "RUN" (pilnoa, stage1, pilnoa4 and settle spec folders)
 import os
 import re
 import sys
@@ -45,9 +45,12 @@ ROWS = [
     ("Lower corner", "Lower -3 dB corner, code 3, VTUNE_HIGH_FC", "tune", "fl_high_c3_hz", "Hz", 1, "corners", "extracted", ">= 10 (own row)"),
     ("Lower corner", "Gain at 1 kHz, code 0, VTUNE_HIGH_FC", "tune", "gain56_high_db", "dB", 2, "corners", "extracted", "55 to 57"),
     ("Lower corner", "Gain at 1 kHz, code 3, VTUNE_HIGH_FC", "tune", "gain38_high_db", "dB", 2, "corners", "extracted", "37 to 39 (own row)"),
-    ("Fast settle", "Recovery from SETTLE's fall, code 1, VTUNE_LOW_FC, release at the tone's peak", "settle", "settle_recovery_ms", "ms", 2, "corners", "extracted", "<= 1 (own row)"),
-    ("Fast settle", "Output offset in the first window after the release", "settle", "offset_at_release_mv", "mV diff.", 1, "corners", "extracted", ""),
-    ("Fast settle", "THD of the record's last window", "settle", "thd_last_pct", "%", 3, "corners", "extracted", ""),
+    ("Fast settle", "Recovery from SETTLE's fall, code 1, VTUNE_LOW_FC, release at the tone's peak", "settle", "settle_recovery_ms", "ms", 2, "settle", "extracted", "<= 1 (own row)"),
+    ("Fast settle", "Output offset in the first window after the release", "settle", "offset_at_release_mv", "mV diff.", 1, "settle", "extracted", ""),
+    ("Fast settle", "THD of the record's last window", "settle", "thd_last_pct", "%", 3, "settle", "extracted", ""),
+    ("Fast settle", "Settle-path loops with SETTLE high, worst phase margin (90: no crossing, peak at most -6 dB)", "loop_settle", "pm_settle_deg", "deg", 1, "settle", "extracted", ">= 55 (own row)"),
+    ("Fast settle", "Stage 1's settle loops, highest loop gain, worst code", "loop_settle", "set1_peak_db", "dB", 1, "settle", "extracted", ""),
+    ("Fast settle", "Stage 2's settle loops, highest loop gain, worst code", "loop_settle", "set2_peak_db", "dB", 1, "settle", "extracted", ""),
     ("Noise", "Input-referred noise, 1 Hz to 10 kHz, code 0, VTUNE_LOW_FC", "noise", "vn_uvrms", "uVrms", 2, "corners", "extracted", "<= 6"),
     ("Noise", "", "noise", "vn_uvrms", "uVrms", 2, "ends", "extracted", "<= 6"),
     ("Noise", "", "model", "vn_model_uvrms", "uVrms", 2, "corners", "model", ""),
@@ -56,8 +59,7 @@ ROWS = [
     ("Noise", "Fitted white input noise at the pins", "model", "fit_sw_nv_rthz", "nV/rtHz", 1, "corners", "model", ""),
     ("Noise", "Fitted flicker input noise at the pins, at 1 Hz", "model", "fit_kf_nv_rthz_1hz", "nV/rtHz", 0, "corners", "model", ""),
     ("Linearity", "THD, 2 mVpp at 1 kHz, code 1", "thd", "thd_pct", "%", 3, "corners", "extracted", "<= 0.5"),
-    ("Linearity", "Largest output for 0.5 % THD, code 1", "thd", "vout_thd05_vpp", "Vpp diff.", 2, "corners", "extracted", ""),
-    ("Linearity", "Largest output for 1 % THD, code 1", "thd", "vout_thd1_vpp", "Vpp diff.", 2, "corners", "extracted", ""),
+    ("Linearity", "THD, 2 mVpp at 1 kHz, code 1, VTUNE_HIGH_FC", "thd", "thd_pct", "%", 3, "high_fc", "extracted", "<= 0.5 (own row)"),
     ("Rejection", "CMRR at 50 Hz, input-referred, code 0", "reject", "cmrr_db", "dB", 1, "samples", "extracted", ">= 55"),
     ("Rejection", "PSRR at 1 kHz, input-referred, code 0", "reject", "psrr_db", "dB", 1, "samples", "extracted", ">= 55"),
     ("Stability and start-up", "OTA1 differential loop, phase margin, worst code", "loop", "pm1_dm_deg", "deg", 1, "corners", "extracted", ">= 55"),
@@ -75,6 +77,8 @@ ROWS = [
     ("Inputs", "DC current into VG1 besides PR1's channel", "leak", "vg1_leak_fa", "fA", 2, "corners", "extracted", "<= 5 (own row)"),
     ("Inputs", "DC current into VG2 besides PR2's channel", "leak", "vg2_leak_fa", "fA", 2, "corners", "extracted", "<= 15 (own row)"),
     ("Four channels (pilnoa4)", "Crosstalk into each other channel, referred to its gain", "p4_ac", "crosstalk_db", "dB", 1, "p4", "extracted", "<= -60 (own row)"),
+    ("Four channels (pilnoa4)", "", "p4_ac", "crosstalk_db", "dB", 1, "p4_samples", "extracted", "<= -60 (own row)"),
+    ("Four channels (pilnoa4)", "Route coupling from an output to the next channel's input that reaches -60 dB", "p4_ac", "xt_bound_ff", "fF", 2, "p4", "extracted", ""),
     ("Four channels (pilnoa4)", "Each channel's stage-2 inputs against their source, 210 to 400 us", "p4_startup", "vg2_4_err_mv", "mV", 1, "p4", "extracted", "<= 30 (own row)"),
     ("Four channels (pilnoa4)", "Power-on pulse's margin over VHOLD's settling", "p4_startup", "por_margin_us", "us", 1, "p4", "extracted", ">= 0 (own row)"),
     ("Four channels (pilnoa4)", "Lower -3 dB corner of the last channel, VTUNE_HIGH_FC", "p4_tune", "fl_high_ch3_hz", "Hz", 1, "p4", "extracted", ">= 10 (own row)"),
@@ -88,7 +92,8 @@ ROWS = [
     ("Gain code logic", "Worst slack, fast corner, 5 % derate", "flow", "slack_fast_ns", "ns", 3, "once", "logic", ">= 0"),
     ("Gain code logic", "Chain's decoder against the flow's netlist, differing outputs", "flow", "chain_mismatches", "", 0, "once", "logic", "0"),
 ]
-OVER = {"p4": "5 corners", "corners": "5 corners", "ends": "both supply ends", "samples": "30 samples at tt", "tt": "tt only",
+P4_SAMPLES = [f"tt_sample_{k}" for k in range(1, 6)]
+OVER = {"p4": "5 corners", "p4_samples": "5 samples at tt", "settle": "5 corners", "high_fc": "5 corners", "corners": "5 corners", "ends": "both supply ends", "samples": "30 samples at tt", "tt": "tt only",
         "stage1": "tt, ss_cold, ff_hot", "once": "one run"}
 
 
@@ -131,11 +136,17 @@ def nef_ch(spec4):
     return got
 
 
-def values(spec, spec1, bench, fig, over, spec4=None):
+def values(spec, spec1, bench, fig, over, spec4=None, specs=None):
     if bench == "p4_nef":
         return nef_ch(spec4)
     if over == "p4":
         base, where = os.path.join(spec4, bench), CORNERS
+    elif over == "p4_samples":
+        base, where = os.path.join(spec4, bench), P4_SAMPLES
+    elif over == "settle":
+        base, where = os.path.join(specs, bench), CORNERS
+    elif over == "high_fc":
+        base, where = os.path.join(spec, bench), [f"{c}_vtsel_1" for c in CORNERS]
     elif over == "stage1":
         base, where = os.path.join(spec1, bench), ["tt", "ss_cold", "ff_hot"]
     else:
@@ -164,9 +175,9 @@ def fmt(v, digits):
 
 
 def main():
-    if len(sys.argv) != 5:
-        fail('usage: datasheet_tables.py SPEC SPEC1 SPEC4 "RUN"')
-    spec, spec1, spec4, run = sys.argv[1:]
+    if len(sys.argv) != 6:
+        fail('usage: datasheet_tables.py SPEC SPEC1 SPEC4 SPECS "RUN"')
+    spec, spec1, spec4, specs, run = sys.argv[1:]
     out = [BEGIN, f"<!-- generated by tools/datasheet_tables.py from {run}; do not edit by hand -->", ""]
     section = None
     for sec, label, bench, fig, unit, digits, over, source, limit in ROWS:
@@ -175,7 +186,7 @@ def main():
                     "| Parameter | Over | Min | Typ (tt) | Max | Unit | Source | Limit |",
                     "|---|---|---|---|---|---|---|---|"]
             section = sec
-        v = values(spec, spec1, bench, fig, over, spec4)
+        v = values(spec, spec1, bench, fig, over, spec4, specs)
         lo, hi = min(v.values()), max(v.values())
         if over == "samples":
             typ = sorted(v.values())[len(v) // 2]
@@ -184,8 +195,8 @@ def main():
             typ_s = "-"
         else:
             typ_s = fmt(v.get("tt", next(iter(v.values()))), digits)
-        where_lo = min(v, key=v.get).replace("_vdd_", " ")
-        where_hi = max(v, key=v.get).replace("_vdd_", " ")
+        where_lo = min(v, key=v.get).replace("_vdd_", " ").replace("_vtsel_1", "")
+        where_hi = max(v, key=v.get).replace("_vdd_", " ").replace("_vtsel_1", "")
         if over in ("once", "tt"):
             lo_s = hi_s = "-"
         else:
