@@ -13,11 +13,14 @@ bench, fs_cold: 1.37 Vpp differential); the CMFB's hold on the CM at the peaks s
 The NMOS side keeps a cascode: an lv NMOS of L 4 to 16 um has only 3 to 10 MOhm at 0.5 uA (DIBL), 40 dB with the loads;
 its source sits at about 4 to 6 kT/q (VBC from the self-cascode MBC2/MBC3), and the diode side M3C holds M3 at the
 same VDS as M5, so the 1:1 ratio holds at every corner.
-CMFB: two lv NMOS pairs (OUTP-VCM, OUTN-VCM), 100 nA each; the VCM-side drains (CMC) feed the PMOS load diode MPY,
+CMFB, dc: two lv NMOS pairs (OUTP-VCM, OUTN-VCM), 50 nA each; the VCM-side drains (CMC) feed the PMOS load diode MPY,
 so a CM rise cuts the load current (negative loop). Their hv NMOS tails (MCT1/MCT2) mirror MCR, fed from VBP by
 the stack MR1..MR4: the CMFB current follows the OTA tail (both from VBP), and the hv tails do not move with VDS
 as an lv NMOS does (lv tails from VBN left the output CM 26 mV high at ff_hot). VBN is not used inside ota2 any more;
 the port stays so that stage2 is unchanged while dcfb2 is redesigned.
+CMFB, capacitive: CSP/CSN average the outputs onto CMS, CRC copies VCM onto CMR, with the same VDD share (CSU, CRU);
+the hv pair MA1/MA2 (100 nA) compares them into X and CMC. Charge set at power-up; the pseudo-resistors to VRR give
+the dc point and move CMS and CMR together. It holds the CM over +-0.33 V a side at ss_cold, where the dc pairs saturate.
 Input pair thick oxide: no gate current into the pseudo-resistor nodes.
 Wire loads (architecture, 'Wire loads', R11): CW_<net> to VSS, 0.1 fF/um of route plus 1 fF a via stack, from a
 floorplan of about 70 x 50 um (pair as ABBA 30 x 15 um, mirrors and cascodes 25 x 20 um, loads and CMFB 30 x 15 um).
@@ -161,7 +164,7 @@ N 320 2620 340 2620 {lab=sa}
 C {devices/lab_pin.sym} 340 2620 0 1 {name=l55 sig_type=std_logic lab=sa}
 N 320 2590 340 2590 {lab=VSS}
 C {devices/lab_pin.sym} 340 2590 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {MC1: CMFB pair, W/L 1/67: strong inversion, so the CM sense stays linear over about +-0.3 V a side (at 0.5u/10u the output CM sagged 110 mV at the peaks of 1.2 Vpp); lower gm also takes pm2_cm from 61 to 66 deg (tt, code 0); 6 um2 for matching} 370 2580 0 0 0.18 0.18 {}
+T {MC1: dc CMFB pair, W/L 1/67, 6 um2 for matching; saturates beyond about +-0.13 V a side at ss_cold, where MA1/MA2 hold the CM} 370 2580 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2770 0 0 {name=MC2 l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 2740 340 2740 {lab=CMC}
 C {devices/lab_pin.sym} 340 2740 0 1 {name=l57 sig_type=std_logic lab=CMC}
@@ -192,7 +195,7 @@ C {devices/lab_pin.sym} 2740 460 0 1 {name=l67 sig_type=std_logic lab=sb}
 N 2720 430 2740 430 {lab=VSS}
 C {devices/lab_pin.sym} 2740 430 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {MC4: as MC1} 2770 420 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 610 0 0 {name=MCT1 l=4u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 610 0 0 {name=MCT1 l=4u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2720 580 2740 580 {lab=sa}
 C {devices/lab_pin.sym} 2740 580 0 1 {name=l69 sig_type=std_logic lab=sa}
 N 2680 610 2660 610 {lab=VBR}
@@ -201,8 +204,8 @@ N 2720 640 2740 640 {lab=VSS}
 C {devices/lab_pin.sym} 2740 640 0 1 {name=l71 sig_type=std_logic lab=VSS}
 N 2720 610 2740 610 {lab=VSS}
 C {devices/lab_pin.sym} 2740 610 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {MCT1: 100 nA = 8/5 x MCR; hv: ~7%/V against VDS (lv NMOS: 180%/V at ff_hot)} 2770 600 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 790 0 0 {name=MCT2 l=4u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MCT1: 50 nA = 4/5 x MCR; hv: ~7%/V against VDS (lv NMOS: 180%/V at ff_hot)} 2770 600 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 790 0 0 {name=MCT2 l=4u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2720 760 2740 760 {lab=sb}
 C {devices/lab_pin.sym} 2740 760 0 1 {name=l73 sig_type=std_logic lab=sb}
 N 2680 790 2660 790 {lab=VBR}
@@ -399,3 +402,157 @@ C {devices/opin.sym} -200 250 0 0 {name=p205 lab=OUTN}
 C {devices/ipin.sym} -200 280 0 0 {name=p206 lab=VCM}
 C {devices/ipin.sym} -200 310 0 0 {name=p207 lab=VBP}
 C {devices/ipin.sym} -200 340 0 0 {name=p208 lab=VBN}
+C {sg13g2_pr/cap_cmim.sym} 5000 250 0 0 {name=CSP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+N 5000 220 5000 200 {lab=CMS}
+C {devices/lab_pin.sym} 5000 200 1 0 {name=l300 sig_type=std_logic lab=CMS}
+N 5000 280 5000 300 {lab=OUTP}
+C {devices/lab_pin.sym} 5000 300 3 0 {name=l301 sig_type=std_logic lab=OUTP}
+T {CSP: 200 fF, top plate on CMS; 1.3 pF of Cf2 and load beside it} 5020 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 5000 450 0 0 {name=CSN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+N 5000 420 5000 400 {lab=CMS}
+C {devices/lab_pin.sym} 5000 400 1 0 {name=l302 sig_type=std_logic lab=CMS}
+N 5000 480 5000 500 {lab=OUTN}
+C {devices/lab_pin.sym} 5000 500 3 0 {name=l303 sig_type=std_logic lab=OUTN}
+T {CSN: as CSP} 5020 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 5000 650 0 0 {name=CSU model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+N 5000 620 5000 600 {lab=CMS}
+C {devices/lab_pin.sym} 5000 600 1 0 {name=l304 sig_type=std_logic lab=CMS}
+N 5000 680 5000 700 {lab=VDD}
+C {devices/lab_pin.sym} 5000 700 3 0 {name=l305 sig_type=std_logic lab=VDD}
+T {CSU: 400 fF: CMS at about (VDD/2 + VDD)/2, where the hv pair conducts; CM sense gain 1/2} 5020 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 5000 850 0 0 {name=CRC model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+N 5000 820 5000 800 {lab=CMR}
+C {devices/lab_pin.sym} 5000 800 1 0 {name=l306 sig_type=std_logic lab=CMR}
+N 5000 880 5000 900 {lab=VCM}
+C {devices/lab_pin.sym} 5000 900 3 0 {name=l307 sig_type=std_logic lab=VCM}
+T {CRC: 400 fF = CSP + CSN} 5020 840 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 5000 1050 0 0 {name=CRU model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+N 5000 1020 5000 1000 {lab=CMR}
+C {devices/lab_pin.sym} 5000 1000 1 0 {name=l308 sig_type=std_logic lab=CMR}
+N 5000 1080 5000 1100 {lab=VDD}
+C {devices/lab_pin.sym} 5000 1100 3 0 {name=l309 sig_type=std_logic lab=VDD}
+T {CRU: as CSU, so VDD moves CMS and CMR alike} 5020 1040 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 250 0 0 {name=MA1 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5820 220 5840 220 {lab=X}
+C {devices/lab_pin.sym} 5840 220 0 1 {name=l310 sig_type=std_logic lab=X}
+N 5780 250 5760 250 {lab=CMS}
+C {devices/lab_pin.sym} 5760 250 0 0 {name=l311 sig_type=std_logic lab=CMS}
+N 5820 280 5840 280 {lab=sc}
+C {devices/lab_pin.sym} 5840 280 0 1 {name=l312 sig_type=std_logic lab=sc}
+N 5820 250 5840 250 {lab=VSS}
+C {devices/lab_pin.sym} 5840 250 0 1 {name=l313 sig_type=std_logic lab=VSS}
+T {MA1: hv, no gate current into CMS; weak inversion, VGS 0.57 V at ss_cold} 5870 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 430 0 0 {name=MA2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5820 400 5840 400 {lab=CMC}
+C {devices/lab_pin.sym} 5840 400 0 1 {name=l314 sig_type=std_logic lab=CMC}
+N 5780 430 5760 430 {lab=CMR}
+C {devices/lab_pin.sym} 5760 430 0 0 {name=l315 sig_type=std_logic lab=CMR}
+N 5820 460 5840 460 {lab=sc}
+C {devices/lab_pin.sym} 5840 460 0 1 {name=l316 sig_type=std_logic lab=sc}
+N 5820 430 5840 430 {lab=VSS}
+C {devices/lab_pin.sym} 5840 430 0 1 {name=l317 sig_type=std_logic lab=VSS}
+T {MA2: as MA1} 5870 420 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 610 0 0 {name=MAT l=4u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5820 580 5840 580 {lab=sc}
+C {devices/lab_pin.sym} 5840 580 0 1 {name=l318 sig_type=std_logic lab=sc}
+N 5780 610 5760 610 {lab=VBR}
+C {devices/lab_pin.sym} 5760 610 0 0 {name=l319 sig_type=std_logic lab=VBR}
+N 5820 640 5840 640 {lab=VSS}
+C {devices/lab_pin.sym} 5840 640 0 1 {name=l320 sig_type=std_logic lab=VSS}
+N 5820 610 5840 610 {lab=VSS}
+C {devices/lab_pin.sym} 5840 610 0 1 {name=l321 sig_type=std_logic lab=VSS}
+T {MAT: 100 nA = 8/5 x MCR; with MCT1/MCT2 the CMC diode keeps 100 nA at balance} 5870 600 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 790 0 0 {name=MPS1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 5820 760 5840 760 {lab=ps}
+C {devices/lab_pin.sym} 5840 760 0 1 {name=l322 sig_type=std_logic lab=ps}
+N 5780 790 5760 790 {lab=ps}
+C {devices/lab_pin.sym} 5760 790 0 0 {name=l323 sig_type=std_logic lab=ps}
+N 5820 820 5840 820 {lab=CMS}
+C {devices/lab_pin.sym} 5840 820 0 1 {name=l324 sig_type=std_logic lab=CMS}
+N 5820 790 5840 790 {lab=ps}
+C {devices/lab_pin.sym} 5840 790 0 1 {name=l325 sig_type=std_logic lab=ps}
+T {MPS1/MPS2: back-to-back pseudo-resistor, CMS to VRR, dc point only} 5870 780 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 970 0 0 {name=MPS2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 5820 940 5840 940 {lab=ps}
+C {devices/lab_pin.sym} 5840 940 0 1 {name=l326 sig_type=std_logic lab=ps}
+N 5780 970 5760 970 {lab=ps}
+C {devices/lab_pin.sym} 5760 970 0 0 {name=l327 sig_type=std_logic lab=ps}
+N 5820 1000 5840 1000 {lab=VRR}
+C {devices/lab_pin.sym} 5840 1000 0 1 {name=l328 sig_type=std_logic lab=VRR}
+N 5820 970 5840 970 {lab=ps}
+C {devices/lab_pin.sym} 5840 970 0 1 {name=l329 sig_type=std_logic lab=ps}
+T {MPS2: as MPS1} 5870 960 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 1150 0 0 {name=MPR1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 5820 1120 5840 1120 {lab=pr}
+C {devices/lab_pin.sym} 5840 1120 0 1 {name=l330 sig_type=std_logic lab=pr}
+N 5780 1150 5760 1150 {lab=pr}
+C {devices/lab_pin.sym} 5760 1150 0 0 {name=l331 sig_type=std_logic lab=pr}
+N 5820 1180 5840 1180 {lab=CMR}
+C {devices/lab_pin.sym} 5840 1180 0 1 {name=l332 sig_type=std_logic lab=CMR}
+N 5820 1150 5840 1150 {lab=pr}
+C {devices/lab_pin.sym} 5840 1150 0 1 {name=l333 sig_type=std_logic lab=pr}
+T {MPR1: as MPS1, CMR side} 5870 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 1330 0 0 {name=MPR2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 5820 1300 5840 1300 {lab=pr}
+C {devices/lab_pin.sym} 5840 1300 0 1 {name=l334 sig_type=std_logic lab=pr}
+N 5780 1330 5760 1330 {lab=pr}
+C {devices/lab_pin.sym} 5760 1330 0 0 {name=l335 sig_type=std_logic lab=pr}
+N 5820 1360 5840 1360 {lab=VRR}
+C {devices/lab_pin.sym} 5840 1360 0 1 {name=l336 sig_type=std_logic lab=VRR}
+N 5820 1330 5840 1330 {lab=pr}
+C {devices/lab_pin.sym} 5840 1330 0 1 {name=l337 sig_type=std_logic lab=pr}
+T {MPR2: as MPS1} 5870 1320 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 1510 0 0 {name=MRP l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5820 1480 5840 1480 {lab=VDD}
+C {devices/lab_pin.sym} 5840 1480 0 1 {name=l338 sig_type=std_logic lab=VDD}
+N 5780 1510 5760 1510 {lab=VBP}
+C {devices/lab_pin.sym} 5760 1510 0 0 {name=l339 sig_type=std_logic lab=VBP}
+N 5820 1540 5840 1540 {lab=VRR}
+C {devices/lab_pin.sym} 5840 1540 0 1 {name=l340 sig_type=std_logic lab=VRR}
+N 5820 1510 5840 1510 {lab=VDD}
+C {devices/lab_pin.sym} 5840 1510 0 1 {name=l341 sig_type=std_logic lab=VDD}
+T {MRP: about 60 nA, 1/4 of a ref unit} 5870 1500 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 1690 0 0 {name=MRA l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5820 1660 5840 1660 {lab=VRR}
+C {devices/lab_pin.sym} 5840 1660 0 1 {name=l342 sig_type=std_logic lab=VRR}
+N 5780 1690 5760 1690 {lab=VRR}
+C {devices/lab_pin.sym} 5760 1690 0 0 {name=l343 sig_type=std_logic lab=VRR}
+N 5820 1720 5840 1720 {lab=rr}
+C {devices/lab_pin.sym} 5840 1720 0 1 {name=l344 sig_type=std_logic lab=rr}
+N 5820 1690 5840 1690 {lab=VSS}
+C {devices/lab_pin.sym} 5840 1690 0 1 {name=l345 sig_type=std_logic lab=VSS}
+T {MRA: replica of MA1 on MRB: VRR = VGS(MA) + 0.2 to 0.3 V} 5870 1680 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 1870 0 0 {name=MRB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5820 1840 5840 1840 {lab=rr}
+C {devices/lab_pin.sym} 5840 1840 0 1 {name=l346 sig_type=std_logic lab=rr}
+N 5780 1870 5760 1870 {lab=rr}
+C {devices/lab_pin.sym} 5760 1870 0 0 {name=l347 sig_type=std_logic lab=rr}
+N 5820 1900 5840 1900 {lab=VSS}
+C {devices/lab_pin.sym} 5840 1900 0 1 {name=l348 sig_type=std_logic lab=VSS}
+N 5820 1870 5840 1870 {lab=VSS}
+C {devices/lab_pin.sym} 5840 1870 0 1 {name=l349 sig_type=std_logic lab=VSS}
+T {MRB: diode, room for MAT} 5870 1860 0 0 0.18 0.18 {}
+C {devices/capa.sym} 5000 1400 0 0 {name=CW_CMS m=1 value=3f footprint=1206 device="wire estimate"}
+N 5000 1370 5000 1350 {lab=CMS}
+N 5000 1430 5000 1450 {lab=VSS}
+C {devices/lab_pin.sym} 5000 1350 1 0 {name=l350 sig_type=std_logic lab=CMS}
+C {devices/lab_pin.sym} 5000 1450 3 0 {name=l351 sig_type=std_logic lab=VSS}
+T {CW_CMS: 15 um + 1 via} 5020 1390 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5000 1600 0 0 {name=CW_CMR m=1 value=3f footprint=1206 device="wire estimate"}
+N 5000 1570 5000 1550 {lab=CMR}
+N 5000 1630 5000 1650 {lab=VSS}
+C {devices/lab_pin.sym} 5000 1550 1 0 {name=l352 sig_type=std_logic lab=CMR}
+C {devices/lab_pin.sym} 5000 1650 3 0 {name=l353 sig_type=std_logic lab=VSS}
+T {CW_CMR: as CW_CMS} 5020 1590 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5000 1800 0 0 {name=CW_sc m=1 value=3f footprint=1206 device="wire estimate"}
+N 5000 1770 5000 1750 {lab=sc}
+N 5000 1830 5000 1850 {lab=VSS}
+C {devices/lab_pin.sym} 5000 1750 1 0 {name=l354 sig_type=std_logic lab=sc}
+C {devices/lab_pin.sym} 5000 1850 3 0 {name=l355 sig_type=std_logic lab=VSS}
+T {CW_sc: 15 um + 1 via} 5020 1790 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5000 2000 0 0 {name=CW_VRR m=1 value=4f footprint=1206 device="wire estimate"}
+N 5000 1970 5000 1950 {lab=VRR}
+N 5000 2030 5000 2050 {lab=VSS}
+C {devices/lab_pin.sym} 5000 1950 1 0 {name=l356 sig_type=std_logic lab=VRR}
+C {devices/lab_pin.sym} 5000 2050 3 0 {name=l357 sig_type=std_logic lab=VSS}
+T {CW_VRR: 25 um + 2 vias} 5020 1990 0 0 0.15 0.15 {}
