@@ -1028,3 +1028,39 @@ asymptote at 10 Hz.
   mismatch paths stay some 75 dB under it. The coupling that would reach -60 dB, scaled from
   CX01: 3.31 fF (3.26 to 3.34 fF with mismatch), the bound for the floorplan. At ff_hot (340 CPU-s):
   -86.31 dB, bound 3.31 fF.
+
+## OTA2: the held sample's swing at ss_cold, a capacitive CM path (issue 13, settle_recovery)
+
+- Seen (settle at ss_cold on int, stage 1 and stage 2 second cuts): settle_recovery 10 ms, held
+  offset -303 mV, every window 0.437 % THD and a mean CM 32.4 mV under VDD/2; OUTP 0.138 to 0.538 V,
+  OUTN 0.535 to 0.744 V. A hand deck of OTA2 alone (gain 4, 2 pF in, 0.5 pF feedback, 2.5 pF loads,
+  ss_cold, 1.08 V; -80 mV step then 160 mVpp at 1 kHz at the input) gives the same: OUTP 0.116 to
+  0.535 V, OUTN 0.535 to 0.747 V, mean CM -39.1 mV, at the peak -108.5 mV, 0.605 % THD.
+- Cause: the CMFB pairs MC1..MC4. At ss_cold their tail node sits 0.147 V above VSS with VCM at
+  0.54 V, so their overdrive is some 0.09 V and each pair saturates beyond about +-0.13 V a side. At
+  the peaks both pairs are saturated and the CM loop has no gain. The same deck with an ideal
+  average ((OUTP + OUTN)/2 on MC1 and MC3) holds the CM within 0.6 mV of its mean (-4.8 mV) with
+  OUTP 0.217 to 0.535 V, OUTN 0.535 to 0.852 V and 0.145 % THD: the output stage has the swing.
+- Tried, not kept:
+  - Wider, shorter loads (M7/M8 3u/4u, MPY and MPX 0.6u/4u) and longer pairs (0.3u/40u): mean
+    CM -37.4 mV, 0.52 % THD. The pairs' range is set by the room under VCM, not by their size.
+  - Capacitors onto a sense node CMS with a pseudo-resistor from each output: the lv sense gate
+    draws 1.9 pA (0.3u/20u, ss_cold) against some 6e14 Ohm of the back-to-back hv PMOS pseudo-
+    resistor at 0.1 V, so CMS sat at 0.23 V with the outputs at 1.0 V. Anti-parallel lv PMOS
+    diodes in its place run from 2.4e11 Ohm at ss_cold to 4e7 Ohm at ff_hot.
+  - An hv sense pair on CMS at VCM: hv NMOS VGS at 50 nA is 0.55 to 0.57 V at ss_cold even at
+    20u/1u, so it does not conduct with its gate at 0.54 V.
+- Fix: a second, capacitive CM path beside the dc pairs. CSP and CSN (200 fF each) average the
+  outputs onto CMS; CRC (400 fF) copies VCM onto CMR; CSU and CRU (400 fF) tie both to VDD, so that
+  both sit near (VDD/2 + VDD)/2 and an hv pair (MA1/MA2, 10u/0.5u, 100 nA, no gate current)
+  conducts there. Their charge is set at power-up; back-to-back hv PMOS pseudo-resistors tie CMS and
+  CMR to VRR (a replica of MA1 on a diode) for the dc operating point only, and move them together.
+  MA1 drains into X, MA2 into CMC, as MC1 and MC2; the dc pairs' tails go to 50 nA each, so CMC
+  still carries 100 nA at balance. The dc pairs keep the mean CM at VCM; the capacitive pair holds
+  it at the peaks.
+- Hazard: a dc operating point at full supply leaves CMS and CMR where leakage puts them (0.315 V at
+  ss_cold), with MA1/MA2 off. Every bench of the chain starts from a supply ramp (optran or a PWL from
+  0), where the capacitors set them.
+- Result, hand deck from a supply ramp, real pseudo-resistors: mean CM -6.1 mV (peak -8.9 mV), OUTP
+  0.214 to 0.536 V, OUTN 0.536 to 0.849 V, 0.134 % THD at ss_cold; -4.5 mV and 0.057 % at tt;
+  -3.9 mV and 0.037 % at ff_hot (1.32 V, 70 C).
