@@ -21,6 +21,7 @@ the port stays so that stage2 is unchanged while dcfb2 is redesigned.
 CMFB, capacitive: CSP/CSN average the outputs onto CMS, CRC copies VCM onto CMR, with the same VDD share (CSU, CRU);
 the hv pair MA1/MA2 (100 nA) compares them into X and CMC. Charge set at power-up; the pseudo-resistors to VRR give
 the dc point and move CMS and CMR together. It holds the CM over +-0.33 V a side at ss_cold, where the dc pairs saturate.
+A dc operating point at full supply leaves CMS and CMR at leakage level with MA1/MA2 off: start benches from a supply ramp.
 Input pair thick oxide: no gate current into the pseudo-resistor nodes.
 Wire loads (architecture, 'Wire loads', R11): CW_<net> to VSS, 0.1 fF/um of route plus 1 fF a via stack, from a
 floorplan of about 70 x 50 um (pair as ABBA 30 x 15 um, mirrors and cascodes 25 x 20 um, loads and CMFB 30 x 15 um).
