@@ -1064,3 +1064,13 @@ asymptote at 10 Hz.
 - Result, hand deck from a supply ramp, real pseudo-resistors: mean CM -6.1 mV (peak -8.9 mV), OUTP
   0.214 to 0.536 V, OUTN 0.536 to 0.849 V, 0.134 % THD at ss_cold; -4.5 mV and 0.057 % at tt;
   -3.9 mV and 0.037 % at ff_hot (1.32 V, 70 C).
+- Result (signoff sim on the schematic, int's stage 1 and stage 2 second cuts): settle_recovery 0 ms
+  at every corner; held offset and last window's THD, mean and peak CM: ss_cold -302.67 mV, 0.219 %,
+  -4.4 mV, 6.6 mV; tt -305.88 mV, 0.096 %, -2.6 mV, 3.8 mV; ff_hot -306.28 mV, 0.107 %, -1.9 mV,
+  2.8 mV; fs_cold -303.81 mV, 0.192 %, -2.6 mV, 4.0 mV; sf_hot -306.2 mV, 0.086 %, -2.0 mV, 3.0 mV.
+  Loop: pm_ota2_cm 66.0, 68.82 and 66.98 deg, pm_ota2_dm 85.94, 85.17 and 85.24 deg at tt, ss_cold
+  and ff_hot (worst code), every OTA1 row met. thd 0.0306 % and thd_high_fc 0.061 % at tt, 0.016 %
+  and 0.059 % at ss_cold; the gain rows and upper corner (33.49 kHz) at tt; startup at tt and ff_hot
+  (startup_vg2 5.8 and 6.4 mV, headroom_tail2 0.386 and 0.518 V, startup_cm2 1.7 and 1.3 mV); noise
+  3.77 uVrms at tt (nef_stretch 5.09, 12.39 uA); power 14.72 uW at tt. The new path costs some
+  60 nA (MAT 100 nA and MRP's 60 nA, the dc tails 100 nA less).
