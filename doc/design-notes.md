@@ -1074,3 +1074,7 @@ asymptote at 10 Hz.
   (startup_vg2 5.8 and 6.4 mV, headroom_tail2 0.386 and 0.518 V, startup_cm2 1.7 and 1.3 mV); noise
   3.77 uVrms at tt (nef_stretch 5.09, 12.39 uA); power 14.72 uW at tt. The new path costs some
   60 nA (MAT 100 nA and MRP's 60 nA, the dc tails 100 nA less).
+  Further: reject at tt (30 samples) cmrr at least 80.08 dB, psrr at least 88.72 dB; ac at ss_cold
+  every gain row and upper corner 35.28 kHz; startup at ss_cold startup_vg2 8.0 mV, headroom_tail2
+  0.274 V, startup_cm2 2.8 mV; noise 4.38 uVrms at ff_hot; loop_settle at tt pm_settle 90 deg
+  (stage 2's loops peak at -68.6 dB dm and -44.7 dB cm at code 0).
