@@ -54,6 +54,9 @@ def area(cells, name, sizes):
             total += m * ng * (W / ng + 0.6) * (L + 0.6)
         elif model == "cap_cmim":
             total += m * (si(params["w"]) * 1e6 + 0.6) * (si(params["l"]) * 1e6 + 0.6)
+        elif model in ("rhigh", "rppd", "rsil"):
+            segs = int(params.get("b", "0")) + 1     # a bent resistor is b + 1 strips of length l
+            total += m * segs * (si(params["w"]) * 1e6 + 0.6) * (si(params["l"]) * 1e6 + 0.6)
         elif model in sizes:
             total += m * sizes[model]
         else:

@@ -24,20 +24,27 @@ CI's wall time; and the NEF stretch. The reference manual is [doc/datasheet.md](
         electrode model              STAGE 1 (drawn)                            STAGE 2
  vin+ -10k-1n- INP -||Cin1 (80 Cu1)-+ VG1P                                 +-||Cin2 (8 Cu2)-+ VG2P
                                     |--||Cf1---------------+               |                |--capbank (1,2,4,8 Cu2)--+
-                                    |--PR1--LS1N<-follower-+ X1N           |                |--PR2--LS2N<-follower---+ OUTN
+                                    |--PR1--LS1N<-follower-+ X1N           |                |--PR2--RT2N<-string/4-LS2<-follower--+ OUTN
                                     +->| OTA1 folded cascode |-> X1P/X1N --+                +->| OTA2 mirror |-> OUTP/OUTN
  vin- -10k-1n- INN -||Cin1 ---------+->| hv PMOS pair, CMFB1 |                                 | hv PMOS pair, CMFB2 |  2 pF
-                                         settle switches VG1-LS1 on SET          settle switches VG2-LS2 on SET
-                                         PR1 gates: replica on LS1 (pA),         PR2 gates: replica on LS2 whose
+                                         SET: VG1P, VG1N to LSB1 (one level),    SET2: VG2P, VG2N to VL2 (one level);
+                                         then X1P-X1N switch opens (S1)          SET3: OUTP-OUTN switch opens last
+                                         PR1 gates: replica on LS1 (pA),         PR2 gates: replica on RT2 whose
                                          preset to a fast replica during SET     current VTUNE steers (units of 25 nA)
  IREF -> BIAS CORE -> gate lines -> LEG (IBP1, IBN1, IBP2, IBN2, VHOLD = VDD/2); VCM1 = 0.4 VDD, VCM2 = VDD/2
- SETTLE -> BIAS CORE: SET = power-on pulse or SETTLE, edges of about 1 us
+ SETTLE -> BIAS CORE: SET = power-on pulse or SETTLE, edges of about 1 us; each stage delays its own phases
  G1 G0 -> DECODER (kit cells) -> en1..en3 and complements -> capbank output-side switches
 ```
 
 Cu1 = 300 fF, Cin1 = 24 pF, Cf1 = Cu1; Cu2 = 100 fF, Cin2 = 8 Cu2, Cf2 = Cu2 (1 + en1 + 2 en2 + 4 en3).
 Each pseudo-resistor (PR) returns to a copy of the opposite output shifted down by an NMOS source
-follower, so the OTA inputs sit near 0.25 to 0.37 V. VG1 and VG2 are on the MIM top plates.
+follower, so the OTA inputs sit near 0.25 to 0.37 V; PR2 returns through a quarter of that copy's
+difference (a string of eight 2 MOhm rhigh units between LS2N and LS2P, the taps RT2 three units in),
+so that it sees a quarter of the swing and stays linear at the high end of the window (design
+review, R31, R35). VG1 and VG2 are on the MIM top plates. While SET is high each stage holds both
+OTA inputs at one level and shorts its outputs, so no loop through a settle switch is closed; the
+phases open in order: stage 1's inputs, its output switch, stage 2's inputs, its output switch
+(design review, R29, R34, R36).
 
 Where the design departs from the request, and why (the datasheet, section 7, states each):
 - Both input pairs are sg13_hv_pmos, not the sg13_lv_pmos that the request names for stage 1: a

@@ -21,21 +21,26 @@ stages set the gain by capacitor ratios in cap_cmim: stage 1 a folded-cascode OT
 PMOS input pair in weak inversion, Cin1/Cf1 = 80 (38 dB); stage 2 a mirror OTA with a switched
 feedback array, Cin2/Cf2 = 8, 4, 2, 1 (18, 12, 6, 0 dB). DC feedback runs through pseudo-resistors
 (PR1, PR2); the tuning pin sets stage 2's, and with it the lower corner, from under 1 Hz to over
-10 Hz at every gain code. The bias core mirrors every current from the reference current IREF into
+10 Hz at every gain code, and PR2 sees a quarter of the output swing through a divided return, so
+THD holds at both ends of the tuning window. The bias core mirrors every current from the reference current IREF into
 one leg a channel, and issues SET, the power-on pulse or the SETTLE pin, which closes both stages'
-settle switches and presets the pseudo-resistors' gates. A two-bit static code selects 56, 50, 44 or
+settle switches, shorts each stage's outputs and presets the pseudo-resistors' gates (section 10).
+A two-bit static code selects 56, 50, 44 or
 38 dB.
 
 ```
         electrode model              STAGE 1 (drawn)                            STAGE 2
  vin+ -10k-1n- INP -||Cin1 (80 Cu1)-+ VG1P                                 +-||Cin2 (8 Cu2)-+ VG2P
                                     |--||Cf1---------------+               |                |--capbank (1,2,4,8 Cu2)--+
-                                    |--PR1--LS1N<-follower-+ X1N           |                |--PR2--LS2N<-follower---+ OUTN
+                                    |--PR1--LS1N<-follower-+ X1N           |                |--PR2--RT2N<-string/4-LS2<-follower--+ OUTN
                                     +->| OTA1 folded cascode |-> X1P/X1N --+                +->| OTA2 mirror |-> OUTP/OUTN
  vin- -10k-1n- INN -||Cin1 ---------+->| hv PMOS pair, CMFB1 |                                 | hv PMOS pair, CMFB2 |  2 pF
-                                         settle switches VG1-LS1 on SET          settle switches VG2-LS2 on SET
+                                         SET: VG1P, VG1N to LSB1 (one level),    SET2: VG2P, VG2N to VL2 (one level);
+                                         then X1P-X1N switch opens (S1)          SET3: OUTP-OUTN switch opens last
+                                         PR1 gates: replica on LS1 (pA),         PR2 gates: replica on RT2 whose
+                                         preset to a fast replica during SET     current VTUNE steers (units of 25 nA)
  IREF -> BIAS CORE -> gate lines -> LEG (IBP1, IBN1, IBP2, IBN2, VHOLD = VDD/2); VCM1 = 0.4 VDD, VCM2 = VDD/2
- SETTLE -> BIAS CORE: SET = power-on pulse or SETTLE, edges of about 1 us
+ SETTLE -> BIAS CORE: SET = power-on pulse or SETTLE, edges of about 1 us; each stage delays its own phases
  G1 G0 -> DECODER (kit cells) -> en1..en3 and complements -> capbank output-side switches
 ```
 
@@ -238,16 +243,20 @@ of the cell's supply, p4_startup, run H).
 | Stage 1 (OTA1, CMFB1, two dcfb1, Cin1 and Cf1 arrays, local bias) | 283,090 um2 | drawn: layout/stage1.py, stage1.area_um2 of `signoff run signoff/stage1.toml` |
 | Bias core (IREF mirror, cascode biases, VCM1, VCM2, power-on pulse, SET) | 15,396 um2 | estimated |
 | Bias leg (one channel's currents, VHOLD with its preset and 4 pF of decoupling) | 28,805 um2 | estimated |
-| Stage 2 (OTA2, CMFB2, Cin2, two capbanks, two dcfb2, VTUNE converter) | 46,734 um2 | estimated |
+| Stage 2 (OTA2, CMFB2 with its capacitive path, Cin2, two capbanks, two dcfb2, PR2's divided-return string, VTUNE converter, release chain) | 84,618 um2 | estimated |
 | Gain decoder (six kit cells) | 251 um2 | estimated |
-| Total, one channel | about 374,000 um2 (0.37 mm2) | stage 1 drawn, the rest estimated |
-| pilnoa4, four channels on one core | about 1,451,000 um2 (0.36 mm2 a channel) | the same sums |
+| Total, one channel | about 412,000 um2 (0.41 mm2) | stage 1 drawn, the rest estimated |
+| pilnoa4, four channels on one core | about 1,602,000 um2 (0.40 mm2 a channel) | the same sums |
 
 The estimate (tools/area_estimate.py on the netlists of this release) sums each device's own
 footprint (a MOS finger's channel with 0.3 um of diffusion each way, a MIM unit with its spacing, a
-kit cell's LEF size) and scales it by stage 1's ratio of drawn area to the same sum (283,090 um2 over
+kit cell's LEF size, a poly resistor's b + 1 strips) and scales it by stage 1's ratio of drawn area to the same sum (283,090 um2 over
 51,154 um2: 5.53), which holds the wiring, wells, guard rings, dummies and spacing that stage 1
 needed. The gain decoder through the stock flow: 13 cells, 96.2 um2 of standard cells (flow bench).
+Stage 2's second cut adds some 6,900 um2 of devices (PR2's string of 64 rhigh strips, 0.5 x 84 um,
+most of it), which the stage-1 ratio makes 38,000 um2: the single channel's estimate passes the
+0.40 mm2 that the plan sets for the drawn cell, so stage 2's drawing must hold its ratio near three
+(the plan's bound for a leaf) or stage 1 be compacted.
 
 ## 7. Where the design departs from the request, and why
 
@@ -319,44 +328,42 @@ four codes. Figures: section 4, 'Gain code logic'.
 
 ## 10. Fast settle
 
-SETTLE, high, closes the settle switches of both stages as the power-on pulse does: each OTA's input
-node is tied to its DC-feedback source, and PR1's gates and stage 2's converter are preset. The bias
-core forms SET = POR or SETTLE in its slow stage (a NOR of 0.3/20 um hv devices in place of the first
-inverter after the Schmitt trigger), so SET and SETB have edges of about 1 us. A stimulation or pacing
-artefact that arrives while SETTLE is high does not reach the output, except through the switches'
-edges; once SETTLE falls, each stage keeps the sample of its input at that instant, and the lower
-corner takes it out.
+SETTLE, high, closes the settle switches of both stages as the power-on pulse does. The bias core
+forms SET = POR or SETTLE in its slow stage (a NOR of 0.3/20 um hv devices in place of the first
+inverter after the Schmitt trigger), so SET and SETB have edges of about 1 us. While SET is high:
+
+| Stage | Input switches | Level for both OTA inputs | Output switch | Opens after SET falls |
+|---|---|---|---|---|
+| 1 | VG1P, VG1N to LSB1; PR1's gates preset from the fast replica | LSB1: the two boost followers' outputs joined | lv transmission gate across X1P and X1N, 1.6 kOhm at ss_cold | inputs with SET; output switch one slow inverter later (fully open 1.0 us after SET's 50 % crossing at ss_cold) |
+| 2 | VG2P, VG2N to VL2; the tune converter preset to its high-corner side | VL2: the centre of PR2's divided-return string | lv transmission gate across OUTP and OUTN, 2.5 kOhm at ss_cold | inputs two slow inverter pairs after SET, output switch three (4.1 and 6.0 us at ss_cold, 1.7 and 2.5 us at ff_hot) |
+
+Each output switch breaks its stage's differential loop while the inputs are held (gm Ron about
+0.13 in stage 1 and 0.04 in stage 2), so no loop through a settle switch is closed around an OTA: the
+settle-path loops (loop_settle, row pm_settle) peak at -18.2 dB at worst in stage 1 (fs_cold) and
+-39.9 dB in stage 2 (fs_cold), with no crossing (run J). Both VG nodes of a stage see one level, so
+the followers' mismatch does not set the held state. A stimulation or pacing artefact that arrives
+while SETTLE is high does not reach the output, except through the switches' edges; once SETTLE
+falls, stage 1 keeps the sample of its input at that instant, and the lower corner takes it out.
 In pilnoa4 one SETTLE blanks all four channels at once.
 
-The settle bench (benches/settle.sp): code 1, VTUNE_LOW_FC, the 2 mVpp 1 kHz tone from t = 0, a
-100 mV, 1 ms differential pulse in series from 0.5 ms, SETTLE high from 0.5 ms to 2.25 ms (the tone's
-positive peak, the worst phase), the record to 10 ms after the fall. Recovery is the time from
-SETTLE's fall to the first one-period window after which every window has at most 0.5 % THD and a
-mean common mode within 30 mV of VDD/2; a record that never recovers reads 10 ms. The held offset
-is the first recovered window's differential mean.
+The settle bench (benches/settle.sp, signoff/settle.toml): code 1, VTUNE_LOW_FC, the 2 mVpp 1 kHz
+tone from t = 0, a 100 mV, 1 ms differential pulse in series from 0.5 ms, SETTLE high from 0.5 ms to
+2.25 ms (the tone's positive peak, the worst phase), the record to 10 ms after the fall. Recovery is
+the time from SETTLE's fall to the first one-period window after which every window has at most
+0.5 % THD and a mean common mode within 30 mV of VDD/2; a record that never recovers reads 10 ms.
+The held offset is the first recovered window's differential mean.
 
-| Corner | At the tone's peak (the row, run H): recovery, offset at the release | At a zero crossing: recovery, held offset | VTUNE_HIGH_FC: offset at the release, decay to 1/e, last window's THD | SETTLE held low: offset, last window's THD |
-|---|---|---|---|---|
-| tt | 0 ms, -310.7 mV | 0 ms, -17.5 mV | -145.3 mV, 0.51 ms, 0.86 % | -1,057 mV, 1.36 % |
-| ss_cold | none, -305.4 mV | 0.01 ms, -23.4 mV | -141.7 mV, 0.49 ms, 1.20 % | -697 mV, 2.45 % |
-| ff_hot | none, +835.2 mV | none, -762.9 mV | +588.2 mV, 0.66 ms, 3.29 % | -1,264 mV, 4.01 % |
-| fs_cold | 0.34 ms, -307.5 mV | 0 ms, -21.4 mV | -133.2 mV, 0.40 ms, 1.04 % | -764 mV, 1.71 % |
-| sf_hot | 0 ms, -311.1 mV | 0 ms, -16.0 mV | -162.2 mV, 0.75 ms, 0.70 % | -1,272 mV, 0.67 % |
-
-"None" is no recovery within the 10 ms record. The three right-hand columns are `make settle` on
-4173705 (the same deck with the release at 2.0 ms, with VTUNE at VTUNE_HIGH_FC, and with SETTLE held
-low); without fast settle no corner recovers within 10 ms of the release time. At VTUNE_HIGH_FC the
-held offset decays within a millisecond, but the THD of the last window stays over 0.5 % at every
-corner, so the recovery reads 10 ms there too.
-
-The output through the artefact at tt, ss_cold and ff_hot (settle bench, run H):
-
-![Output through the artefact](settle-artefact.png)
+TBD_SETTLE_TABLE
 
 The held sample at the tone's peak is about 0.3 V at the output, so the tone and the sample need
-some 1.3 Vpp of linear swing. At ss_cold stage 1 alone distorts 0.6 % with its share of the sample,
-and at ff_hot stage 1's settle loop oscillates while SET is high and the release samples the
-oscillation (section 13). Both need stage 1's next drawing.
+some 1.3 Vpp of linear swing with the output common mode held: stage 1 carries its share with
+0.072 % THD at ss_cold (stage1_gain, -80 mV held under 160 mVpp at X1), and OTA2's capacitive
+common-mode path holds the output's common mode at the peaks (design notes, 'OTA2: the held
+sample's swing at ss_cold').
+
+Under mismatch (reject bench's 30 samples at tt, code 0, run J), 0.3 ms after a release X1P - X1N
+reads 19.8 mV sigma and OUTP - OUTN 76.7 mV sigma (-171.7 to +125.3 mV): stage 2 opens its inputs
+before stage 1 has settled to its release step and passes some 45 % of it (section 13).
 
 ## 11. Four channels: pilnoa4
 
@@ -409,19 +416,21 @@ doc/model-sweep.md); the layout by layout/plot.py (`make layout-png`). Each PNG'
 
 ## 13. Known limits and open items
 
-- Fast settle misses its 1 ms at ss_cold and ff_hot (section 10; signoff/pending). At ss_cold stage
-  1 distorts 0.6 % with its share of the held sample. At ff_hot stage 1's settle loop (OTA1, the
-  follower onto LS1, the switch onto VG1) oscillates at 254 kHz while SET is high, and the release
-  samples the oscillation. The same loop runs during every power-on pulse, where no figure is read.
-  Both need stage 1's next drawing.
-- The planted fault settle_stage2_on_por is not caught: with stage 1 held during SETTLE, stage 2 has
-  no sample to hold, so the settle row reads the same with the fault.
-- After a release at VTUNE_HIGH_FC the held offset decays within a few milliseconds, but the
-  output's THD stayed over 0.5 % at every corner (settle runs, section 10, before PR2's divided
-  return, which takes THD at VTUNE_HIGH_FC from 1.01 to 1.50 % down to 0.058 to 0.064 %; those settle
-  runs are not repeated yet).
-- Crosstalk in pilnoa4 reads the numerical floor: mismatch, the resistance of the shared supply
-  routes and the substrate are not in the bench, so the figure shows no margin.
+- Under mismatch the output keeps some 45 % of stage 1's release step (76.7 mV sigma 0.3 ms after a
+  release at code 0, reject's 30 samples, run J): stage 2's input switches open 1.7 to 4.1 us after
+  SET, within stage 1's settling (some 3 us time constant). The fix, stage 2's inputs some 20 us after
+  stage 1's output switch, is not made (signoff/pending, release_mismatch_step).
+- OTA2's capacitive common-mode path takes its charge at power-up; every bench reads the chain within
+  12.3 ms of a supply ramp. A dc operating point at full supply puts its sense nodes where MA1/MA2
+  are off (0.315 V at ss_cold); the level the chip holds after seconds to minutes is not simulated
+  (signoff/pending, ota2_cm_path_long_run).
+- The planted fault settle_stage2_on_por is not caught: with stage 1's output switch holding X1
+  during SETTLE, stage 2 has nothing to hold whether its own switches close or not (0 ms at every
+  corner with the fault, run J). The stage-1 fault settle_stage1_out_on_por is caught by pm_settle
+  at tt, ss_cold and fs_cold.
+- Crosstalk in pilnoa4 is the route coupling's (0.16 fF from an output route to the next channel's
+  input, the floorplan's estimate); 3.3 fF would reach -60 dB (section 4). The substrate is not in
+  the bench.
 - The benches read the chain 0.3 ms after power-up. The lower corner depends on the offset between
   VG2 and LS2 that the power-on pulse leaves and PR2 then takes out over its own time constant (some
   16 ms at VTUNE_HIGH_FC, seconds at VTUNE_LOW_FC); its settled value is not measured.

@@ -1057,7 +1057,7 @@ asymptote at 10 Hz.
   CX01: 3.31 fF (3.26 to 3.34 fF with mismatch), the bound for the floorplan. At ff_hot (340 CPU-s):
   -86.31 dB, bound 3.31 fF.
 
-## OTA2: the held sample's swing at ss_cold, a capacitive CM path (issue 13, settle_recovery)
+## OTA2: the held sample's swing at ss_cold, a capacitive CM path (the settle row at ss_cold)
 
 - Seen (settle at ss_cold on int, stage 1 and stage 2 second cuts): settle_recovery 10 ms, held
   offset -303 mV, every window 0.437 % THD and a mean CM 32.4 mV under VDD/2; OUTP 0.138 to 0.538 V,
@@ -1106,3 +1106,24 @@ asymptote at 10 Hz.
   every gain row and upper corner 35.28 kHz; startup at ss_cold startup_vg2 8.0 mV, headroom_tail2
   0.274 V, startup_cm2 2.8 mV; noise 4.38 uVrms at ff_hot; loop_settle at tt pm_settle 90 deg
   (stage 2's loops peak at -68.6 dB dm and -44.7 dB cm at code 0).
+
+## Release under mismatch: stage 2 opens before stage 1's step has settled (design review, R34)
+
+- Seen (reject over its 30 samples at tt, run J): 0.3 ms after a release at code 0, X1P - X1N has a
+  mean of -4.6 mV and a sigma of 19.8 mV (-36.8 to +31.9 mV), OUTP - OUTN a mean of -11.1 mV and a
+  sigma of 76.7 mV (-171.7 to +125.3 mV). Before the second cut (samples 1 to 3, the old deck on
+  9a083e3's chain): X1 -2.31, -2.54 and 0.10 mV, the output -22.4, -19.8 and -0.89 mV; run J's same
+  samples: X1 30.3, -12.2 and -14.2 mV, the output 85.8, -78.7 and -60.6 mV.
+- Cause: with both VG1 held at one level, X1 steps at the release to some 82 times OTA1's offset,
+  as R34 expects (about 12 mV sigma by hand, 19.8 mV here). Stage 2 is meant to absorb that step,
+  but its input switches open two slow inverter pairs after SET (1.7 to 4.1 us, 'Stage 2's settle
+  path'), while stage 1 settles to its step with its closed-loop time constant of some 3 us: over
+  the 30 samples the output follows X1 with a slope of 3.6 (correlation 0.94) against stage 2's gain
+  of 8 at code 0, so stage 2 takes in some 45 % of stage 1's step. The rest of the output, 27 mV
+  sigma, is stage 2's own.
+- No row reads it (R34's readings are printed only); the settle row, nominal, is met at every corner.
+  At code 1, where the settle row runs, the part that stage 2 passes is half as large.
+- Fix, not made in run J: stage 2's input switches open some 20 us (several of stage 1's time
+  constants) after stage 1's output switch, by a capacitor on stage 2's release chain or more
+  inverters in it, with the converter's preset still ending after them; then the reject readings,
+  settle, startup, leak and follower again. Listed in signoff/pending (release_mismatch_step).
