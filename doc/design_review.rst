@@ -4,12 +4,13 @@ Pilnoa design review
 Each finding of the design reviews has one row: the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it with its figure. R1 to R10 come from the review
 of the plan, R11 to R18 from the review of the first chain, R19 to R23 from the review of the revised
-plan and R24 to R28 from the review of the plan's section "Beyond the specification". P1 to P12 are
+plan, R24 to R28 from the review of the plan's section "Beyond the specification", R29 to R33 from
+the review of the settle issue's runs and R34 to R38 from the review of the second cut. P1 to P12 are
 the project's own findings, met in its runs and kept in the design notes.
 
 Severity is *serious* where a locked row would miss, *moderate* where an own row or a margin would,
 and *minor* where no row moves. Status is *handled* where the covering rows are met at every corner
-in run H, and *open* where a row misses or the fix is not complete (every open row stands in
+in run H (R1 to R28, P1 to P12) or run J (R29 to R38, and the rows whose figures name run J), and *open* where a row misses or the fix is not complete (every open row stands in
 signoff/pending with its figure).
 
 Runs
@@ -21,6 +22,12 @@ Runs
 
    * - Run
      - What was run
+   * - run J
+     - ``bash .ci/run`` on a clean clone of 5d58d0d (the second cut of the settle path and of PR2)
+       with an empty HOME, 26 Dec 2026, 02:23 to 03:41 UTC (4,653 s on 8 cores): SIGNOFF OPEN on
+       signoff/settle.toml (its fault settle_stage2_on_por not caught, listed), SIGNOFF PASS on
+       signoff/pilnoa.toml, signoff/pilnoa4.toml and signoff/stage1.toml. The source of every run J
+       figure.
    * - run H
      - ``bash .ci/run`` on a clean clone of 4173705 with an empty HOME, 25 Dec 2026, 18:03 to 19:20 UTC
        (4,592 s of wall time on 8 cores). ``signoff run`` on signoff/pilnoa.toml (the five corners,
@@ -215,11 +222,11 @@ Findings
      - Releasing the settle switches samples the signal, and a release at a zero crossing passes by
        chance.
      - serious
-     - Release at the tone's peak in the row. Neither the 1.3 Vpp swing nor a stage-2 bleed removes
-       stage 1's own distortion with the held sample at ss_cold (design notes, 'Fast settle: the
-       held sample at ss_cold').
-     - settle_recovery (run H): 0 ms at tt and sf_hot, 0.34 ms at fs_cold; no recovery (10 ms) at ss_cold and ff_hot. Settle runs: released at a zero crossing, 0 to 0.01 ms at every corner but ff_hot, with 16 to 23 mV held; with SETTLE held low, no recovery at any corner (-0.70 to -1.27 V at the release).
-     - open
+     - Release at the tone's peak in the row; the chain carries the tone and the held sample (stage
+       1: R30; the output's common mode: OTA2's capacitive CM path, design notes, 'OTA2: the held
+       sample's swing at ss_cold').
+     - settle_recovery (run J): 0 ms at every corner, held -302.7 to -306.3 mV, last window 0.086 to 0.219 % THD. Settle runs on 5d58d0d: released at a zero crossing, 0 to 0.01 ms with 9.7 to 36.8 mV held; with SETTLE held low, no recovery at any corner (-0.64 to -1.27 V at the release).
+     - handled
    * - R26
      - SET formed in kit cells brings sub-nanosecond edges onto the femtoampere switch gates.
      - serious
@@ -232,7 +239,7 @@ Findings
      - Crosstalk as a 1 kHz .ac; KLU in pilnoa4's transient decks (P12); the three configurations
        side by side; the tune bench's supply-end runs at code 0 alone; p4_noise without its second
        operating point. Stage 2 and the bias are not drawn yet, so no own extraction was written.
-     - CI wall time (run H): 4,592 s (run I of dd46ec6: 4,285 s) on 8 cores against 45 minutes, some 22,800 CPU-s of runs; the critical path is pilnoa's settle run at ff_hot (started last) and then the settle fault's.
+     - CI wall time (run J): 4,653 s on 8 cores against 45 minutes (run H: 4,592 s); the critical path is now signoff/pilnoa.toml (4,626 s), see R37.
      - open
    * - R28
      - One VHOLD for four channels spoils its start-up.
@@ -241,6 +248,93 @@ Findings
        VHOLD's settling.
      - pilnoa4 rows startup_vg2_4, por_margin and lower_corner_high_4 (run H): vg2_4_err 11.1 mV at worst (ff_hot), the pulse outlasting VHOLD by 68.0 us at least (fs_cold), fl_high of the last channel 27.53 Hz at least (ss_cold).
      - handled
+   * - R29
+     - Stage 1's settle loop (OTA1, the boost follower, the switch, VG1) has no phase margin while SET
+       is high: it oscillates at 254 kHz at ff_hot, and the release samples it.
+     - serious
+     - A transmission gate across X1P and X1N while SET is high (lv 4u/0.5u, 1.6 kOhm at ss_cold: gm1
+       Ron about 0.13) and the two boost followers joined on LSB1; the gate opens one slow inverter
+       after SET falls.
+     - pm_settle (run J): stage 1's loops never reach 0 dB; their peak loop gain is -18.2 dB at worst
+       (fs_cold), so the row reads 90 deg at every corner (21.9 deg at tt and 14.5 deg at ff_hot
+       before). settle_recovery (run J): 0 ms at every corner.
+     - handled
+   * - R30
+     - Stage 1 cannot carry the held sample at ss_cold (0.60 % THD from stage 1 alone).
+     - serious
+     - OTA1's cascode bias from a half-width diode with a triode device beside it (MBND, MBNE): the
+       sinks' drains at 0.19 to 0.23 V at every corner. VCM1 stays at 0.4 VDD: with the new bias it
+       already meets the aim (design notes, 'Stage 1's held sample at ss_cold').
+     - stage1_gain's printed THD with -80 mV held under 160 mVpp (run J): 0.072 % at ss_cold and ff_hot, 0.012 % at tt (extracted).
+       settle_recovery at ss_cold (run J): 0 ms, last window 0.219 %.
+     - handled
+   * - R31
+     - THD misses its limit at VTUNE_HIGH_FC (1.01 to 1.50 %).
+     - serious
+     - See R35.
+     - thd_high_fc (run J): 0.059 % (ss_cold) to 0.067 % (ff_hot), limit 0.5 % (1.01 to 1.50 % before). THD against VTUNE in the datasheet (`make thd-vtune` on 8aa9cfe).
+     - handled
+   * - R32
+     - The crosstalk row cannot fail: no coupling path in its bench.
+     - moderate
+     - 1 Ohm and 1 nH on the shared supply and on ground, 5 mismatch samples at tt (row
+       crosstalk_mismatch), the route coupling between neighbouring channels (0.16 fF from OUTNk to
+       INPk+1, the floorplan's basis in pilnoa4.sch); channel 0 driven alone.
+     - crosstalk and crosstalk_mismatch (run J): -86.2 dB at every corner and -86.4 to -86.1 dB over the 5 samples, limit -60 dB; the route coupling carries it, the supply, ground and mismatch paths some 75 dB under (design notes); 3.28 to 3.29 fF of coupling would reach -60 dB.
+     - handled
+   * - R33
+     - The planted fault settle_stage2_on_por moves no figure.
+     - moderate
+     - The fault stays planted and listed; the stage-1 fault of R38 is added.
+     - fault run (run J): with the fault settle_recovery stays 0 ms at every corner (held offset -307.8 to -311.1 mV against -302.7 to -306.3 mV): stage 1's output switch holds X1 while SETTLE is high, so stage 2 has nothing to hold.
+     - open
+   * - R34
+     - With the outputs shorted, the followers' VGS mismatch would be amplified 82 times at release.
+     - serious
+     - Both VG1 from one level (LSB1), both VG2 from one level (VL2, the divided return's centre);
+       release order: stage 1's input switches, its output switch (one slow inverter later), stage
+       2's input switches (two pairs after SET), its output switch (three pairs after).
+     - reject's printed readings 0.3 ms after a release at code 0 (run J, 30 samples): X1P - X1N 19.8 mV sigma, OUTP - OUTN 76.7 mV sigma (-171.7 to +125.3 mV); the output follows X1 with a slope of 3.6 against stage 2's gain of 8: stage 2 opens before stage 1 has settled to its step and passes some 45 % of it (design notes, 'Release under mismatch').
+       Hand runs with 1 mV in series with one follower's gate at ss_cold: VG1P - VG1N moves 0.006 mV,
+       VG2P - VG2N 0.01 uV (design notes). Release order from the settle deck's saved nodes: stage
+       1's output switch fully open 1.0 us after SET's 50 % crossing at ss_cold, stage 2's input
+       switches 4.1 us and its output switch 6.0 us (1.7 and 2.5 us at ff_hot).
+     - open (release_mismatch_step)
+   * - R35
+     - More PR2 elements on one gate conduct as one long device.
+     - serious
+     - PR2 returns through the output's difference divided by 4 (a string of eight 2 MOhm rhigh units
+       between LS2N and LS2P, the taps three units in), its elements four times more conductive, the
+       replica's source on the tap.
+     - R35's dc sweep (design notes): the odd part of I / (G0 V) at 125 mV falls from 9.8 to 1.24.
+       thd_high_fc (run J), as R31; the tune rows at every corner and supply end (run J).
+     - handled
+   * - R36
+     - Stage 2's settle loop has about 31 degrees at code 0.
+     - serious
+     - Stage 1's break in stage 2: a transmission gate across OUTP and OUTN (2.5 kOhm at ss_cold) and
+       both VG2 switched to VL2.
+     - pm_settle (run J): stage 2's loops peak at -39.9 dB at worst (fs_cold), 90 deg at every corner
+       (26.6 deg at code 0, tt, before).
+     - handled
+   * - R37
+     - The second cut does not fit CI's bound of 21,600 CPU-s.
+     - serious
+     - The loop bench on one operating point for each code and break kind (one sp analysis, two decks a
+       code, 16 power-ups a corner cut to 8); the thd deck's six larger levels out of CI (make plots);
+       crosstalk on channel 0 alone; the settle rows and their faults in signoff/settle.toml, started
+       first.
+     - CI (run J): 4,653 s on 8 cores (settle 2,739 s, pilnoa 4,626 s, pilnoa4 3,587 s, stage1 289 s); 32,117 CPU-s of ngspice runs measured under CI's load (tools/cpu_times.py); the README has each bench's share.
+     - 4,653 s on 8 cores (settle 2,739 s, pilnoa 4,626 s, pilnoa4 3,587 s, stage1 289 s); 32,117 CPU-s of ngspice runs measured under CI's load (tools/cpu_times.py); the README has each bench's shareSTATUS
+   * - R38
+     - An input-switch slip in stage 1 would make the settle row better; the fault to plant is stage
+       1's output switch left on the power-on pulse.
+     - serious
+     - Planted fault settle_stage1_out_on_por (schematic and layout) with fails = pm_settle. With the
+       followers joined the old loop does not come back; what remains is OTA1's loop through Cf1 and
+       the input switches, which rises towards 0 dB.
+     - fault run (run J): caught by pm_settle at tt, ss_cold and fs_cold (stage 1's loop peaks at -5.6, -2.2 and -4.3 dB, counted as 0 deg); at ff_hot and sf_hot it peaks at -8.4 and -6.8 dB and counts as 90 deg.
+     - caught by pm_settle at tt, ss_cold and fs_cold (stage 1's loop peaks at -5.6, -2.2 and -4.3 dB, counted as 0 deg); at ff_hot and sf_hot it peaks at -8.4 and -6.8 dB and counts as 90 degSTATUS
    * - P1
      - The chain has no DC operating point: femtoampere nodes defeat Newton's method.
      - serious
@@ -269,15 +363,15 @@ Findings
      - NEF at tt misses its stretch of 5.
      - minor
      - One recorded attempt (PR1's gate preset); a lower total current not tried.
-     - noise bench at tt (run H): NEF 5.04 at tt, against 5.
+     - noise bench at tt (run J): NEF 5.09 at tt, against 5 (5.04 in run H).
      - open (stretch)
    * - P6
      - Stage 1's settle loop oscillates at 254 kHz at ff_hot while SET is high, and the release samples
        it.
      - serious
-     - None yet: stage 1 is drawn, and the loop needs its own stability run before it is drawn again.
-     - settle_recovery at ff_hot (run H): no recovery (10 ms), +835 mV at the release, 2.33 % THD in the last window.
-     - open
+     - Stage 1's output switch and one level for both VG1 (R29).
+     - settle_recovery at ff_hot (run J): 0 ms; pm_settle 90 deg at every corner.
+     - handled
    * - P7
      - The converter's preset ended before the settle switches opened, and VG2 kept the charge.
      - moderate
@@ -296,21 +390,21 @@ Findings
      - The planted fault settle_stage2_on_por is not caught.
      - moderate
      - None: stage 1 is held during SETTLE, so stage 2 has no sample to hold; the fault stays planted
-       and listed.
-     - fault run (run H): signoff cannot judge it while the row misses without the fault; with the fault the row reads 0, 0.32 and 0.41 ms at tt, fs_cold and sf_hot, met as without it.
+       and listed (R33), and settle_stage1_out_on_por is the fault the settle rows see (R38).
+     - fault run (run J): with the fault the row reads 0 ms at every corner, met as without it.
      - open
    * - P10
      - Crosstalk reads the numerical floor and shows no margin.
      - minor
-     - None on the schematic: mismatch, supply routes and substrate are not in the bench yet.
-     - crosstalk row (run H): -153.9 dB at worst (ss_cold), -179.3 dB at tt, at most -60 dB.
-     - handled, no margin shown
+     - The coupling paths of R32 in the bench.
+     - crosstalk rows (run J): -86.2 dB at every corner, -86.1 dB at worst over 5 samples.
+     - handled (R32)
    * - P11
      - THD after a release at VTUNE_HIGH_FC stays over 0.5 % once the held offset has decayed.
      - moderate
-     - None yet; no row reads THD at VTUNE_HIGH_FC.
-     - settle runs: at VTUNE_HIGH_FC the held offset decays to 1/e in 0.40 to 0.75 ms, and the last window's THD is 0.70 % (sf_hot) to 1.20 % (ss_cold), 3.29 % at ff_hot.
-     - open
+     - PR2's divided return (R35) and the row thd_high_fc (R31).
+     - thd_high_fc (run J): 0.059 to 0.067 %. Settle runs on 5d58d0d at VTUNE_HIGH_FC: the held offset now decays with PR2's own time constant (4.8 to 5.3 ms), and the last window reads 0.60 to 0.69 % from the offset's slope across it, so no recovery within the 10 ms record; no row reads it.
+     - open (recovery at VTUNE_HIGH_FC)
    * - P12
      - pilnoa4's transients take four to ten times the Newton iterations of one channel.
      - moderate
@@ -323,7 +417,12 @@ Follower at every code
 
 ``make follower`` on 4173705 (benches/follower.sp at the five corners): the smaller of the two LS2
 followers' currents at VTUNE_HIGH_FC with SET high (SETTLE high for 0.3 ms) and 0.3 ms after SET
-falls, and LS2 against its code-0 level after the fall (design review, R24).
+falls, and LS2 against its code-0 level after the fall (design review, R24). The table is of the
+first cut, with 25 nA followers. Stage 2's second cut runs them at 50 nA for PR2's string: ``make
+follower`` on 8aa9cfe gives at least 57.5 nA (fs_cold) to 66.4 nA (sf_hot) at every code, both times,
+with LS2 at codes 1 to 3 within 7.5 mV of code 0's (ff_hot); at ss_cold the bench stops at the pulse's
+release ('timestep too small', signoff/pending, follower_ss_cold), and its deck by hand with a 0.4 us
+step gives 61.5 to 62.2 nA (design notes, 'Follower bench at ss_cold').
 
 .. list-table::
    :header-rows: 1

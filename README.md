@@ -6,17 +6,20 @@ corner tuned from 1 Hz or less to 10 Hz or more by one analog pin, an upper corn
 at most 6 uVrms of input noise from 1 Hz to 10 kHz and at most 25 uW, driving the implant's ADC with a
 differential output around mid-supply (1.08 to 1.32 V, 0 to 70 C). It is one analog IP block.
 
-State: the whole specification is built, and so are fast settle (the SETTLE port), a lower corner
-that holds at every gain code, and a bias core that four channels share (`pilnoa4`). The chain is on
+State: the whole specification is built, and so are fast settle (the SETTLE port) with its second
+cut (no loop through a settle switch, each stage's inputs held at one level, the phases released in
+order), a lower corner that holds at every gain code, THD that holds at both ends of the tuning
+window (PR2's divided return), and a bias core that four channels share (`pilnoa4`). The chain is on
 transistors, with stage 1 drawn (layout/stage1.py), DRC-clean, matched by LVS and extracted
 (capacitance only) back into the chain for every bench; the bias core and leg, stage 2 and the routes
 between the blocks are schematics with estimated wire loads, the decoder kit cells. Every locked row
 is met at the five corners (and at both supply ends where a row says so) and over the 30 mismatch
-samples. `signoff run` ends in SIGNOFF OPEN on signoff/pilnoa.toml and SIGNOFF PASS on
-signoff/pilnoa4.toml and signoff/stage1.toml (run H below). What is open stands in signoff/pending, which
-CI prints: the settle row at ss_cold and ff_hot, where stage 1's own distortion and its settle loop
-need stage 1's next drawing; its planted fault, which signoff cannot judge while the row misses;
-CI's wall time; and the NEF stretch. The reference manual is [doc/datasheet.md](doc/datasheet.md).
+samples. `signoff run` ends in SIGNOFF PASS on signoff/pilnoa.toml, signoff/pilnoa4.toml and
+signoff/stage1.toml, and in SIGNOFF OPEN on signoff/settle.toml (run J below), whose planted fault
+settle_stage2_on_por is not caught. What is open stands in signoff/pending, which CI prints: that
+fault, CI's wall time, the NEF stretch, the release under mismatch (the output keeps part of stage
+1's release step), the long-run level of OTA2's capacitive common-mode path, and the follower bench
+at ss_cold. The reference manual is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -68,13 +71,12 @@ G0, VTUNE and SETTLE shared; one SETTLE blanks all four channels.
 
 ## Results
 
-Every figure below is from run H: `bash .ci/run` on a clean clone of commit 4173705 with an empty
-HOME, 25 Dec 2026, 18:03 to 19:20 UTC (4,592 s of wall time on 8 cores), exit 0. signoff/pilnoa.toml
-ended in SIGNOFF OPEN (spec 47 of 48 rows, faults 3 of 4: the settle row at ss_cold and ff_hot and
-its fault, both in signoff/pending), signoff/pilnoa4.toml and signoff/stage1.toml in SIGNOFF PASS.
-Run G, of b93ea45 before the last CI changes, gave the same 277 values on signoff/pilnoa.toml.
-Run I, a clean clone of dd46ec6 (the documents of run H), 19:23 to 20:34 UTC, 4,285 s, exit 0,
-ended with the same verdicts and every value of run H in all three configurations.
+Every figure below is from run J: `bash .ci/run` on a clean clone of commit 5d58d0d with an empty
+HOME, 26 Dec 2026, 02:23 to 03:41 UTC (4,653 s of wall time on 8 cores), exit 0. signoff/pilnoa.toml
+(spec 48 of 48 rows, faults 3 of 3), signoff/pilnoa4.toml and signoff/stage1.toml ended in SIGNOFF
+PASS; signoff/settle.toml (the settle rows and their faults) in SIGNOFF OPEN (spec 2 of 2, faults 1
+of 2: settle_stage2_on_por, in signoff/pending). Runs H (4173705) and I (dd46ec6) are the chain
+before the second cut of the settle path and of PR2.
 The short table is the main rows; the datasheet has every figure with its minimum, typical and
 maximum (tools/datasheet_tables.py, from the same run), and doc/design_review.rst the design review's
 runs. Typical is tt (1.2 V, 27 C); worst is over the five corners (tt; ss_cold and fs_cold at 1.08 V,
@@ -85,46 +87,79 @@ schematic", as not every block is drawn).
 
 | Row | Limit | Typical (tt) | Worst, where |
 |---|---|---|---|
-| Input-referred noise, 1 Hz to 10 kHz, 56 dB code, lowest lower corner | at most 6 uVrms | 3.75 uVrms | 4.38 uVrms (ff_hot) |
-| Noise at typical, stretch | at most 4 uVrms | 3.75 uVrms | met |
-| Noise efficiency factor at typical, stretch | at most 5 | 5.04 | missed by 0.04 (design notes, 'The stretch rows at typical') |
-| Midband gain, codes 0 to 3 | 56, 50, 44, 38 dB within 1 dB | 55.62, 49.70, 43.72, 37.72 dB | 55.59, 49.67, 43.69, 37.69 dB (ss_cold) |
-| Upper -3 dB corner, lowest code | at least 10 kHz | 36.3 kHz | 31.5 kHz (sf_hot) |
-| Lower corner, VTUNE_LOW_FC, code 0 | at most 1 Hz | 0.342 Hz | 0.507 Hz (ff_hot, 1.32 V) |
-| Lower corner, VTUNE_HIGH_FC, code 0 | at least 10 Hz | 28.5 Hz | 27.8 Hz (sf_hot, 1.32 V) |
-| Lower corner, VTUNE_HIGH_FC, codes 1 to 3 (own rows) | at least 10 Hz | 26.8, 25.2, 22.8 Hz | 26.1 (ss_cold), 24.5 (ss_cold), 22.2 Hz (fs_cold) |
-| Gain at VTUNE_HIGH_FC, codes 0 and 3 (own rows) | within the gain rows | 55.50, 37.64 dB | 55.47, 37.61 dB (ss_cold) |
-| THD, 2 mVpp at 1 kHz, 50 dB code | at most 0.5 % | 0.027 % | 0.060 % (ss_cold) |
-| CMRR at 50 Hz / PSRR at 1 kHz, input-referred | at least 55 dB | - | 77.8 / 88.6 dB (tt samples 1 / 22) |
-| Phase margins, OTA1 dm / cm, OTA2 dm / cm | at least 55 deg | 94.4 / 60.0 / 86.2 / 66.8 deg | 93.3 / 57.4 (ff_hot) / 85.2 (ss_cold) / 66.8 deg |
-| Start-up errors from 200 us: bias / VCM1 / VCM2 | 5 % / 30 mV / 30 mV | 0.0 % / 1.9 / 2.2 mV | 0.0003 % / 19.8 (ff_hot) / 3.7 mV (ss_cold) |
-| Power at 1.2 V, 27 C | at most 25 uW | 14.58 uW | - |
-| Recovery after SETTLE, released at the tone's peak (own row) | at most 1 ms | 0 ms | 0.34 ms (fs_cold); missed at ss_cold and ff_hot (no recovery in 10 ms) |
-| Model's integrated noise against the transistors | at most 10 % | 0.035 % | 0.091 % (ss_cold) |
+| Input-referred noise, 1 Hz to 10 kHz, 56 dB code, lowest lower corner | at most 6 uVrms | 3.77 uVrms | 4.38 uVrms (ff_hot) |
+| Noise at typical, stretch | at most 4 uVrms | 3.77 uVrms | met |
+| Noise efficiency factor at typical, stretch | at most 5 | 5.09 | missed by 0.09 (signoff/pending, nef_stretch) |
+| Midband gain, codes 0 to 3 | 56, 50, 44, 38 dB within 1 dB | 55.69, 49.75, 43.78, 37.78 dB | 55.67, 49.73, 43.75, 37.75 dB (ss_cold) |
+| Upper -3 dB corner, lowest code | at least 10 kHz | 33.5 kHz | 29.2 kHz (sf_hot) |
+| Lower corner, VTUNE_LOW_FC, code 0 | at most 1 Hz | 0.237 Hz | 0.369 Hz (ff_hot, 1.08 V) |
+| Lower corner, VTUNE_HIGH_FC, code 0 | at least 10 Hz | 26.8 Hz | 25.1 Hz (ss_cold, 1.08 V) |
+| Lower corner, VTUNE_HIGH_FC, codes 1 to 3 (own rows) | at least 10 Hz | 25.5, 23.7, 21.2 Hz | 23.9, 22.4, 20.2 Hz (ss_cold) |
+| Gain at VTUNE_HIGH_FC, codes 0 and 3 (own rows) | within the gain rows | 55.68, 37.77 dB | 55.66, 37.75 dB (ss_cold) |
+| THD, 2 mVpp at 1 kHz, 50 dB code | at most 0.5 % | 0.031 % | 0.055 % (ff_hot) |
+| THD at VTUNE_HIGH_FC (own row, thd_high_fc) | at most 0.5 % | 0.061 % | 0.067 % (ff_hot) |
+| CMRR at 50 Hz / PSRR at 1 kHz, input-referred | at least 55 dB | - | 80.1 / 88.7 dB (tt samples 24 / 21) |
+| Phase margins, OTA1 dm / cm, OTA2 dm / cm | at least 55 deg | 94.3 / 61.0 / 85.9 / 66.0 deg | 93.3 / 59.0 (ff_hot) / 85.2 (ss_cold) / 66.0 deg (tt) |
+| Settle-path loops with SETTLE high (own row, pm_settle) | at least 55 deg, or at most -6 dB | no crossing: -27.0 / -40.3 dB (stages 1 / 2) | no crossing: -18.2 / -39.9 dB (fs_cold) |
+| Start-up errors from 200 us: bias / VCM1 / VCM2 | 5 % / 30 mV / 30 mV | 0.0 % / 5.9 / 1.7 mV | 0.0003 % (sf_hot) / 25.8 (fs_cold, 1.32 V) / 2.8 mV (ss_cold) |
+| Power at 1.2 V, 27 C | at most 25 uW | 14.72 uW | - |
+| Recovery after SETTLE, released at the tone's peak (own row) | at most 1 ms | 0 ms | 0 ms at every corner |
+| Model's integrated noise against the transistors | at most 10 % | 0.085 % | 0.253 % (ss_cold) |
 | Logic: bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | - |
 | Flow: route violations / slack slow / slack fast | 0 / >= 0 / >= 0 ns | 0 / 0.384 / 0.157 ns | - |
-| Stage 1 alone, extracted, 1 kHz gain | 37 to 39 dB | 37.75 dB | 37.71 dB (ss_cold) |
-| pilnoa4: crosstalk, code 0, VTUNE_LOW_FC (own row) | at most -60 dB | -179.3 dB | -153.9 dB (ss_cold) |
-| pilnoa4: stage-2 inputs of every channel from 210 us (own row) | at most 30 mV | 6.6 mV | 11.1 mV (ff_hot) |
-| pilnoa4: lower corner of the last channel, VTUNE_HIGH_FC (own row) | at least 10 Hz | 28.4 Hz | 27.5 Hz (ss_cold) |
-| pilnoa4: noise of channel 0, the others on their electrodes (own row) | at most 6 uVrms | 3.76 uVrms | 4.39 uVrms (ff_hot) |
-| pilnoa4: power / NEF a channel (no row) | - | 13.91 uW / 4.93 | 16.00 uW (ff_hot) / 5.15 (ff_hot) |
+| Stage 1 alone, extracted, 1 kHz gain | 37 to 39 dB | 37.79 dB | 37.77 dB (ss_cold) |
+| pilnoa4: crosstalk, code 0, VTUNE_LOW_FC (own rows, corners and 5 samples) | at most -60 dB | -86.2 dB | -86.1 dB (tt sample 2) |
+| pilnoa4: stage-2 inputs of every channel from 210 us (own row) | at most 30 mV | 7.6 mV | 10.5 mV (sf_hot) |
+| pilnoa4: lower corner of the last channel, VTUNE_HIGH_FC (own row) | at least 10 Hz | 25.7 Hz | 24.5 Hz (ss_cold) |
+| pilnoa4: noise of channel 0, the others on their electrodes (own row) | at most 6 uVrms | 3.78 uVrms | 4.39 uVrms (ff_hot) |
+| pilnoa4: power / NEF a channel (no row) | - | 14.05 uW / 4.99 | 16.23 uW / 5.19 (ff_hot) |
 
 Planted faults: bias_vcm1_tap (a diode of the VCM1 stack wired one node up; startup_cm1),
 capbank_c2b_on_p1 (a capacitor unit's label on the wrong switch node; gain_50, and the model's code-1
-gain moves with it), logic_en3_or (en3 as OR in the RTL; logic_bench), settle_stage2_on_por (stage 2's
-settle switches left on the power-on pulse; settle_recovery) and, in signoff/stage1.toml,
-layout_cf_sides_swapped (LVS). All but settle_stage2_on_por are caught; that one signoff cannot judge while the settle row misses without it, and where the row is met it stays met with the fault (0, 0.32 and 0.41 ms at tt, fs_cold and sf_hot in run H), because stage 1 is held during SETTLE and stage 2 has no sample to hold (signoff/pending). Stage 1: 283,090 um2 drawn; one channel about 0.37 mm2 and pilnoa4 about 1.45 mm2 with the rest estimated (datasheet, 'Area').
+gain moves with it), logic_en3_or (en3 as OR in the RTL; logic_bench), in signoff/settle.toml
+settle_stage1_out_on_por (stage 1's output switch on the power-on pulse in place of SET, schematic and
+layout; pm_settle) and settle_stage2_on_por (stage 2's release chain on the power-on pulse;
+settle_recovery), and in signoff/stage1.toml layout_cf_sides_swapped (LVS). All but
+settle_stage2_on_por are caught in run J (settle_stage1_out_on_por at tt, ss_cold and fs_cold);
+with that one the settle row stays 0 ms at every corner, because stage 1's output switch holds X1
+while SETTLE is high and stage 2 has nothing to hold (signoff/pending). Stage 1: 283,090 um2 drawn;
+one channel about 0.41 mm2 and pilnoa4 about 1.60 mm2 with the rest estimated (datasheet, 'Area').
 
-Each bench's CPU time, summed over its runs (each run one ngspice thread), from the run folders'
-file times in run G, where no more runs than cores went side by side: ac 433 s (5 runs), noise
-820 s (15), tune 807 s (5) and some 40 s for each of its ten supply-end runs (38 s at tt, 1.08 V,
-signoff sim), thd 544 s (5), reject 2,055 s (30 samples), loop 2,663 s (5), startup 757 s (15), leak
-128 s (5), power 57 s (1), settle 1,503 s (5, of which ff_hot 928 s), model 1,033 s (5), flow 52 s
-(1), logic under 1 s (1); the faults' reruns 2,380 s (the settle fault's ff_hot run 1,039 s);
-pilnoa4: p4_ac 2,366 s, p4_startup 1,779 s, p4_tune 1,118 s and p4_noise's noise 2,199 s (5 each;
-ff_hot 917 s); stage 1's gain 94 s (3, run H), its DRC, LVS and extraction 26 s. In all some
-22,800 CPU-s, 48 minutes on 8 cores if no core ever waited. Run H took 4,592 s, over the 45 minutes that the design review sets (R27): once pilnoa4 had ended, at 44 minutes, its last 32 minutes ran little more than pilnoa's settle run at ff_hot and then the faults step, whose settle fault at ff_hot took 17 minutes alone, because signoff starts a configuration's runs in the order of its rows, the locked rows first (signoff/pending, ci_wall_time).
+Each bench's CPU time in run J, summed over its runs (each run one ngspice thread), read from /proc
+every 2 s while CI ran (tools/cpu_times.py, so up to 2 s short a run); CI ran some 24 processes on
+the 8 cores, which makes a run's CPU time longer than alone (the loop bench at tt: 480 CPU-s here,
+325 alone). The flow (52 s) and logic (under 1 s) benches and stage 1's DRC, LVS and extraction
+(50 s) run no ngspice and are not in it.
+
+| configuration | fault | bench | runs | CPU s |
+|---|---|---|---|---|
+| pilnoa | - | ac | 5 | 739 |
+| pilnoa | - | leak | 5 | 180 |
+| pilnoa | - | loop | 5 | 2,396 |
+| pilnoa | - | model | 5 | 1,669 |
+| pilnoa | - | noise | 15 | 1,224 |
+| pilnoa | - | power | 1 | 118 |
+| pilnoa | - | reject | 30 | 4,624 |
+| pilnoa | - | startup | 15 | 1,459 |
+| pilnoa | - | thd | 10 | 1,174 |
+| pilnoa | - | tune | 15 | 2,348 |
+| pilnoa | bias_vcm1_tap | startup | 5 | 409 |
+| pilnoa | capbank_c2b_on_p1 | ac | 5 | 697 |
+| pilnoa4 | - | p4_ac | 10 | 2,435 |
+| pilnoa4 | - | p4_noise | 5 | 2,849 |
+| pilnoa4 | - | p4_startup | 5 | 2,698 |
+| pilnoa4 | - | p4_tune | 5 | 1,417 |
+| settle | - | loop_settle | 5 | 1,167 |
+| settle | - | settle | 5 | 1,512 |
+| settle | settle_stage1_out_on_por | loop_settle | 5 | 1,256 |
+| settle | settle_stage2_on_por | settle | 5 | 1,537 |
+| stage1 | - | stage1_gain | 3 | 209 |
+| all | | | | 32,117 |
+
+Against the bound of 21,600 CPU-s (45 minutes on 8 cores at perfect packing) the runs took 32,117
+CPU-s under load; run J took 4,653 s of wall time, over the 45 minutes (signoff/pending,
+ci_wall_time): signoff/pilnoa.toml, started with the others, ran 4,626 s. `make settle` ran beside
+run J's last 15 minutes.
 
 ![Stage 1 layout](doc/stage1-layout.png)
 
@@ -138,12 +173,16 @@ ff_hot 917 s); stage 1's gain 94 s (3, run H), its DRC, LVS and extraction 26 s.
     make logic      the gain decoder's Icarus benches on the RTL and the chain's cells (tools/logic_bench.py)
     make flow       the gain decoder through the kit's stock OpenROAD flow (flow/run.sh)
     make test       CI: netlists, the layout, the model, the known-answer tests, and `signoff run` on every
-                    configuration in signoff/ (pilnoa.toml: the chain; pilnoa4.toml: four channels;
-                    stage1.toml: the drawn stage 1)
+                    configuration in signoff/ side by side (settle.toml first: the settle rows and
+                    their faults; pilnoa.toml: the chain; pilnoa4.toml: four channels; stage1.toml:
+                    the drawn stage 1)
     make sweep      the model over the VTUNE window at each code at tt: doc/model-sweep.md and
                     doc/fl-vs-vtune.png (outside CI)
     make plots      the datasheet's gain, noise, THD and settle plots from the benches at tt,
-                    ss_cold and ff_hot (tools/plots.py; outside CI)
+                    ss_cold and ff_hot, the thd bench with its six larger levels (tools/plots.py;
+                    outside CI)
+    make thd-vtune  THD at both ends and the middle of the VTUNE window at tt and fs_cold
+                    (design review, R31; outside CI)
     make settle     the settle bench at the five corners released at a zero crossing, at
                     VTUNE_HIGH_FC and with SETTLE held low (design review, R25; outside CI)
     make follower   the LS2 followers' current at codes 0 to 3, VTUNE_HIGH_FC, SETTLE high and
@@ -179,7 +218,8 @@ makes; signoff/pending lists it (lu_spacing_script).
   common-centroid array with a dummy ring, the input pair ABBA over BAAB, the sinks and mirrors
   interdigitated with dummies); `layout/plot.py` makes its picture.
 - `benches/`: plain ngspice decks, one a bench of the specification's table (noise, ac, tune, thd,
-  reject, loop, startup, power), the design review's leak, settle and follower benches, stage 1's
+  reject, loop, startup, power), the design review's leak, settle, settle-path loop (loop_settle) and
+  follower benches, stage 1's
   own gain bench, pilnoa4's benches (p4_*), and the model's block benches (model_stage1,
   model_stage2) and sweep; `supply.inc` powers the chain up inside ngspice's transient operating
   point, `electrode.inc` and `load.inc` (`electrode4.inc`, `load4.inc` for pilnoa4) are every
@@ -189,10 +229,10 @@ makes; signoff/pending lists it (lu_spacing_script).
 - `rtl/gain_decoder.sv`, `tb/` (the self-checking bench and the reset test), `tools/logic_bench.py`
   (the logic bench); `flow/` (the stock OpenROAD flow's configuration, constraints, timing script and
   the chain's decoder against the flow's netlist, run by flow/run.sh).
-- `tools/flat_bench.py`: runs the loop, startup and leak benches on the flattened chain, with their
+- `tools/flat_bench.py`: runs the loop, settle-path loop, startup and leak benches on the flattened chain, with their
   probes found by net and terminal (design review, R19); `tools/drift.py` runs `make drift`;
   `tools/plots.py` make plots; `tools/datasheet_tables.py` the datasheet's tables;
-  `tools/area_estimate.py` the undrawn blocks' area.
+  `tools/area_estimate.py` the undrawn blocks' area; `tools/cpu_times.py` the CPU table above.
 - `meas/`: measurement functions (integrated noise, THD by FFT, corner frequencies, rejection, phase
   margin) with known-answer tests in `tests/` on inputs in `tests/cases/`, as are the model fit's and
   the logic bench's; `tests/faults/`: the planted faults' patches.

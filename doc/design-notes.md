@@ -1127,3 +1127,17 @@ asymptote at 10 Hz.
   constants) after stage 1's output switch, by a capacitor on stage 2's release chain or more
   inverters in it, with the converter's preset still ending after them; then the reject readings,
   settle, startup, leak and follower again. Listed in signoff/pending (release_mismatch_step).
+
+## CI wall time with the second cut (design review, R37)
+
+- Seen (run J, bash .ci/run on a clean clone of 5d58d0d, empty HOME): 4,653 s, over 45 minutes.
+  The configurations side by side: settle 2,739 s, pilnoa 4,626 s, pilnoa4 3,587 s, stage1 289 s;
+  32,117 CPU-s of ngspice runs read from /proc while it ran (tools/cpu_times.py; README).
+- Cause: with no oscillating run left, signoff/pilnoa.toml is the critical path: its 106 runs and
+  three faults took 77 minutes while up to 24 runs shared the 8 cores, which also stretches each
+  run's CPU time (the loop bench at tt: 480 CPU-s in run J, 325 alone). Reject's 30 samples (4,624
+  CPU-s, the R34 release in each) and the loop bench (2,396) are the largest shares.
+- Done in run J: the loop bench on one operating point for each code and break kind, the thd deck
+  to 10 ms, crosstalk on channel 0 alone, the settle rows and faults in signoff/settle.toml started
+  first. Not done: a cut of pilnoa.toml's own runs that keeps every row and corner. Listed
+  (signoff/pending, ci_wall_time).
