@@ -296,7 +296,8 @@ Findings
        2's input switches (two pairs after SET), its output switch (three pairs after).
      - reject's printed readings 0.3 ms after a release at code 0 (run J, 30 samples): X1P - X1N 19.8 mV sigma, OUTP - OUTN 76.7 mV sigma (-171.7 to +125.3 mV); the output follows X1 with a slope of 3.6 against stage 2's gain of 8: stage 2 opens before stage 1 has settled to its step and passes some 45 % of it (design notes, 'Release under mismatch').
        Hand runs with 1 mV in series with one follower's gate at ss_cold: VG1P - VG1N moves 0.006 mV,
-       VG2P - VG2N 0.01 uV (design notes). Release order from the settle deck's saved nodes: stage
+       VG2P - VG2N 0.01 uV; on run J's ss_cold folders, thd 0.0162 % against 0.0160 % and the settle
+       row 0 ms with the held offset 3 uV off (design notes, 'R34's run on the extraction'). Release order from the settle deck's saved nodes: stage
        1's output switch fully open 1.0 us after SET's 50 % crossing at ss_cold, stage 2's input
        switches 4.1 us and its output switch 6.0 us (1.7 and 2.5 us at ff_hot).
      - open (release_mismatch_step)

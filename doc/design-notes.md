@@ -1141,3 +1141,14 @@ asymptote at 10 Hz.
   to 10 ms, crosstalk on channel 0 alone, the settle rows and faults in signoff/settle.toml started
   first. Not done: a cut of pilnoa.toml's own runs that keeps every row and corner. Listed
   (signoff/pending, ci_wall_time).
+
+## R34's run on the extraction: 1 mV in series with one boost follower's gate
+
+- Run: copies of run J's ss_cold run folders of the thd and settle benches (stage 1 extracted),
+  with a 1 mV source in series with the gates of the ten fingers of xdcp's boost follower (the
+  devices from VDD to LSB1 with their gate on X1N), run by hand with ngspice 45 and the benches'
+  posts; the unmodified copies, run the same way, give run J's figures to the last digit (thd
+  0.01603 %, held offset -302.674 mV).
+- Seen: thd 0.01621 % (0.01603 % without); settle_recovery 0 ms, held offset -302.677 mV (3 uV from
+  -302.674 mV), last window 0.2189 % against 0.2192 %, common mode -4.446 mV against -4.447 mV. With
+  both VG1 on LSB1 the follower's offset sets neither the held state nor the release.
