@@ -28,31 +28,11 @@ ac lin 1 1k 1k
 let h = v(outp) - v(outn)
 let g = db(h)
 echo "gain1_db = $&g"
-* held offset: four whole periods after 0.5 ms, harmonics 2 to 10 against the fundamental
-tran 1u 4.5m 0.5m
-linearize v(outp) v(outn)
-* whole periods only: the record's last sample is the first of a fifth period
-let nl = length(time) - 2
-let vx = v(outp)[0,nl] - v(outn)[0,nl]
-let ph = 2 * pi * 1k * time[0,nl]
-let h1 = 0
-let hn = 0
-let k = 1
-while k le 10
-  let ck = 2 * mean(vx * cos(k * ph))
-  let sk = 2 * mean(vx * sin(k * ph))
-  if k eq 1
-    let h1 = ck * ck + sk * sk
-  else
-    let hn = hn + ck * ck + sk * sk
-  end
-  let k = k + 1
-end
-let thd = 100 * sqrt(hn / h1)
-let xoff = 1e3 * mean(vx)
-let xlow = minimum(v(outp))
-echo "thd_held_pct = $&thd"
-echo "held_offset_mv = $&xoff"
-echo "x1p_min_v = $&xlow"
+* held offset: four whole periods after 0.5 ms (benches/post_stage1_gain.py)
+tran 1u 4.5m 0.4m
+let vop = v(outp)
+let von = v(outn)
+set wr_singlescale
+wrdata stage1_held.txt vop von
 .endc
 .end
