@@ -19,10 +19,10 @@ def row(name):
 
 def coupling_ff():
     """CX01, channel 0's output route to channel 1's input, from the netlist that the run used."""
-    text = open(os.path.join(os.getcwd(), "build/netlists/pilnoa4.spice")).read()
-    m = re.search(r"^CX01 OUTN0 INP1 ([0-9.]+)f\b", text, re.M | re.I)
+    path = os.path.join(d, "run.sp")
+    m = re.search(r"^CX01 OUTN0 INP1 ([0-9.]+)f\b", open(path).read(), re.M | re.I)
     if not m:
-        raise MeasError("build/netlists/pilnoa4.spice has no CX01 from OUTN0 to INP1 in fF")
+        raise MeasError(f"{path} has no CX01 from OUTN0 to INP1 in fF")
     return float(m.group(1))
 
 

@@ -1,5 +1,5 @@
-"""Post script of the reject bench: reject_run0..2.txt hold (f, Re, Im) of V(OUTP,OUTN) per volt of
-the differential, common-mode and supply sources at 50 Hz and 1 kHz."""
+"""Post script of the reject bench: reject_dm.txt, reject_cm.txt and reject_vdd.txt hold (f, Re, Im)
+of V(OUTP,OUTN) per volt of the differential, common-mode and supply sources, 50 to 1050 Hz."""
 import os
 import sys
 
@@ -20,8 +20,8 @@ def at(name, f):
 
 
 try:
-    print(f"cmrr_db = {rejection_db(at('reject_run0.txt', 50), at('reject_run1.txt', 50)):.3f}")
-    print(f"psrr_db = {rejection_db(at('reject_run0.txt', 1e3), at('reject_run2.txt', 1e3)):.3f}")
+    print(f"cmrr_db = {rejection_db(at('reject_dm.txt', 50), at('reject_cm.txt', 50)):.3f}")
+    print(f"psrr_db = {rejection_db(at('reject_dm.txt', 1e3), at('reject_vdd.txt', 1e3)):.3f}")
 except MeasError as e:
     print(f"error: {e}", file=sys.stderr)
     sys.exit(1)

@@ -1040,6 +1040,16 @@ asymptote at 10 Hz.
   84.758 and 80.785 dB against 77.813, 84.759 and 80.787; PSRR 96.964, 94.886 and 92.365 dB against
   96.954, 94.874 and 92.353; 311 CPU-s for the three samples against 260 (some 17 s a sample).
   X1P - X1N -2.31, -2.54 and 0.10 mV, OUTP - OUTN -22.4, -19.8 and -0.89 mV.
+- Cut for CI's time (R37): one operating point a sample, the released one, for all three
+  transfers. The three sources and the output are the ports of one sp analysis (source ports 1 Ohm,
+  the output port 1 TOhm across OUTP and OUTN, the supply's port between VDD and the chain's pin);
+  each transfer is -Y_4_k / Y_4_4, the output open and the other sources shorted. Check (tt sample
+  1, the same operating point, plain ac analyses after the sp one): |V(OUTP,OUTN)| 608.1706 against
+  608.1689 per volt differential at 1 kHz, 1.731037e-2 against 1.731032e-2 common-mode at 50 Hz,
+  3.036400e-3 against 3.036390e-3 from VDD at 1 kHz. Result (reject at tt, 30 samples, 831e60e with
+  this deck): cmrr 80.079 to 94.526 dB, psrr 88.671 to 114.89 dB (run J: 80.1 to 94.5 and 88.7 to
+  115.3), x1_rel_mv and out_rel_mv over the same range as run J's; 1,371 CPU-s for the 30 samples
+  with six of them and two other runs on the 8 cores, against 4,624 CPU-s in run J.
 
 ## pilnoa4 crosstalk with its coupling paths (design review, R32)
 
