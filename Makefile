@@ -9,6 +9,14 @@ NETLIST := build/netlists
 BENCHES := ac tune noise thd reject loop startup power leak settle
 # settle.toml first: its settle runs are the longest (R37)
 CONFIGS := signoff/settle.toml $(filter-out %.limits.toml signoff/settle.toml,$(wildcard signoff/*.toml))
+# cores each configuration takes side by side, 11 on the 8 cores: 24 runs at once made each run's
+# CPU time 1.49 times its time alone, 8 runs 1.21 times (R37)
+CORES_settle  := 2
+CORES_pilnoa  := 5
+CORES_pilnoa4 := 3
+CORES_stage1  := 1
+rparen := )
+CORES_CASES = $(foreach c,$(CONFIGS),$(basename $(notdir $c))$(rparen) j=$(CORES_$(basename $(notdir $c)));;)
 # xschem needs a HOME with .xschem: one of its own, so an empty HOME works
 XHOME   := $(CURDIR)/build/xhome
 
@@ -64,8 +72,11 @@ signoff: netlist layout model
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 1; }
 	@echo "== signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending
 	@mkdir -p build/ci
+	@$(foreach c,$(CONFIGS),test -n "$(CORES_$(basename $(notdir $c)))" || \
+	  { echo "error: no CORES_$(basename $(notdir $c)) in the Makefile for $c" >&2; exit 1; };)
 	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  ( start=$$(date +%s); signoff run $$c >build/ci/$$n.log 2>&1; rc=$$?; \
+	  case $$n in $(CORES_CASES) esac; \
+	  ( start=$$(date +%s); signoff run -j $$j $$c >build/ci/$$n.log 2>&1; rc=$$?; \
 	    echo "wall time: $$(( $$(date +%s) - start )) s" >>build/ci/$$n.log; exit $$rc ) & pids="$$pids $$!"; done; \
 	  rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	  for c in $(CONFIGS); do echo "== signoff run $$c"; cat build/ci/$$(basename $$c .toml).log; done; exit $$rc
