@@ -680,7 +680,7 @@ of the tuning window, stays one count.
   preset (MTP, MTQ) ends on SET3B, after VG2's switches open.
 - SET2 and SET3 come from six slow hv inverters (0.3u/20u, as the bias core's) in stage 2, driven by
   SET. The settle bench's deck by hand with stage 2's nodes saved (0.5 us steps), SET's fall to SET2's
-  fall, SET3B's rise and SET3's fall: 2.40, 3.16 and 3.51 us at tt; 4.13, 5.41 and 6.03 us at ss_cold;
+  fall, SET3B's rise and SET3's fall, before CD1 ('Release under mismatch'): 2.40, 3.16 and 3.51 us at tt; 4.13, 5.41 and 6.03 us at ss_cold;
   1.72, 2.29 and 2.54 us at ff_hot.
 - The same runs: while SET is high, OUTP - OUTN is within 2 mV (1.9 mV peak to peak at ss_cold) and
   VG2P - VG2N is 0 but for the artefact's edges. At SET3's fall VG2P - VG2N is -0.16 mV (ss_cold) and
@@ -1117,7 +1117,7 @@ asymptote at 10 Hz.
   0.274 V, startup_cm2 2.8 mV; noise 4.38 uVrms at ff_hot; loop_settle at tt pm_settle 90 deg
   (stage 2's loops peak at -68.6 dB dm and -44.7 dB cm at code 0).
 
-## Release under mismatch: stage 2 opens before stage 1's step has settled (design review, R34)
+## Release under mismatch: stage 2 opened before stage 1's step had settled (design review, R34)
 
 - Seen (reject over its 30 samples at tt, run J): 0.3 ms after a release at code 0, X1P - X1N has a
   mean of -4.6 mV and a sigma of 19.8 mV (-36.8 to +31.9 mV), OUTP - OUTN a mean of -11.1 mV and a
@@ -1133,10 +1133,26 @@ asymptote at 10 Hz.
   sigma, is stage 2's own.
 - No row reads it (R34's readings are printed only); the settle row, nominal, is met at every corner.
   At code 1, where the settle row runs, the part that stage 2 passes is half as large.
-- Fix, not made in run J: stage 2's input switches open some 20 us (several of stage 1's time
-  constants) after stage 1's output switch, by a capacitor on stage 2's release chain or more
-  inverters in it, with the converter's preset still ending after them; then the reject readings,
-  settle, startup, leak and follower again. Listed in signoff/pending (release_mismatch_step).
+- Fix: stage 2's input switches open some 20 us after SET, several of stage 1's time constants
+  after its output switch. The chain's first inverter has a long pull-up (MC1P 0.3u/100u, against
+  0.3u/20u) and a MIM capacitor on its output (CD1, 14 x 14 um, 294 fF): SET1B's rise, and so SET2's
+  fall, is slow, while SET's rise still closes VG2's switches within some 4 us (MC1N as before). The
+  tune converter's preset still ends on SET3B, after SET2. Sized on a deck of the six inverters
+  alone (SET's fall to SET2's fall; 3, 13 and 13 fF of wire and gate load): 1.78 us at tt with no
+  capacitor; 8.4 us with 600 fF alone (20 x 20 um; 18.3 us at ss_cold, 5.0 us at ff_hot); 20.0 us
+  at tt, 43.4 us at ss_cold and 12.0 us at ff_hot with 294 fF and the 100 um pull-up.
+- Release order on the chain (a copy of the settle deck's run folder with SET, S1, S1B, SET2, SET3,
+  X1 and the output saved, 0.5 us steps, build/hand/rel_*; times from SET's 50 % fall): ss_cold S1
+  -3.56 us, S1B +3.47 us, SET2 +45.82 us, SET3 +47.73 us; ff_hot -1.39, +1.28, +12.79 and +13.60 us.
+  Stage 1's input switches (SET), its output switch (S1, then S1B), stage 2's input switches (SET2),
+  its output switch (SET3): in that order at both corners.
+- Result (signoff sim on the change: reject, startup, leak and loop_settle at tt, settle at tt,
+  ss_cold and ff_hot): reject's 30 samples 0.3 ms after a release, OUTP - OUTN 27.8 mV sigma (-43.3
+  to +61.6 mV) against 78.0 mV sigma (-171.8 to +125.3 mV) in the same print on c42029a, X1P - X1N
+  22.0 mV sigma (20.1 there): the output keeps stage 2's own offset, as R34 asks. cmrr 80.087 to
+  94.507 dB, psrr 89.773 to 114.18 dB. settle_recovery 0 ms at tt and ff_hot, 0.04 ms at ss_cold
+  (0 ms before: the output is held some 48 us after SET there); pm_settle 90 deg at tt; startup,
+  leak and headroom rows met at tt. The follower bench (make follower) was not run again.
 
 ## CI wall time with the second cut (design review, R37)
 
