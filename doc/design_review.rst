@@ -293,14 +293,15 @@ Findings
      - serious
      - Both VG1 from one level (LSB1), both VG2 from one level (VL2, the divided return's centre);
        release order: stage 1's input switches, its output switch (one slow inverter later), stage
-       2's input switches (two pairs after SET), its output switch (three pairs after).
-     - reject's printed readings 0.3 ms after a release at code 0 (run J, 30 samples): X1P - X1N 19.8 mV sigma, OUTP - OUTN 76.7 mV sigma (-171.7 to +125.3 mV); the output follows X1 with a slope of 3.6 against stage 2's gain of 8: stage 2 opens before stage 1 has settled to its step and passes some 45 % of it (design notes, 'Release under mismatch').
+       2's input switches (some 20 us after SET: the release chain's first inverter has a 100 um
+       pull-up and 294 fF), its output switch (one slow pair after).
+     - reject's printed readings 0.3 ms after a release at code 0 (30 samples, signoff sim on 3ed0cc0): X1P - X1N 22.0 mV sigma, OUTP - OUTN 27.8 mV sigma (-43.3 to +61.6 mV), stage 2's own; in run J, with stage 2 released 1.7 to 4.1 us after SET, the output read 76.7 mV sigma, some 45 % of stage 1's step passed on (design notes, 'Release under mismatch').
        Hand runs with 1 mV in series with one follower's gate at ss_cold: VG1P - VG1N moves 0.006 mV,
        VG2P - VG2N 0.01 uV; on run J's ss_cold folders, thd 0.0162 % against 0.0160 % and the settle
-       row 0 ms with the held offset 3 uV off (design notes, 'R34's run on the extraction'). Release order from the settle deck's saved nodes: stage
-       1's output switch fully open 1.0 us after SET's 50 % crossing at ss_cold, stage 2's input
-       switches 4.1 us and its output switch 6.0 us (1.7 and 2.5 us at ff_hot).
-     - open (release_mismatch_step)
+       row 0 ms with the held offset 3 uV off (design notes, 'R34's run on the extraction'). Release order from the settle deck's saved nodes (3ed0cc0, times from
+       SET's 50 % fall): S1 -3.56 us, S1B +3.47 us, SET2 +45.82 us, SET3 +47.73 us at ss_cold;
+       -1.39, +1.28, +12.79 and +13.60 us at ff_hot.
+     - handled
    * - R35
      - More PR2 elements on one gate conduct as one long device.
      - serious

@@ -123,7 +123,7 @@ settle_recovery), and in signoff/stage1.toml layout_cf_sides_swapped (LVS). All 
 settle_stage2_on_por are caught in run J (settle_stage1_out_on_por at tt, ss_cold and fs_cold);
 with that one the settle row stays 0 ms at every corner, because stage 1's output switch holds X1
 while SETTLE is high and stage 2 has nothing to hold (signoff/pending). Stage 1: 283,090 um2 drawn;
-one channel about 0.41 mm2 and pilnoa4 about 1.60 mm2 with the rest estimated (datasheet, 'Area').
+one channel about 0.41 mm2 and pilnoa4 about 1.61 mm2 with the rest estimated (datasheet, 'Area').
 
 Each bench's CPU time in run J, summed over its runs (each run one ngspice thread), read from /proc
 every 2 s while CI ran (tools/cpu_times.py, so up to 2 s short a run); CI ran some 24 processes on
@@ -173,9 +173,9 @@ run J's last 15 minutes.
     make logic      the gain decoder's Icarus benches on the RTL and the chain's cells (tools/logic_bench.py)
     make flow       the gain decoder through the kit's stock OpenROAD flow (flow/run.sh)
     make test       CI: netlists, the layout, the model, the known-answer tests, and `signoff run` on every
-                    configuration in signoff/ side by side (settle.toml first: the settle rows and
-                    their faults; pilnoa.toml: the chain; pilnoa4.toml: four channels; stage1.toml:
-                    the drawn stage 1)
+                    configuration in signoff/ side by side, each on the Makefile's CORES_NAME cores
+                    (settle.toml first: the settle rows and their faults; pilnoa.toml: the chain;
+                    pilnoa4.toml: four channels; stage1.toml: the drawn stage 1)
     make sweep      the model over the VTUNE window at each code at tt: doc/model-sweep.md and
                     doc/fl-vs-vtune.png (outside CI)
     make plots      the datasheet's gain, noise, THD and settle plots from the benches at tt,

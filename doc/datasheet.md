@@ -247,10 +247,10 @@ most 16.23 uW (ff_hot) (a quarter of the cell's supply, p4_startup, run J).
 | Stage 1 (OTA1, CMFB1, two dcfb1, Cin1 and Cf1 arrays, local bias) | 283,090 um2 | drawn: layout/stage1.py, stage1.area_um2 of `signoff run signoff/stage1.toml` |
 | Bias core (IREF mirror, cascode biases, VCM1, VCM2, power-on pulse, SET) | 15,396 um2 | estimated |
 | Bias leg (one channel's currents, VHOLD with its preset and 4 pF of decoupling) | 28,805 um2 | estimated |
-| Stage 2 (OTA2, CMFB2 with its capacitive path, Cin2, two capbanks, two dcfb2, PR2's divided-return string, VTUNE converter, release chain) | 84,618 um2 | estimated |
+| Stage 2 (OTA2, CMFB2 with its capacitive path, Cin2, two capbanks, two dcfb2, PR2's divided-return string, VTUNE converter, release chain) | 86,196 um2 | estimated |
 | Gain decoder (six kit cells) | 251 um2 | estimated |
-| Total, one channel | about 412,000 um2 (0.41 mm2) | stage 1 drawn, the rest estimated |
-| pilnoa4, four channels on one core | about 1,602,000 um2 (0.40 mm2 a channel) | the same sums |
+| Total, one channel | about 414,000 um2 (0.41 mm2) | stage 1 drawn, the rest estimated |
+| pilnoa4, four channels on one core | about 1,609,000 um2 (0.40 mm2 a channel) | the same sums |
 
 The estimate (tools/area_estimate.py on the netlists of this release) sums each device's own
 footprint (a MOS finger's channel with 0.3 um of diffusion each way, a MIM unit with its spacing, a
@@ -339,7 +339,7 @@ inverter after the Schmitt trigger), so SET and SETB have edges of about 1 us. W
 | Stage | Input switches | Level for both OTA inputs | Output switch | Opens after SET falls |
 |---|---|---|---|---|
 | 1 | VG1P, VG1N to LSB1; PR1's gates preset from the fast replica | LSB1: the two boost followers' outputs joined | lv transmission gate across X1P and X1N, 1.6 kOhm at ss_cold | inputs with SET; output switch one slow inverter later (fully open 1.0 us after SET's 50 % crossing at ss_cold) |
-| 2 | VG2P, VG2N to VL2; the tune converter preset to its high-corner side | VL2: the centre of PR2's divided-return string | lv transmission gate across OUTP and OUTN, 2.5 kOhm at ss_cold | inputs two slow inverter pairs after SET, output switch three (4.1 and 6.0 us at ss_cold, 1.7 and 2.5 us at ff_hot) |
+| 2 | VG2P, VG2N to VL2; the tune converter preset to its high-corner side | VL2: the centre of PR2's divided-return string | lv transmission gate across OUTP and OUTN, 2.5 kOhm at ss_cold | inputs some 20 us after SET, after stage 1 has settled its release step (the release chain's first inverter slowed by a long pull-up and 294 fF), output switch one slow pair later (45.8 and 47.7 us at ss_cold, 12.8 and 13.6 us at ff_hot; the settle deck by hand on 3ed0cc0) |
 
 Each output switch breaks its stage's differential loop while the inputs are held (gm Ron about
 0.13 in stage 1 and 0.04 in stage 2), so no loop through a settle switch is closed around an OTA: the
@@ -384,9 +384,11 @@ some 1.3 Vpp of linear swing with the output common mode held: stage 1 carries i
 common-mode path holds the output's common mode at the peaks (design notes, 'OTA2: the held
 sample's swing at ss_cold').
 
-Under mismatch (reject bench's 30 samples at tt, code 0, run J), 0.3 ms after a release X1P - X1N
-reads 19.8 mV sigma and OUTP - OUTN 76.7 mV sigma (-171.7 to +125.3 mV): stage 2 opens its inputs
-before stage 1 has settled to its release step and passes some 45 % of it (section 13).
+Under mismatch (reject bench's 30 samples at tt, code 0, signoff sim on 3ed0cc0), 0.3 ms after a
+release X1P - X1N reads 22.0 mV sigma and OUTP - OUTN 27.8 mV sigma (-43.3 to +61.6 mV): stage 2
+opens its inputs after stage 1 has settled to its release step, so the output keeps stage 2's own
+offset. Before the release chain's delay (run J) stage 2 passed some 45 % of stage 1's step and the
+output read 76.7 mV sigma (design notes, 'Release under mismatch').
 
 ## 11. Four channels: pilnoa4
 
@@ -440,10 +442,6 @@ doc/model-sweep.md); the layout by layout/plot.py (`make layout-png`). Each PNG'
 
 ## 13. Known limits and open items
 
-- Under mismatch the output keeps some 45 % of stage 1's release step (76.7 mV sigma 0.3 ms after a
-  release at code 0, reject's 30 samples, run J): stage 2's input switches open 1.7 to 4.1 us after
-  SET, within stage 1's settling (some 3 us time constant). The fix, stage 2's inputs some 20 us after
-  stage 1's output switch, is not made (signoff/pending, release_mismatch_step).
 - OTA2's capacitive common-mode path takes its charge at power-up; every bench reads the chain within
   12.3 ms of a supply ramp. A dc operating point at full supply puts its sense nodes where MA1/MA2
   are off (0.315 V at ss_cold); the level the chip holds after seconds to minutes is not simulated
