@@ -9,11 +9,11 @@ NETLIST := build/netlists
 BENCHES := ac tune noise thd reject loop startup power leak settle
 # settle.toml first: its settle runs are the longest (R37)
 CONFIGS := signoff/settle.toml $(filter-out %.limits.toml signoff/settle.toml,$(wildcard signoff/*.toml))
-# cores each configuration takes side by side, 11 on the 8 cores: 24 runs at once made each run's
+# cores each configuration takes side by side, 12 on the 8 cores: 24 runs at once made each run's
 # CPU time 1.49 times its time alone, 8 runs 1.21 times (R37)
 CORES_settle  := 2
 CORES_pilnoa  := 5
-CORES_pilnoa4 := 3
+CORES_pilnoa4 := 4
 CORES_stage1  := 1
 rparen := )
 CORES_CASES = $(foreach c,$(CONFIGS),$(basename $(notdir $c))$(rparen) j=$(CORES_$(basename $(notdir $c)));;)
