@@ -225,7 +225,7 @@ Findings
      - Release at the tone's peak in the row; the chain carries the tone and the held sample (stage
        1: R30; the output's common mode: OTA2's capacitive CM path, design notes, 'OTA2: the held
        sample's swing at ss_cold').
-     - settle_recovery (run J): 0 ms at every corner, held -302.7 to -306.3 mV, last window 0.086 to 0.219 % THD. Settle runs on 5d58d0d: released at a zero crossing, 0 to 0.01 ms with 9.7 to 36.8 mV held; with SETTLE held low, no recovery at any corner (-0.64 to -1.27 V at the release).
+     - settle_recovery (run K): 0 to 0.04 ms (ss_cold), held -283.8 to -304.7 mV, last window 0.086 to 0.188 % THD (run J, before stage 2's release delay: 0 ms at every corner). Settle runs on 00f9ed2 (run K's design): released at a zero crossing, 0.01 to 0.05 ms with -31.6 to -116.2 mV held (-9.7 to -36.8 mV on 5d58d0d: stage 2 now samples 13 to 46 us after SET); with SETTLE held low, no recovery at any corner (-0.64 to -1.27 V at the release).
      - handled
    * - R26
      - SET formed in kit cells brings sub-nanosecond edges onto the femtoampere switch gates.
@@ -257,7 +257,8 @@ Findings
        after SET falls.
      - pm_settle (run J): stage 1's loops never reach 0 dB; their peak loop gain is -18.2 dB at worst
        (fs_cold), so the row reads 90 deg at every corner (21.9 deg at tt and 14.5 deg at ff_hot
-       before). settle_recovery (run J): 0 ms at every corner.
+       before). settle_recovery (run K): 0 ms at tt, ff_hot and sf_hot, 0.04 ms at ss_cold and 0.02 ms
+       at fs_cold.
      - handled
    * - R30
      - Stage 1 cannot carry the held sample at ss_cold (0.60 % THD from stage 1 alone).
@@ -266,7 +267,7 @@ Findings
        sinks' drains at 0.19 to 0.23 V at every corner. VCM1 stays at 0.4 VDD: with the new bias it
        already meets the aim (design notes, 'Stage 1's held sample at ss_cold').
      - stage1_gain's printed THD with -80 mV held under 160 mVpp (run J): 0.072 % at ss_cold and ff_hot, 0.012 % at tt (extracted).
-       settle_recovery at ss_cold (run J): 0 ms, last window 0.219 %.
+       settle_recovery at ss_cold (run K): 0.04 ms, last window 0.188 % (run J: 0 ms, 0.219 %).
      - handled
    * - R31
      - THD misses its limit at VTUNE_HIGH_FC (1.01 to 1.50 %).
@@ -286,7 +287,7 @@ Findings
      - The planted fault settle_stage2_on_por moves no figure.
      - moderate
      - The fault stays planted and listed; the stage-1 fault of R38 is added.
-     - fault run (run J): with the fault settle_recovery stays 0 ms at every corner (held offset -307.8 to -311.1 mV against -302.7 to -306.3 mV): stage 1's output switch holds X1 while SETTLE is high, so stage 2 has nothing to hold.
+     - fault run (run K): with the fault settle_recovery reads 0 ms at every corner (held offset -304.8 to -306.6 mV against -283.0 to -304.7 mV and 0 to 0.04 ms without it): stage 1's output switch holds X1 while SETTLE is high, so stage 2 has nothing to hold.
      - open
    * - R34
      - With the outputs shorted, the followers' VGS mismatch would be amplified 82 times at release.
@@ -372,7 +373,7 @@ Findings
        it.
      - serious
      - Stage 1's output switch and one level for both VG1 (R29).
-     - settle_recovery at ff_hot (run J): 0 ms; pm_settle 90 deg at every corner.
+     - settle_recovery at ff_hot (run K): 0 ms; pm_settle 90 deg at every corner.
      - handled
    * - P7
      - The converter's preset ended before the settle switches opened, and VG2 kept the charge.
@@ -393,7 +394,7 @@ Findings
      - moderate
      - None: stage 1 is held during SETTLE, so stage 2 has no sample to hold; the fault stays planted
        and listed (R33), and settle_stage1_out_on_por is the fault the settle rows see (R38).
-     - fault run (run J): with the fault the row reads 0 ms at every corner, met as without it.
+     - fault run (run K): with the fault the row reads 0 ms at every corner (held -304.8 to -306.6 mV), met as without it (0 to 0.04 ms).
      - open
    * - P10
      - Crosstalk reads the numerical floor and shows no margin.
@@ -405,7 +406,7 @@ Findings
      - THD after a release at VTUNE_HIGH_FC stays over 0.5 % once the held offset has decayed.
      - moderate
      - PR2's divided return (R35) and the row thd_high_fc (R31).
-     - thd_high_fc (run J): 0.059 to 0.067 %. Settle runs on 5d58d0d at VTUNE_HIGH_FC: the held offset now decays with PR2's own time constant (4.8 to 5.3 ms), and the last window reads 0.60 to 0.69 % from the offset's slope across it, so no recovery within the 10 ms record; no row reads it.
+     - thd_high_fc (run K): 0.060 to 0.067 %. Settle runs on 00f9ed2 at VTUNE_HIGH_FC: the held offset now decays with PR2's own time constant (4.7 to 5.3 ms), and the last window reads 0.56 to 0.69 % from the offset's slope across it, so no recovery within the 10 ms record; no row reads it.
      - open (recovery at VTUNE_HIGH_FC)
    * - P12
      - pilnoa4's transients take four to ten times the Newton iterations of one channel.
@@ -422,9 +423,11 @@ followers' currents at VTUNE_HIGH_FC with SET high (SETTLE high for 0.3 ms) and 
 falls, and LS2 against its code-0 level after the fall (design review, R24). The table is of the
 first cut, with 25 nA followers. Stage 2's second cut runs them at 50 nA for PR2's string: ``make
 follower`` on 8aa9cfe gives at least 57.5 nA (fs_cold) to 66.4 nA (sf_hot) at every code, both times,
-with LS2 at codes 1 to 3 within 7.5 mV of code 0's (ff_hot); at ss_cold the bench stops at the pulse's
-release ('timestep too small', signoff/pending, follower_ss_cold), and its deck by hand with a 0.4 us
-step gives 61.5 to 62.2 nA (design notes, 'Follower bench at ss_cold').
+with LS2 at codes 1 to 3 within 7.5 mV of code 0's (ff_hot); at ss_cold the bench stopped at the pulse's
+release ('timestep too small'), and its deck by hand with a 0.4 us step gave 61.5 to 62.2 nA. ``make
+follower`` on 00f9ed2, with stage 2's slow release, finishes at all five corners: 57.6 nA (fs_cold) to
+66.5 nA (sf_hot), 61.6 to 62.3 nA at ss_cold, LS2 within 3.7 mV of code 0's (design notes, 'Follower
+bench at ss_cold').
 
 .. list-table::
    :header-rows: 1

@@ -15,11 +15,10 @@ transistors, with stage 1 drawn (layout/stage1.py), DRC-clean, matched by LVS an
 between the blocks are schematics with estimated wire loads, the decoder kit cells. Every locked row
 is met at the five corners (and at both supply ends where a row says so) and over the 30 mismatch
 samples. `signoff run` ends in SIGNOFF PASS on signoff/pilnoa.toml, signoff/pilnoa4.toml and
-signoff/stage1.toml, and in SIGNOFF OPEN on signoff/settle.toml (run J below), whose planted fault
+signoff/stage1.toml, and in SIGNOFF OPEN on signoff/settle.toml (run K below), whose planted fault
 settle_stage2_on_por is not caught. What is open stands in signoff/pending, which CI prints: that
-fault, CI's wall time, the NEF stretch, the release under mismatch (the output keeps part of stage
-1's release step), the long-run level of OTA2's capacitive common-mode path, and the follower bench
-at ss_cold. The reference manual is [doc/datasheet.md](doc/datasheet.md).
+fault, CI's wall time, the NEF stretch and the long-run level of OTA2's capacitive common-mode
+path. The reference manual is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -71,12 +70,13 @@ G0, VTUNE and SETTLE shared; one SETTLE blanks all four channels.
 
 ## Results
 
-Every figure below is from run J: `bash .ci/run` on a clean clone of commit 5d58d0d with an empty
-HOME, 26 Dec 2026, 02:23 to 03:41 UTC (4,653 s of wall time on 8 cores), exit 0. signoff/pilnoa.toml
+Every figure below is from run K: `bash .ci/run` on a clean clone of commit 6b6991c with an empty
+HOME, 26 Dec 2026, 04:45 to 05:31 UTC (2,720 s of wall time on 8 cores), exit 0. signoff/pilnoa.toml
 (spec 48 of 48 rows, faults 3 of 3), signoff/pilnoa4.toml and signoff/stage1.toml ended in SIGNOFF
 PASS; signoff/settle.toml (the settle rows and their faults) in SIGNOFF OPEN (spec 2 of 2, faults 1
-of 2: settle_stage2_on_por, in signoff/pending). Runs H (4173705) and I (dd46ec6) are the chain
-before the second cut of the settle path and of PR2.
+of 2: settle_stage2_on_por, in signoff/pending). Run J (5d58d0d) is the chain before stage 2's
+release delay; runs H (4173705) and I (dd46ec6) are the chain before the second cut of the settle
+path and of PR2.
 The short table is the main rows; the datasheet has every figure with its minimum, typical and
 maximum (tools/datasheet_tables.py, from the same run), and doc/design_review.rst the design review's
 runs. Typical is tt (1.2 V, 27 C); worst is over the five corners (tt; ss_cold and fs_cold at 1.08 V,
@@ -87,32 +87,32 @@ schematic", as not every block is drawn).
 
 | Row | Limit | Typical (tt) | Worst, where |
 |---|---|---|---|
-| Input-referred noise, 1 Hz to 10 kHz, 56 dB code, lowest lower corner | at most 6 uVrms | 3.77 uVrms | 4.38 uVrms (ff_hot) |
-| Noise at typical, stretch | at most 4 uVrms | 3.77 uVrms | met |
-| Noise efficiency factor at typical, stretch | at most 5 | 5.09 | missed by 0.09 (signoff/pending, nef_stretch) |
+| Input-referred noise, 1 Hz to 10 kHz, 56 dB code, lowest lower corner | at most 6 uVrms | 3.78 uVrms | 4.38 uVrms (ff_hot) |
+| Noise at typical, stretch | at most 4 uVrms | 3.78 uVrms | met |
+| Noise efficiency factor at typical, stretch | at most 5 | 5.10 | missed by 0.10 (signoff/pending, nef_stretch) |
 | Midband gain, codes 0 to 3 | 56, 50, 44, 38 dB within 1 dB | 55.69, 49.75, 43.78, 37.78 dB | 55.67, 49.73, 43.75, 37.75 dB (ss_cold) |
 | Upper -3 dB corner, lowest code | at least 10 kHz | 33.5 kHz | 29.2 kHz (sf_hot) |
-| Lower corner, VTUNE_LOW_FC, code 0 | at most 1 Hz | 0.237 Hz | 0.369 Hz (ff_hot, 1.08 V) |
-| Lower corner, VTUNE_HIGH_FC, code 0 | at least 10 Hz | 26.8 Hz | 25.1 Hz (ss_cold, 1.08 V) |
-| Lower corner, VTUNE_HIGH_FC, codes 1 to 3 (own rows) | at least 10 Hz | 25.5, 23.7, 21.2 Hz | 23.9, 22.4, 20.2 Hz (ss_cold) |
+| Lower corner, VTUNE_LOW_FC, code 0 | at most 1 Hz | 0.237 Hz | 0.360 Hz (ff_hot, 1.08 V) |
+| Lower corner, VTUNE_HIGH_FC, code 0 | at least 10 Hz | 25.4 Hz | 24.8 Hz (fs_cold, 1.32 V) |
+| Lower corner, VTUNE_HIGH_FC, codes 1 to 3 (own rows) | at least 10 Hz | 24.3, 22.8, 20.7 Hz | 24.0 (sf_hot), 22.5, 20.0 Hz (ss_cold) |
 | Gain at VTUNE_HIGH_FC, codes 0 and 3 (own rows) | within the gain rows | 55.68, 37.77 dB | 55.66, 37.75 dB (ss_cold) |
 | THD, 2 mVpp at 1 kHz, 50 dB code | at most 0.5 % | 0.031 % | 0.055 % (ff_hot) |
-| THD at VTUNE_HIGH_FC (own row, thd_high_fc) | at most 0.5 % | 0.061 % | 0.067 % (ff_hot) |
-| CMRR at 50 Hz / PSRR at 1 kHz, input-referred | at least 55 dB | - | 80.1 / 88.7 dB (tt samples 24 / 21) |
+| THD at VTUNE_HIGH_FC (own row, thd_high_fc) | at most 0.5 % | 0.062 % | 0.067 % (fs_cold) |
+| CMRR at 50 Hz / PSRR at 1 kHz, input-referred | at least 55 dB | - | 80.1 / 89.8 dB (tt samples 24 / 21) |
 | Phase margins, OTA1 dm / cm, OTA2 dm / cm | at least 55 deg | 94.3 / 61.0 / 85.9 / 66.0 deg | 93.3 / 59.0 (ff_hot) / 85.2 (ss_cold) / 66.0 deg (tt) |
 | Settle-path loops with SETTLE high (own row, pm_settle) | at least 55 deg, or at most -6 dB | no crossing: -27.0 / -40.3 dB (stages 1 / 2) | no crossing: -18.2 / -39.9 dB (fs_cold) |
 | Start-up errors from 200 us: bias / VCM1 / VCM2 | 5 % / 30 mV / 30 mV | 0.0 % / 5.9 / 1.7 mV | 0.0003 % (sf_hot) / 25.8 (fs_cold, 1.32 V) / 2.8 mV (ss_cold) |
 | Power at 1.2 V, 27 C | at most 25 uW | 14.72 uW | - |
-| Recovery after SETTLE, released at the tone's peak (own row) | at most 1 ms | 0 ms | 0 ms at every corner |
-| Model's integrated noise against the transistors | at most 10 % | 0.085 % | 0.253 % (ss_cold) |
+| Recovery after SETTLE, released at the tone's peak (own row) | at most 1 ms | 0 ms | 0.04 ms (ss_cold) |
+| Model's integrated noise against the transistors | at most 10 % | 0.088 % | 0.330 % (ss_cold) |
 | Logic: bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | - |
 | Flow: route violations / slack slow / slack fast | 0 / >= 0 / >= 0 ns | 0 / 0.384 / 0.157 ns | - |
 | Stage 1 alone, extracted, 1 kHz gain | 37 to 39 dB | 37.79 dB | 37.77 dB (ss_cold) |
 | pilnoa4: crosstalk, code 0, VTUNE_LOW_FC (own rows, corners and 5 samples) | at most -60 dB | -86.2 dB | -86.1 dB (tt sample 2) |
-| pilnoa4: stage-2 inputs of every channel from 210 us (own row) | at most 30 mV | 7.6 mV | 10.5 mV (sf_hot) |
-| pilnoa4: lower corner of the last channel, VTUNE_HIGH_FC (own row) | at least 10 Hz | 25.7 Hz | 24.5 Hz (ss_cold) |
-| pilnoa4: noise of channel 0, the others on their electrodes (own row) | at most 6 uVrms | 3.78 uVrms | 4.39 uVrms (ff_hot) |
-| pilnoa4: power / NEF a channel (no row) | - | 14.05 uW / 4.99 | 16.23 uW / 5.19 (ff_hot) |
+| pilnoa4: stage-2 inputs of every channel from 210 us (own row) | at most 30 mV | 7.8 mV | 11.2 mV (sf_hot) |
+| pilnoa4: lower corner of the last channel, VTUNE_HIGH_FC (own row) | at least 10 Hz | 25.0 Hz | 24.6 Hz (fs_cold) |
+| pilnoa4: noise of channel 0, the others on their electrodes (own row) | at most 6 uVrms | 3.79 uVrms | 4.40 uVrms (ff_hot) |
+| pilnoa4: power / NEF a channel (no row) | - | 14.05 uW / 5.00 | 16.23 uW (ff_hot) / 5.35 (ss_cold) |
 
 Planted faults: bias_vcm1_tap (a diode of the VCM1 stack wired one node up; startup_cm1),
 capbank_c2b_on_p1 (a capacitor unit's label on the wrong switch node; gain_50, and the model's code-1
@@ -120,9 +120,9 @@ gain moves with it), logic_en3_or (en3 as OR in the RTL; logic_bench), in signof
 settle_stage1_out_on_por (stage 1's output switch on the power-on pulse in place of SET, schematic and
 layout; pm_settle) and settle_stage2_on_por (stage 2's release chain on the power-on pulse;
 settle_recovery), and in signoff/stage1.toml layout_cf_sides_swapped (LVS). All but
-settle_stage2_on_por are caught in run J (settle_stage1_out_on_por at tt, ss_cold and fs_cold);
-with that one the settle row stays 0 ms at every corner, because stage 1's output switch holds X1
-while SETTLE is high and stage 2 has nothing to hold (signoff/pending). Stage 1: 283,090 um2 drawn;
+settle_stage2_on_por are caught in run K (settle_stage1_out_on_por at tt, ss_cold and fs_cold);
+with that one the settle row reads 0 ms at every corner (0 to 0.04 ms without it), because stage
+1's output switch holds X1 while SETTLE is high and stage 2 has nothing to hold (signoff/pending). Stage 1: 283,090 um2 drawn;
 one channel about 0.41 mm2 and pilnoa4 about 1.61 mm2 with the rest estimated (datasheet, 'Area').
 
 Each bench's CPU time in run J, summed over its runs (each run one ngspice thread), read from /proc

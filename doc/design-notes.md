@@ -717,6 +717,10 @@ of the tuning window, stays one count.
   1.8 mV of code 0's level. The bench is unchanged (make follower, outside CI); R18 stays open.
 - make follower at the other corners: 57.5 nA (fs_cold) to 66.4 nA (sf_hot), the least at every
   code and both times at least 57.5 nA; LS2 at codes 1 to 3 within 7.5 mV of code 0's (ff_hot).
+- make follower on 00f9ed2 (stage 2's slow release, 'Release under mismatch'): all five corners
+  finish, ss_cold included, with the bench unchanged: 57.6 nA (fs_cold, code 2, SET high) to
+  66.5 nA (sf_hot), 61.6 to 62.3 nA at ss_cold; LS2 at codes 1 to 3 within 3.7 mV of code 0's
+  (sf_hot). The start-up fragility of R18 is not removed by it: a few fF moved the stop before.
 
 ## Fast settle: the held sample at ss_cold (design review, R25)
 
@@ -1152,7 +1156,12 @@ asymptote at 10 Hz.
   22.0 mV sigma (20.1 there): the output keeps stage 2's own offset, as R34 asks. cmrr 80.087 to
   94.507 dB, psrr 89.773 to 114.18 dB. settle_recovery 0 ms at tt and ff_hot, 0.04 ms at ss_cold
   (0 ms before: the output is held some 48 us after SET there); pm_settle 90 deg at tt; startup,
-  leak and headroom rows met at tt. The follower bench (make follower) was not run again.
+  leak and headroom rows met at tt.
+- The price (make settle on 00f9ed2, the five corners): stage 2 now takes its sample when SET2 falls,
+  13 to 46 us after SET, so a release at the tone's zero crossing holds the tone's change over that
+  delay through stage 1: -31.6 to -116.2 mV held (ss_cold the largest) against -9.7 to -36.8 mV on
+  5d58d0d, recovery 0.01 to 0.05 ms. It stays under the offset of a release at the tone's peak
+  (-283.8 to -304.7 mV, the row, run K), which sets the swing that the output needs.
 
 ## CI wall time with the second cut (design review, R37)
 
@@ -1167,6 +1176,23 @@ asymptote at 10 Hz.
   to 10 ms, crosstalk on channel 0 alone, the settle rows and faults in signoff/settle.toml started
   first. Not done: a cut of pilnoa.toml's own runs that keeps every row and corner. Listed
   (signoff/pending, ci_wall_time).
+- Measured (an op-only copy of the loop deck at tt, its optran alone, copies started together and
+  each one's CPU time read by wait4): 33.9 CPU-s alone, 40.9 CPU-s each with 8 at once, 50.5 CPU-s
+  each with 24 at once. The loop bench at tt split the same way: each of its 8 analyses is some
+  41 s of optran and 8 s of sp analysis; the transient operating point is the cost of every bench,
+  and its step (0.5 us against 0.2 us) does not change its time (32.98 s against 31.64 s). Solving
+  a second code's operating point by Newton from the first one's fails (ngspice starts a dc
+  operating point from its junction guesses, not from the last solution), and one sp analysis with
+  all twelve of the loop bench's ports had not ended after some 160 s (stopped), against some 8 s
+  for eight: the loop bench keeps its two decks a code.
+- Fix (run K): reject on one operating point a sample ('Reject bench: the sample 0.3 ms after a
+  release'), 1,371 CPU-s for its 30 samples against 4,624; `make signoff` gives each configuration
+  a set number of cores (settle 2, pilnoa 5, pilnoa4 3, stage1 1), so 11 runs share the 8 cores in
+  place of some 24.
+- Result (run K, bash .ci/run on a clean clone of 6b6991c, empty HOME): 2,720 s, rc 0; settle
+  2,377 s, pilnoa 2,520 s, pilnoa4 2,699 s (the last), stage1 262 s; 18,745 CPU-s of ngspice runs
+  (tools/cpu_times.py), against 32,117 in run J. Still 20 s over the 45 minutes, with pilnoa4's
+  8,402 CPU-s on three cores the critical path.
 
 ## R34's run on the extraction: 1 mV in series with one boost follower's gate
 
