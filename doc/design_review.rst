@@ -10,7 +10,7 @@ the project's own findings, met in its runs and kept in the design notes.
 
 Severity is *serious* where a locked row would miss, *moderate* where an own row or a margin would,
 and *minor* where no row moves. Status is *handled* where the covering rows are met at every corner
-in run H (R1 to R28, P1 to P12) or run J (R29 to R38, and the rows whose figures name run J), and *open* where a row misses or the fix is not complete (every open row stands in
+in run H (R1 to R28, P1 to P12), run J (R29 to R38, and the rows whose figures name run J) or run K (the rows whose figures name run K or L), and *open* where a row misses or the fix is not complete (every open row stands in
 signoff/pending with its figure).
 
 Runs
@@ -22,6 +22,15 @@ Runs
 
    * - Run
      - What was run
+   * - run L
+     - ``bash .ci/run`` on a clean clone of d284213 with an empty HOME, 26 Dec 2026, 05:46 to 06:29 UTC
+       (2,570 s on 8 cores): the verdicts of run K and every value of run K to the last digit.
+   * - run K
+     - ``bash .ci/run`` on a clean clone of 6b6991c (stage 2 released some 20 us after SET, reject on
+       one operating point a sample, each configuration on a set number of cores) with an empty HOME,
+       26 Dec 2026, 04:45 to 05:31 UTC (2,720 s on 8 cores): SIGNOFF OPEN on signoff/settle.toml (its
+       fault settle_stage2_on_por not caught, listed), SIGNOFF PASS on signoff/pilnoa.toml,
+       signoff/pilnoa4.toml and signoff/stage1.toml. The source of every run K figure.
    * - run J
      - ``bash .ci/run`` on a clean clone of 5d58d0d (the second cut of the settle path and of PR2)
        with an empty HOME, 26 Dec 2026, 02:23 to 03:41 UTC (4,653 s on 8 cores): SIGNOFF OPEN on
@@ -239,8 +248,8 @@ Findings
      - Crosstalk as a 1 kHz .ac; KLU in pilnoa4's transient decks (P12); the three configurations
        side by side; the tune bench's supply-end runs at code 0 alone; p4_noise without its second
        operating point. Stage 2 and the bias are not drawn yet, so no own extraction was written.
-     - CI wall time (run J): 4,653 s on 8 cores against 45 minutes (run H: 4,592 s); the critical path is now signoff/pilnoa.toml (4,626 s), see R37.
-     - open
+     - CI wall time (run L): 2,570 s on 8 cores, within 45 minutes (run J: 4,653 s; run H: 4,592 s), see R37.
+     - handled
    * - R28
      - One VHOLD for four channels spoils its start-up.
      - serious
@@ -326,9 +335,10 @@ Findings
      - The loop bench on one operating point for each code and break kind (one sp analysis, two decks a
        code, 16 power-ups a corner cut to 8); the thd deck's six larger levels out of CI (make plots);
        crosstalk on channel 0 alone; the settle rows and their faults in signoff/settle.toml, started
-       first.
-     - CI (run J): 4,653 s on 8 cores (settle 2,739 s, pilnoa 4,626 s, pilnoa4 3,587 s, stage1 289 s); 32,117 CPU-s of ngspice runs measured under CI's load (tools/cpu_times.py); the README has each bench's share.
-     - 4,653 s on 8 cores (settle 2,739 s, pilnoa 4,626 s, pilnoa4 3,587 s, stage1 289 s); 32,117 CPU-s of ngspice runs measured under CI's load (tools/cpu_times.py); the README has each bench's shareSTATUS
+       first; reject on one sp analysis a sample (three transfers from one operating point); each
+       configuration on a set number of cores (settle 2, pilnoa 5, pilnoa4 4, stage1 1).
+     - CI (run L): 2,570 s on 8 cores (settle 2,464 s, pilnoa 2,554 s, pilnoa4 2,188 s, stage1 249 s); 17,804 CPU-s of ngspice runs (tools/cpu_times.py); the README has each bench's share. Run J: 4,653 s and 32,117 CPU-s; run K (pilnoa4 on three cores): 2,720 s and 18,745 CPU-s.
+     - handled
    * - R38
      - An input-switch slip in stage 1 would make the settle row better; the fault to plant is stage
        1's output switch left on the power-on pulse.

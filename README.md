@@ -17,8 +17,7 @@ is met at the five corners (and at both supply ends where a row says so) and ove
 samples. `signoff run` ends in SIGNOFF PASS on signoff/pilnoa.toml, signoff/pilnoa4.toml and
 signoff/stage1.toml, and in SIGNOFF OPEN on signoff/settle.toml (run K below), whose planted fault
 settle_stage2_on_por is not caught. What is open stands in signoff/pending, which CI prints: that
-fault, CI's wall time, the NEF stretch and the long-run level of OTA2's capacitive common-mode
-path. The reference manual is [doc/datasheet.md](doc/datasheet.md).
+fault, the NEF stretch and the long-run level of OTA2's capacitive common-mode path. The reference manual is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -71,7 +70,9 @@ G0, VTUNE and SETTLE shared; one SETTLE blanks all four channels.
 ## Results
 
 Every figure below is from run K: `bash .ci/run` on a clean clone of commit 6b6991c with an empty
-HOME, 26 Dec 2026, 04:45 to 05:31 UTC (2,720 s of wall time on 8 cores), exit 0. signoff/pilnoa.toml
+HOME, 26 Dec 2026, 04:45 to 05:31 UTC (2,720 s of wall time on 8 cores), exit 0. Run L, the same on
+d284213 (pilnoa4 on four cores in place of three, the rest documentation), 05:46 to 06:29 UTC,
+2,570 s, exit 0, gave every value of run K to the last digit (each configuration's spec/values.csv). signoff/pilnoa.toml
 (spec 48 of 48 rows, faults 3 of 3), signoff/pilnoa4.toml and signoff/stage1.toml ended in SIGNOFF
 PASS; signoff/settle.toml (the settle rows and their faults) in SIGNOFF OPEN (spec 2 of 2, faults 1
 of 2: settle_stage2_on_por, in signoff/pending). Run J (5d58d0d) is the chain before stage 2's
@@ -125,41 +126,42 @@ with that one the settle row reads 0 ms at every corner (0 to 0.04 ms without it
 1's output switch holds X1 while SETTLE is high and stage 2 has nothing to hold (signoff/pending). Stage 1: 283,090 um2 drawn;
 one channel about 0.41 mm2 and pilnoa4 about 1.61 mm2 with the rest estimated (datasheet, 'Area').
 
-Each bench's CPU time in run J, summed over its runs (each run one ngspice thread), read from /proc
-every 2 s while CI ran (tools/cpu_times.py, so up to 2 s short a run); CI ran some 24 processes on
-the 8 cores, which makes a run's CPU time longer than alone (the loop bench at tt: 480 CPU-s here,
-325 alone). The flow (52 s) and logic (under 1 s) benches and stage 1's DRC, LVS and extraction
-(50 s) run no ngspice and are not in it.
+Each bench's CPU time in run L, summed over its runs (each run one ngspice thread), read from /proc
+every 2 s while CI ran (tools/cpu_times.py, so up to 2 s short a run). `make signoff` gives each
+configuration a set number of cores (settle 2, pilnoa 5, pilnoa4 4, stage1 1), so some 12 runs
+share the 8 cores; a run's CPU time is then some 1.2 times its time alone (some 1.5 times with the
+24 runs at once of run J). The flow and logic benches and stage 1's DRC, LVS and extraction run no
+ngspice and are not in it.
 
 | configuration | fault | bench | runs | CPU s |
 |---|---|---|---|---|
-| pilnoa | - | ac | 5 | 739 |
-| pilnoa | - | leak | 5 | 180 |
-| pilnoa | - | loop | 5 | 2,396 |
-| pilnoa | - | model | 5 | 1,669 |
-| pilnoa | - | noise | 15 | 1,224 |
-| pilnoa | - | power | 1 | 118 |
-| pilnoa | - | reject | 30 | 4,624 |
-| pilnoa | - | startup | 15 | 1,459 |
-| pilnoa | - | thd | 10 | 1,174 |
-| pilnoa | - | tune | 15 | 2,348 |
-| pilnoa | bias_vcm1_tap | startup | 5 | 409 |
-| pilnoa | capbank_c2b_on_p1 | ac | 5 | 697 |
-| pilnoa4 | - | p4_ac | 10 | 2,435 |
-| pilnoa4 | - | p4_noise | 5 | 2,849 |
-| pilnoa4 | - | p4_startup | 5 | 2,698 |
-| pilnoa4 | - | p4_tune | 5 | 1,417 |
-| settle | - | loop_settle | 5 | 1,167 |
-| settle | - | settle | 5 | 1,512 |
-| settle | settle_stage1_out_on_por | loop_settle | 5 | 1,256 |
-| settle | settle_stage2_on_por | settle | 5 | 1,537 |
-| stage1 | - | stage1_gain | 3 | 209 |
-| all | | | | 32,117 |
+| pilnoa | - | ac | 5 | 454 |
+| pilnoa | - | leak | 5 | 113 |
+| pilnoa | - | loop | 5 | 1,290 |
+| pilnoa | - | model | 5 | 1,025 |
+| pilnoa | - | noise | 15 | 779 |
+| pilnoa | - | power | 1 | 63 |
+| pilnoa | - | reject | 30 | 1,054 |
+| pilnoa | - | startup | 15 | 771 |
+| pilnoa | - | thd | 10 | 616 |
+| pilnoa | - | tune | 15 | 1,317 |
+| pilnoa | bias_vcm1_tap | startup | 5 | 276 |
+| pilnoa | capbank_c2b_on_p1 | ac | 5 | 425 |
+| pilnoa4 | - | p4_ac | 10 | 1,666 |
+| pilnoa4 | - | p4_noise | 5 | 1,647 |
+| pilnoa4 | - | p4_startup | 5 | 1,878 |
+| pilnoa4 | - | p4_tune | 5 | 934 |
+| settle | - | loop_settle | 5 | 755 |
+| settle | - | settle | 5 | 949 |
+| settle | settle_stage1_out_on_por | loop_settle | 5 | 742 |
+| settle | settle_stage2_on_por | settle | 5 | 911 |
+| stage1 | - | stage1_gain | 3 | 139 |
+| all | | | | 17,804 |
 
-Against the bound of 21,600 CPU-s (45 minutes on 8 cores at perfect packing) the runs took 32,117
-CPU-s under load; run J took 4,653 s of wall time, over the 45 minutes (signoff/pending,
-ci_wall_time): signoff/pilnoa.toml, started with the others, ran 4,626 s. `make settle` ran beside
-run J's last 15 minutes.
+Against the bound of 21,600 CPU-s (45 minutes on 8 cores at perfect packing) the runs took 17,804
+CPU-s; run L took 2,570 s of wall time (settle 2,464 s, pilnoa 2,554 s, pilnoa4 2,188 s, stage1
+249 s), within the 45 minutes (run J: 4,653 s and 32,117 CPU-s; run K, pilnoa4 on three cores:
+2,720 s and 18,745 CPU-s).
 
 ![Stage 1 layout](doc/stage1-layout.png)
 

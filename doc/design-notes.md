@@ -1193,6 +1193,10 @@ asymptote at 10 Hz.
   2,377 s, pilnoa 2,520 s, pilnoa4 2,699 s (the last), stage1 262 s; 18,745 CPU-s of ngspice runs
   (tools/cpu_times.py), against 32,117 in run J. Still 20 s over the 45 minutes, with pilnoa4's
   8,402 CPU-s on three cores the critical path.
+- Fix (run L): pilnoa4 on four cores. Result (run L, bash .ci/run on a clean clone of d284213,
+  empty HOME): 2,570 s, rc 0, within the 45 minutes; settle 2,464 s, pilnoa 2,554 s (now the last),
+  pilnoa4 2,188 s, stage1 249 s; 17,804 CPU-s; every value of run K to the last digit.
+  ci_wall_time leaves signoff/pending.
 
 ## R34's run on the extraction: 1 mV in series with one boost follower's gate
 
