@@ -17,7 +17,8 @@ is met at the five corners (and at both supply ends where a row says so) and ove
 samples. `signoff run` ends in SIGNOFF PASS on signoff/pilnoa.toml, signoff/pilnoa4.toml and
 signoff/stage1.toml, and in SIGNOFF OPEN on signoff/settle.toml (run K below), whose planted fault
 settle_stage2_on_por is not caught. What is open stands in signoff/pending, which CI prints: that
-fault, the NEF stretch and the long-run level of OTA2's capacitive common-mode path. The reference manual is [doc/datasheet.md](doc/datasheet.md).
+fault, the NEF stretch and the long-run level of OTA2's capacitive common-mode path. The reference
+manual is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -72,7 +73,8 @@ G0, VTUNE and SETTLE shared; one SETTLE blanks all four channels.
 Every figure below is from run K: `bash .ci/run` on a clean clone of commit 6b6991c with an empty
 HOME, 26 Dec 2026, 04:45 to 05:31 UTC (2,720 s of wall time on 8 cores), exit 0. Run L, the same on
 d284213 (pilnoa4 on four cores in place of three, the rest documentation), 05:46 to 06:29 UTC,
-2,570 s, exit 0, gave every value of run K to the last digit (each configuration's spec/values.csv). signoff/pilnoa.toml
+2,570 s, exit 0, gave every value of run K to the last digit (each configuration's
+spec/values.csv). signoff/pilnoa.toml
 (spec 48 of 48 rows, faults 3 of 3), signoff/pilnoa4.toml and signoff/stage1.toml ended in SIGNOFF
 PASS; signoff/settle.toml (the settle rows and their faults) in SIGNOFF OPEN (spec 2 of 2, faults 1
 of 2: settle_stage2_on_por, in signoff/pending). Run J (5d58d0d) is the chain before stage 2's
@@ -123,15 +125,15 @@ layout; pm_settle) and settle_stage2_on_por (stage 2's release chain on the powe
 settle_recovery), and in signoff/stage1.toml layout_cf_sides_swapped (LVS). All but
 settle_stage2_on_por are caught in run K (settle_stage1_out_on_por at tt, ss_cold and fs_cold);
 with that one the settle row reads 0 ms at every corner (0 to 0.04 ms without it), because stage
-1's output switch holds X1 while SETTLE is high and stage 2 has nothing to hold (signoff/pending). Stage 1: 283,090 um2 drawn;
-one channel about 0.41 mm2 and pilnoa4 about 1.61 mm2 with the rest estimated (datasheet, 'Area').
+1's output switch holds X1 while SETTLE is high and stage 2 has nothing to hold (signoff/pending).
+Stage 1: 283,090 um2 drawn; one channel about 0.41 mm2 and pilnoa4 about 1.61 mm2 with the rest estimated (datasheet, 'Area').
 
 Each bench's CPU time in run L, summed over its runs (each run one ngspice thread), read from /proc
 every 2 s while CI ran (tools/cpu_times.py, so up to 2 s short a run). `make signoff` gives each
 configuration a set number of cores (settle 2, pilnoa 5, pilnoa4 4, stage1 1), so some 12 runs
-share the 8 cores; a run's CPU time is then some 1.2 times its time alone (some 1.5 times with the
-24 runs at once of run J). The flow and logic benches and stage 1's DRC, LVS and extraction run no
-ngspice and are not in it.
+share the 8 cores in place of run J's 24 (an operating-point run took 1.21 times its CPU time alone
+with 8 at once and 1.49 times with 24; design notes, 'CI wall time with the second cut'). The flow
+and logic benches and stage 1's DRC, LVS and extraction run no ngspice and are not in it.
 
 | configuration | fault | bench | runs | CPU s |
 |---|---|---|---|---|
