@@ -451,8 +451,8 @@ doc/model-sweep.md); the layout by layout/plot.py (`make layout-png`). Each PNG'
   (signoff/pending, ota2_cm_path_long_run).
 - The planted fault settle_stage2_on_por is not caught: with stage 1's output switch holding X1
   during SETTLE, stage 2 has nothing to hold whether its own switches close or not (0 ms at every
-  corner with the fault, 0 to 0.04 ms without it, run K). The stage-1 fault settle_stage1_out_on_por is caught by pm_settle
-  at tt, ss_cold and fs_cold.
+  corner with the fault, 0 to 0.04 ms without it, run K). The stage-1 fault
+  settle_stage1_out_on_por is caught by pm_settle at tt, ss_cold and fs_cold.
 - Crosstalk in pilnoa4 is the route coupling's (0.16 fF from an output route to the next channel's
   input, the floorplan's estimate); 3.3 fF would reach -60 dB (section 4). The substrate is not in
   the bench.
