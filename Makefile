@@ -15,8 +15,7 @@ CORES_settle  := 2
 CORES_pilnoa  := 5
 CORES_pilnoa4 := 4
 CORES_stage1  := 1
-rparen := )
-CORES_CASES = $(foreach c,$(CONFIGS),$(basename $(notdir $c))$(rparen) j=$(CORES_$(basename $(notdir $c)));;)
+CORES_LIST = $(foreach c,$(CONFIGS),$c:$(CORES_$(basename $(notdir $c))))
 # xschem needs a HOME with .xschem: one of its own, so an empty HOME works
 XHOME   := $(CURDIR)/build/xhome
 
@@ -72,10 +71,9 @@ signoff: netlist layout model
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 1; }
 	@echo "== signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending
 	@mkdir -p build/ci
-	@$(foreach c,$(CONFIGS),test -n "$(CORES_$(basename $(notdir $c)))" || \
-	  { echo "error: no CORES_$(basename $(notdir $c)) in the Makefile for $c" >&2; exit 1; };)
-	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  case $$n in $(CORES_CASES) esac; \
+	@for cj in $(CORES_LIST); do test -n "$${cj##*:}" || \
+	  { echo "error: no CORES_$$(basename $${cj%:*} .toml) in the Makefile for $${cj%:*}" >&2; exit 1; }; done
+	@pids=""; for cj in $(CORES_LIST); do c=$${cj%:*}; j=$${cj##*:}; n=$$(basename $$c .toml); \
 	  ( start=$$(date +%s); signoff run -j $$j $$c >build/ci/$$n.log 2>&1; rc=$$?; \
 	    echo "wall time: $$(( $$(date +%s) - start )) s" >>build/ci/$$n.log; exit $$rc ) & pids="$$pids $$!"; done; \
 	  rc=0; for p in $$pids; do wait $$p || rc=1; done; \
