@@ -1054,6 +1054,10 @@ asymptote at 10 Hz.
   this deck): cmrr 80.079 to 94.526 dB, psrr 88.671 to 114.89 dB (run J: 80.1 to 94.5 and 88.7 to
   115.3), x1_rel_mv and out_rel_mv over the same range as run J's; 1,371 CPU-s for the 30 samples
   with six of them and two other runs on the 8 cores, against 4,624 CPU-s in run J.
+- Seen (first try of that deck): every sample's post found no transfer ('vector y_4_1 is not
+  available'). Cause: the deck's `save` line, kept for the R34 readings, also filters the sp
+  analysis's Y_i_j vectors out. Fix: no `save` line; the operating point's plot (keepopinfo) still
+  gives the R34 readings.
 
 ## pilnoa4 crosstalk with its coupling paths (design review, R32)
 
