@@ -248,8 +248,8 @@ Findings
      - Crosstalk as a 1 kHz .ac; KLU in pilnoa4's transient decks (P12); the three configurations
        side by side; the tune bench's supply-end runs at code 0 alone; p4_noise without its second
        operating point. Stage 2 and the bias are not drawn yet, so no own extraction was written.
-     - CI wall time (run L): 2,570 s on 8 cores, within 45 minutes (run J: 4,653 s; run H: 4,592 s), see R37.
-     - handled
+     - CI wall time (run L): 2,570 s on 8 cores, within 45 minutes (run J: 4,653 s; run H: 4,592 s); 2,611 and 2,722 s in two later runs, see R37.
+     - open (ci_wall_time)
    * - R28
      - One VHOLD for four channels spoils its start-up.
      - serious
@@ -337,8 +337,8 @@ Findings
        crosstalk on channel 0 alone; the settle rows and their faults in signoff/settle.toml, started
        first; reject on one sp analysis a sample (three transfers from one operating point); each
        configuration on a set number of cores (settle 2, pilnoa 5, pilnoa4 4, stage1 1).
-     - CI (run L): 2,570 s on 8 cores (settle 2,464 s, pilnoa 2,554 s, pilnoa4 2,188 s, stage1 249 s); 17,804 CPU-s of ngspice runs (tools/cpu_times.py); the README has each bench's share. Run J: 4,653 s and 32,117 CPU-s; run K (pilnoa4 on three cores): 2,720 s and 18,745 CPU-s.
-     - handled
+     - CI (run L): 2,570 s on 8 cores (settle 2,464 s, pilnoa 2,554 s, pilnoa4 2,188 s, stage1 249 s); 17,804 CPU-s of ngspice runs (tools/cpu_times.py); the README has each bench's share. Run J: 4,653 s and 32,117 CPU-s; run K (pilnoa4 on three cores): 2,720 s and 18,745 CPU-s. The same runs on d47e598 and ec0b2d3: 2,611 s and 2,722 s.
+     - open (ci_wall_time: met in two of three runs, no margin)
    * - R38
      - An input-switch slip in stage 1 would make the settle row better; the fault to plant is stage
        1's output switch left on the power-on pulse.

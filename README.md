@@ -17,8 +17,8 @@ is met at the five corners (and at both supply ends where a row says so) and ove
 samples. `signoff run` ends in SIGNOFF PASS on signoff/pilnoa.toml, signoff/pilnoa4.toml and
 signoff/stage1.toml, and in SIGNOFF OPEN on signoff/settle.toml (run K below), whose planted fault
 settle_stage2_on_por is not caught. What is open stands in signoff/pending, which CI prints: that
-fault, the NEF stretch and the long-run level of OTA2's capacitive common-mode path. The reference
-manual is [doc/datasheet.md](doc/datasheet.md).
+fault, CI's wall time (marginal), the NEF stretch and the long-run level of OTA2's capacitive
+common-mode path. The reference manual is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -163,7 +163,8 @@ and logic benches and stage 1's DRC, LVS and extraction run no ngspice and are n
 Against the bound of 21,600 CPU-s (45 minutes on 8 cores at perfect packing) the runs took 17,804
 CPU-s; run L took 2,570 s of wall time (settle 2,464 s, pilnoa 2,554 s, pilnoa4 2,188 s, stage1
 249 s), within the 45 minutes (run J: 4,653 s and 32,117 CPU-s; run K, pilnoa4 on three cores:
-2,720 s and 18,745 CPU-s).
+2,720 s and 18,745 CPU-s). The same runs on d47e598 and ec0b2d3 (runs M and N) took 2,611 s and
+2,722 s: the bound holds with no margin (signoff/pending, ci_wall_time).
 
 ![Stage 1 layout](doc/stage1-layout.png)
 

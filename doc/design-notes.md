@@ -1200,7 +1200,10 @@ asymptote at 10 Hz.
 - Fix (run L): pilnoa4 on four cores. Result (run L, bash .ci/run on a clean clone of d284213,
   empty HOME): 2,570 s, rc 0, within the 45 minutes; settle 2,464 s, pilnoa 2,554 s (now the last),
   pilnoa4 2,188 s, stage1 249 s; 17,804 CPU-s; every value of run K to the last digit.
-  ci_wall_time leaves signoff/pending.
+- Seen (runs M and N, the same on d47e598 and ec0b2d3, documentation and the Makefile's cores list
+  between them): 2,611 s and 2,722 s, rc 0, the same figures; run N is 22 s over the 45 minutes
+  (pilnoa 2,708 s). The bound is met with no margin: the same runs vary by some 150 s. Listed
+  (signoff/pending, ci_wall_time, marginal).
 
 ## R34's run on the extraction: 1 mV in series with one boost follower's gate
 
