@@ -459,6 +459,8 @@ doc/model-sweep.md); the layout by layout/plot.py (`make layout-png`). Each PNG'
 - After a release at VTUNE_HIGH_FC the held offset decays with PR2's own time constant (4.7 to
   5.3 ms), and the window from 9 to 10 ms still reads 0.56 to 0.69 % from the offset's slope across
   it (make settle on 00f9ed2, section 10); no row reads a release at VTUNE_HIGH_FC.
+- CI takes 2,570 to 2,722 s on 8 cores against the design review's 45 minutes (runs L, M and N):
+  met in two of three runs, with no margin (signoff/pending, ci_wall_time).
 - The benches read the chain 0.3 ms after power-up. The lower corner depends on the offset between
   VG2 and LS2 that the power-on pulse leaves and PR2 then takes out over its own time constant (some
   16 ms at VTUNE_HIGH_FC, seconds at VTUNE_LOW_FC); its settled value is not measured.
