@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ota1: fully differential folded cascode, PMOS difference-pair CMFB acting on a tail share (design review, R13)} 0 -260 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=8u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=8u w=52u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 0 -40 0 {lab=VBP}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l_3 sig_type=std_logic lab=VBP}
 N 20 0 40 0 {lab=VDD}
@@ -14,7 +14,7 @@ N 20 -30 20 -50 {lab=VDD}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l_7 sig_type=std_logic lab=VDD}
 N 20 30 20 50 {lab=tail}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l_9 sig_type=std_logic lab=tail}
-T {fixed tail 5.4 uA from the VBP reference (4 fingers); noise is common mode} 110 -20 0 0 0.22 0.22 {layer=4}
+T {fixed tail 5.9 uA from the VBP reference (4 fingers), 0.45 uA of it for MNS; noise is common mode} 110 -20 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MTC l=4u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 -250 -40 -250 {lab=VCMFB}
 C {devices/lab_pin.sym} -40 -250 0 0 {name=l_13 sig_type=std_logic lab=VCMFB}
@@ -285,15 +285,15 @@ N 2820 30 2820 50 {lab=VSS}
 C {devices/lab_pin.sym} 2820 50 0 1 {name=l_e28 sig_type=std_logic lab=VSS}
 T {sensed-side diode 0.2 uA at balance: output CM up -> less current here} 2910 -20 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MDB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2780 200 2760 200 {lab=cmb}
-C {devices/lab_pin.sym} 2760 200 0 0 {name=l_e29 sig_type=std_logic lab=cmb}
+N 2780 200 2760 200 {lab=cmh}
+C {devices/lab_pin.sym} 2760 200 0 0 {name=l_e29 sig_type=std_logic lab=cmh}
 N 2820 200 2840 200 {lab=VSS}
 C {devices/lab_pin.sym} 2840 200 0 1 {name=l_e30 sig_type=std_logic lab=VSS}
 N 2820 170 2820 150 {lab=cmb}
 C {devices/lab_pin.sym} 2820 150 0 1 {name=l_e31 sig_type=std_logic lab=cmb}
 N 2820 230 2820 250 {lab=VSS}
 C {devices/lab_pin.sym} 2820 250 0 1 {name=l_e32 sig_type=std_logic lab=VSS}
-T {reference-side dump diode (keeps the pairs balanced)} 2910 180 0 0 0.22 0.22 {layer=4}
+T {reference-side load: a diode above 8 kHz (gate on cmb through CCH), at DC a mirror of MDA, so cmb carries the sense error with high gain (design review, R13)} 2910 180 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MDM l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2780 400 2760 400 {lab=cma}
 C {devices/lab_pin.sym} 2760 400 0 0 {name=l_e33 sig_type=std_logic lab=cma}
@@ -326,3 +326,37 @@ C {devices/lab_pin.sym} 3400 150 0 1 {name=l_e3 sig_type=std_logic lab=VCMFB}
 N 3400 230 3400 250 {lab=OUTN}
 C {devices/lab_pin.sym} 3400 250 0 1 {name=l_e4 sig_type=std_logic lab=OUTN}
 T {as CFF1} 3440 180 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/rhigh.sym} 3400 600 0 0 {name=RCH w=0.5e-6 l=41.6e-6 model=rhigh body=VSS spiceprefix=X b=39 m=1}
+N 3400 570 3400 550 {lab=cma}
+C {devices/lab_pin.sym} 3400 550 0 1 {name=l_g1 sig_type=std_logic lab=cma}
+N 3400 630 3400 650 {lab=cmh}
+C {devices/lab_pin.sym} 3400 650 0 1 {name=l_g2 sig_type=std_logic lab=cmh}
+T {5 MOhm with CCH: MDB's gate returns to cma in 20 us; 10 MOhm put 160 fF on cma and cost 4 deg of CM margin} 3440 580 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 3400 800 0 0 {name=CCH model=cap_cmim w=11.6u l=11.6u m=20 spiceprefix=X}
+N 3400 770 3400 750 {lab=cmh}
+C {devices/lab_pin.sym} 3400 750 0 1 {name=l_g3 sig_type=std_logic lab=cmh}
+N 3400 830 3400 850 {lab=cmb}
+C {devices/lab_pin.sym} 3400 850 0 1 {name=l_g4 sig_type=std_logic lab=cmb}
+T {4 pF, cmh on the top plate} 3440 780 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1000 0 0 {name=MNS l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3380 1000 3360 1000 {lab=cmi}
+C {devices/lab_pin.sym} 3360 1000 0 0 {name=l_g5 sig_type=std_logic lab=cmi}
+N 3420 1000 3440 1000 {lab=VSS}
+C {devices/lab_pin.sym} 3440 1000 0 1 {name=l_g6 sig_type=std_logic lab=VSS}
+N 3420 970 3420 950 {lab=tail}
+C {devices/lab_pin.sym} 3420 950 0 1 {name=l_g7 sig_type=std_logic lab=tail}
+N 3420 1030 3420 1050 {lab=VSS}
+C {devices/lab_pin.sym} 3420 1050 0 1 {name=l_g8 sig_type=std_logic lab=VSS}
+T {slow CM path: takes 0.45 uA from the tail at balance, 2x MDA so cmb sits near cma; output CM up -> cmb up -> less pair current} 3510 980 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/rhigh.sym} 3400 1200 0 0 {name=RCI w=0.5e-6 l=41.6e-6 model=rhigh body=VSS spiceprefix=X b=39 m=1}
+N 3400 1170 3400 1150 {lab=cmb}
+C {devices/lab_pin.sym} 3400 1150 0 1 {name=l_g9 sig_type=std_logic lab=cmb}
+N 3400 1230 3400 1250 {lab=cmi}
+C {devices/lab_pin.sym} 3400 1250 0 1 {name=l_g10 sig_type=std_logic lab=cmi}
+T {5 MOhm with CCI: a 16 kHz low-pass, so MNS adds little to the CM loop near its crossing} 3440 1180 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 3400 1400 0 0 {name=CCI model=cap_cmim w=11.6u l=11.6u m=10 spiceprefix=X}
+N 3400 1370 3400 1350 {lab=cmi}
+C {devices/lab_pin.sym} 3400 1350 0 1 {name=l_g11 sig_type=std_logic lab=cmi}
+N 3400 1430 3400 1450 {lab=VSS}
+C {devices/lab_pin.sym} 3400 1450 0 1 {name=l_g12 sig_type=std_logic lab=VSS}
+T {2 pF} 3440 1380 0 0 0.22 0.22 {layer=4}

@@ -5,10 +5,10 @@ Each function takes plain numpy arrays and raises MeasError on input that cannot
 (empty, too short, non-finite, unsorted); the command-line wrappers turn that into a message on
 stderr and a non-zero exit, never a figure.
 """
-from .core import (MeasError, integrated_noise, nef, thd, corners, rejection_db, phase_margin,
+from .core import (MeasError, integrated_noise, nef, thd, corners, rejection_db, phase_margin, least_margin,
                    read_columns, read_complex, read_table, falling_edge, windows, recovery, decay_time,
                    middlebrook_ports, read_ports)
 
-__all__ = ["MeasError", "integrated_noise", "nef", "thd", "corners", "rejection_db", "phase_margin", "read_columns",
+__all__ = ["MeasError", "integrated_noise", "nef", "thd", "corners", "rejection_db", "phase_margin", "least_margin", "read_columns",
            "read_complex", "read_table", "falling_edge", "windows", "recovery", "decay_time",
            "middlebrook_ports", "read_ports"]

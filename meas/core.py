@@ -183,12 +183,31 @@ def phase_margin(f, t):
     lm = np.log(mag)
     x = (0.0 - lm[i]) / (lm[i + 1] - lm[i])
     fu = float(np.exp(np.log(f[i]) + x * (np.log(f[i + 1]) - np.log(f[i]))))
-    ph = np.degrees(np.unwrap(np.angle(t)))
-    # the loop gain of a negative-feedback loop starts at 0 deg (T = A*beta > 0 at DC or in band):
-    # fold the unwrapped start into (-180, 180]
-    ph = ph - 360.0 * np.round(ph[0] / 360.0)
+    ph = _loop_phase(t)
     phu = ph[i] + x * (ph[i + 1] - ph[i])
     return float(180.0 + phu), fu
+
+
+def _loop_phase(t):
+    """Phase of t in degrees, unwrapped from the lowest frequency. The loop gain of a negative-feedback
+    loop starts at 0 deg (T = A*beta > 0 at DC or in band): the unwrapped start is folded into
+    (-180, 180]."""
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    return ph - 360.0 * np.round(ph[0] / 360.0)
+
+
+def least_margin(f, t):
+    """The least of 180 + phase(t) over every frequency up to the one where |T| first falls through 1
+    (phase unwrapped as in phase_margin), and where it falls: a loop whose phase reaches -180 deg
+    while |T| > 1 is conditionally stable. Returns (margin_deg, f_at)."""
+    pm, fu = phase_margin(f, t)
+    f = np.asarray(f, dtype=float)
+    ph = _loop_phase(np.asarray(t))
+    inside = f < fu
+    k = int(np.argmin(ph[inside]))
+    if 180.0 + ph[inside][k] < pm:
+        return float(180.0 + ph[inside][k]), float(f[inside][k])
+    return pm, fu
 
 
 def middlebrook_ports(y, series, shunt, w):

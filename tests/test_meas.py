@@ -9,8 +9,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from meas import (MeasError, corners, decay_time, falling_edge, integrated_noise, middlebrook_ports, nef,  # noqa: E402
-                  phase_margin, read_columns, read_complex, read_table, recovery, rejection_db, thd, windows)
+from meas import (MeasError, corners, decay_time, falling_edge, integrated_noise, least_margin,  # noqa: E402
+                  middlebrook_ports, nef, phase_margin, read_columns, read_complex, read_table, recovery, rejection_db, thd, windows)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -73,6 +73,28 @@ def test_phase_margin_two_pole_loop():
     pm, fu = phase_margin(d[:, 0], d[:, 1] + 1j * d[:, 2])
     assert pm == pytest.approx(84.374869065, abs=0.05)
     assert fu == pytest.approx(9950.849942, rel=2e-3)
+
+
+def test_least_margin_lag_loop():
+    # two poles at 10 Hz and a zero at 1 kHz: the phase dips to -2 atan(f/10) + atan(f/1e3) at
+    # f = sqrt(1.99e7 / 980) = 142.5 Hz, a margin of 16.13 deg, while |T| is some 500
+    f = np.logspace(0, 7, 1401)
+    s = 2j * np.pi * f
+    t = 1e4 / (1 + s / (2 * np.pi * 10)) ** 2 * (1 + s / (2 * np.pi * 1e3)) / (1 + s / (2 * np.pi * 1e6))
+    fd = np.sqrt(1.99e7 / 980)
+    exact = 180 - 2 * np.degrees(np.arctan(fd / 10)) + np.degrees(np.arctan(fd / 1e3)) - np.degrees(np.arctan(fd / 1e6))
+    lm, at = least_margin(f, t)
+    assert lm == pytest.approx(exact, abs=0.02)
+    assert at == pytest.approx(fd, rel=0.02)
+    assert phase_margin(f, t)[0] > lm + 30
+
+
+def test_least_margin_is_the_phase_margin_without_a_dip():
+    d = case("loop_two_pole.txt", 3)
+    t = d[:, 1] + 1j * d[:, 2]
+    assert least_margin(d[:, 0], t) == phase_margin(d[:, 0], t)
+    with pytest.raises(MeasError):
+        least_margin(d[:, 0], t * 1e-4)
 
 
 def test_middlebrook_ports_known_loop():

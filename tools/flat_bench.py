@@ -140,25 +140,21 @@ def inst_prefix(devs, *path):
 
 
 def loop_breaks(devs):
-    """Breaks for double injection, as (name, driver net, load net). Differential loop of each OTA:
-    its outputs, split between the OTA's output devices (drain and source terminals: the driver side,
-    net NET_o) and every other terminal on the net (the load side, with the Cf, Cin2, follower, CMFB
-    and capacitor-bank loads). Common-mode loop: the CMFB amplifier's output net, split between the
-    diode that makes it (the driver) and the gates that it drives (the load side, net NET_c)."""
+    """Breaks for double injection, as (name, driver net, load net): each OTA's outputs, split between
+    the OTA's output devices (drain and source terminals: the driver side, net NET_o) and every other
+    terminal on the net (the load side, with the Cf, Cin2, follower, CMFB and capacitor-bank loads).
+    The post injects on both outputs at once, differentially for the differential loop and in common
+    mode for the common-mode loop, so that each loop is cut wherever its paths run: stage 1's CM loop
+    has a fast path through VCMFB and a slow one through the tail sink MNS."""
     out = []
-    for k, (stage, ota, outp, outn, cm) in enumerate((
-            ("xdut_xstage1", "xota1", "xdut_x1p", "xdut_x1n", "vcmfb"),
-            ("xdut_xstage2", "xota2", "outp", "outn", "cmc")), start=1):
+    for k, (stage, ota, outp, outn) in enumerate((
+            ("xdut_xstage1", "xota1", "xdut_x1p", "xdut_x1n"),
+            ("xdut_xstage2", "xota2", "outp", "outn")), start=1):
         where = inst_prefix(devs, stage, ota)
         for net, side in ((outp, "p"), (outn, "n")):
             for d, t in need(on(devs, net, (0, 2), where), f"OTA{k} output device on {net}"):
                 d.nets[t] = net + "_o"
             out.append((f"ota{k}_{side}", net + "_o", net))
-        cmnet = f"{stage}_{ota}_{cm}"
-        for d, t in need([(d, t) for d, t in on(devs, cmnet, (1,)) if d.nets[0] != cmnet],
-                         f"gate driven by {cmnet}"):
-            d.nets[t] = cmnet + "_c"
-        out.append((f"ota{k}_cm", cmnet, cmnet + "_c"))
     return out
 
 
@@ -208,19 +204,12 @@ def wr_ports(body, n, group):
 
 
 def port_groups(bench, devs, body, run_dir):
-    """(group, probes, body) of each deck. The loop bench runs its differential breaks and its
-    common-mode breaks as two decks, each with the other's breaks closed: with all twelve ports
-    ngspice's sp analysis had not ended a code after four minutes, against 45 s for eight and four."""
+    """(group, probes, body) of the deck: every break as ports of one sp analysis a code."""
     if bench == "loop_settle":
         brk = settle_breaks(devs)
         return [("settle", ports(brk, run_dir, "settle"), wr_ports(body, 2 * len(brk), "settle"))]
     brk = loop_breaks(devs)
-    out = []
-    for group in ("dm", "cm"):
-        mine = [b for b in brk if b[0].endswith("_cm") == (group == "cm")]
-        shorts = [f"vshort_{n} {a} {b} dc 0" for n, a, b in brk if (n, a, b) not in mine]
-        out.append((group, ports(mine, run_dir, group) + shorts, wr_ports(body, 2 * len(mine), group)))
-    return out
+    return [("out", ports(brk, run_dir, "out"), wr_ports(body, 2 * len(brk), "out"))]
 
 
 def startup_probes(devs):

@@ -1215,3 +1215,41 @@ asymptote at 10 Hz.
 - Seen: thd 0.01621 % (0.01603 % without); settle_recovery 0 ms, held offset -302.677 mV (3 uV from
   -302.674 mV), last window 0.2189 % against 0.2192 %, common mode -4.446 mV against -4.447 mV. With
   both VG1 on LSB1 the follower's offset sets neither the held state nor the release.
+
+## CMFB1's static gain: the first-stage common mode at slow devices, 1.32 V, 70 C (design review, R13)
+
+- Seen (startup, signoff sim at ss_cold with --at vdd=1.32 --at temp=70, stage 1 extracted, on
+  0ef4ec8): vcm1_err_mv 35.004 against at most 30, a static error (35.0 mV at 1 ms as at 210 us).
+  The same bench gave 27.0 mV with tt devices at 1.32 V and 70 C, and 5.9 mV at tt.
+- Cause: the sense pairs worked into diodes (MDA, MDB), so the output common mode reached VCMFB
+  with a gain of some 3.5. The tail share that balances the folded cascode moves with process,
+  supply and temperature (the sinks' output conductance, MT against the sinks), and the sense pairs
+  had to be unbalanced to move it.
+- First try: MDP as a copy of the CMFB tail MCT1 at DC (gate to VBP through 5 MOhm, 2 pF from its
+  gate to VCMFB, a diode above some 16 kHz). Startup (schematic) at tt gave 18.9 mV and at tt,
+  1.32 V, 70 C 27.0 mV: MDM (drain on VCMFB, some 0.8 V) carried 206 nA where MDA (0.22 V) carried
+  164 nA, a 25 % mirror error from the lv NMOS's output conductance, which the loop then held.
+- Second try: the same network on MDA's gate (5 MOhm to cmb, 2 pF to cma), so that cma compares the
+  two sides' currents with both mirror drains near 0.22 V. Startup (schematic) at ss, 1.32 V, 70 C:
+  0.6 mV, and at most 0.5 mV at tt's four supply and temperature ends. But the common-mode lead
+  CFF1, CFF2 (outputs to VCMFB) then closed a positive loop outputs, cma, VCMFB, outputs with some
+  60 times its old gain below a few kHz: the loop bench's VCMFB break showed right-half-plane poles
+  (phase rising from 0 to +180 deg between 10 Hz and 12 kHz, pm1_cm read as 424 deg; the margin at
+  the crossing was 64 deg). Any gain placed before VCMFB does this.
+- Fix: the fast path is left as it was (MDA diode, MDM, MDP diode, MTC, CFF) and a slow path is
+  added beside it. MDB's gate returns to cma through RCH (5 MOhm) and follows cmb through CCH
+  (4 pF), so at DC MDB mirrors MDA and cmb carries the sense error with high gain, while above some
+  8 kHz MDB is the diode it was. cmb drives MNS (2u/4u), which takes 0.26 to 0.68 uA from the tail
+  at balance over the corners and ends, through a 16 kHz low-pass (RCI 5 MOhm, CCI 2 pF) that keeps it
+  out of the loop near its crossing; MT grew from 48 to 52 um for MNS's share. 10 MOhm for RCH (a
+  zero four times lower) raised the least margin but cost 4 deg at the crossing: rhigh's own
+  capacitance, some 160 fF on cma.
+- The loop bench's common-mode break at VCMFB no longer cuts stage 1's CM loop (MNS bypasses it):
+  both OTAs' CM loops are now read at their outputs by common-mode double injection, the way the
+  settle-path loops already are. On HEAD's design that reads 65.19 deg against 65.72 at VCMFB
+  (OTA1) and 66.07 against 66.00 (OTA2) at tt. The post also prints each loop's least margin while
+  |T| > 1 (meas.least_margin), which the row pm_ota1_cm_least holds above 0.
+- Result (schematic, signoff sim of startup and loop at the five corners): vcm1_err_mv at most
+  1.30 mV over the five corners, both supply ends and both temperature ends (sf, 1.08 V, 0 C);
+  pm1_cm 67.2 to 80.4 deg (tt worst), its least margin 21.0 deg (ff_hot, at 3 kHz); pm2_cm
+  66.07 deg.
