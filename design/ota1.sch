@@ -332,7 +332,7 @@ C {devices/lab_pin.sym} 3400 550 0 1 {name=l_g1 sig_type=std_logic lab=cma}
 N 3400 630 3400 650 {lab=cmh}
 C {devices/lab_pin.sym} 3400 650 0 1 {name=l_g2 sig_type=std_logic lab=cmh}
 T {5 MOhm with CCH: MDB's gate returns to cma in 20 us; 10 MOhm put 160 fF on cma and cost 4 deg of CM margin} 3440 580 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 3400 800 0 0 {name=CCH model=cap_cmim w=11.6u l=11.6u m=20 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 800 0 0 {name=CCH model=cap_cmim w=25.8u l=25.8u m=4 spiceprefix=X}
 N 3400 770 3400 750 {lab=cmh}
 C {devices/lab_pin.sym} 3400 750 0 1 {name=l_g3 sig_type=std_logic lab=cmh}
 N 3400 830 3400 850 {lab=cmb}
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 3400 1150 0 1 {name=l_g9 sig_type=std_logic lab=cmb}
 N 3400 1230 3400 1250 {lab=cmi}
 C {devices/lab_pin.sym} 3400 1250 0 1 {name=l_g10 sig_type=std_logic lab=cmi}
 T {5 MOhm with CCI: a 16 kHz low-pass, so MNS adds little to the CM loop near its crossing} 3440 1180 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 3400 1400 0 0 {name=CCI model=cap_cmim w=11.6u l=11.6u m=10 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 1400 0 0 {name=CCI model=cap_cmim w=25.8u l=25.8u m=2 spiceprefix=X}
 N 3400 1370 3400 1350 {lab=cmi}
 C {devices/lab_pin.sym} 3400 1350 0 1 {name=l_g11 sig_type=std_logic lab=cmi}
 N 3400 1430 3400 1450 {lab=VSS}

@@ -25,7 +25,7 @@ import pya
 # 28 um fingers in place of the sinks' 4 um ones left the first stage's outputs at ground (design notes).
 SIZES = {
     # ota1: tail, input pair (hv PMOS), sinks, cascodes, folded sources, bias branch
-    "XMT":   ("pmos",   48.0,  8.0, 1, 4),
+    "XMT":   ("pmos",   52.0,  8.0, 1, 4),
     "XMTC":  ("pmos",    1.4,  4.0, 1, 1),
     "XMP1":  ("pmosHV", 800.0, 3.0, 8, 2),    # common centroid ABBAABBA over BAABBAAB
     "XMP2":  ("pmosHV", 800.0, 3.0, 8, 2),
@@ -59,6 +59,12 @@ SIZES = {
     "XMDP":  ("pmos",    0.4,  4.0, 1, 1),
     "XCFF1": ("cmim",   11.6, 11.6, 1, 1),    # feedforward lead, outputs to VCMFB (W and L), 200 fF
     "XCFF2": ("cmim",   11.6, 11.6, 1, 1),
+    # ota1: the CM loop's slow path (MDB a mirror at DC, MNS on cmb through a low-pass)
+    "XMNS":  ("nmos",    2.0,  4.0, 1, 1),
+    "XRCH":  ("rhigh",   0.5, 41.6, 1, 39),   # w, l of a segment, b bends: 5 MOhm
+    "XRCI":  ("rhigh",   0.5, 41.6, 1, 39),
+    "XCCH":  ("cmim",   25.8, 25.8, 4, 1),    # four 1 pF units
+    "XCCI":  ("cmim",   25.8, 25.8, 2, 1),
     # dcfb1 (each of xdcp, xdcn): follower, pseudo-resistor chain, replica, fast replica (XMRF, XMQF), switches, boost follower
     "XMF":   ("nmos",    0.5,  4.0, 1, 1),
     "XMFS":  ("nmos",    4.2,  4.0, 1, 1),
@@ -114,9 +120,12 @@ NETS = {
     "XMCT1": (O+"cs1", "IBP1", "VDD", "VDD"), "XMCT2": (O+"cs2", "IBP1", "VDD", "VDD"),
     "XMD1": (O+"cma", "X1P", O+"cs1", O+"cs1"), "XMD2": (O+"cmb", "VCM1", O+"cs1", O+"cs1"),
     "XMD3": (O+"cma", "X1N", O+"cs2", O+"cs2"), "XMD4": (O+"cmb", "VCM1", O+"cs2", O+"cs2"),
-    "XMDA": (O+"cma", O+"cma", "VSS", "VSS"), "XMDB": (O+"cmb", O+"cmb", "VSS", "VSS"),
+    "XMDA": (O+"cma", O+"cma", "VSS", "VSS"), "XMDB": (O+"cmb", O+"cmh", "VSS", "VSS"),
     "XMDM": (O+"VCMFB", O+"cma", "VSS", "VSS"), "XMDP": (O+"VCMFB", O+"VCMFB", "VDD", "VDD"),
     "XCFF1": (O+"VCMFB", "X1P"), "XCFF2": (O+"VCMFB", "X1N"),        # (top plate, bottom plate)
+    "XMNS": (O+"tail", O+"cmi", "VSS", "VSS"),
+    "XRCH": (O+"cma", O+"cmh"), "XRCI": (O+"cmb", O+"cmi"),            # (first, second terminal)
+    "XCCH": (O+"cmh", O+"cmb"), "XCCI": (O+"cmi", "VSS"),
     "XMPREF": ("IBP1", "IBP1", "VDD", "VDD"), "XMNREF": ("IBN1", "IBN1", "VSS", "VSS"),
     "XMWP1": ("VBW", "IBP1", "VDD", "VDD"), "XMWN1": ("VBW", "VBW", "VSS", "VSS"),
     "XMWP2": ("VBQ", "IBP1", "VDD", "VDD"), "XMQN": ("VBQ", "VBQ", "VSS", "VSS"),
@@ -164,6 +173,8 @@ ROWS = [
     # the fast replica's sink XMQF, ten XMQS units (0.3 x 30 um each), beside XMQS: some 340 um a
     # side, so each dcfb1 has a row of its own; XMQS on the side of its spines, so that PRG's track
     # does not run along PRF's over XMQF
+    # the slow path of CMFB1, its resistors at the centre, clear of the X1 spines' line
+    [("n", "VSS", False, ["XCCH.0", "XCCH.1", "XRCH", "XMNS", "XRCI", "XCCH.2", "XCCH.3", "XCCI.0", "XCCI.1"])],
     [("n", "VSS", True, ["pXMQS", "pXMQF"])],
     [("n", "VSS", True, ["nXMQF", "nXMQS"])],
     [("n", "VSS", True, ["pXMSW", "pXMPRS", "pXMFBE", "XMNCN", "XMNCP", "XMBNH",
@@ -274,6 +285,17 @@ def pcell(name, params, x, y):
     target.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
     return c
 
+def boxes_of(c, layer):
+    """The boxes of one layer in a PCell, left to right."""
+    out, it = set(), c.begin_shapes_rec(L[layer])
+    while not it.at_end():
+        if not it.shape().is_text():
+            b = it.shape().dbbox().transformed(it.dtrans())
+            out.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
+        it.next()
+    return sorted(out)
+
+
 def shapes_of(c):
     """Gate fingers (x0, x1, top), source/drain strip centres and the active's top, from the PCell."""
     def boxes(layer):
@@ -287,6 +309,16 @@ def shapes_of(c):
     gates = sorted({(b[0], b[2], b[3]) for b in boxes("GatPoly")})
     strips = sorted({round((b[0]+b[2])/2, 3) for b in boxes("M1")})
     return gates, strips, max(b[3] for b in boxes("Activ"))
+
+def height(key):
+    """A device's height in its row: a finger's width, a capacitor's side, a bent resistor's segment."""
+    kind, W, Lg, units, ng = SIZES[key]
+    if kind == "cmim":
+        return Lg + 0.6
+    if kind == "rhigh":
+        return Lg + 2.0
+    return W / units / ng
+
 
 def um(v):
     return "%gu" % v
@@ -326,7 +358,7 @@ for ri, groups in enumerate(ROWS):
                 nets = NETS[base]
             devs.append((it, key, nets))
         gdevs.append(devs)
-    hmax = max(SIZES[k][1] / SIZES[k][3] / SIZES[k][4] + (0.6 if SIZES[k][0] == "cmim" else 0)
+    hmax = max(height(k)
                for devs in gdevs for _, k, _ in devs if k in SIZES)
     x = 0.0
     for gi, (kind, bulk, hv, items) in enumerate(groups):
@@ -359,6 +391,17 @@ for ri, groups in enumerate(ROWS):
                 terms.append((ri, nets[0], x+W+1.5, y+Lg/2))
                 caps_x.extend([x+1.0, x+W+1.5])
                 x += W + 3.2 + GAP
+                continue
+            if cellname == "rhigh":                  # b bends; both contacts end at the bottom
+                c = pcell("rhigh", {"w": um(W), "l": um(Lg), "b": str(ng), "ps": "0.18u"}, x+0.2, y+1.0)
+                pads = boxes_of(c, "M1")
+                if len(pads) != 2:
+                    raise RuntimeError("error: %s: the rhigh PCell drew %d contacts" % (it, len(pads)))
+                for (p0, q0, p1, q1), net in zip(pads, nets[:2]):
+                    px, py = x+0.2+(p0+p1)/2, y+1.0+(q0+q1)/2
+                    via(1, px, py)
+                    terms.append((ri, net, px, py))
+                x += 0.2 + c.dbbox().right + GAP
                 continue
             w = W / units
             check_finger(it, w / ng)
