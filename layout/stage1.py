@@ -205,11 +205,13 @@ PORTS = ["VDD", "VSS", "INP", "INN", "X1P", "X1N", "VCM1", "POR", "PORB", "IBP1"
 TRACK_FIRST = ["VG1P", "VG1N", "VSS", O+"VCMFB"]
 TRACK_LAST = ["VDD", "LS1N", "LS1P", "X1P", "X1N"]
 # pairs that never take neighbouring tracks: an empty track goes between them
-APART = [{O+"cma", O+"VCMFB"}, {"VCM1", O+"VCMFB"}, {"VCM1", O+"cma"},
+APART = [{O+"cma", O+"VCMFB"}, {"VCM1", O+"VCMFB"}, {"VCM1", O+"cma"}, {O+"cma", O+"cmb"}, {O+"cma", O+"cmh"},
          {"xdcp_PRF", "xdcp_PRG"}, {"xdcn_PRF", "xdcn_PRG"}]
 # spine order (sort names): VCMFB between the VSS and VBNC spines, each follower output (LS1N, LS1P)
-# between its PRF and PRG spines
-SPINE_KEY = {O+"VCMFB": "VSS~", O+"VBNC": "VSS~~", "LS1N": "xdcp_PRF~", "LS1P": "xdcn_PRF~"}
+# between its PRF and PRG spines, the DC node nb1 between cma and cmb (59 fF from cma to cmb cost the
+# CM loop some 4 deg)
+SPINE_KEY = {O+"VCMFB": "VSS~", O+"VBNC": "VSS~~", "LS1N": "xdcp_PRF~", "LS1P": "xdcn_PRF~",
+             O+"nb1": O+"cma~"}
 
 def track_order(nets):
     """A channel's tracks, bottom first; None is an empty track between two nets kept APART."""
