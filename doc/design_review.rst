@@ -10,7 +10,7 @@ the project's own findings, met in its runs and kept in the design notes.
 
 Severity is *serious* where a locked row would miss, *moderate* where an own row or a margin would,
 and *minor* where no row moves. Status is *handled* where the covering rows are met at every corner
-in run H (R1 to R28, P1 to P12), run J (R29 to R38, and the rows whose figures name run J) or run K (the rows whose figures name run K or L), and *open* where a row misses or the fix is not complete (every open row stands in
+in run H (R1 to R28, P1 to P12), run J (R29 to R38, and the rows whose figures name run J) run K (the rows whose figures name run K or L) or run O (P13), and *open* where a row misses or the fix is not complete (every open row stands in
 signoff/pending with its figure).
 
 Runs
@@ -22,6 +22,12 @@ Runs
 
    * - Run
      - What was run
+   * - run O
+     - ``bash .ci/run`` on a clean clone of cd62c16 (CMFB1's slow path, stage 1 redrawn) with an empty
+       HOME, 26 Dec 2026, 17:03 to 18:18 UTC (4,392 s on 8 cores): SIGNOFF OPEN on
+       signoff/settle.toml (its fault settle_stage2_on_por not caught, listed), SIGNOFF PASS on
+       signoff/pilnoa.toml, signoff/pilnoa4.toml and signoff/stage1.toml. The source of every run O
+       figure.
    * - run L
      - ``bash .ci/run`` on a clean clone of d284213 with an empty HOME, 26 Dec 2026, 05:46 to 06:29 UTC
        (2,570 s on 8 cores): the verdicts of run K and every value of run K to the last digit.
@@ -423,6 +429,12 @@ Findings
      - moderate
      - KLU in the pilnoa4 decks that run no .noise.
      - pilnoa4 benches (run H), none stopped.
+     - handled
+   * - P13
+     - Stage 1's output common mode 35.0 mV off at ss, 1.32 V, 70 C.
+     - serious
+     - A slow CMFB1 path: MDB mirrors MDA at DC, MNS on cmb through a low-pass.
+     - startup_cm1_vdd_temp_ends, pm_ota1_cm_least (run O): 1.34 mV, 19.9 deg.
      - handled
 
 Follower at every code

@@ -65,7 +65,7 @@ def area(cells, name, sizes):
 
 
 def main():
-    drawn = float(sys.argv[1]) if len(sys.argv) > 1 else 283090.0
+    drawn = float(sys.argv[1]) if len(sys.argv) > 1 else 313420.0
     path = os.path.join(NET, "pilnoa.spice")
     if not os.path.exists(path):
         fail("no build/netlists/pilnoa.spice: run `make netlist` first")

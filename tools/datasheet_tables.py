@@ -10,6 +10,7 @@ import meas  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
 ENDS = [f"{c}_vdd_{v}" for c in CORNERS for v in ("1.08", "1.32")]
+ENDS_TEMP = [f"{c}_temp_{t}_vdd_{v}" for c in CORNERS for t in ("0", "70") for v in ("1.08", "1.32")]
 SAMPLES = [f"tt_sample_{k}" for k in range(1, 31)]
 DS = "doc/datasheet.md"
 BEGIN, END = "<!-- tables: begin -->", "<!-- tables: end -->"
@@ -64,11 +65,13 @@ ROWS = [
     ("Rejection", "PSRR at 1 kHz, input-referred, code 0", "reject", "psrr_db", "dB", 1, "samples", "extracted", ">= 55"),
     ("Stability and start-up", "OTA1 differential loop, phase margin, worst code", "loop", "pm1_dm_deg", "deg", 1, "corners", "extracted", ">= 55"),
     ("Stability and start-up", "OTA1 common-mode loop, phase margin, worst code", "loop", "pm1_cm_deg", "deg", 1, "corners", "extracted", ">= 55"),
+    ("Stability and start-up", "OTA1 common-mode loop, least of 180 deg + phase while the loop gain exceeds 1, worst code", "loop", "lm1_cm_deg", "deg", 1, "corners", "extracted", ">= 0 (own row)"),
     ("Stability and start-up", "OTA2 differential loop, phase margin, worst code", "loop", "pm2_dm_deg", "deg", 1, "corners", "extracted", ">= 55"),
     ("Stability and start-up", "OTA2 common-mode loop, phase margin, worst code", "loop", "pm2_cm_deg", "deg", 1, "corners", "extracted", ">= 55"),
     ("Stability and start-up", "Bias currents' error, 210 to 400 us after a 10 us ramp", "startup", "ibias_err_pct", "%", 4, "corners", "extracted", "<= 5"),
     ("Stability and start-up", "Stage-1 output common-mode error, 210 to 400 us", "startup", "vcm1_err_mv", "mV", 1, "corners", "extracted", "<= 30"),
     ("Stability and start-up", "", "startup", "vcm1_err_mv", "mV", 1, "ends", "extracted", "<= 30"),
+    ("Stability and start-up", "", "startup", "vcm1_err_mv", "mV", 1, "ends_temp", "extracted", "<= 30 (own row)"),
     ("Stability and start-up", "Output common-mode error, 210 to 400 us", "startup", "vcm2_err_mv", "mV", 1, "corners", "extracted", "<= 30"),
     ("Supply", "Power at 1.2 V, 27 C, IREF included", "power", "power_uw", "uW", 2, "tt", "extracted", "<= 25"),
     ("Supply", "Supply current, IREF included", "noise", "itot_ua", "uA", 2, "corners", "extracted", ""),
@@ -93,7 +96,8 @@ ROWS = [
     ("Gain code logic", "Chain's decoder against the flow's netlist, differing outputs", "flow", "chain_mismatches", "", 0, "once", "logic", "0"),
 ]
 P4_SAMPLES = [f"tt_sample_{k}" for k in range(1, 6)]
-OVER = {"p4": "5 corners", "p4_samples": "5 samples at tt", "settle": "5 corners", "high_fc": "5 corners", "corners": "5 corners", "ends": "both supply ends", "samples": "30 samples at tt", "tt": "tt only",
+OVER = {"p4": "5 corners", "p4_samples": "5 samples at tt", "settle": "5 corners", "high_fc": "5 corners", "corners": "5 corners", "ends": "both supply ends",
+        "ends_temp": "both supply and temperature ends", "samples": "30 samples at tt", "tt": "tt only",
         "stage1": "tt, ss_cold, ff_hot", "once": "one run"}
 
 
@@ -151,7 +155,7 @@ def values(spec, spec1, bench, fig, over, spec4=None, specs=None):
         base, where = os.path.join(spec1, bench), ["tt", "ss_cold", "ff_hot"]
     else:
         base = os.path.join(spec, bench)
-        where = {"corners": CORNERS, "ends": ENDS, "samples": SAMPLES, "tt": ["tt"]}.get(over)
+        where = {"corners": CORNERS, "ends": ENDS, "ends_temp": ENDS_TEMP, "samples": SAMPLES, "tt": ["tt"]}.get(over)
         if over == "once":
             where = sorted(os.listdir(base)) if os.path.isdir(base) else []
             if len(where) != 1:
@@ -168,6 +172,14 @@ def values(spec, spec1, bench, fig, over, spec4=None, specs=None):
             fail(f"no {fig} in {folder}")
         got[w] = f[fig]
     return got
+
+
+def place(run):
+    """A run folder's name as the tables give it: ss_cold_temp_70_vdd_1.32 is 'ss_cold 1.32 70 C'."""
+    m = re.match(r"^(.*)_temp_([0-9.]+)_vdd_([0-9.]+)$", run)
+    if m:
+        return f"{m.group(1)} {m.group(3)} {m.group(2)} C"
+    return run.replace("_vdd_", " ").replace("_vtsel_1", "")
 
 
 def fmt(v, digits):
@@ -191,12 +203,11 @@ def main():
         if over == "samples":
             typ = sorted(v.values())[len(v) // 2]
             typ_s = fmt(typ, digits) + " (median)"
-        elif over == "ends":
+        elif over in ("ends", "ends_temp"):
             typ_s = "-"
         else:
             typ_s = fmt(v.get("tt", next(iter(v.values()))), digits)
-        where_lo = min(v, key=v.get).replace("_vdd_", " ").replace("_vtsel_1", "")
-        where_hi = max(v, key=v.get).replace("_vdd_", " ").replace("_vtsel_1", "")
+        where_lo, where_hi = place(min(v, key=v.get)), place(max(v, key=v.get))
         if over in ("once", "tt"):
             lo_s = hi_s = "-"
         else:

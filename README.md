@@ -13,11 +13,11 @@ window (PR2's divided return), and a bias core that four channels share (`pilnoa
 transistors, with stage 1 drawn (layout/stage1.py), DRC-clean, matched by LVS and extracted
 (capacitance only) back into the chain for every bench; the bias core and leg, stage 2 and the routes
 between the blocks are schematics with estimated wire loads, the decoder kit cells. Every locked row
-is met at the five corners (and at both supply ends where a row says so) and over the 30 mismatch
-samples. `signoff run` ends in SIGNOFF PASS on signoff/pilnoa.toml, signoff/pilnoa4.toml and
-signoff/stage1.toml, and in SIGNOFF OPEN on signoff/settle.toml (run K below), whose planted fault
+is met at the five corners (and at both supply ends where a row says so, both temperature ends too
+for the first-stage common mode) and over the 30 mismatch samples. `signoff run` ends in SIGNOFF PASS on signoff/pilnoa.toml, signoff/pilnoa4.toml and
+signoff/stage1.toml, and in SIGNOFF OPEN on signoff/settle.toml (run O below), whose planted fault
 settle_stage2_on_por is not caught. What is open stands in signoff/pending, which CI prints: that
-fault, CI's wall time (marginal), the NEF stretch and the long-run level of OTA2's capacitive
+fault, CI's wall time (over its 45 minutes), the NEF stretch and the long-run level of OTA2's capacitive
 common-mode path. The reference manual is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
@@ -46,7 +46,9 @@ so that it sees a quarter of the swing and stays linear at the high end of the w
 review, R31, R35). VG1 and VG2 are on the MIM top plates. While SET is high each stage holds both
 OTA inputs at one level and shorts its outputs, so no loop through a settle switch is closed; the
 phases open in order: stage 1's inputs, its output switch, stage 2's inputs, its output switch
-(design review, R29, R34, R36).
+(design review, R29, R34, R36). CMFB1 acts on OTA1's tail through a fast path (the tail share MTC,
+which sets the loop's crossing) and a slow one (the sink MNS, through a 16 kHz low-pass) that takes
+the sense error to zero at DC (design notes, 'CMFB1's static gain').
 
 Where the design departs from the request, and why (the datasheet, section 7, states each):
 - Both input pairs are sg13_hv_pmos, not the sg13_lv_pmos that the request names for stage 1: a
@@ -70,16 +72,13 @@ G0, VTUNE and SETTLE shared; one SETTLE blanks all four channels.
 
 ## Results
 
-Every figure below is from run K: `bash .ci/run` on a clean clone of commit 6b6991c with an empty
-HOME, 26 Dec 2026, 04:45 to 05:31 UTC (2,720 s of wall time on 8 cores), exit 0. Run L, the same on
-d284213 (pilnoa4 on four cores in place of three, the rest documentation), 05:46 to 06:29 UTC,
-2,570 s, exit 0, gave every value of run K to the last digit (each configuration's
-spec/values.csv). signoff/pilnoa.toml
-(spec 48 of 48 rows, faults 3 of 3), signoff/pilnoa4.toml and signoff/stage1.toml ended in SIGNOFF
+Every figure below is from run O: `bash .ci/run` on a clean clone of commit cd62c16 with an empty
+HOME, 26 Dec 2026, 17:03 to 18:18 UTC (4,392 s of wall time on 8 cores), exit 0. signoff/pilnoa.toml
+(spec 50 of 50 rows, faults 3 of 3), signoff/pilnoa4.toml and signoff/stage1.toml ended in SIGNOFF
 PASS; signoff/settle.toml (the settle rows and their faults) in SIGNOFF OPEN (spec 2 of 2, faults 1
-of 2: settle_stage2_on_por, in signoff/pending). Run J (5d58d0d) is the chain before stage 2's
-release delay; runs H (4173705) and I (dd46ec6) are the chain before the second cut of the settle
-path and of PR2.
+of 2: settle_stage2_on_por, in signoff/pending). Run K (6b6991c) is the chain before CMFB1's slow
+path; run J (5d58d0d) the chain before stage 2's release delay; runs H (4173705) and I (dd46ec6)
+the chain before the second cut of the settle path and of PR2.
 The short table is the main rows; the datasheet has every figure with its minimum, typical and
 maximum (tools/datasheet_tables.py, from the same run), and doc/design_review.rst the design review's
 runs. Typical is tt (1.2 V, 27 C); worst is over the five corners (tt; ss_cold and fs_cold at 1.08 V,
@@ -90,32 +89,34 @@ schematic", as not every block is drawn).
 
 | Row | Limit | Typical (tt) | Worst, where |
 |---|---|---|---|
-| Input-referred noise, 1 Hz to 10 kHz, 56 dB code, lowest lower corner | at most 6 uVrms | 3.78 uVrms | 4.38 uVrms (ff_hot) |
+| Input-referred noise, 1 Hz to 10 kHz, 56 dB code, lowest lower corner | at most 6 uVrms | 3.78 uVrms | 4.46 uVrms (ff_hot) |
 | Noise at typical, stretch | at most 4 uVrms | 3.78 uVrms | met |
-| Noise efficiency factor at typical, stretch | at most 5 | 5.10 | missed by 0.10 (signoff/pending, nef_stretch) |
+| Noise efficiency factor at typical, stretch | at most 5 | 5.20 | missed by 0.20 (signoff/pending, nef_stretch) |
 | Midband gain, codes 0 to 3 | 56, 50, 44, 38 dB within 1 dB | 55.69, 49.75, 43.78, 37.78 dB | 55.67, 49.73, 43.75, 37.75 dB (ss_cold) |
 | Upper -3 dB corner, lowest code | at least 10 kHz | 33.5 kHz | 29.2 kHz (sf_hot) |
-| Lower corner, VTUNE_LOW_FC, code 0 | at most 1 Hz | 0.237 Hz | 0.360 Hz (ff_hot, 1.08 V) |
-| Lower corner, VTUNE_HIGH_FC, code 0 | at least 10 Hz | 25.4 Hz | 24.8 Hz (fs_cold, 1.32 V) |
-| Lower corner, VTUNE_HIGH_FC, codes 1 to 3 (own rows) | at least 10 Hz | 24.3, 22.8, 20.7 Hz | 24.0 (sf_hot), 22.5, 20.0 Hz (ss_cold) |
+| Lower corner, VTUNE_LOW_FC, code 0 | at most 1 Hz | 0.228 Hz | 0.328 Hz (ff_hot, 1.08 V) |
+| Lower corner, VTUNE_HIGH_FC, code 0 | at least 10 Hz | 24.4 Hz | 23.5 Hz (sf_hot, 1.08 V) |
+| Lower corner, VTUNE_HIGH_FC, codes 1 to 3 (own rows) | at least 10 Hz | 23.4, 22.0, 20.0 Hz | 23.0, 21.8 (sf_hot), 19.5 Hz (ss_cold) |
 | Gain at VTUNE_HIGH_FC, codes 0 and 3 (own rows) | within the gain rows | 55.68, 37.77 dB | 55.66, 37.75 dB (ss_cold) |
-| THD, 2 mVpp at 1 kHz, 50 dB code | at most 0.5 % | 0.031 % | 0.055 % (ff_hot) |
-| THD at VTUNE_HIGH_FC (own row, thd_high_fc) | at most 0.5 % | 0.062 % | 0.067 % (fs_cold) |
-| CMRR at 50 Hz / PSRR at 1 kHz, input-referred | at least 55 dB | - | 80.1 / 89.8 dB (tt samples 24 / 21) |
-| Phase margins, OTA1 dm / cm, OTA2 dm / cm | at least 55 deg | 94.3 / 61.0 / 85.9 / 66.0 deg | 93.3 / 59.0 (ff_hot) / 85.2 (ss_cold) / 66.0 deg (tt) |
-| Settle-path loops with SETTLE high (own row, pm_settle) | at least 55 deg, or at most -6 dB | no crossing: -27.0 / -40.3 dB (stages 1 / 2) | no crossing: -18.2 / -39.9 dB (fs_cold) |
-| Start-up errors from 200 us: bias / VCM1 / VCM2 | 5 % / 30 mV / 30 mV | 0.0 % / 5.9 / 1.7 mV | 0.0003 % (sf_hot) / 25.8 (fs_cold, 1.32 V) / 2.8 mV (ss_cold) |
-| Power at 1.2 V, 27 C | at most 25 uW | 14.72 uW | - |
+| THD, 2 mVpp at 1 kHz, 50 dB code | at most 0.5 % | 0.007 % | 0.013 % (ss_cold) |
+| THD at VTUNE_HIGH_FC (own row, thd_high_fc) | at most 0.5 % | 0.058 % | 0.066 % (fs_cold) |
+| CMRR at 50 Hz / PSRR at 1 kHz, input-referred | at least 55 dB | - | 76.5 / 90.6 dB (tt samples 5 / 19) |
+| Phase margins, OTA1 dm / cm, OTA2 dm / cm | at least 55 deg | 94.2 / 60.3 / 85.9 / 66.1 deg | 93.3 (ff_hot) / 60.3 (tt) / 85.2 (ss_cold) / 66.1 deg (tt) |
+| OTA1's CM loop, least margin while its gain exceeds 1 (own row) | at least 0 deg | 22.4 deg | 19.9 deg (ff_hot) |
+| Settle-path loops with SETTLE high (own row, pm_settle) | at least 55 deg, or at most -6 dB | no crossing: -22.6 / -40.4 dB (stages 1 / 2) | no crossing: -16.1 / -39.9 dB (fs_cold) |
+| Start-up errors from 200 us: bias / VCM1 / VCM2 | 5 % / 30 mV / 30 mV | 0.0 % / 0.3 / 1.7 mV | 0.0003 % (sf_hot) / 1.0 (ss_cold) / 2.8 mV (ss_cold) |
+| VCM1 error at both supply and both temperature ends (own row) | at most 30 mV | 0.2 to 0.7 mV | 1.3 mV (sf_hot, 1.08 V, 0 C) |
+| Power at 1.2 V, 27 C | at most 25 uW | 15.30 uW | - |
 | Recovery after SETTLE, released at the tone's peak (own row) | at most 1 ms | 0 ms | 0.04 ms (ss_cold) |
-| Model's integrated noise against the transistors | at most 10 % | 0.088 % | 0.330 % (ss_cold) |
+| Model's integrated noise against the transistors | at most 10 % | 0.081 % | 0.336 % (ss_cold) |
 | Logic: bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | - |
 | Flow: route violations / slack slow / slack fast | 0 / >= 0 / >= 0 ns | 0 / 0.384 / 0.157 ns | - |
 | Stage 1 alone, extracted, 1 kHz gain | 37 to 39 dB | 37.79 dB | 37.77 dB (ss_cold) |
-| pilnoa4: crosstalk, code 0, VTUNE_LOW_FC (own rows, corners and 5 samples) | at most -60 dB | -86.2 dB | -86.1 dB (tt sample 2) |
-| pilnoa4: stage-2 inputs of every channel from 210 us (own row) | at most 30 mV | 7.8 mV | 11.2 mV (sf_hot) |
-| pilnoa4: lower corner of the last channel, VTUNE_HIGH_FC (own row) | at least 10 Hz | 25.0 Hz | 24.6 Hz (fs_cold) |
-| pilnoa4: noise of channel 0, the others on their electrodes (own row) | at most 6 uVrms | 3.79 uVrms | 4.40 uVrms (ff_hot) |
-| pilnoa4: power / NEF a channel (no row) | - | 14.05 uW / 5.00 | 16.23 uW (ff_hot) / 5.35 (ss_cold) |
+| pilnoa4: crosstalk, code 0, VTUNE_LOW_FC (own rows, corners and 5 samples) | at most -60 dB | -86.2 dB | -86.2 dB (ff_hot; tt sample 4) |
+| pilnoa4: stage-2 inputs of every channel from 210 us (own row) | at most 30 mV | 8.0 mV | 11.3 mV (sf_hot) |
+| pilnoa4: lower corner of the last channel, VTUNE_HIGH_FC (own row) | at least 10 Hz | 24.5 Hz | 24.2 Hz (sf_hot) |
+| pilnoa4: noise of channel 0, the others on their electrodes (own row) | at most 6 uVrms | 3.80 uVrms | 4.46 uVrms (ff_hot) |
+| pilnoa4: power / NEF a channel (no row) | - | 14.63 uW / 5.11 | 16.95 uW (ff_hot) / 5.59 (ss_cold) |
 
 Planted faults: bias_vcm1_tap (a diode of the VCM1 stack wired one node up; startup_cm1),
 capbank_c2b_on_p1 (a capacitor unit's label on the wrong switch node; gain_50, and the model's code-1
@@ -123,48 +124,51 @@ gain moves with it), logic_en3_or (en3 as OR in the RTL; logic_bench), in signof
 settle_stage1_out_on_por (stage 1's output switch on the power-on pulse in place of SET, schematic and
 layout; pm_settle) and settle_stage2_on_por (stage 2's release chain on the power-on pulse;
 settle_recovery), and in signoff/stage1.toml layout_cf_sides_swapped (LVS). All but
-settle_stage2_on_por are caught in run K (settle_stage1_out_on_por at tt, ss_cold and fs_cold);
+settle_stage2_on_por are caught in run O (settle_stage1_out_on_por at tt, ss_cold and fs_cold);
 with that one the settle row reads 0 ms at every corner (0 to 0.04 ms without it), because stage
 1's output switch holds X1 while SETTLE is high and stage 2 has nothing to hold (signoff/pending).
-Stage 1: 283,090 um2 drawn; one channel about 0.41 mm2 and pilnoa4 about 1.61 mm2 with the rest estimated (datasheet, 'Area').
+Stage 1: 313,420 um2 drawn; one channel about 0.44 mm2 and pilnoa4 about 1.71 mm2 with the rest estimated (datasheet, 'Area').
 
-Each bench's CPU time in run L, summed over its runs (each run one ngspice thread), read from /proc
+Each bench's CPU time in run O, summed over its runs (each run one ngspice thread), read from /proc
 every 2 s while CI ran (tools/cpu_times.py, so up to 2 s short a run). `make signoff` gives each
 configuration a set number of cores (settle 2, pilnoa 5, pilnoa4 4, stage1 1), so some 12 runs
-share the 8 cores in place of run J's 24 (an operating-point run took 1.21 times its CPU time alone
-with 8 at once and 1.49 times with 24; design notes, 'CI wall time with the second cut'). The flow
-and logic benches and stage 1's DRC, LVS and extraction run no ngspice and are not in it.
+share the 8 cores (an operating-point run took 1.21 times its CPU time alone with 8 at once and 1.49
+times with 24; design notes, 'CI wall time with the second cut'). The flow and logic benches and
+stage 1's DRC, LVS and extraction run no ngspice and are not in it.
 
 | configuration | fault | bench | runs | CPU s |
 |---|---|---|---|---|
-| pilnoa | - | ac | 5 | 454 |
-| pilnoa | - | leak | 5 | 113 |
-| pilnoa | - | loop | 5 | 1,290 |
-| pilnoa | - | model | 5 | 1,025 |
-| pilnoa | - | noise | 15 | 779 |
-| pilnoa | - | power | 1 | 63 |
-| pilnoa | - | reject | 30 | 1,054 |
-| pilnoa | - | startup | 15 | 771 |
-| pilnoa | - | thd | 10 | 616 |
-| pilnoa | - | tune | 15 | 1,317 |
-| pilnoa | bias_vcm1_tap | startup | 5 | 276 |
-| pilnoa | capbank_c2b_on_p1 | ac | 5 | 425 |
-| pilnoa4 | - | p4_ac | 10 | 1,666 |
-| pilnoa4 | - | p4_noise | 5 | 1,647 |
-| pilnoa4 | - | p4_startup | 5 | 1,878 |
-| pilnoa4 | - | p4_tune | 5 | 934 |
-| settle | - | loop_settle | 5 | 755 |
-| settle | - | settle | 5 | 949 |
-| settle | settle_stage1_out_on_por | loop_settle | 5 | 742 |
-| settle | settle_stage2_on_por | settle | 5 | 911 |
-| stage1 | - | stage1_gain | 3 | 139 |
-| all | | | | 17,804 |
+| pilnoa | - | ac | 5 | 711 |
+| pilnoa | - | leak | 5 | 190 |
+| pilnoa | - | loop | 5 | 1,061 |
+| pilnoa | - | model | 5 | 1,468 |
+| pilnoa | - | noise | 15 | 1,293 |
+| pilnoa | - | power | 1 | 99 |
+| pilnoa | - | reject | 30 | 1,598 |
+| pilnoa | - | startup | 35 | 3,363 |
+| pilnoa | - | thd | 10 | 1,096 |
+| pilnoa | - | tune | 15 | 2,095 |
+| pilnoa | bias_vcm1_tap | startup | 5 | 535 |
+| pilnoa | capbank_c2b_on_p1 | ac | 5 | 699 |
+| pilnoa4 | - | p4_ac | 10 | 2,509 |
+| pilnoa4 | - | p4_noise | 5 | 3,653 |
+| pilnoa4 | - | p4_startup | 5 | 3,280 |
+| pilnoa4 | - | p4_tune | 5 | 1,799 |
+| settle | - | loop_settle | 5 | 1,023 |
+| settle | - | settle | 5 | 1,470 |
+| settle | settle_stage1_out_on_por | loop_settle | 5 | 1,155 |
+| settle | settle_stage2_on_por | settle | 5 | 1,610 |
+| stage1 | - | stage1_gain | 3 | 206 |
+| all | | | | 30,914 |
 
-Against the bound of 21,600 CPU-s (45 minutes on 8 cores at perfect packing) the runs took 17,804
-CPU-s; run L took 2,570 s of wall time (settle 2,464 s, pilnoa 2,554 s, pilnoa4 2,188 s, stage1
-249 s), within the 45 minutes (run J: 4,653 s and 32,117 CPU-s; run K, pilnoa4 on three cores:
-2,720 s and 18,745 CPU-s). The same runs on d47e598 and ec0b2d3 (runs M and N) took 2,611 s and
-2,722 s: the bound holds with no margin (signoff/pending, ci_wall_time).
+The runs took 30,914 CPU-s against the bound of 21,600 CPU-s (45 minutes on 8 cores at perfect
+packing), and run O 4,392 s of wall time (pilnoa 4,368 s, pilnoa4 4,258 s, settle 4,007 s, stage1
+356 s). Most of the rise over run L's 17,804 CPU-s and 2,570 s is the machine: the power bench on
+0ef4ec8 (run K's design) took 98.6 s of wall time at tt here after run O, two runs on the 8 cores,
+against 63 CPU-s in run L, and this design's beside it 103.9 s. The rest is
+startup_cm1_vdd_temp_ends's 20 start-up runs (startup 3,363 CPU-s against 771); the loop bench, on
+one deck a code in place of two, took 1,061 against 1,290. CI's wall time is over the 45 minutes
+(signoff/pending, ci_wall_time).
 
 ![Stage 1 layout](doc/stage1-layout.png)
 

@@ -1253,3 +1253,31 @@ asymptote at 10 Hz.
   1.30 mV over the five corners, both supply ends and both temperature ends (sf, 1.08 V, 0 C);
   pm1_cm 67.2 to 80.4 deg (tt worst), its least margin 21.0 deg (ff_hot, at 3 kHz); pm2_cm
   66.07 deg.
+- Layout (layout/stage1.py, 5e7d516): the slow path in a row of its own, DRC clean and matched by
+  LVS at the first drawing. On the extraction pm1_cm fell to 58.56 deg at tt (loop, extracted): cma
+  had 177.6 fF, 89.8 fF of it to cmb (58.7 fF on the old layout), because the spines of cma, cmb
+  and cmh ran side by side in name order up to the new row. Fix: nb1's spine (a DC node) between
+  cma's and cmb's and an empty track between cma and cmb or cmh: cma to cmb 29.5 fF, pm1_cm
+  60.28 deg at tt, the worst corner (59.0 deg at ff_hot before, measured at VCMFB).
+- Result (run O, bash .ci/run on a clean clone of cd62c16, stage 1 extracted): vcm1_err_mv at most
+  1.34 mV over the five corners and both supply and temperature ends (sf_hot's devices, 1.08 V,
+  0 C), 0.29 mV at tt; pm1_cm 60.28 deg (tt) to 71.09 deg, least margin 19.94 deg (ff_hot); power
+  15.30 uW at tt (14.72 in run K; MNS takes some 0.47 uA); CMRR 76.5 dB at worst over the 30
+  samples (80.1 in run K).
+- Seen with it (run O against run K): THD at code 1 fell from 0.031 % to 0.007 % at tt. Not a
+  linearity change: run K's design on the thd bench at tt here (0ef4ec8, 0.0305 %) holds a 2.45 mV
+  differential mean over the record and low-frequency content at 0.36 % of the fundamental, which
+  leaks into the harmonic bins (H2 0.022 %, H4 0.011 %); this design 0.10 mV and 0.014 %, with H2
+  and H4 under 0.001 % and H3 0.007 % in both (the records' FFT by hand). Why the old record
+  drifted more was not traced.
+
+## CI wall time with CMFB1's slow path (design review, R37)
+
+- Seen (run O, bash .ci/run on a clean clone of cd62c16, empty HOME): 4,392 s, rc 0, 30,914 CPU-s
+  (tools/cpu_times.py) against run L's 2,570 s and 17,804 CPU-s; every bench took some 1.5 times its
+  run L time (p4_noise 3,653 CPU-s against 1,647).
+- Cause: the machine. The power bench on 0ef4ec8 (run K's design) took 98.6 s of wall time at tt
+  after run O, two runs on the 8 cores, against 63 CPU-s in run L; this design's took 103.9 s
+  beside it. Added by this issue: startup_cm1_vdd_temp_ends's 20 start-up runs (the startup bench
+  3,363 CPU-s against 771). Taken off: the loop bench's second deck (1,061 CPU-s against 1,290).
+- Listed (signoff/pending, ci_wall_time, missed).
