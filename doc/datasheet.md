@@ -72,6 +72,7 @@ Cu1 = 300 fF (Cin1 = 24 pF, Cf1 = Cu1), Cu2 = 100 fF (Cin2 = 800 fF, Cf2 = Cu2 (
 | Condition | Value |
 |---|---|
 | Supply VDD | 1.08 to 1.32 V (typical 1.2 V) |
+| Supply ramp at power-up | 10 us (the start-up bench). The power-on pulse does not fire on ramps of 1 ms or slower, nor when VDD dips to 0.5 V and returns; the stages then start without their preset, and the start-up figures of section 4 do not apply. |
 | Temperature | 0 to 70 C (typical 27 C) |
 | Process | SG13G2 MOS corners tt, ss, ff, sf, fs; passives typical or at their bcs and wcs ends |
 | IREF | 500 nA, drawn out of the pin (in the start-up bench it rises with VDD) |
@@ -457,6 +458,8 @@ doc/model-sweep.md); the layout by layout/plot.py (`make layout-png`). Each PNG'
 
 ## 13. Known limits and open items
 
+- The power-on pulse fires only on a fast supply ramp (the start-up bench's 10 us); on a ramp of
+  1 ms or slower, or after a dip to 0.5 V, the stages start without their preset (section 3).
 - OTA2's capacitive common-mode path takes its charge at power-up; every bench reads the chain within
   12.3 ms of a supply ramp. A dc operating point at full supply puts its sense nodes where MA1/MA2
   are off (0.315 V at ss_cold); the level the chip holds after seconds to minutes is not simulated
