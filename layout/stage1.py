@@ -297,20 +297,11 @@ def boxes_of(c, layer):
         it.next()
     return sorted(out)
 
-
 def shapes_of(c):
     """Gate fingers (x0, x1, top), source/drain strip centres and the active's top, from the PCell."""
-    def boxes(layer):
-        out, it = set(), c.begin_shapes_rec(L[layer])
-        while not it.at_end():
-            if not it.shape().is_text():
-                b = it.shape().dbbox().transformed(it.dtrans())
-                out.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
-            it.next()
-        return sorted(out)
-    gates = sorted({(b[0], b[2], b[3]) for b in boxes("GatPoly")})
-    strips = sorted({round((b[0]+b[2])/2, 3) for b in boxes("M1")})
-    return gates, strips, max(b[3] for b in boxes("Activ"))
+    gates = sorted({(b[0], b[2], b[3]) for b in boxes_of(c, "GatPoly")})
+    strips = sorted({round((b[0]+b[2])/2, 3) for b in boxes_of(c, "M1")})
+    return gates, strips, max(b[3] for b in boxes_of(c, "Activ"))
 
 def height(key):
     """A device's height in its row: a finger's width, a capacitor's side, a bent resistor's segment."""
@@ -320,7 +311,6 @@ def height(key):
     if kind == "rhigh":
         return Lg + 2.0
     return W / units / ng
-
 
 def um(v):
     return "%gu" % v
