@@ -370,23 +370,23 @@ the time from SETTLE's fall to the first one-period window after which every win
 0.5 % THD and a mean common mode within 30 mV of VDD/2; a record that never recovers reads 10 ms.
 The held offset is the first recovered window's differential mean.
 
-| Corner | At the tone's peak (the row, run K): recovery, offset at the release | At a zero crossing: recovery, held offset | VTUNE_HIGH_FC: offset at the release, decay to 1/e, last window's THD | SETTLE held low: offset, last window's THD |
+| Corner | At the tone's peak (the row, run O): recovery, offset at the release | At a zero crossing: recovery, held offset | VTUNE_HIGH_FC: offset at the release, decay to 1/e, last window's THD | SETTLE held low: offset, last window's THD |
 |---|---|---|---|---|
-| tt | 0 ms, -301.9 mV | 0.02 ms, -55.0 mV | -268.0 mV, 5.19 ms, 0.65 % | -734 mV, 7.9 % |
-| ss_cold | 0.04 ms, -283.8 mV | 0.05 ms, -116.2 mV | -247.7 mV, 4.74 ms, 0.56 % | -678 mV, 10.7 % |
-| ff_hot | 0 ms, -304.7 mV | 0.01 ms, -31.6 mV | -271.7 mV, 5.15 ms, 0.67 % | -1,270 mV, 16.9 % |
-| fs_cold | 0.02 ms, -292.7 mV | 0.04 ms, -91.2 mV | -256.1 mV, 4.77 ms, 0.58 % | -643 mV, 8.5 % |
-| sf_hot | 0 ms, -304.0 mV | 0.01 ms, -38.3 mV | -272.6 mV, 5.33 ms, 0.69 % | -1,135 mV, 17.5 % |
+| tt | 0 ms, -301.9 mV | 0.02 ms, -56.1 mV | -267.4 mV, 5.15 ms, 0.63 % | -696 mV, 6.1 % |
+| ss_cold | 0.04 ms, -283.3 mV | 0.06 ms, -118.4 mV | -248.1 mV, 4.96 ms, 0.56 % | -649 mV, 9.0 % |
+| ff_hot | 0 ms, -304.9 mV | 0.01 ms, -32.4 mV | -270.7 mV, 5.08 ms, 0.65 % | -1,255 mV, 14.2 % |
+| fs_cold | 0.02 ms, -292.4 mV | 0.04 ms, -92.9 mV | -256.4 mV, 4.90 ms, 0.57 % | -627 mV, 7.7 % |
+| sf_hot | 0 ms, -304.1 mV | 0.01 ms, -39.2 mV | -272.2 mV, 5.33 ms, 0.67 % | -1,083 mV, 19.2 % |
 
-The three right-hand columns are `make settle` on 00f9ed2, whose design is run K's (the same deck
+The three right-hand columns are `make settle` on 76c971a, whose design is run O's (the same deck
 with the release at 2.0 ms, with VTUNE at VTUNE_HIGH_FC, and with SETTLE held low). Without fast
 settle no corner recovers within 10 ms of the release time. Stage 2 takes its sample when SET2
 falls, 13 to 46 us after SET: released at a zero crossing, the held offset holds the tone's change
-over that delay through stage 1 (-31.6 to -116.2 mV against -9.7 to -36.8 mV on 5d58d0d, before
+over that delay through stage 1 (-32.4 to -118.4 mV against -9.7 to -36.8 mV on 5d58d0d, before
 the delay), which stays under the offset of a release at the peak. At VTUNE_HIGH_FC the held
-offset decays with PR2's own time constant (4.7 to 5.3 ms; 0.40 to 0.75 ms before the divided
+offset decays with PR2's own time constant (4.9 to 5.3 ms; 0.40 to 0.75 ms before the divided
 return, when the large offset drove PR2 far beyond its linear range), and the last window (9 to
-10 ms) reads 0.56 to 0.69 % from the offset's slope across it, so the recovery reads 10 ms there;
+10 ms) reads 0.56 to 0.67 % from the offset's slope across it, so the recovery reads 10 ms there;
 no row reads it (section 13).
 
 The output through the artefact at tt, ss_cold and ff_hot (settle bench, run H of 4173705, before
@@ -471,9 +471,9 @@ doc/model-sweep.md); the layout by layout/plot.py (`make layout-png`). Each PNG'
 - Crosstalk in pilnoa4 is the route coupling's (0.16 fF from an output route to the next channel's
   input, the floorplan's estimate); 3.3 fF would reach -60 dB (section 4). The substrate is not in
   the bench.
-- After a release at VTUNE_HIGH_FC the held offset decays with PR2's own time constant (4.7 to
-  5.3 ms), and the window from 9 to 10 ms still reads 0.56 to 0.69 % from the offset's slope across
-  it (make settle on 00f9ed2, section 10); no row reads a release at VTUNE_HIGH_FC.
+- After a release at VTUNE_HIGH_FC the held offset decays with PR2's own time constant (4.9 to
+  5.3 ms), and the window from 9 to 10 ms still reads 0.56 to 0.67 % from the offset's slope across
+  it (make settle on 76c971a, section 10); no row reads a release at VTUNE_HIGH_FC.
 - CI took 4,392 s on 8 cores in run O against the design review's 45 minutes (2,570 to 2,722 s in
   runs L, M and N on the same machine before it ran some 1.5 times slower, and before the start-up
   row at both temperature ends; signoff/pending, ci_wall_time).
