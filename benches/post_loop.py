@@ -15,10 +15,12 @@ LOOPS = {"dm": {"p": 1, "n": -1}, "cm": {"p": 1, "n": 1}}
 
 try:
     worst, least = {}, {}
+    ports = {code: read_ports(os.path.join(d, f"out_y_c{code}.txt"), os.path.join(d, "ports_out.txt"))
+             for code in range(4)}
     for ota in (1, 2):
         for loop, weights in LOOPS.items():
             for code in range(4):
-                f, y, brk = read_ports(os.path.join(d, f"out_y_c{code}.txt"), os.path.join(d, "ports_out.txt"))
+                f, y, brk = ports[code]
                 names = sorted(brk)
                 w = [weights[n.split("_")[1]] if n.startswith(f"ota{ota}_") else 0 for n in names]
                 t, _, _ = middlebrook_ports(y, [brk[n][0] for n in names], [brk[n][1] for n in names], w)

@@ -203,7 +203,7 @@ def least_margin(f, t):
     pm, fu = phase_margin(f, t)
     f = np.asarray(f, dtype=float)
     ph = _loop_phase(np.asarray(t))
-    inside = f < fu
+    inside = f <= fu
     k = int(np.argmin(ph[inside]))
     if 180.0 + ph[inside][k] < pm:
         return float(180.0 + ph[inside][k]), float(f[inside][k])
