@@ -1264,6 +1264,13 @@ asymptote at 10 Hz.
   0 C), 0.29 mV at tt; pm1_cm 60.28 deg (tt) to 71.09 deg, least margin 19.94 deg (ff_hot); power
   15.30 uW at tt (14.72 in run K; MNS takes some 0.47 uA); CMRR 76.5 dB at worst over the 30
   samples (80.1 in run K).
+- VTUNE_HIGH_FC (the rows run at VTUNE_LOW_FC; stage 1 does not see VTUNE): the loop bench with
+  --at vtsel=1 at tt, ff_hot and sf_hot on 76c971a gives pm1_cm 60.28 to 62.33 deg and its least
+  margin 19.94 to 22.43 deg, as at VTUNE_LOW_FC; a copy of the startup deck with VTUNE at
+  VTUNE_HIGH_FC at sf_hot, ss_cold and ff_hot's devices, both supply and both temperature ends, gives
+  vcm1_err_mv at most 1.342 (sf, 1.08 V, 0 C). Not rows: no CI time for a figure that VTUNE does not
+  move. signoff sim's --at vtune_low_off=-0.2 does not reach the deck, whose own .param in
+  benches/vtune.inc comes later and wins.
 - Seen with it (run O against run K): THD at code 1 fell from 0.031 % to 0.007 % at tt. Not a
   linearity change: run K's design on the thd bench at tt here (0ef4ec8, 0.0305 %) holds a 2.45 mV
   differential mean over the record and low-frequency content at 0.36 % of the fundamental, which
