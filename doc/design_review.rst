@@ -22,6 +22,10 @@ Runs
 
    * - Run
      - What was run
+   * - run P
+     - ``bash .ci/run`` on a clean clone of a9b574d beside the plan's folder, empty HOME, 26 Dec 2026,
+       19:02 to 20:23 UTC (4,837 s on 8 cores): the verdicts of run O, the locked limits compared and
+       passed, and every value of run O.
    * - run O
      - ``bash .ci/run`` on a clean clone of cd62c16 (CMFB1's slow path, stage 1 redrawn) with an empty
        HOME, 26 Dec 2026, 17:03 to 18:18 UTC (4,392 s on 8 cores): SIGNOFF OPEN on

@@ -76,7 +76,11 @@ Every figure below is from run O: `bash .ci/run` on a clean clone of commit cd62
 HOME, 26 Dec 2026, 17:03 to 18:18 UTC (4,392 s of wall time on 8 cores), exit 0. signoff/pilnoa.toml
 (spec 50 of 50 rows, faults 3 of 3), signoff/pilnoa4.toml and signoff/stage1.toml ended in SIGNOFF
 PASS; signoff/settle.toml (the settle rows and their faults) in SIGNOFF OPEN (spec 2 of 2, faults 1
-of 2: settle_stage2_on_por, in signoff/pending). Run K (6b6991c) is the chain before CMFB1's slow
+of 2: settle_stage2_on_por, in signoff/pending). Run P, the same in a clone beside the plan's
+folder (so that signoff also compared the locked limits, which passed) of a9b574d, 19:02 to 20:23 UTC,
+4,837 s, exit 0, gave every value of run O (each configuration's spec/values.csv); the commits
+between are documentation, the loop post reading each file once and a layout script whose GDS is
+unchanged. Run K (6b6991c) is the chain before CMFB1's slow
 path; run J (5d58d0d) the chain before stage 2's release delay; runs H (4173705) and I (dd46ec6)
 the chain before the second cut of the settle path and of PR2.
 The short table is the main rows; the datasheet has every figure with its minimum, typical and
